@@ -1,0 +1,84 @@
+ctle small-signal response over the eight boost codes
+
+* supply of the cell and its bias current
+vdd vdd 0 {vdd}
+iib vdd ib 20u
+ven en 0 {vdd}
+vcal cal 0 0
+
+* centre tap, a stand-in for rx_vcm on its own supply
+vdd_vcm vdd_vcm 0 {vdd}
+rvcm_top vdd_vcm vcm 18k
+rvcm_bot vcm 0 18k
+cvcm_bypass vcm 0 50p
+
+* boost code, set per pass below
+.param bit0=0 bit1=0 bit2=0
+vb0 boost0 0 {vdd*bit0}
+vb1 boost1 0 {vdd*bit1}
+vb2 boost2 0 {vdd*bit2}
+
+* far end behind 50 ohm, pads and termination legs
+vtxp txp vcm dc 0 ac 0.5
+vtxn txn vcm dc 0 ac -0.5
+rtxp txp padp 50
+rtxn txn padn 50
+cpad_p padp 0 200f
+cpad_n padn 0 200f
+rleg_p padp vcm 50
+rleg_n padn vcm 50
+
+xdut padp padn vcm cal outp outn boost0 boost1 boost2 ib en vdd 0 ctle
+
+* five slicer inputs and their route on each output
+cslicers_p outp 0 100f
+cslicers_n outn 0 100f
+
+.control
+set num_threads=1
+foreach code 0 1 2 3 4 5 6 7
+  let b0 = $code % 2
+  let b1 = floor($code / 2) % 2
+  let b2 = floor($code / 4)
+  alterparam bit0 = $&b0
+  alterparam bit1 = $&b1
+  alterparam bit2 = $&b2
+  reset
+  op
+  let supply_ma = -i(vdd) * 1e3
+  let out_cm_v = (v(outp) + v(outn)) / 2
+  echo "supply_ma_$code = $&supply_ma"
+  echo "out_cm_v_$code = $&out_cm_v"
+  ac dec 100 1e6 2e10
+  let gain = db((v(outp) - v(outn)) / (v(padp) - v(padn)))
+  meas ac dc_db find gain at=1e6
+  meas ac g1g_db find gain at=1e9
+  * peak by a scan, since a flat response has no crossing to measure
+  let n = length(gain)
+  let best = gain[0]
+  let fbest = real(frequency[0])
+  let index = 1
+  while index < n
+    if gain[index] > best
+      let best = gain[index]
+      let fbest = real(frequency[index])
+    end
+    let index = index + 1
+  end
+  * bandwidth is taken 3 dB under the peak, on its high side
+  let edge = best - 3
+  meas ac bw_hz when gain=edge fall=1
+  let peaking = g1g_db - dc_db
+  let bw_ghz = bw_hz / 1e9
+  let peak_ghz = fbest / 1e9
+  echo "dc_gain_db_$code = $&dc_db"
+  echo "gain_1ghz_db_$code = $&g1g_db"
+  echo "peaking_db_$code = $&peaking"
+  echo "peak_ghz_$code = $&peak_ghz"
+  echo "peak_gain_db_$code = $&best"
+  echo "bw_3db_ghz_$code = $&bw_ghz"
+  destroy all
+end
+.endc
+
+.end

@@ -1,0 +1,480 @@
+#!/usr/bin/env python3
+"""Lane bench: codes at the corner, the front end's eye, then the whole lane on transistors."""
+import os
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from benches import lanemeasure as measure  # noqa: E402
+from model import pulse  # noqa: E402
+
+UI = 500e-12
+CLOCK_PERIOD = 2 * UI
+TX_SWING = 0.4            # per leg behind 50 ohm, 800 mVppd into 100 ohm
+TX_EDGE = 40e-12 / 0.6    # 40 ps 20-80 %, as a linear ramp
+TX_START = 2e-9           # the far end idles at its mid level until here
+SETTLE_BITS = 40
+LANE_BITS = 250
+STEP = 2e-12
+AC_STEP = 50e6
+AC_POINTS = 400
+
+# Supplies counted in the energy row, and those that are not (pads, termination and calibration)
+COUNTED = ["vdd_ctle", "vdd_slicer", "vdd_dac", "vdd_dfe", "vdd_deser", "vdd_clk"]
+UNCOUNTED = ["vdd_pad", "vdd_term"]
+
+CTLE_BOOST_CODES = range(8)
+MONITOR_MID = 64
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"{name} is not set; run this bench through signoff")
+    return value
+
+
+def bits_of(code, width):
+    return [(code >> k) & 1 for k in range(width)]
+
+
+def ngspice(deck_path):
+    log = deck_path.with_suffix(".log")
+    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck_path)],
+                            cwd=deck_path.parent, capture_output=True, text=True)
+    text = log.read_text(errors="replace") if log.exists() else ""
+    bad = [line for line in text.splitlines()
+           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
+           or "timestep too small" in line.lower()]
+    if result.returncode != 0 or bad:
+        raise BenchError(f"ngspice failed on {deck_path.name}: {bad[:3] or result.stderr[-400:]}")
+    return text
+
+
+class Corner:
+    def __init__(self):
+        self.header = env("SIGNOFF_HEADER")
+        self.netlist = env("SIGNOFF_NETLIST")
+        self.folder = Path(env("SIGNOFF_DIR"))
+        self.name = env("SIGNOFF_CORNER")
+        self.vdd = float(env("SIGNOFF_VDD"))
+        self.rpin = float(os.environ.get("SIGNOFF_RPIN", "400"))
+        # the kit's models need HSPICE compatibility; ngspice reads this from the run folder
+        (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+
+    def deck(self, name, body, includes=()):
+        lines = [f"* lane bench {name} at {self.name}",
+                 f".include {self.header}",
+                 f".include {self.netlist}"]
+        lines += [f".include {path}" for path in includes]
+        lines += [body, ".end", ""]
+        path = self.folder / f"{name}.sp"
+        path.write_text("\n".join(lines))
+        return path
+
+    def level(self, bit):
+        return self.vdd if bit else 0.0
+
+
+def static_sources(corner, pins):
+    # register outputs: static levels behind a driver's 100 ohm
+    lines = []
+    for pin, bit in pins.items():
+        lines.append(f"v_{pin} {pin}_drv 0 {corner.level(bit)}")
+        lines.append(f"r_{pin} {pin}_drv {pin} 100")
+    return "\n".join(lines)
+
+
+def supplies(corner):
+    return "\n".join(f"v_{net} {net} 0 {corner.vdd}" for net in COUNTED + UNCOUNTED)
+
+
+def transmitter(bits):
+    # two PWL legs, +-0.4 V behind 50 ohm each, starting at their mid level so the board
+    # capacitors take their mean charge in the operating point
+    points_p = [(0.0, 0.0), (TX_START, 0.0)]
+    level = 0.0
+    for index, bit in enumerate(bits):
+        start = TX_START + index * UI
+        target = TX_SWING if bit else -TX_SWING
+        if target != level:
+            points_p += [(start, level), (start + TX_EDGE, target)]
+            level = target
+    body_p = " ".join(f"{t:.4e} {v:.3f}" for t, v in points_p)
+    body_n = " ".join(f"{t:.4e} {-v:.3f}" for t, v in points_p)
+    return (f"vtxp txp_src 0 pwl({body_p})\nrtxp txp_src txp 50\n"
+            f"vtxn txn_src 0 pwl({body_n})\nrtxn txn_src txn 50\n"
+            "xchannel txp txn chp chn 0 channel\n"
+            "* board coupling capacitors\n"
+            "cboardp chp rxp 100n\ncboardn chn rxn 100n\n")
+
+
+def code_lines(prefix, width, vdd):
+    # control-language lines that set sources PREFIXk to bit k of the loop's code
+    lines = []
+    for k in range(width):
+        lines.append(f"  let bit = floor(code / {2 ** k}) - 2 * floor(code / {2 ** (k + 1)})")
+        lines.append(f"  let level = bit * {vdd}")
+        lines.append(f"  alter {prefix}{k} = $&level")
+    return lines
+
+
+def replica_code(corner):
+    """Termination code from a replica sweep: the code whose RCAL voltage is nearest the reference."""
+    body = "\n".join([
+        supplies(corner),
+        "xreplica vdd_term rcal c0 c1 c2 c3 c4 en vss term_replica",
+        "xref vref en vdd_term vss cal_ref",
+        f"rpin rcal 0 {corner.rpin}",
+        "cw_rcal rcal 0 20f",
+        "vss vss 0 0",
+        f"ven en 0 {corner.vdd}",
+        *[f"vc{k} c{k} 0 0" for k in range(5)],
+        ".control",
+        "set num_threads=1",
+        "let code = 0",
+        "while code < 32",
+        *code_lines("vc", 5, corner.vdd),
+        "  op",
+        "  echo \"sweep $&code $&v(rcal) $&v(vref)\"",
+        "  let code = code + 1",
+        "end",
+        ".endc"])
+    text = ngspice(corner.deck("replica", body))
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("sweep ")]
+    if len(rows) != 32:
+        raise BenchError(f"replica sweep gave {len(rows)} of 32 codes")
+    table = np.array(rows, dtype=float)
+    error = table[:, 1] - table[:, 2]
+    code = int(np.argmin(np.abs(error)))
+    return code, error
+
+
+def tap_steps(corner):
+    """h1 of the tap DAC at every code, at this corner, loaded as in the lane."""
+    body = "\n".join([
+        supplies(corner),
+        "vss vss 0 0",
+        f"ven en 0 {corner.vdd}",
+        "iref vdd_dac iref 100u",
+        "xbias iref en ib_ctle ib_tap ib_mon ib_sl0 ib_sl1 ib_sl2 ib_sl3 ib_sl4 vdd_dac vss bias",
+        "xtap c0 c1 c2 c3 c4 ib_tap thp thn vdd_dac vss tap_dac",
+        "cw_thp thp 0 50f",
+        "cw_thn thn 0 50f",
+        *[f"vc{k} c{k} 0 0" for k in range(5)],
+        *[f"rload{k} {node} 0 1g" for k, node in enumerate(["ib_ctle", "ib_mon", "ib_sl0", "ib_sl1",
+                                                             "ib_sl2", "ib_sl3", "ib_sl4"])],
+        ".control",
+        "set num_threads=1",
+        "let code = 0",
+        "while code < 32",
+        *code_lines("vc", 5, corner.vdd),
+        "  op",
+        "  echo \"tap $&code $&v(thp) $&v(thn)\"",
+        "  let code = code + 1",
+        "end",
+        ".endc"])
+    text = ngspice(corner.deck("tap", body))
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("tap ")]
+    if len(rows) != 32:
+        raise BenchError(f"tap sweep gave {len(rows)} of 32 codes")
+    table = np.array(rows, dtype=float)
+    return table[:, 1] - table[:, 2]
+
+
+FRONT_PORTS = ("rxp rxn rcal iref term0 term1 term2 term3 term4 boost0 boost1 boost2 "
+               "tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign "
+               "cal en cal_en cmp_swap cmp_clk cmp_q outp outn thp thn mthp mthn "
+               "ib_sl0 ib_sl1 ib_sl2 ib_sl3 ib_sl4 vdd_pad vdd_term vdd_ctle vdd_dac vss")
+
+LANE_PORTS = ("rxp rxn rcal ckin0 ckin180 iref term0 term1 term2 term3 term4 boost0 boost1 boost2 "
+              "trep0 trep1 trep2 trep3 trep4 tren0 tren1 tren2 tren3 tren4 "
+              "trop0 trop1 trop2 trop3 trop4 tron0 tron1 tron2 tron3 tron4 "
+              "trmon0 trmon1 trmon2 trmon3 trmon4 "
+              "tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign "
+              "force0 force1 cal en cal_en cmp_swap cmp_clk rst "
+              "data0 data1 data2 data3 data4 data5 data6 data7 mbit0 mbit1 mbit2 mbit3 clk_word cmp_q "
+              "vdd_pad vdd_term vdd_ctle vdd_slicer vdd_dac vdd_dfe vdd_deser vdd_clk vss")
+
+SLICERS = ["ep", "en", "op", "on", "mon"]
+TRIM_MID = 16
+
+
+def mission_pins(codes):
+    """Static pins of mission mode for the given codes."""
+    pins = {}
+    for k, bit in enumerate(bits_of(codes["term"], 5)):
+        pins[f"term{k}"] = bit
+    for k, bit in enumerate(bits_of(codes["boost"], 3)):
+        pins[f"boost{k}"] = bit
+    for k, bit in enumerate(bits_of(codes["tap"], 5)):
+        pins[f"tap{k}"] = bit
+    for k, bit in enumerate(bits_of(MONITOR_MID, 7)):
+        pins[f"mon{k}"] = bit
+    pins.update(h1sign=1, cal=0, en=1, cal_en=0, cmp_swap=0, cmp_clk=0)
+    return pins
+
+
+def lane_pins(codes):
+    pins = mission_pins(codes)
+    for slicer in SLICERS:
+        for k, bit in enumerate(bits_of(TRIM_MID, 5)):
+            pins[f"tr{slicer}{k}"] = bit
+    pins.update(force0=0, force1=0)
+    return pins
+
+
+def common(corner, bits):
+    return "\n".join([supplies(corner), "vss vss 0 0",
+                      f"iref vdd_iref iref 100u\nriref vdd_iref iref 10meg\nv_iref vdd_iref 0 {corner.vdd}",
+                      f"rpin rcal 0 {corner.rpin}",
+                      transmitter(bits)])
+
+
+def front_response(corner, term):
+    """Differential response from the far end's sources to the CTLE output at every boost code.
+
+    AC runs of the channel, board capacitors, pads, termination and CTLE, with the five slicers
+    as load (clocks held low, so they sit in reset).
+    """
+    pins = mission_pins(dict(term=term, boost=0, tap=0))
+    slicer_lines = []
+    for index, (slicer, (p, n)) in enumerate(zip(SLICERS, [("thp", "thn"), ("thn", "thp"), ("thp", "thn"),
+                                                            ("thn", "thp"), ("mthp", "mthn")])):
+        trims = " ".join(f"t{k}" for k in bits_of(TRIM_MID, 5))
+        slicer_lines.append(f"xs{slicer} outp outn {p} {n} vss {trims} ib_sl{index} q{slicer} qb{slicer} "
+                            f"vdd_slicer vss slicer")
+    results = corner.folder / "front"
+    body = "\n".join([
+        supplies(corner), "vss vss 0 0",
+        f"iref vdd_iref iref 100u\nriref vdd_iref iref 10meg\nv_iref vdd_iref 0 {corner.vdd}",
+        f"rpin rcal 0 {corner.rpin}",
+        "vtxp txp_src 0 dc 0 ac 0.5\nrtxp txp_src txp 50",
+        "vtxn txn_src 0 dc 0 ac 0.5 180\nrtxn txn_src txn 50",
+        "xchannel txp txn chp chn 0 channel",
+        "cboardp chp rxp 100n\ncboardn chn rxn 100n",
+        static_sources(corner, pins),
+        f"vt1 t1 0 {corner.vdd}\nvt0 t0 0 0",
+        f"xfront {FRONT_PORTS} rx_front",
+        *slicer_lines,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "let code = 0",
+        "while code < 8",
+        *[line.replace("alter vb", "alter v_boost") for line in code_lines("vb", 3, corner.vdd)],
+        f"  ac lin {AC_POINTS} {AC_STEP} {AC_POINTS * AC_STEP}",
+        "  let response = v(outp) - v(outn)",
+        f"  wrdata {results}_$&code real(response) imag(response)",
+        "  destroy all",
+        "  let code = code + 1",
+        "end",
+        ".endc"])
+    ngspice(corner.deck("front", body, [corner.folder / "channel.spice", ROOT / "lane" / "rx_lane.spice"]))
+    responses = {}
+    for code in range(8):
+        path = Path(f"{results}_{code}")
+        if not path.is_file():
+            raise BenchError(f"no AC result for boost code {code}")
+        table = np.loadtxt(path)
+        if table.shape != (AC_POINTS, 3):
+            raise BenchError(f"AC result for boost code {code} has shape {table.shape}")
+        responses[code] = (table[:, 0], table[:, 1] + 1j * table[:, 2])
+    return responses
+
+
+def choose_codes(responses, taps):
+    """Boost code with the widest one-tap DFE eye, its cursor time and the tap code nearest its h1."""
+    chosen = {}
+    for code, (frequency, response) in responses.items():
+        time, wave = pulse.pulse_response(frequency, response, UI, TX_EDGE, 2 * TX_SWING)
+        chosen[code] = pulse.dfe_eye(time, wave, UI)
+        cursor, eye, h0, h1 = chosen[code]
+        print(f"boost {code}: eye {eye * 1e3:.1f} mV, h0 {h0 * 1e3:.1f} mV, h1 {h1 * 1e3:.1f} mV, "
+              f"cursor {cursor * 1e12:.0f} ps", file=sys.stderr)
+    boost = max(chosen, key=lambda code: chosen[code][1])
+    cursor, eye, h0, h1 = chosen[boost]
+    tap = int(np.argmin(np.abs(taps - h1)))
+    return boost, tap, cursor, eye
+
+
+def clock_sources(corner, delay):
+    edge = 50e-12
+    width = UI - edge
+    return (f"vck0 ck0_src 0 pulse(0 {corner.vdd} {delay:.4e} {edge} {edge} {width} {CLOCK_PERIOD})\n"
+            f"rck0 ck0_src ckin0 50\n"
+            f"vck180 ck180_src 0 pulse(0 {corner.vdd} {delay + UI:.4e} {edge} {edge} {width} {CLOCK_PERIOD})\n"
+            f"rck180 ck180_src ckin180 50\n"
+            f"vrst rst_src 0 pwl(0 {corner.vdd} 1.5n {corner.vdd} 1.55n 0)\nrrst rst_src rst 100\n")
+
+
+LANE_SAVED = (["v(xlane.xfront.outp)", "v(xlane.xfront.outn)", "v(xlane.xfront.thp)", "v(xlane.xfront.thn)",
+               "v(xlane.ck0)", "v(xlane.ck180)", "v(clk_word)", "v(ckin0)"]
+              + [f"v(data{k})" for k in range(8)] + [f"v(mbit{k})" for k in range(4)]
+              + [f"i(v_{net})" for net in COUNTED + UNCOUNTED])
+
+
+def lane_run(corner, codes, bits, delay, stop, name):
+    pins = lane_pins(codes)
+    body = "\n".join([
+        common(corner, bits),
+        static_sources(corner, pins),
+        clock_sources(corner, delay),
+        f"xlane {LANE_PORTS} rx_lane",
+        *[f"cw_logic_data{k} data{k} 0 10f" for k in range(8)],
+        *[f"cw_logic_mbit{k} mbit{k} 0 10f" for k in range(4)],
+        "cw_logic_clk clk_word 0 20f",
+        ".save " + " ".join(LANE_SAVED),
+        f".tran {STEP} {stop}",
+        ".control",
+        "set num_threads=1",
+        "run",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "linearize " + " ".join(LANE_SAVED),
+        f"wrdata {corner.folder}/{name}.txt " + " ".join(LANE_SAVED),
+        ".endc"])
+    ngspice(corner.deck(name, body, [corner.folder / "channel.spice", ROOT / "lane" / "rx_lane.spice"]))
+    return measure.read_wrdata(corner.folder / f"{name}.txt", LANE_SAVED)
+
+
+def rising(time, wave, level):
+    """Times of rising crossings of level, linearly interpolated."""
+    above = wave >= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    if len(index) == 0:
+        raise BenchError("no rising edge found")
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clock_delay(corner, codes, sent):
+    """Insertion delay of the clock buffers into their real load, from a short lane run."""
+    data = lane_run(corner, codes, sent[:16], delay=1e-9, stop=6e-9, name="clock")
+    time = data["time"]
+    internal = rising(time, data["v(xlane.ck0)"], corner.vdd / 2)
+    source = rising(time, data["v(ckin0)"], corner.vdd / 2)
+    internal = internal[internal > 3e-9][:2]
+    source = source[source > 2.5e-9][:2]
+    if len(internal) < 2 or len(source) < 2:
+        raise BenchError("the clock run shows too few edges")
+    delay = float(np.mean(internal - source))
+    if not 0 < delay < CLOCK_PERIOD / 2:
+        raise BenchError(f"clock insertion delay of {delay * 1e12:.0f} ps is out of range")
+    return delay
+
+
+def word_stream(data, vdd, after):
+    """Bits of data[7:0] (data0 oldest) and mon[3:0], read mid-word after each rising clk_word."""
+    time = data["time"]
+    edges = rising(time, data["v(clk_word)"], vdd / 2)
+    edges = edges[(edges > after) & (edges + 2 * CLOCK_PERIOD < time[-1])]
+    if len(edges) < 2:
+        raise BenchError("too few words after settling")
+    instants = edges + 2 * CLOCK_PERIOD
+    words = np.array([measure.sample(time, data[f"v(data{k})"], instants) > vdd / 2 for k in range(8)]).T
+    monitor = np.array([measure.sample(time, data[f"v(mbit{k})"], instants) > vdd / 2 for k in range(4)]).T
+    return words.astype(np.uint8), monitor.astype(np.uint8)
+
+
+def monitor_check(words, monitor):
+    """mon[i] against data[2i] where the bit before is 1, since the monitor then has E+'s threshold."""
+    compared = mismatches = 0
+    for index in range(1, len(words)):
+        for i in range(4):
+            previous = words[index, 2 * i - 1] if i else words[index - 1, 7]
+            if previous:
+                compared += 1
+                mismatches += int(monitor[index, i] != words[index, 2 * i])
+    return mismatches, compared
+
+
+def main():
+    corner = Corner()
+    started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    subprocess.run([sys.executable, str(ROOT / "lane" / "make_channel.py"), str(corner.folder / "channel.spice")],
+                   check=True)
+
+    term, replica_error = replica_code(corner)
+    taps = tap_steps(corner)
+    print(f"replica error at code {term}: {replica_error[term] * 1e3:.1f} mV", file=sys.stderr)
+
+    sent = measure.prbs7(LANE_BITS + 32)
+
+    # codes and eye centre from the front end's response
+    boost, tap, cursor, predicted_eye = choose_codes(front_response(corner, term), taps)
+    centre = TX_START + cursor
+    codes = dict(term=term, boost=boost, tap=tap)
+
+    # clocks at eye centre: the internal ck0 rises on the centre of even bits
+    insertion = clock_delay(corner, codes, sent)
+    source_delay = (centre - insertion - 25e-12) % CLOCK_PERIOD
+    lane_started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+    stop = TX_START + LANE_BITS * UI
+    data = lane_run(corner, codes, sent, delay=source_delay, stop=stop, name="lane")
+    lane_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - lane_started
+    time = data["time"]
+
+    # sampling margin at the slicer input, DFE-conditioned by the tap DAC's own h1
+    diff = data["v(xlane.xfront.outp)"] - data["v(xlane.xfront.outn)"]
+    instants = np.sort(np.concatenate([rising(time, data["v(xlane.ck0)"], corner.vdd / 2),
+                                       rising(time, data["v(xlane.ck180)"], corner.vdd / 2)]))
+    index = np.rint((instants - centre) / UI).astype(int)
+    keep = (index >= SETTLE_BITS) & (instants < stop - UI)
+    instants, index = instants[keep], index[keep]
+    if len(index) < 127 or np.any(np.diff(index) != 1):
+        raise BenchError("the lane's sampling instants do not follow the bits one to one")
+    settled = instants[0]
+    h1_lane = float(np.mean(measure.sample(time, data["v(xlane.xfront.thp)"] - data["v(xlane.xfront.thn)"],
+                                           instants)))
+    margin, upper, lower = measure.dfe_margin(measure.sample(time, diff, instants), sent[index], h1_lane)
+    placement = float(np.mean(instants - centre - index * UI))
+    last = index[-1] - 1
+    best_phase, best_margin, _ = measure.eye_centre(time, diff, sent[SETTLE_BITS:last],
+                                                    centre + (SETTLE_BITS - 0.5) * UI, UI, 50)
+
+    # decisions through the deserialiser against PRBS7
+    words, monitor = word_stream(data, corner.vdd, after=settled + 8 * CLOCK_PERIOD)
+    received = words.reshape(-1)
+    alignment = measure.align(received, 127)
+    offset, errors, compared, second = alignment
+    if second - errors < compared // 4:
+        raise BenchError(f"ambiguous alignment: {errors} errors at best, {second} at the next offset")
+    mismatches, monitor_compared = monitor_check(words, monitor)
+
+    # energy of the counted blocks over the settled window
+    window = (time >= settled) & (time <= stop - UI)
+    power = {net: -float(np.mean(data[f"i(v_{net})"][window])) * corner.vdd for net in COUNTED + UNCOUNTED}
+    counted = sum(power[net] for net in COUNTED)
+
+    total_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
+    figures = dict(errors=errors, bits=compared,
+                   energy_pj_per_bit=measure.energy_pj_per_bit(counted, 1 / UI),
+                   sampling_margin_mv=margin * 1e3, upper_margin_mv=upper * 1e3, lower_margin_mv=lower * 1e3,
+                   h1_mv=h1_lane * 1e3, term_code=term, boost_code=boost, tap_code=tap,
+                   predicted_eye_mv=predicted_eye * 1e3, clock_insertion_ps=insertion * 1e12,
+                   clock_offset_ps=placement * 1e12, best_offset_ps=(best_phase - UI / 2) * 1e12,
+                   best_margin_mv=best_margin * 1e3,
+                   monitor_mismatches=mismatches, monitor_compared=monitor_compared,
+                   lane_cpu_s=lane_cpu, bench_cpu_s=total_cpu)
+    figures.update({f"power_{net}_mw": value * 1e3 for net, value in power.items()})
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, subprocess.CalledProcessError, ValueError, OSError) as failure:
+        print(f"lane bench failed: {failure}", file=sys.stderr)
+        sys.exit(1)

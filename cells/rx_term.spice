@@ -1,0 +1,86 @@
+* rx_term: two calibrated 50 ohm legs to the centre tap
+.subckt rx_term inp inn vcm code0 code1 code2 code3 code4 vdd vss
+xlegp inp vcm code0 code1 code2 code3 code4 vdd vss rx_term_leg
+xlegn inn vcm code0 code1 code2 code3 code4 vdd vss rx_term_leg
+
+* input spines across each leg array, centre tap strap between the legs
+cw_inp inp vss 5f
+cw_inn inn vss 5f
+cw_vcm vcm vss 10f
+.ends rx_term
+
+* One leg. Every resistor is the same unit (1.41 x 5.365 um, 1513 ohm at tt), so a
+* branch of weight k is k units in parallel and the LSB is two in series. Each switch
+* is sized to 3.2 % of its branch at tt (5.4 % at ss, where its Ron doubles).
+* Finger width is 4 um throughout.
+.subckt rx_term_leg in vcm code0 code1 code2 code3 code4 on vss
+
+* bit 0, 3125 ohm: two units in series
+xr0a in b0m vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr0b b0m b0 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xs0 b0 code0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+
+* bit 1, 1562 ohm: one unit
+xr1a in b1 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xs1 b1 code1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+
+* bit 2: two units
+xr2a in b2 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr2b in b2 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xs2 b2 code2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+
+* bit 3: four units
+xr3a in b3 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr3b in b3 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr3c in b3 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr3d in b3 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xs3 b3 code3 vcm vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
+
+* bit 4: eight units
+xr4a in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr4b in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr4c in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr4d in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr4e in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr4f in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr4g in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xr4h in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xs4 b4 code4 vcm vss sky130_fd_pr__nfet_01v8_lvt w=512 l=0.15 nf=128 ad=74.24 as=75.4 pd=549.12 ps=557.7
+
+* Fixed branch: 24 units, so the 50 ohm code sits near 15 at tt and three codes stay
+* spare at each end over the kit's ss and ff poly spread.
+xrf01 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf02 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf03 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf04 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf05 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf06 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf07 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf08 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf09 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf10 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf11 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf12 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf13 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf14 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf15 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf16 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf17 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf18 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf19 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf20 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf21 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf22 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf23 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xrf24 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
+xsf bf on vcm vss sky130_fd_pr__nfet_01v8_lvt w=1536 l=0.15 nf=384 ad=222.72 as=223.88 pd=1647.36 ps=1655.94
+
+* switch-side nodes
+cw_b0m b0m vss 2f
+cw_b0 b0 vss 2f
+cw_b1 b1 vss 2f
+cw_b2 b2 vss 2f
+cw_b3 b3 vss 3f
+cw_b4 b4 vss 5f
+cw_bf bf vss 12f
+.ends rx_term_leg

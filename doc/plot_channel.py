@@ -1,0 +1,49 @@
+#!/usr/bin/env python3
+"""Plot the channel's differential insertion loss, ladder against the continuous line."""
+
+import sys
+from pathlib import Path
+
+import matplotlib
+import numpy as np
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.channel import ChannelParameters, ideal_s21, insertion_loss_db  # noqa: E402
+
+
+def main():
+    params = ChannelParameters()
+    frequency = np.geomspace(10e6, 5e9, 400)
+    ladder = insertion_loss_db(params, frequency)
+    ideal = -20 * np.log10(np.abs(ideal_s21(params, frequency)))
+    at_nyquist = float(insertion_loss_db(params, 1e9))
+
+    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    axes.semilogx(frequency / 1e9, ideal, color="0.6", linewidth=3, label="continuous line")
+    axes.semilogx(frequency / 1e9, ladder, color="C0", label="ngspice ladder (ABCD)")
+    axes.plot([1.0], [at_nyquist], "o", color="C3")
+    axes.annotate(f"{at_nyquist:.2f} dB at 1 GHz", (1.0, at_nyquist), xytext=(0.06, 24),
+                  arrowprops={"arrowstyle": "->", "color": "C3"}, color="C3")
+    axes.set_xlabel("Frequency (GHz)")
+    axes.set_ylabel("Differential insertion loss (dB)")
+    axes.set_xlim(frequency[0] / 1e9, frequency[-1] / 1e9)
+    axes.set_ylim(0, max(ladder.max(), ideal.max()) * 1.05)
+    axes.invert_yaxis()
+    axes.grid(True, which="both", linewidth=0.4)
+    axes.legend(loc="lower left")
+    axes.set_title("Channel loss, 50 ohm per leg, no pads (doc/plot_channel.py)", fontsize=10)
+    figure.tight_layout()
+
+    output = ROOT / "doc" / "figures" / "channel_loss.png"
+    output.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(output)
+    print(f"wrote {output}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,56 @@
+# Block interfaces
+
+Every leaf block is one subcircuit in `cells/NAME.spice`, with its ports in exactly the order below. Buses are written out bit by bit, LSB first (`code0` is the LSB). Digital pins swing from `vss` to `vdd`, and `vdd` is the corner's supply (1.71, 1.8 or 1.89 V). A block never ties anything to a global node; every supply comes in through a port.
+
+## Ports
+
+| Cell | Ports, in order |
+|---|---|
+| rx_pad | pad vdd vss |
+| rx_term | inp inn vcm code0 code1 code2 code3 code4 vdd vss |
+| rx_vcm | vcm en vdd vss |
+| term_replica | vdd mid code0 code1 code2 code3 code4 en vss |
+| cal_ref | vref en vdd vss |
+| cal_cmp | inp inn swap clk q vdd vss |
+| ctle | inp inn vcm cal outp outn boost0 boost1 boost2 ib en vdd vss |
+| slicer | inp inn thp thn clk trim0 trim1 trim2 trim3 trim4 ib q qb vdd vss |
+| tap_dac | code0 code1 code2 code3 code4 ib thp thn vdd vss |
+| mon_dac | code0 code1 code2 code3 code4 code5 code6 tap0 tap1 tap2 tap3 tap4 h1sign ib thp thn vdd vss |
+| dfe_sel | ep en op on mp force0 force1 ck0 ck180 de do dm vdd vss |
+| clk_div | ck0 rst ck500 clk_word vdd vss |
+| deser | d ck clk_word q0 q1 q2 q3 vdd vss |
+| clk_buf | ckin0 ckin180 ck0 ck180 vdd vss |
+| bias | iref en ib_ctle ib_tap ib_mon ib_sl0 ib_sl1 ib_sl2 ib_sl3 ib_sl4 vdd vss |
+
+## Signals between blocks
+
+| Signal | Level and meaning |
+|---|---|
+| `iref` | 100 µA pushed into `bias` by the bench from `vdd`; `bias` takes it in its own diode-connected nfet |
+| `ib*` | 20 µA sourced by a pfet mirror in `bias` into the consumer's `ib` pin, where the consumer sinks it in its own diode-connected nfet and mirrors it |
+| `en` | 1 in mission and calibration, 0 in power-down; a block with `en` low draws leakage only |
+| `vcm` | centre tap, VDD/2 |
+| cal_cmp `q` | 1 when v(inp) > v(inn) with `swap` low, inverted with `swap` high; held by its SR latch between clocks |
+| `cal` | 1 isolates the CTLE gates from the pads and ties them to `vcm` (offset calibration) |
+| CTLE `outp/outn` | common mode 1.1 to 1.35 V, loaded by five slicers and the wire to them |
+| `thp/thn` | static threshold voltages near the CTLE output common mode (1.2 V nominal); a slicer decides 1 when v(inp) − v(inn) > v(thp) − v(thn), so the difference is referred one to one to the slicer input |
+| `tap_dac` | v(thp) − v(thn) = code × 4.84 mV, from 0 to 150 mV |
+| `mon_dac` | v(thp) − v(thn) = (code − 64) × 2.52 mV + h1 when `h1sign` is 1, − h1 when it is 0, with h1 the tap DAC's value for `tap[4:0]` |
+| slicer `trim` | code 16 adds no offset; each code away from 16 moves the slicer's own threshold by one trim LSB (about 2.6 mV, ±40 mV or more over the range) |
+| slicer `q/qb` | StrongARM evaluates while `clk` is high and resets while it is low; the SR latch holds `q` and `qb` across the reset, so they change only shortly after a rising `clk` |
+| `force1 force0` | `force1` = 0 selects by the previous decision; `force1` = 1 pins both lanes to the + slicers (`force0` = 1) or the − slicers (`force0` = 0) |
+| `de do dm` | even, odd and monitor decisions, all retimed to change shortly after a rising `ck0` and stable for 1 ns; e[n], o[n] (sampled 500 ps after e[n]) and the monitor's sample taken with e[n] leave on the same `ck0` edge |
+| `clk_word` | `ck0` divided by 4 (250 MHz); its rising edge falls mid-way between two rising `ck0` edges so that the deserialiser's load never races its shift register |
+| deser `q0..q3` | loaded on the rising `clk_word`; `q0` is the oldest bit, `q3` the newest |
+| `ck0 ck180` | rail-to-rail 1 GHz clocks from `clk_buf`, 50% duty, at 0 and 180 degrees |
+| `ckin0 ckin180` | the bench's clocks, 0 to VDD with 50 ps edges behind 50 Ω |
+
+The even slicers E+ and E− and the monitor fire on `ck0`, the odd slicers O+ and O− on `ck180`. E+ and O+ take `thp/thn` from the tap DAC straight, E− and O− swapped. A decision of 1 before the current bit selects the + slicer.
+
+## Data word
+
+The lane's 8-bit word is `data[7:0]` = e0 o0 e1 o1 e2 o2 e3 o3, with `data0` the oldest bit. It is taken from the even deserialiser's `q0..q3` (bits 0, 2, 4, 6) and the odd one's (bits 1, 3, 5, 7). The monitor deserialiser gives `mon[3:0]`, where `mon[i]` is the monitor's sample of the same bit as `data[2i]`. The logic captures all twelve bits in one register on the falling `clk_word`, 2 ns from either rising edge, because on the rising edge its clock tree would race the deserialiser's load. Every half-cycle stage (a `ck180` flip-flop into a `ck0` one, the shift-to-load step in `deser`, falling `ck0` to `clk_word`) must have clock-to-q plus setup within 400 ps at ss.
+
+## Wire loads
+
+Schematic wiring is estimated with plain capacitors whose names start with `cw_`, placed inside the cell for its own nets and in the lane top for the nets between blocks. As a rule of thumb we use 0.1 fF per µm of route and a 2 fF floor on every internal net that leaves a device.
