@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Lane bench: codes at the corner, the front end's eye, then the whole lane on transistors."""
+import json
 import os
 import resource
 import subprocess
@@ -19,10 +20,12 @@ CLOCK_PERIOD = 2 * UI
 TX_SWING = 0.4            # per leg behind 50 ohm, 800 mVppd into 100 ohm
 TX_EDGE = 40e-12 / 0.6    # 40 ps 20-80 %, as a linear ramp
 TX_START = 2e-9           # the far end idles at its mid level until here
-SETTLE_BITS = 40
-LANE_BITS = 250
-STEP = 2e-12
-AC_STEP = 50e6
+SETTLE_BITS = 16
+COMPARED_WORDS = 18
+PIPELINE = 12e-9         # slicer to deserialiser output, a bound
+STEP = 5e-12
+MAX_STEP = 20e-12
+AC_STEP = 25e6
 AC_POINTS = 400
 
 # Supplies counted in the energy row, and those that are not (pads, termination and calibration)
@@ -102,7 +105,7 @@ def supplies(corner):
 def transmitter(bits):
     # two PWL legs, +-0.4 V behind 50 ohm each, starting at their mid level so the board
     # capacitors take their mean charge in the operating point
-    points_p = [(0.0, 0.0), (TX_START, 0.0)]
+    points_p = [(0.0, 0.0)]
     level = 0.0
     for index, bit in enumerate(bits):
         start = TX_START + index * UI
@@ -318,7 +321,7 @@ def clock_sources(corner, delay):
             f"vrst rst_src 0 pwl(0 {corner.vdd} 1.5n {corner.vdd} 1.55n 0)\nrrst rst_src rst 100\n")
 
 
-LANE_SAVED = (["v(xlane.xfront.outp)", "v(xlane.xfront.outn)", "v(xlane.xfront.thp)", "v(xlane.xfront.thn)",
+LANE_SAVED = (["v(xlane.outp)", "v(xlane.outn)", "v(xlane.thp)", "v(xlane.thn)",
                "v(xlane.ck0)", "v(xlane.ck180)", "v(clk_word)", "v(ckin0)"]
               + [f"v(data{k})" for k in range(8)] + [f"v(mbit{k})" for k in range(4)]
               + [f"i(v_{net})" for net in COUNTED + UNCOUNTED])
@@ -335,7 +338,9 @@ def lane_run(corner, codes, bits, delay, stop, name):
         *[f"cw_logic_mbit{k} mbit{k} 0 10f" for k in range(4)],
         "cw_logic_clk clk_word 0 20f",
         ".save " + " ".join(LANE_SAVED),
-        f".tran {STEP} {stop}",
+        # trapezoidal integration rings on the clock edges and triples the Newton iterations
+        ".options method=gear",
+        f".tran {STEP} {stop} 0 {MAX_STEP}",
         ".control",
         "set num_threads=1",
         "run",
@@ -345,7 +350,7 @@ def lane_run(corner, codes, bits, delay, stop, name):
         f"wrdata {corner.folder}/{name}.txt " + " ".join(LANE_SAVED),
         ".endc"])
     ngspice(corner.deck(name, body, [corner.folder / "channel.spice", ROOT / "lane" / "rx_lane.spice"]))
-    return measure.read_wrdata(corner.folder / f"{name}.txt", LANE_SAVED)
+    return measure.read_wrdata(corner.folder / f"{name}.txt", ["time"] + LANE_SAVED)
 
 
 def rising(time, wave, level):
@@ -360,13 +365,13 @@ def rising(time, wave, level):
 
 def clock_delay(corner, codes, sent):
     """Insertion delay of the clock buffers into their real load, from a short lane run."""
-    data = lane_run(corner, codes, sent[:16], delay=1e-9, stop=6e-9, name="clock")
+    data = lane_run(corner, codes, sent[:16], delay=1e-9, stop=3.6e-9, name="clock")
     time = data["time"]
     internal = rising(time, data["v(xlane.ck0)"], corner.vdd / 2)
     source = rising(time, data["v(ckin0)"], corner.vdd / 2)
-    internal = internal[internal > 3e-9][:2]
-    source = source[source > 2.5e-9][:2]
-    if len(internal) < 2 or len(source) < 2:
+    internal = internal[internal > 2e-9][:1]
+    source = source[source > 1.5e-9][:1]
+    if len(internal) < 1 or len(source) < 1:
         raise BenchError("the clock run shows too few edges")
     delay = float(np.mean(internal - source))
     if not 0 < delay < CLOCK_PERIOD / 2:
@@ -375,13 +380,15 @@ def clock_delay(corner, codes, sent):
 
 
 def word_stream(data, vdd, after):
-    """Bits of data[7:0] (data0 oldest) and mon[3:0], read mid-word after each rising clk_word."""
+    """Bits of data[7:0] (data0 oldest) and mon[3:0], read on each rising clk_word as the logic does.
+
+    The deserialiser's outputs change on the falling clk_word, so the rising edge is mid-word.
+    """
     time = data["time"]
-    edges = rising(time, data["v(clk_word)"], vdd / 2)
-    edges = edges[(edges > after) & (edges + 2 * CLOCK_PERIOD < time[-1])]
-    if len(edges) < 2:
+    instants = rising(time, data["v(clk_word)"], vdd / 2)
+    instants = instants[instants > after]
+    if len(instants) < 2:
         raise BenchError("too few words after settling")
-    instants = edges + 2 * CLOCK_PERIOD
     words = np.array([measure.sample(time, data[f"v(data{k})"], instants) > vdd / 2 for k in range(8)]).T
     monitor = np.array([measure.sample(time, data[f"v(mbit{k})"], instants) > vdd / 2 for k in range(4)]).T
     return words.astype(np.uint8), monitor.astype(np.uint8)
@@ -409,7 +416,7 @@ def main():
     taps = tap_steps(corner)
     print(f"replica error at code {term}: {replica_error[term] * 1e3:.1f} mV", file=sys.stderr)
 
-    sent = measure.prbs7(LANE_BITS + 32)
+    sent = measure.prbs7(400)
 
     # codes and eye centre from the front end's response
     boost, tap, cursor, predicted_eye = choose_codes(front_response(corner, term), taps)
@@ -420,22 +427,23 @@ def main():
     insertion = clock_delay(corner, codes, sent)
     source_delay = (centre - insertion - 25e-12) % CLOCK_PERIOD
     lane_started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    stop = TX_START + LANE_BITS * UI
+    settled_guess = centre + SETTLE_BITS * UI
+    stop = settled_guess + PIPELINE + (COMPARED_WORDS * 8 + 8) * UI
     data = lane_run(corner, codes, sent, delay=source_delay, stop=stop, name="lane")
     lane_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - lane_started
     time = data["time"]
 
     # sampling margin at the slicer input, DFE-conditioned by the tap DAC's own h1
-    diff = data["v(xlane.xfront.outp)"] - data["v(xlane.xfront.outn)"]
+    diff = data["v(xlane.outp)"] - data["v(xlane.outn)"]
     instants = np.sort(np.concatenate([rising(time, data["v(xlane.ck0)"], corner.vdd / 2),
                                        rising(time, data["v(xlane.ck180)"], corner.vdd / 2)]))
     index = np.rint((instants - centre) / UI).astype(int)
-    keep = (index >= SETTLE_BITS) & (instants < stop - UI)
+    keep = (index >= SETTLE_BITS) & (instants < stop - PIPELINE)
     instants, index = instants[keep], index[keep]
     if len(index) < 127 or np.any(np.diff(index) != 1):
         raise BenchError("the lane's sampling instants do not follow the bits one to one")
     settled = instants[0]
-    h1_lane = float(np.mean(measure.sample(time, data["v(xlane.xfront.thp)"] - data["v(xlane.xfront.thn)"],
+    h1_lane = float(np.mean(measure.sample(time, data["v(xlane.thp)"] - data["v(xlane.thn)"],
                                            instants)))
     margin, upper, lower = measure.dfe_margin(measure.sample(time, diff, instants), sent[index], h1_lane)
     placement = float(np.mean(instants - centre - index * UI))
@@ -444,7 +452,7 @@ def main():
                                                     centre + (SETTLE_BITS - 0.5) * UI, UI, 50)
 
     # decisions through the deserialiser against PRBS7
-    words, monitor = word_stream(data, corner.vdd, after=settled + 8 * CLOCK_PERIOD)
+    words, monitor = word_stream(data, corner.vdd, after=settled + PIPELINE)
     received = words.reshape(-1)
     alignment = measure.align(received, 127)
     offset, errors, compared, second = alignment
@@ -468,6 +476,9 @@ def main():
                    monitor_mismatches=mismatches, monitor_compared=monitor_compared,
                    lane_cpu_s=lane_cpu, bench_cpu_s=total_cpu)
     figures.update({f"power_{net}_mw": value * 1e3 for net, value in power.items()})
+    summary = dict(corner=corner.name, centre_s=centre, ui_s=UI, settled_s=float(settled), stop_s=stop,
+                   sampling_offset_s=placement, waveform="lane.txt", figures=figures)
+    (corner.folder / "lane_summary.json").write_text(json.dumps(summary, indent=1, default=float))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
 

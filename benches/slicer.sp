@@ -1,31 +1,223 @@
-slicer bench v0
+slicer block bench
+
+.param cmi=1.2 cmt=1.2 vth=0 code=16 slope=0
+.param x0=-0.1 x1=-0.1 x2=0 x3=0.1 x4=0 x5=0 x6=0 x7=0
+
+* supplies
 vsup vdd 0 {vdd}
-vclk ck0 0 pulse(0 {vdd} 0.45n 50p 50p 450p 1n)
-rclk ck0 ck1 50
-xa1 ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-xa2 ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-xb1 clk ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-xb2 clk ck2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
-vip ip 0 pulse(1.205 1.195 1n 50p 50p 950p 2n)
-vin in 0 pulse(1.195 1.205 1n 50p 50p 950p 2n)
-rip ip inp 200
-rin in inn 200
-vthp thp 0 1.2
-vthn thn 0 1.2
-vt0 t0 0 0
-vt1 t1 0 0
-vt2 t2 0 0
-vt3 t3 0 0
-vt4 t4 0 {vdd}
+vsl vsl 0 {vdd}
 iib vdd ib 20u
-xdut inp inn thp thn clk t0 t1 t2 t3 t4 ib q qb vdd 0 slicer
-cq q 0 15f
-cqb qb 0 15f
-.tran 1p 8n
-.meas tran tcq trig v(clk) val=0.9 rise=3 targ v(q) val=0.9 cross=2
+
+* clock through two inverters
+vck ck0 0 pulse(0 {vdd} 0.45n 50p 50p 450p 1n)
+rck ck0 ck1 50
+xck1p ck2 ck1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+xck1n ck2 ck1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+xck2p clk ck2 vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+xck2n clk ck2 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+
+* data, one level a cycle, changed during reset
+vip ipa 0 pwl(0 {cmi+x0/2} 1.15n {cmi+x0/2} 1.2n {cmi+x1/2} 2.15n {cmi+x1/2} 2.2n {cmi+x2/2} 3.15n {cmi+x2/2} 3.2n {cmi+x3/2}
++ 4.15n {cmi+x3/2} 4.2n {cmi+x4/2} 5.15n {cmi+x4/2} 5.2n {cmi+x5/2} 6.15n {cmi+x5/2} 6.2n {cmi+x6/2} 7.15n {cmi+x6/2} 7.2n {cmi+x7/2})
+vin ina 0 pwl(0 {cmi-x0/2} 1.15n {cmi-x0/2} 1.2n {cmi-x1/2} 2.15n {cmi-x1/2} 2.2n {cmi-x2/2} 3.15n {cmi-x2/2} 3.2n {cmi-x3/2}
++ 4.15n {cmi-x3/2} 4.2n {cmi-x4/2} 5.15n {cmi-x4/2} 5.2n {cmi-x5/2} 6.15n {cmi-x5/2} 6.2n {cmi-x6/2} 7.15n {cmi-x6/2} 7.2n {cmi-x7/2})
+vramp ip ipa pwl(0 0 2n 0 10n {slope*8n})
+rip ip inp 200
+rin ina inn 200
+
+* threshold
+vthp thpa 0 {cmt+vth/2}
+vthn thna 0 {cmt-vth/2}
+rthp thpa thp 200
+rthn thna thn 200
+
+* trim code
+vt0 t0 0 {vdd*(code-2*floor(code/2))}
+vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+
+xdut inp inn thp thn clk t0 t1 t2 t3 t4 ib q qb vsl 0 slicer
+
+* dfe_sel input and the route to it
+cdfe_q q 0 5f
+cdfe_qb qb 0 5f
+cw_q q 0 10f
+cw_qb qb 0 10f
+
 .control
 set num_threads=1
-run
-print tcq
+save v(q) v(clk) v(vdd) i(vsl) i(vip)
+
+* switching points
+* Each run holds -100 mV for two cycles, tests x2, holds +100 mV and tests x4, so the two
+* bisections find the switching point after a 0 and after a 1 in the same transient.
+compose case_cm values 1.2 1.1 1.1 1.2 1.35 1.35 1.2 1.2
+compose case_vth values 0 0 0.05 0.05 0 0.05 0 0
+compose case_code values 16 16 16 16 16 16 0 31
+let after0 = vector(8)
+let after1 = vector(8)
+let unbracketed = 0
+let k = 0
+while k < 8
+  let cm = case_cm[k]
+  let th = case_vth[k]
+  let cd = case_code[k]
+  alterparam cmi = $&cm
+  alterparam vth = $&th
+  alterparam code = $&cd
+  alterparam x0 = -0.1
+  alterparam x1 = -0.1
+  alterparam x3 = 0.1
+  alterparam slope = 0
+  let lo0 = -0.15
+  let hi0 = 0.15
+  let lo1 = -0.15
+  let hi1 = 0.15
+  let step = 0
+  while step < 11
+    let mid0 = (lo0 + hi0)/2
+    let mid1 = (lo1 + hi1)/2
+    alterparam x2 = $&mid0
+    alterparam x4 = $&mid1
+    reset
+    tran 2p 5.5n
+    meas tran half find v(vdd) at=1n
+    meas tran d0 find v(q) at=3.45n
+    meas tran d1 find v(q) at=5.45n
+    let up0 = d0 gt half/2
+    let up1 = d1 gt half/2
+    set up0 = "$&up0"
+    set up1 = "$&up1"
+    destroy all
+    if $up0
+      let hi0 = mid0
+    else
+      let lo0 = mid0
+    end
+    if $up1
+      let hi1 = mid1
+    else
+      let lo1 = mid1
+    end
+    let step = step + 1
+  end
+  if (lo0 lt -0.149) or (hi0 gt 0.149) or (lo1 lt -0.149) or (hi1 gt 0.149)
+    let unbracketed = unbracketed + 1
+  end
+  let after0[k] = (lo0 + hi0)/2
+  let after1[k] = (lo1 + hi1)/2
+  let k = k + 1
+end
+let switching = (after0 + after1)/2
+
+* clock to q at 10 mV and 1 mV past the switching point
+* The input alternates so that every test cycle flips q, and each level is taken past the
+* switching point that belongs to the previous decision.
+let overdrive = vector(2)
+let overdrive[0] = 0.01
+let overdrive[1] = 0.001
+let tcq = vector(2)
+alterparam cmi = 1.2
+alterparam vth = 0
+alterparam code = 16
+let k = 0
+while k < 2
+  let rise_level = after0[0] + overdrive[k]
+  let fall_level = after1[0] - overdrive[k]
+  alterparam x0 = -0.1
+  alterparam x1 = -0.1
+  alterparam x2 = $&rise_level
+  alterparam x3 = $&fall_level
+  alterparam x4 = $&rise_level
+  alterparam x5 = $&fall_level
+  alterparam x6 = $&rise_level
+  alterparam x7 = $&fall_level
+  reset
+  tran 2p 8.3n
+  meas tran half find v(vdd) at=1n
+  let mid = half/2
+  meas tran edge4 when v(clk)=$&mid rise=5
+  meas tran edge5 when v(clk)=$&mid rise=6
+  meas tran edge6 when v(clk)=$&mid rise=7
+  meas tran edge7 when v(clk)=$&mid rise=8
+  meas tran q4 when v(q)=$&mid rise=1 td=$&edge4
+  meas tran q5 when v(q)=$&mid fall=1 td=$&edge5
+  meas tran q6 when v(q)=$&mid rise=1 td=$&edge6
+  meas tran q7 when v(q)=$&mid fall=1 td=$&edge7
+  meas tran isl avg i(vsl) from=4n to=8n
+  let worst = q4 - edge4
+  if (q5 - edge5) gt worst
+    let worst = q5 - edge5
+  end
+  if (q6 - edge6) gt worst
+    let worst = q6 - edge6
+  end
+  if (q7 - edge7) gt worst
+    let worst = q7 - edge7
+  end
+  set worst = "$&worst"
+  set supply = "$&isl"
+  destroy all
+  let tcq[k] = $worst
+  if k eq 0
+    let supply = -$supply
+  end
+  let k = k + 1
+end
+
+* input capacitance
+* The mean current into inp over eight whole cycles, with and without a 12.5 mV/ns ramp;
+* the periodic kickback cancels in the difference.
+alterparam x0 = 0.1
+alterparam x1 = 0.1
+alterparam x2 = 0.1
+alterparam x3 = 0.1
+alterparam x4 = 0.1
+alterparam x5 = 0.1
+alterparam x6 = 0.1
+alterparam x7 = 0.1
+let ramp = vector(2)
+let k = 0
+while k < 2
+  let sl = k*12.5e6
+  alterparam slope = $&sl
+  reset
+  tran 2p 10n
+  meas tran iin avg i(vip) from=2n to=10n
+  set iin = "$&iin"
+  destroy all
+  let ramp[k] = $iin
+  let k = k + 1
+end
+let cin = (ramp[0] - ramp[1])/12.5e6
+
+* figures
+let offset = switching[0]*1e3
+let hysteresis = (after0[0] - after1[0])/2*1e3
+let gain110 = (switching[2] - switching[1])/0.05
+let gain120 = (switching[3] - switching[0])/0.05
+let gain135 = (switching[5] - switching[4])/0.05
+let code0 = switching[6]*1e3
+let code31 = switching[7]*1e3
+let lsb = (switching[7] - switching[6])/31*1e3
+let tcq10 = tcq[0]*1e12
+let tcq1 = tcq[1]*1e12
+let supply_ua = supply*1e6
+let cin_ff = cin*1e15
+echo "offset_mv = $&offset"
+echo "hysteresis_mv = $&hysteresis"
+echo "threshold_gain_cm110 = $&gain110"
+echo "threshold_gain = $&gain120"
+echo "threshold_gain_cm135 = $&gain135"
+echo "trim_code0_mv = $&code0"
+echo "trim_code31_mv = $&code31"
+echo "trim_lsb_mv = $&lsb"
+echo "tcq_10mv_ps = $&tcq10"
+echo "tcq_1mv_ps = $&tcq1"
+echo "supply_ua = $&supply_ua"
+echo "cin_inp_ff = $&cin_ff"
+echo "unbracketed_searches = $&unbracketed"
 .endc
 .end

@@ -1,45 +1,69 @@
-* StrongARM data slicer with threshold pair, SR latch and 5-bit current trim
+* StrongARM slicer with threshold pair, SR latch and 5-bit current trim
 .subckt slicer inp inn thp thn clk trim0 trim1 trim2 trim3 trim4 ib q qb vdd vss
 
-* tail and pairs
-Xtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 ad=3.48 as=3.48 pd=24.58 ps=24.58 nf=1
-Xinp dip inp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-Xinn din inn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-Xthp din thp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
-Xthn dip thn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1
+* input and threshold pairs
+Xinp dip inp tin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ 1.2 um2, about 4.6 mV Pelgrom sigma a pair
+Xinn din inn tin vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ matches Xinp
+Xthp din thp tth vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ same as the input pair for a gain of one
+Xthn dip thn tth vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ matches Xthp
+
+* clocked tails
+* Each pair has its own current-source tail, so its gm does not depend on its common mode.
+Xswi tin clk cin vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ clock switch
+Xswt tth clk cth vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ matches Xswi
+Xcsi cin ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1 m=2 $ 20x the diode, long for output resistance
+Xcst cth ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 nf=1 m=2 $ matches Xcsi
+
+* bias
+Xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ takes the 20 uA
+Xdecouple ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps the clock edge kick on the tail drains off ib
+Xcasp vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ vcas one pfet threshold below vdd
+Xcasn vcas ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=20 $ about 10 uA, lowers vcas so the summing nodes sit low
 
 * regenerative latch
-Xlnp lp ln dip vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xlnn ln lp din vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xlpp lp ln vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xlpn ln lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xlnp lp ln dip vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ lvt for drive at low gate voltage
+Xlnn ln lp din vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ matches Xlnp
+Xlpp lp ln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ lvt minimum length, small load
+Xlpn ln lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matches Xlpp
 
 * reset
-Xrlp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* At the start of reset the loser's latch nfet is still on and ties the winner's l node to its
+* integrating node. With 1 um pfets dip and din were still 20 mV apart at the next edge, which gave
+* 5 mV of offset and 5 mV of hysteresis. At 2 um both are under 2 mV.
+Xrlp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ settles within the 500 ps reset
 Xrln ln clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-Xrdp dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-Xrdn din clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xrdp dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ precharges dip within the reset
+Xrdn din clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+
+* output buffers
+* Two inverters isolate lp and ln from q and qb. A latch output that drove the SR pull-up
+* directly saw the Miller kick of q and gave 11 mV of hysteresis.
+Xbpp lpb lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xbpn lpb lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xbnp lnb ln vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xbnn lnb ln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xdpp lpd lpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xdpn lpd lpb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xdnp lnd lnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xdnn lnd lnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
 
 * SR latch
-Xqn1 q lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xqn2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xqn3 q lp qs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xqn4 qs qb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xbn1 qb ln vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xbn2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xbn3 qb ln bs vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xbn4 bs q vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-
-* trim bias
-Xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=8
+Xqup q lpd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ drives 15 fF
+Xqdn q lnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ drives 15 fF
+Xbup qb lnd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+Xbdn qb lpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xkqp q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ weak keeper
+Xkqn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ weak keeper
+Xkbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+Xkbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * trim sinks
-Xs0 m0 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-Xs1 m1 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=2
-Xs2 m2 ib vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=4
-Xs3 m3 ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=8
-Xs4 m4 ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=16
-Xsx mx ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xs0 m0 ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=1 $ one unit
+Xs1 m1 ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=2
+Xs2 m2 ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=4
+Xs3 m3 ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=8
+Xs4 m4 ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=16
+Xsx mx ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=1 $ always on sp, so code 16 is balanced
 
 * trim steering
 Xi0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
@@ -52,26 +76,54 @@ Xi3p trimb3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 Xi3n trimb3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 Xi4p trimb4 trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
 Xi4n trimb4 trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-Xw0n din trim0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-Xw0p dip trimb0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-Xw1n din trim1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-Xw1p dip trimb1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-Xw2n din trim2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-Xw2p dip trimb2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-Xw3n din trim3 m3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
-Xw3p dip trimb3 m3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
-Xw4n din trim4 m4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 nf=1
-Xw4p dip trimb4 m4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 nf=1
-Xwxn din vss mx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
-Xwxp dip vdd mx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+* Bits 3 and 4 get wider switches so that their sinks keep the same drain voltage as the others.
+* Scaling every switch with the bit weight put too much capacitance on the summing nodes and made
+* the bit 4 step go the wrong way.
+Xw0n sn trim0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+Xw0p sp trimb0 m0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+Xw1n sn trim1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+Xw1p sp trimb1 m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+Xw2n sn trim2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+Xw2p sp trimb2 m2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+Xw3n sn trim3 m3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+Xw3p sp trimb3 m3 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+Xw4n sn trim4 m4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 nf=1
+Xw4p sp trimb4 m4 vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94 nf=1
+Xwxn sn vss mx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ dummy, always off
+Xwxp sp vdd mx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
+
+* trim cascodes
+* The cascodes keep the switch and sink capacitance off dip and din. Without them that
+* capacitance, not the current, set the trim and the step was not monotonic.
+Xcdp dip vcas sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, least coupling into dip
+Xcdn din vcas sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ matches Xcdp
 
 * wire
-cw_tail tail vss 3f
+cw_tin tin vss 2f
+cw_tth tth vss 2f
+cw_cin cin vss 3f
+cw_cth cth vss 3f
 cw_dip dip vss 3f
 cw_din din vss 3f
 cw_lp lp vss 3f
 cw_ln ln vss 3f
-cw_qs qs vss 2f
-cw_bs bs vss 2f
-cw_ib ib vss 3f
+cw_lpb lpb vss 2f
+cw_lnb lnb vss 2f
+cw_lpd lpd vss 2f
+cw_lnd lnd vss 2f
+cw_sp sp vss 2f
+cw_sn sn vss 2f
+cw_vcas vcas vss 2f
+cw_ib ib vss 4f
+cw_m0 m0 vss 2f
+cw_m1 m1 vss 2f
+cw_m2 m2 vss 2f
+cw_m3 m3 vss 2f
+cw_m4 m4 vss 2f
+cw_mx mx vss 2f
+cw_trimb0 trimb0 vss 2f
+cw_trimb1 trimb1 vss 2f
+cw_trimb2 trimb2 vss 2f
+cw_trimb3 trimb3 vss 2f
+cw_trimb4 trimb4 vss 2f
 .ends

@@ -116,8 +116,8 @@ The fix to S1 changed ``dfe_sel`` and the interface to the logic, so it was revi
    * - M1
      - The deserialisers load on the rising ``clk_word``. Capture in the logic on that same edge, behind a clock tree of 0.2 to 0.35 ns at ff, falls inside the window where ``q`` moves, so a bit can take either word and ``mon`` can slip four even bits again.
      - serious
-     - The logic captures ``data[7:0]`` and ``mon[3:0]`` on the falling ``clk_word``, all twelve bits in one register, with input delays from the deser bench in the flow's constraints.
-     - Not covered yet: the logic and its flow. The lane bench reads the words mid-way between rising edges.
+     - Capture and change sit on opposite edges. The deserialiser's outputs change on the falling ``clk_word`` through an output latch, and the logic captures all twelve bits in one register on the rising edge, with input delays from the deser bench in the flow's constraints.
+     - ``deser`` bench (setup and hold of ``q`` around the rising ``clk_word``). The lane bench reads the words on the rising edge. Not covered yet: the logic and its flow.
    * - M2
      - At the 125 MHz core clock the scan sees every other 8-bit word, so for ``mon[0]`` the previous bit is nine bits back. About one sample in eight lands in the wrong class, and the margin is under-read by 2·h1.
      - serious (as read)

@@ -23,13 +23,13 @@ def main():
     ideal = -20 * np.log10(np.abs(ideal_s21(params, frequency)))
     at_nyquist = float(insertion_loss_db(params, 1e9))
 
-    figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, (axes, below) = plt.subplots(2, 1, sharex=True, figsize=(6.4, 5.2), dpi=100,
+                                         gridspec_kw={"height_ratios": [3, 1.3]})
     axes.semilogx(frequency / 1e9, ideal, color="0.6", linewidth=3, label="continuous line")
     axes.semilogx(frequency / 1e9, ladder, color="C0", label="ngspice ladder (ABCD)")
     axes.plot([1.0], [at_nyquist], "o", color="C3")
     axes.annotate(f"{at_nyquist:.2f} dB at 1 GHz", (1.0, at_nyquist), xytext=(0.06, 24),
                   arrowprops={"arrowstyle": "->", "color": "C3"}, color="C3")
-    axes.set_xlabel("Frequency (GHz)")
     axes.set_ylabel("Differential insertion loss (dB)")
     axes.set_xlim(frequency[0] / 1e9, frequency[-1] / 1e9)
     axes.set_ylim(0, max(ladder.max(), ideal.max()) * 1.05)
@@ -37,6 +37,14 @@ def main():
     axes.grid(True, which="both", linewidth=0.4)
     axes.legend(loc="lower left")
     axes.set_title("Channel loss, 50 ohm per leg, no pads (doc/plot_channel.py)", fontsize=10)
+
+    # ladder against the line, with the 0.5 dB bound that holds up to 2 GHz
+    below.semilogx(frequency / 1e9, ladder - ideal, color="C0")
+    below.plot([frequency[0] / 1e9, 2.0], [0.5, 0.5], "--", color="C3", linewidth=1)
+    below.plot([frequency[0] / 1e9, 2.0], [-0.5, -0.5], "--", color="C3", linewidth=1)
+    below.set_xlabel("Frequency (GHz)")
+    below.set_ylabel("Ladder - line (dB)")
+    below.grid(True, which="both", linewidth=0.4)
     figure.tight_layout()
 
     output = ROOT / "doc" / "figures" / "channel_loss.png"

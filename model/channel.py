@@ -30,11 +30,17 @@ class ChannelParameters:
     connector_inductance: float = 0.3e-9
     connector_capacitance: float = 0.35e-12
     connector_inset: float = 0.05
-    max_segment_delay: float = 30e-12
+    max_segment_delay: float = 20e-12
+    # The loss networks repeat every 120 ps, which leaves a notch near 4.2 GHz, far above
+    # the band the lane uses. Longer groups bring it down toward 2 GHz.
+    segments_per_loss: int = 6
     fit_low: float = 10e6
-    fit_high: float = 10e9
-    skin_branches: int = 6
-    dielectric_branches: int = 6
+    fit_high: float = 5e9
+    skin_branches: int = 5
+    dielectric_branches: int = 5
+    # end poles as multiples of fit_low and fit_high, picked from a scan for the least fit error
+    skin_pole_span: tuple = (0.4, 0.7)
+    dielectric_pole_span: tuple = (0.8, 1.2)
     fit_iterations: int = 30
 
     @property
@@ -79,8 +85,8 @@ class ShuntStage:
 
 # Foster fits
 
-def _fit_poles(params, count):
-    return np.geomspace(params.fit_low / 2, params.fit_high * 1.5, count)
+def _fit_poles(params, count, span):
+    return np.geomspace(params.fit_low * span[0], params.fit_high * span[1], count)
 
 
 def _fit_amplitudes(params, poles, target):
@@ -106,7 +112,7 @@ def _fit_amplitudes(params, poles, target):
 @functools.lru_cache(maxsize=None)
 def skin_branches(params):
     """(R, L) per metre of each parallel R-L cell, fitted to skin_resistance * sqrt(f/f0)."""
-    poles = _fit_poles(params, params.skin_branches)
+    poles = _fit_poles(params, params.skin_branches, params.skin_pole_span)
     resistance = _fit_amplitudes(
         params, poles, lambda f: params.skin_resistance * np.sqrt(f / params.reference_frequency))
     return tuple((r, r / (2 * math.pi * pole)) for r, pole in zip(resistance, poles))
@@ -115,7 +121,7 @@ def skin_branches(params):
 @functools.lru_cache(maxsize=None)
 def dielectric_branches(params):
     """(R in ohm m, C per metre) of each series R-C branch, fitted to G = 2 pi f C tan(delta)."""
-    poles = _fit_poles(params, params.dielectric_branches)
+    poles = _fit_poles(params, params.dielectric_branches, params.dielectric_pole_span)
     slope = 2 * math.pi * params.capacitance * params.loss_tangent
     conductance = _fit_amplitudes(params, poles, lambda f: slope * f)
     return tuple((1 / g, g / (2 * math.pi * pole)) for g, pole in zip(conductance, poles))
@@ -133,6 +139,19 @@ def high_frequency_capacitance(params):
     return params.capacitance - branch
 
 
+@functools.lru_cache(maxsize=None)
+def series_inductance(params):
+    """Series L per metre beside the skin cells so that the line's L is nominal at f0.
+
+    The line's L holds the skin term's internal inductance, skin_resistance / omega. The cells
+    give less of it than that because the fit follows only their resistance and stops at
+    fit_high, and the shortfall would make the ladder about 40 ps early over the metre.
+    """
+    omega = 2 * math.pi * params.reference_frequency
+    cells = sum(l / (1 + (omega * l / r) ** 2) for r, l in skin_branches(params))
+    return params.inductance + params.skin_resistance / omega - cells
+
+
 # ladder
 
 def section_lengths(params):
@@ -143,40 +162,66 @@ def section_lengths(params):
 
 
 def segment_count(params, length):
-    """Segments for a section so that each delays no more than max_segment_delay.
+    """Segments for a section, a whole number of loss groups, each no longer than max_segment_delay.
 
-    A lossy T-section ladder attenuates like the line times 1/sqrt(1 - (pi f td)^2). At 30 ps
-    that keeps the loss within 0.3 dB of the continuous line at 2 GHz and 5% at 3 GHz, where
-    40 ps would be 9% off. Shorter segments cost simulation time in every lane run.
+    A lossy T-section ladder attenuates like the line times 1/sqrt(1 - (pi f td)^2). At 20 ps
+    that is 0.8% more loss than the continuous line at 2 GHz and 1.8% at 3 GHz. A segment
+    without loss networks is one L and one C, so short segments cost little.
     """
-    return math.ceil(length * params.delay_per_length / params.max_segment_delay)
+    spacing = params.segments_per_loss
+    if spacing < 1:
+        raise ValueError("segments_per_loss must be at least 1")
+    groups = math.ceil(length * params.delay_per_length / (spacing * params.max_segment_delay))
+    return groups * spacing
 
 
-def _series(params, length):
-    return SeriesStage(params.dc_resistance * length, params.inductance * length,
-                       tuple((r * length, l * length) for r, l in skin_branches(params)))
+def _series(params, length, loss_length):
+    return SeriesStage(params.dc_resistance * loss_length, series_inductance(params) * length,
+                       tuple((r * loss_length, l * loss_length) for r, l in skin_branches(params))
+                       if loss_length else ())
 
 
-def _shunt(params, length):
+def _shunt(params, length, loss_length):
     return ShuntStage(high_frequency_capacitance(params) * length,
-                      tuple((r / length, c * length) for r, c in dielectric_branches(params)))
+                      tuple((r / loss_length, c * loss_length) for r, c in dielectric_branches(params))
+                      if loss_length else ())
 
 
 def ladder(params):
-    """Stages from input to output of one leg, exactly as the netlist writes them."""
+    """Stages from input to output of one leg, exactly as the netlist writes them.
+
+    The L-C backbone has a stage every segment, while the skin cells and dielectric branches of
+    each group of segments_per_loss segments are lumped into one series and one shunt stage near
+    the group's centre. Those networks hold most of the elements, so sharing them is what makes
+    the transient cheap. With segments_per_loss = 1 every segment carries its own loss.
+    """
     connector = [SeriesStage(0.0, params.connector_inductance),
                  ShuntStage(params.connector_capacitance),
                  SeriesStage(0.0, params.connector_inductance)]
+    spacing = params.segments_per_loss
+    middle = spacing // 2
+
+    # The series stage at position p sits p segments into the section and the shunt stage after
+    # it at p + 1/2, so taking p = middle (mod spacing) puts both loss stages of a group within
+    # half a segment of its centre, and never on the half stages at the section ends.
+    def series(position, length):
+        lossy = position % spacing == middle
+        return _series(params, length, length * spacing if lossy else 0.0)
+
+    def shunt(position, length):
+        lossy = position % spacing == middle
+        return _shunt(params, length, length * spacing if lossy else 0.0)
+
     stages = []
     for index, length in enumerate(section_lengths(params)):
         if index:
             stages += connector
         count = segment_count(params, length)
         step = length / count
-        stages.append(_series(params, step / 2))
+        stages.append(series(0, step / 2))
         for segment in range(count):
-            stages.append(_shunt(params, step))
-            stages.append(_series(params, step if segment < count - 1 else step / 2))
+            stages.append(shunt(segment, step))
+            stages.append(series(segment + 1, step if segment < count - 1 else step / 2))
     return stages
 
 
@@ -221,8 +266,8 @@ def insertion_loss_db(params, frequency, **options):
 def ladder_per_length(params, frequency):
     """(R, L, G, C) per metre of the line segments (connectors left out)."""
     omega = 2 * math.pi * np.asarray(frequency, dtype=float)
-    z = _series(params, 1.0).impedance(omega)
-    y = _shunt(params, 1.0).admittance(omega)
+    z = _series(params, 1.0, 1.0).impedance(omega)
+    y = _shunt(params, 1.0, 1.0).admittance(omega)
     return z.real, z.imag / omega, y.real, y.imag / omega
 
 

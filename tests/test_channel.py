@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from lanemeasure import read_wrdata
-from model.channel import (ChannelParameters, ideal_per_length, insertion_loss_db,
+from model.channel import (ChannelParameters, ideal_per_length, ideal_s21, insertion_loss_db,
                            ladder_per_length, s21, write_subcircuit)
 
 PARAMS = ChannelParameters()
@@ -31,6 +31,21 @@ def test_dielectric_branches_follow_f():
     conductance = ladder_per_length(PARAMS, BAND)[2]
     ideal = ideal_per_length(PARAMS, BAND)[2]
     assert np.max(np.abs(conductance / ideal - 1)) < 0.03
+
+
+def test_series_inductance_follows_line():
+    # The lowest skin cell is still inductive near fit_low, where the delay hardly matters,
+    # so we check from 100 MHz up.
+    band = BAND[BAND >= 100e6]
+    inductance = ladder_per_length(PARAMS, band)[1]
+    ideal = ideal_per_length(PARAMS, band)[1]
+    assert np.max(np.abs(inductance / ideal - 1)) < 0.01
+
+
+def test_ladder_follows_line_to_2ghz():
+    frequency = np.linspace(10e6, 2e9, 200)
+    line = -20 * np.log10(np.abs(ideal_s21(PARAMS, frequency)))
+    assert np.max(np.abs(insertion_loss_db(PARAMS, frequency) - line)) < 0.5
 
 
 def test_netlist_is_plain_rlc(tmp_path):
@@ -94,7 +109,7 @@ def test_pulse_matches_s21(tmp_path):
     spice = data["v(outp)"] - data["v(outn)"]
     peak = spice.max()
 
-    # Trapezoidal integration at a 5 ps step leaves about 0.3% of the peak, so 2% leaves room
+    # Trapezoidal integration at a 5 ps step leaves about 0.4% of the peak, so 2% leaves room
     # without hiding a wrong element, and a factor of 2 in R moves the pulse by half its peak.
     assert np.max(np.abs(spice - fft_pulse(PARAMS, time))) / peak < 0.02
     wrong = dataclasses.replace(PARAMS, dc_resistance=2 * PARAMS.dc_resistance,

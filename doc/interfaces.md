@@ -40,8 +40,8 @@ Every leaf block is one subcircuit in `cells/NAME.spice`, with its ports in exac
 | slicer `q/qb` | StrongARM evaluates while `clk` is high and resets while it is low; the SR latch holds `q` and `qb` across the reset, so they change only shortly after a rising `clk` |
 | `force1 force0` | `force1` = 0 selects by the previous decision; `force1` = 1 pins both lanes to the + slicers (`force0` = 1) or the − slicers (`force0` = 0) |
 | `de do dm` | even, odd and monitor decisions, all retimed to change shortly after a rising `ck0` and stable for 1 ns; e[n], o[n] (sampled 500 ps after e[n]) and the monitor's sample taken with e[n] leave on the same `ck0` edge |
-| `clk_word` | `ck0` divided by 4 (250 MHz); its rising edge falls mid-way between two rising `ck0` edges so that the deserialiser's load never races its shift register |
-| deser `q0..q3` | loaded on the rising `clk_word`; `q0` is the oldest bit, `q3` the newest |
+| `clk_word` | `ck0` divided by 4 (250 MHz), clocked from the falling `ck0` so that its rising edge lands well clear of the rising `ck0` (about 765 ps after it at tt) and the deserialiser's load never races its shift register |
+| deser `q0..q3` | taken from the shift register on the rising `clk_word` and passed out through a latch, so they change on the falling `clk_word` and hold for 4 ns; `q0` is the oldest bit, `q3` the newest |
 | `ck0 ck180` | rail-to-rail 1 GHz clocks from `clk_buf`, 50% duty, at 0 and 180 degrees |
 | `ckin0 ckin180` | the bench's clocks, 0 to VDD with 50 ps edges behind 50 Ω |
 
@@ -49,7 +49,7 @@ The even slicers E+ and E− and the monitor fire on `ck0`, the odd slicers O+ a
 
 ## Data word
 
-The lane's 8-bit word is `data[7:0]` = e0 o0 e1 o1 e2 o2 e3 o3, with `data0` the oldest bit. It is taken from the even deserialiser's `q0..q3` (bits 0, 2, 4, 6) and the odd one's (bits 1, 3, 5, 7). The monitor deserialiser gives `mon[3:0]`, where `mon[i]` is the monitor's sample of the same bit as `data[2i]`. The logic captures all twelve bits in one register on the falling `clk_word`, 2 ns from either rising edge, because on the rising edge its clock tree would race the deserialiser's load. Every half-cycle stage (a `ck180` flip-flop into a `ck0` one, the shift-to-load step in `deser`, falling `ck0` to `clk_word`) must have clock-to-q plus setup within 400 ps at ss.
+The lane's 8-bit word is `data[7:0]` = e0 o0 e1 o1 e2 o2 e3 o3, with `data0` the oldest bit. It is taken from the even deserialiser's `q0..q3` (bits 0, 2, 4, 6) and the odd one's (bits 1, 3, 5, 7). The monitor deserialiser gives `mon[3:0]`, where `mon[i]` is the monitor's sample of the same bit as `data[2i]`. The logic captures all twelve bits in one register on the rising `clk_word`, 2 ns from either change of the deserialiser's outputs, so its clock tree never races them. Every half-cycle stage (a `ck180` flip-flop into a `ck0` one, the shift-to-load step in `deser`, falling `ck0` to `clk_word`) must have clock-to-q plus setup within 400 ps at ss.
 
 ## Wire loads
 

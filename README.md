@@ -1,0 +1,61 @@
+# SKY130 2 Gb/s NRZ receiver lane
+
+This is a receiver lane for the host-side electrical interface of an optical module, built in SKY130 for one 1.8 V supply. It takes a 2 Gb/s NRZ stream from two pads through a calibrated 100 Ω termination, a CTLE and a half-rate, loop-unrolled one-tap DFE on four StrongARM slicers, and deserialises it to 8 bits at 250 MHz. A fifth slicer with its own threshold DAC scans the eye. Its termination is trimmed against a 400 Ω pin resistor through a scaled replica leg, in the manner of LVDS receivers, with the comparator's offset cancelled by a second pass with swapped inputs. Every block is hand-written SPICE on the kit's devices.
+
+```
+ RXP ─pad─┬─ leg (50 Ω, 5b trim) ─┐                 ┌ slicer E+ ┐ (ck0)      ┌ deser 1:4 ┐
+          │                     VCM 0.9 V            ├ slicer E- ┤   dfe_sel  ├ deser 1:4 ├─ data[7:0], clk_word 250 MHz
+ RXN ─pad─┴─ leg (50 Ω, 5b trim) ─┘   CTLE (3b boost)├ slicer O+ ┤ (ck180)    └ deser 1:4 ┘─ mon[3:0]
+                                                     ├ slicer O- ┤  ± h1 from tap DAC (5b, 0..150 mV)
+ RCAL ─pad─ replica (400 Ω) ── StrongARM ◄── VDD/2   └ monitor   ┘  threshold from monitor DAC (7b, ±160 mV, plus ±h1)
+```
+
+## Results
+
+First lane, typical corner (tt, 1.8 V, 27 °C). Every block is a transistor schematic with estimated wire loads; nothing is drawn or extracted yet, and no other corner has been designed for.
+
+| Figure | Value | Source | Run |
+|---|---|---|---|
+| PRBS7 errors through pads and channel | LANE_ERRORS | schematic, transistors | `signoff run signoff/lane.toml`, bench `lane`, tt |
+| Bits compared after settling | LANE_BITS | schematic, transistors | same run |
+| Energy per bit (CTLE, slicers, DFE selection, deserialisers, DACs and bias, clocks) | LANE_ENERGY pJ/bit | schematic, transistors | same run |
+| Sampling margin at the slicer input, worse side, DFE-conditioned | LANE_MARGIN mV | schematic, transistors, noise-free | same run |
+| CPU time of the whole-lane transient | LANE_CPU s | | same run |
+| Channel loss at 1 GHz | 14.0 dB | model and its ngspice ladder | `make unit` (tests/test_channel.py) |
+
+The codes in that run come from a script procedure in `benches/lane.py`, not yet from the logic: the termination code from a replica sweep at the corner, and the CTLE boost and DFE tap from an AC run of the channel and front end and the pulse response it gives (`model/pulse.py`). Block figures are in [the datasheet](doc/datasheet.md).
+
+![Channel loss](doc/figures/channel_loss.png)
+
+![Eye at the slicer input](doc/figures/eye_tt.png)
+
+## Running it
+
+Two commands, from a clone:
+
+```
+make setup lane     # installs the Python packages, then runs the whole lane at tt
+make test           # unit tests, then signoff run on every configuration in signoff/
+```
+
+`.ci/run` runs `make setup` and `make test` in a clean tree. Block benches run one at a time with `signoff sim signoff/lane.toml BENCH --corner tt`, where BENCH is a `[[bench]]` name in `signoff/lane.toml`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run` on `signoff/lane.toml`, which includes the locked limits in `signoff/lane.limits.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today it ends SIGNOFF OPEN: every row not met and every part of the specification not built yet stands in `signoff/pending` with its reason, and CI prints that list.
+
+## Tools and packages
+
+ngspice 45, signoff and Python 3.11 come with the machine. `requirements.txt` holds what the Python code imports (numpy, matplotlib, pytest).
+
+## Repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | one SPICE subcircuit per leaf block, with the reason for each size beside the device |
+| `lane/` | the lane top (`rx_front`, `rx_lane`) and the channel netlist generator |
+| `benches/` | block benches (plain ngspice decks), the lane bench and its measurement code |
+| `model/` | the channel model and the pulse response |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | unit tests of the measurement code and the channel |
+| `doc/` | interfaces, datasheet, design review, failure notes and figures |
