@@ -71,7 +71,7 @@ class Corner:
         self.folder = Path(env("SIGNOFF_DIR"))
         self.name = env("SIGNOFF_CORNER")
         self.vdd = float(env("SIGNOFF_VDD"))
-        self.rpin = float(os.environ.get("SIGNOFF_RPIN", "400"))
+        self.rpin = float(env("SIGNOFF_RPIN"))
         # the kit's models need HSPICE compatibility; ngspice reads this from the run folder
         (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
 
@@ -113,8 +113,8 @@ def transmitter(bits):
         if target != level:
             points_p += [(start, level), (start + TX_EDGE, target)]
             level = target
-    body_p = " ".join(f"{t:.4e} {v:.3f}" for t, v in points_p)
-    body_n = " ".join(f"{t:.4e} {-v:.3f}" for t, v in points_p)
+    body_p = " ".join(f"{t:.6e} {v:.3f}" for t, v in points_p)
+    body_n = " ".join(f"{t:.6e} {-v:.3f}" for t, v in points_p)
     return (f"vtxp txp_src 0 pwl({body_p})\nrtxp txp_src txp 50\n"
             f"vtxn txn_src 0 pwl({body_n})\nrtxn txn_src txn 50\n"
             "xchannel txp txn chp chn 0 channel\n"

@@ -29,7 +29,7 @@ First review of the plan
      - With the far end transmitting, a shunt short at the pads left 15 to 63 mV of PRBS at the CTLE, and the offset count was flat over the trim range.
      - serious
      - ``cal`` opens series transmission gates between the pads and the CTLE gates and ties the gates to VCM.
-     - ``ctle_cal`` bench: residual at the CTLE output with ``cal`` set and PRBS at the pads.
+     - Row ``ctle_cal_residual`` (``ctle_cal`` bench, residual at the CTLE output with ``cal`` set and PRBS at the pads, at most 1 mV).
    * - R4
      - An offset beyond the trim range or a stuck slicer gives 0 or 256 at every code, and a nearest-50% search kept an end code silently.
      - serious
@@ -44,7 +44,7 @@ First review of the plan
      - The monitor DAC alone reached 97 mV, so the outer edges at ±(h1 + m) were clipped and the register read 37 mV for a 50 mV eye.
      - serious
      - mon_dac adds ±h1 from a copy of the tap DAC cells, and the scan runs one previous-bit class at a time. An edge at code 0 or 127 is flagged as not found.
-     - ``mon_dac`` bench (h1 copy against tap_dac). Not covered yet: the scan in the logic bench.
+     - Rows ``monitor_h1_plus`` and ``monitor_h1_minus`` (``mon_dac`` bench, h1 copy against tap_dac within 3%). Not covered yet: the scan in the logic bench.
    * - R7
      - ngspice is silent in transient, so a noisy model compared with the transistor deck was 37.5% apart by the plan's own budget.
      - serious
@@ -64,17 +64,17 @@ First review of the plan
      - The replica's fixed branch was always on, drawing 1.9 mA in mission.
      - minor
      - Every replica switch follows ``en``.
-     - ``term_replica`` bench prints the current with ``en`` low.
+     - Row ``replica_off_current`` (``term_replica`` bench, current with ``en`` low).
    * - R11
      - The replica ratio budget had no sizing, while replica switches carry DC and the legs' do not.
      - minor
      - Switch share ≤ 6% at ss, enough parallel units for 0.3% head σ.
-     - ``rx_term`` bench prints the replica-to-leg ratio error at tt.
+     - Row ``replica_ratio`` (``rx_term`` bench, replica-to-leg ratio error within 1%).
    * - R12
      - An NMOS CTLE with its input common mode at 0.9 V leaves its tail near triode at slow corners, and here the centre tap is 0.855 V at ss.
      - serious
      - lvt input devices and wide lvt split-tail sinks, each pair and tail device at least 50 mV above Vdsat.
-     - ``ctle_op`` bench prints ``headroom_mv`` at tt. Not covered yet at ss.
+     - Row ``ctle_headroom`` (``ctle_op`` bench, ``headroom_mv`` at least 50 mV at every corner).
 
 Second review of the plan
 -------------------------
@@ -92,7 +92,7 @@ Second review of the plan
      - The monitor slicer fed its deserialiser straight, while the even data waited in ``dfe_sel`` for the odd decision. ``mon[i]`` then belonged to the even bit after ``data[2i]``, about half the samples disagreed at every code and the scan found no edge.
      - serious
      - ``dfe_sel`` takes the monitor's ``mp`` through exactly the even path's stages (latch on ``ck0`` high, flip-flop on ``ck180``, flip-flop on ``ck0``) and gives ``dm``. ``de``, ``do`` and ``dm`` leave on the same ``ck0`` edge.
-     - The lane bench compares ``mon[i]`` with ``data[2i]`` where the bit before is 1 (monitor at +h1) and prints ``monitor_mismatches``.
+     - Row ``monitor_alignment``: the lane bench compares ``mon[i]`` with ``data[2i]`` where the bit before is 1 (monitor at +h1), and no bit may disagree.
    * - S2
      - The trim search by ``alterparam`` calls ``reset``, which can draw the kit's mismatch again at every code, so a search over 32 different slicers reports a small residual although the trim corrected nothing.
      - serious

@@ -1,0 +1,125 @@
+import re
+
+import numpy as np
+import pytest
+
+import lane
+
+VDD = 1.8
+
+
+def test_rising_crossings_interpolate():
+    time = np.linspace(0, 4e-9, 4001)
+    wave = VDD / 2 * (1 + np.sin(2 * np.pi * 1e9 * time - np.pi / 2))
+    edges = lane.rising(time, wave, VDD / 2)
+    # the cosine-shaped clock crosses mid-rail going up at 0.25 ns, 1.25 ns, ...
+    assert np.allclose(edges, [0.25e-9, 1.25e-9, 2.25e-9, 3.25e-9], atol=1e-12)
+    falling = lane.rising(time, VDD - wave, VDD / 2)
+    assert np.allclose(falling, [0.75e-9, 1.75e-9, 2.75e-9, 3.75e-9], atol=1e-12)
+
+
+def test_rising_without_edge_fails():
+    time = np.linspace(0, 1e-9, 100)
+    with pytest.raises(lane.BenchError):
+        lane.rising(time, np.full_like(time, VDD), VDD / 2)
+
+
+def word_record(words, monitor, period=4e-9):
+    """Waveforms as the deserialisers give them: outputs change on the falling clk_word."""
+    time = np.arange(0, period * (len(words) + 1), 5e-12)
+    clock = ((time % period) < period / 2) * VDD
+    data = {"time": time, "v(clk_word)": clock}
+    # word j is held from the falling edge before rising edge j+1 to the next falling edge
+    slot = np.clip(((time + period / 2) // period).astype(int) - 1, 0, len(words) - 1)
+    for k in range(8):
+        data[f"v(data{k})"] = words[slot, k] * VDD
+    for k in range(4):
+        data[f"v(mbit{k})"] = monitor[slot, k] * VDD
+    return data
+
+
+def test_word_stream_reads_each_word_on_the_rising_edge():
+    rng = np.random.default_rng(7)
+    words = rng.integers(0, 2, (6, 8)).astype(np.uint8)
+    monitor = rng.integers(0, 2, (6, 4)).astype(np.uint8)
+    read, read_monitor = lane.word_stream(word_record(words, monitor), VDD, after=1e-9)
+    assert np.array_equal(read, words[:len(read)])
+    assert np.array_equal(read_monitor, monitor[:len(read)])
+    assert len(read) == 6
+
+
+def test_word_stream_with_too_few_words_fails():
+    words = np.zeros((2, 8), dtype=np.uint8)
+    with pytest.raises(lane.BenchError):
+        lane.word_stream(word_record(words, np.zeros((2, 4), dtype=np.uint8)), VDD, after=7e-9)
+
+
+def test_monitor_check_counts_only_previous_one():
+    words = np.array([[0, 0, 0, 0, 0, 0, 0, 1],
+                      [1, 1, 0, 0, 1, 1, 0, 0]], dtype=np.uint8)
+    # mon[0] follows the previous word's data7 (1), mon[1] data1 (1), mon[2] data3 (0), mon[3] data5 (1)
+    monitor = np.array([[0, 0, 0, 0],
+                        [0, 0, 1, 1]], dtype=np.uint8)
+    mismatches, compared = lane.monitor_check(words, monitor)
+    assert compared == 3
+    # mon[0] = 0 against data0 = 1, mon[1] = 0 against data2 = 0, mon[3] = 1 against data6 = 0
+    assert mismatches == 2
+
+
+def test_monitor_check_sees_a_one_bit_slip():
+    bits = lane.measure.prbs7(256)
+    words = bits.reshape(-1, 8)
+    aligned = words[:, 0::2]
+    slipped = np.roll(bits, -2).reshape(-1, 8)[:, 0::2]
+    assert lane.monitor_check(words, aligned)[0] == 0
+    mismatches, compared = lane.monitor_check(words, slipped)
+    assert mismatches > compared // 4
+
+
+def pwl_points(text, name):
+    body = re.search(rf"^{name} \S+ 0 pwl\(([^)]*)\)", text, re.M).group(1).split()
+    values = np.array(body, dtype=float).reshape(-1, 2)
+    return values[:, 0], values[:, 1]
+
+
+def test_transmitter_levels_follow_the_bits():
+    bits = np.array([1, 0, 0, 1, 1, 1, 0, 1], dtype=np.uint8)
+    text = lane.transmitter(bits)
+    time_p, level_p = pwl_points(text, "vtxp")
+    time_n, level_n = pwl_points(text, "vtxn")
+    assert np.all(np.diff(time_p) > 0)
+    assert np.array_equal(time_p, time_n) and np.allclose(level_n, -level_p)
+    assert np.interp(lane.TX_START / 2, time_p, level_p) == 0.0
+    centres = lane.TX_START + (np.arange(len(bits)) + 0.5) * lane.UI
+    expected = np.where(bits == 1, lane.TX_SWING, -lane.TX_SWING)
+    assert np.allclose(np.interp(centres, time_p, level_p), expected)
+    # a 40 ps 20-80 % edge is a 66.7 ps linear ramp from the bit boundary
+    start = lane.TX_START + lane.UI
+    assert np.interp(start + 0.2 * lane.TX_EDGE, time_p, level_p) == pytest.approx(0.4 - 0.2 * 0.8, abs=1e-3)
+
+
+def test_bits_of_is_lsb_first():
+    assert lane.bits_of(6, 5) == [0, 1, 1, 0, 0]
+    assert lane.bits_of(31, 5) == [1, 1, 1, 1, 1]
+
+
+def test_choose_codes_takes_the_widest_eye_and_nearest_tap():
+    frequency = np.arange(1, 401) * lane.AC_STEP
+    delay = np.exp(-2j * np.pi * frequency * 5e-9)
+    slow = 0.5 * delay / (1 + 2j * np.pi * frequency * 400e-12)
+    fast = 0.5 * delay / (1 + 2j * np.pi * frequency * 100e-12)
+    taps = np.arange(32) * 4.84e-3
+    boost, tap, cursor, eye = lane.choose_codes({0: (frequency, slow), 1: (frequency, fast)}, taps)
+    assert boost == 1
+    _, _, h0, h1 = lane.pulse.dfe_eye(*lane.pulse.pulse_response(frequency, fast, lane.UI, lane.TX_EDGE,
+                                                                 2 * lane.TX_SWING), lane.UI)
+    assert tap == int(np.argmin(np.abs(taps - h1)))
+    assert 5e-9 < cursor < 5e-9 + 2 * lane.UI
+    boost, *_ = lane.choose_codes({0: (frequency, fast), 1: (frequency, slow)}, taps)
+    assert boost == 0
+
+
+def test_missing_environment_fails(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    with pytest.raises(lane.BenchError):
+        lane.Corner()
