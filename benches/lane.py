@@ -132,16 +132,11 @@ def code_lines(prefix, width, vdd):
     return lines
 
 
-def replica_code(corner):
-    """Termination code from a replica sweep: the code whose RCAL voltage is nearest the reference."""
+def code_sweep(corner, name, circuit, probes):
+    """Operating point at every 5-bit code on pins c0..c4; one row of probe values a code."""
     body = "\n".join([
-        supplies(corner),
-        "xreplica vdd_term rcal c0 c1 c2 c3 c4 en vss term_replica",
-        "xref vref en vdd_term vss cal_ref",
-        f"rpin rcal 0 {corner.rpin}",
-        "cw_rcal rcal 0 20f",
-        "vss vss 0 0",
-        f"ven en 0 {corner.vdd}",
+        supplies(corner), "vss vss 0 0", f"ven en 0 {corner.vdd}",
+        *circuit,
         *[f"vc{k} c{k} 0 0" for k in range(5)],
         ".control",
         "set num_threads=1",
@@ -149,50 +144,39 @@ def replica_code(corner):
         "while code < 32",
         *code_lines("vc", 5, corner.vdd),
         "  op",
-        "  echo \"sweep $&code $&v(rcal) $&v(vref)\"",
+        f"  echo \"{name} $&code " + " ".join(f"$&{probe}" for probe in probes) + "\"",
         "  let code = code + 1",
         "end",
         ".endc"])
-    text = ngspice(corner.deck("replica", body))
-    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("sweep ")]
-    if len(rows) != 32:
-        raise BenchError(f"replica sweep gave {len(rows)} of 32 codes")
-    table = np.array(rows, dtype=float)
-    error = table[:, 1] - table[:, 2]
-    code = int(np.argmin(np.abs(error)))
-    return code, error
+    text = ngspice(corner.deck(name, body))
+    rows = [line.split()[1:] for line in text.splitlines() if line.startswith(f"{name} ")]
+    if len(rows) != 32 or any(len(row) != len(probes) + 1 for row in rows):
+        raise BenchError(f"the {name} sweep gave {len(rows)} of 32 codes")
+    return np.array(rows, dtype=float)[:, 1:]
+
+
+def replica_code(corner):
+    """Termination code from a replica sweep: the code whose RCAL voltage is nearest the reference."""
+    table = code_sweep(corner, "replica", [
+        "xreplica vdd_term rcal c0 c1 c2 c3 c4 en vss term_replica",
+        "xref vref en vdd_term vss cal_ref",
+        f"rpin rcal 0 {corner.rpin}",
+        "cw_rcal rcal 0 20f"], ["v(rcal)", "v(vref)"])
+    error = table[:, 0] - table[:, 1]
+    return int(np.argmin(np.abs(error))), error
 
 
 def tap_steps(corner):
-    """h1 of the tap DAC at every code, at this corner, loaded as in the lane."""
-    body = "\n".join([
-        supplies(corner),
-        "vss vss 0 0",
-        f"ven en 0 {corner.vdd}",
+    """h1 of the tap DAC at every code, at this corner."""
+    unused = ["ib_ctle", "ib_mon", "ib_sl0", "ib_sl1", "ib_sl2", "ib_sl3", "ib_sl4"]
+    table = code_sweep(corner, "tap", [
         "iref vdd_dac iref 100u",
         "xbias iref en ib_ctle ib_tap ib_mon ib_sl0 ib_sl1 ib_sl2 ib_sl3 ib_sl4 vdd_dac vss bias",
         "xtap c0 c1 c2 c3 c4 ib_tap thp thn vdd_dac vss tap_dac",
         "cw_thp thp 0 50f",
         "cw_thn thn 0 50f",
-        *[f"vc{k} c{k} 0 0" for k in range(5)],
-        *[f"rload{k} {node} 0 1g" for k, node in enumerate(["ib_ctle", "ib_mon", "ib_sl0", "ib_sl1",
-                                                             "ib_sl2", "ib_sl3", "ib_sl4"])],
-        ".control",
-        "set num_threads=1",
-        "let code = 0",
-        "while code < 32",
-        *code_lines("vc", 5, corner.vdd),
-        "  op",
-        "  echo \"tap $&code $&v(thp) $&v(thn)\"",
-        "  let code = code + 1",
-        "end",
-        ".endc"])
-    text = ngspice(corner.deck("tap", body))
-    rows = [line.split()[1:] for line in text.splitlines() if line.startswith("tap ")]
-    if len(rows) != 32:
-        raise BenchError(f"tap sweep gave {len(rows)} of 32 codes")
-    table = np.array(rows, dtype=float)
-    return table[:, 1] - table[:, 2]
+        *[f"rload_{node} {node} 0 1g" for node in unused]], ["v(thp)", "v(thn)"])
+    return table[:, 0] - table[:, 1]
 
 
 FRONT_PORTS = ("rxp rxn rcal iref term0 term1 term2 term3 term4 boost0 boost1 boost2 "

@@ -111,6 +111,7 @@ echo "ratio_err_worst_pct = $&worst"
 
 * input capacitance at the balance code and both ends
 set balance = "$&balance_code"
+set first = 1
 foreach c $balance 0 31
   let bit0 = $c - 2*floor($c/2)
   let bit1 = floor($c/2) - 2*floor($c/4)
@@ -130,6 +131,10 @@ foreach c $balance 0 31
   ac lin 1 1e9 1e9
   let cin_ff = imag(-i(vinp))/(2*pi*1e9)*1e15
   echo "input_cap_ff_code$c = $&cin_ff"
+  if $first > 0
+    echo "input_cap_ff_balance = $&cin_ff"
+    set first = 0
+  end
   setplot $store
 end
 .endc
