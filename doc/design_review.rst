@@ -91,7 +91,7 @@ Second review of the plan
    * - S1
      - The monitor slicer fed its deserialiser straight, while the even data waited in ``dfe_sel`` for the odd decision. ``mon[i]`` then belonged to the even bit after ``data[2i]``, about half the samples disagreed at every code and the scan found no edge.
      - serious
-     - ``dfe_sel`` takes the monitor's ``mp`` through exactly the even path's stages (latch on ``ck0`` high, flip-flop on ``ck180``, flip-flop on ``ck0``) and gives ``dm``. ``de``, ``do`` and ``dm`` leave on the same ``ck0`` edge.
+     - ``dfe_sel`` takes the monitor's ``mp`` through exactly the even path's stages (a latch transparent on ``ck0`` high, a slave latch on ``ck180`` that makes it a flip-flop, then a flip-flop on ``ck0``) and gives ``dm``. ``de``, ``do`` and ``dm`` leave on the same ``ck0`` edge.
      - Row ``monitor_alignment``: the lane bench compares ``mon[i]`` with ``data[2i]`` where the bit before is 1 (monitor at +h1), and no bit may disagree.
    * - S2
      - The trim search by ``alterparam`` calls ``reset``, which can draw the kit's mismatch again at every code, so a search over 32 different slicers reports a small residual although the trim corrected nothing.
@@ -132,4 +132,4 @@ The fix to S1 changed ``dfe_sel`` and the interface to the logic, so it was revi
      - The 800 ps budget for 1 GHz stages does not cover the half-cycle paths (``ck180`` flip-flop to ``ck0`` flip-flop, shift to load in ``deser``, falling ``ck0`` to ``clk_word``), which have about 470 ps with 48% duty and 10 ps skew.
      - minor
      - Each half-cycle stage must have clock-to-q plus setup ≤ 400 ps at ss, and falling ``ck0`` to ``clk_word`` at the load pins ≤ 0.4 ns.
-     - ``dfe_sel``, ``deser`` and ``clk_div`` benches at tt. Not covered yet at ss.
+     - Not covered yet: no bench measures the half-cycle stages against 400 ps. The lane and the ``dfe_sel`` and ``deser`` rows pass at every corner.

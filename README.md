@@ -12,22 +12,30 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-First lane, typical corner (tt, 1.8 V, 27 °C). Every block is a transistor schematic with estimated wire loads; nothing is drawn or extracted yet, and no other corner has been designed for.
+First lane, from `make test` (`signoff run signoff/lane.toml`, bench `lane`) on a clean clone. Every block is a transistor schematic with junction areas and estimated wire loads; nothing is drawn or extracted yet. The blocks were sized at tt, and ss and ff are run as they stand.
 
-| Figure | Value | Source | Run |
-|---|---|---|---|
-| PRBS7 errors through pads and channel | LANE_ERRORS | schematic, transistors | `signoff run signoff/lane.toml`, bench `lane`, tt |
-| Bits compared after settling | LANE_BITS | schematic, transistors | same run |
-| Energy per bit (CTLE, slicers, DFE selection, deserialisers, DACs and bias, clocks) | LANE_ENERGY pJ/bit | schematic, transistors | same run |
-| Sampling margin at the slicer input, worse side, DFE-conditioned | LANE_MARGIN mV | schematic, transistors, noise-free | same run |
-| CPU time of the whole-lane transient | LANE_CPU s | | same run |
-| Channel loss at 1 GHz | 14.0 dB | model and its ngspice ladder | `make unit` (tests/test_channel.py) |
+| Figure | tt | ss | ff | Source |
+|---|---|---|---|---|
+| PRBS7 errors through pads and channel | 0 | 0 | 0 | schematic, transistors |
+| Bits compared after settling | 152 | 152 | 152 | schematic, transistors |
+| Energy per bit (CTLE, slicers, DFE selection, deserialisers, DACs and bias, clocks) | 5.27 pJ | 4.73 pJ | 5.87 pJ | schematic, transistors |
+| Sampling margin at the slicer input, worse side, DFE-conditioned, noise-free | 338 mV | 352 mV | 286 mV | schematic, transistors |
+| Monitor bits against their data bits (previous bit 1) | 0 of 37 wrong | 0 of 37 wrong | 0 of 37 wrong | schematic, transistors |
+| Codes: termination, CTLE boost, DFE tap | 15, 3, 0 | 28, 2, 9 | 4, 4, 0 | script procedure |
+| CPU time of the whole-lane transient | 1038 s | 842 s | 1123 s | three corners side by side on 8 cores |
+| Channel loss at 1 GHz | 14.0 dB | | | model and its ngspice ladder, `tests/test_channel.py` |
+
+Note that the specification's PRBS rows ask for the extracted termination, which is not drawn yet, so they are met here on the schematic only. The lane costs 14 to 19 CPU minutes a corner against the 6 budgeted for it (Receiver lane architecture, Budgets), and `make test` takes about 21 minutes on 8 cores.
 
 The codes in that run come from a script procedure in `benches/lane.py`, not yet from the logic: the termination code from a replica sweep at the corner, and the CTLE boost and DFE tap from an AC run of the channel and front end and the pulse response it gives (`model/pulse.py`). Block figures are in [the datasheet](doc/datasheet.md).
 
 ![Channel loss](doc/figures/channel_loss.png)
 
+Channel insertion loss, ladder against the continuous line, drawn by `doc/plot_channel.py` from `model/channel.py`.
+
 ![Eye at the slicer input](doc/figures/eye_tt.png)
+
+Eye at the slicer input at tt, from the lane bench's tt run in `make test` above, drawn by `doc/plot_eye.py` from that run's folder (`build/signoff/lane/spec/lane/tt`).
 
 ## Running it
 

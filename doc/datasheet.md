@@ -31,7 +31,7 @@ The lane's own figures at tt (errors, bits compared, energy per bit, sampling ma
 | Reference error, current on, current off | −0.14 mV, 25 µA, under 1 nA | cal_ref |
 | Comparator decision at ±2 mV, both swap states | correct | cal_cmp |
 
-The legs add far more capacitance than the plan's 30 fF, because each switched-off branch leaves its switch's drain capacitance behind its resistor (see `doc/failures/rx_term-off-branch-capacitance.md`).
+The legs add far more capacitance than the 30 fF budgeted for them in the architecture (Receiver lane architecture, Blocks), because each switched-off branch leaves its switch's drain capacitance behind its resistor (see `doc/failures/rx_term-off-branch-capacitance.md`).
 
 ## CTLE
 
