@@ -61,6 +61,8 @@ let setup = 1
 let hold = 1
 let w = 0
 let j = 0
+let missing = 0
+let moves = 0
 
 run
 let half = v(vdd)[0]/2
@@ -71,6 +73,12 @@ while k < nwords
   let j = k + 1
   meas tran rise_at when v(clk_word)=half rise=$&j
   let word_time[k] = rise_at
+  * a failed measure keeps its old value, so a repeated edge time means a missing edge
+  if k gt 0
+    if word_time[k] le word_time[k - 1]
+      let missing = missing + 1
+    end
+  end
   let k = k + 1
 end
 
@@ -91,7 +99,9 @@ while k < nwords
   end
   let k = k + 1
 end
+let errors = errors + 8*missing
 echo "words = $&words"
+echo "missing_edges = $&missing"
 echo "errors = $&errors"
 
 * setup and hold of q around each rising clk_word
@@ -108,14 +118,19 @@ while k < nwords - 1
       let cross_at = word_time[k] + mean(level eq level[0])*n*tstep
       let setup = min(setup, word_time[k + 1] - cross_at)
       let hold = min(hold, cross_at - word_time[k])
+      let moves = moves + 1
     end
   end
   let k = k + 1
 end
-let q_setup_ps = setup*1e12
-let q_hold_ps = hold*1e12
-echo "q_setup_ps = $&q_setup_ps"
-echo "q_hold_ps = $&q_hold_ps"
+* with no output transition there is nothing to time, and no figure is printed
+echo "q_moves = $&moves"
+if moves gt 0
+  let q_setup_ps = setup*1e12
+  let q_hold_ps = hold*1e12
+  echo "q_setup_ps = $&q_setup_ps"
+  echo "q_hold_ps = $&q_hold_ps"
+end
 .endc
 
 .end

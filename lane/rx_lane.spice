@@ -20,9 +20,20 @@ xcmp rcal vref cmp_swap cmp_clk cmp_q vdd_term vss cal_cmp
 cw_rxp rxp vss 15f
 cw_rxn rxn vss 15f
 cw_rcal rcal vss 20f
+cw_vcm vcm vss 10f
+cw_vref vref vss 5f
 
 * bias
 xbias iref en ib_ctle ib_tap ib_mon ib_sl0 ib_sl1 ib_sl2 ib_sl3 ib_sl4 vdd_dac vss bias
+cw_iref iref vss 5f
+cw_ib_ctle ib_ctle vss 5f
+cw_ib_tap ib_tap vss 5f
+cw_ib_mon ib_mon vss 5f
+cw_ib_sl0 ib_sl0 vss 5f
+cw_ib_sl1 ib_sl1 vss 5f
+cw_ib_sl2 ib_sl2 vss 5f
+cw_ib_sl3 ib_sl3 vss 5f
+cw_ib_sl4 ib_sl4 vss 5f
 
 * CTLE, its route to the five slicers
 xctle rxp rxn vcm cal outp outn boost0 boost1 boost2 ib_ctle en vdd_ctle vss ctle
@@ -58,6 +69,10 @@ xfront rxp rxn rcal iref term0 term1 term2 term3 term4 boost0 boost1 boost2
 * clocks
 xclk ckin0 ckin180 ck0 ck180 vdd_clk vss clk_buf
 xdiv ck0 rst ck500 clk_word vdd_deser vss clk_div
+cw_ck0 ck0 vss 50f
+cw_ck180 ck180 vss 50f
+cw_ck500 ck500 vss 20f
+cw_clk_word clk_word vss 50f
 
 * slicers: E+ and O+ take the tap straight, E- and O- swapped
 xsep outp outn thp thn ck0 trep0 trep1 trep2 trep3 trep4 ib_sl0 qep qbep vdd_slicer vss slicer
