@@ -18,14 +18,14 @@ First lane, from `make test` (`signoff run signoff/lane.toml`, bench `lane`) on 
 |---|---|---|---|---|
 | PRBS7 errors through pads and channel | 0 | 0 | 0 | schematic, transistors |
 | Bits compared after settling | 152 | 152 | 152 | schematic, transistors |
-| Energy per bit (CTLE, slicers, DFE selection, deserialisers, DACs and bias, clocks) | 5.27 pJ | 4.73 pJ | 5.87 pJ | schematic, transistors |
-| Sampling margin at the slicer input, worse side, DFE-conditioned, noise-free | 338 mV | 352 mV | 286 mV | schematic, transistors |
+| Energy per bit (CTLE, slicers, DFE selection, deserialisers, DACs and bias, clocks) | 5.46 pJ | 4.90 pJ | 6.08 pJ | schematic, transistors |
+| Sampling margin at the slicer input, worse side, DFE-conditioned, noise-free | 339 mV | 358 mV | 285 mV | schematic, transistors |
 | Monitor bits against their data bits (previous bit 1) | 0 of 37 wrong | 0 of 37 wrong | 0 of 37 wrong | schematic, transistors |
 | Codes: termination, CTLE boost, DFE tap | 15, 3, 0 | 28, 2, 9 | 4, 4, 0 | script procedure |
-| CPU time of the whole-lane transient | 1038 s | 842 s | 1123 s | three corners side by side on 8 cores |
+| CPU time of the whole-lane transient | 926 s | 883 s | 919 s | three corners side by side on 8 cores |
 | Channel loss at 1 GHz | 14.0 dB | | | model and its ngspice ladder, `tests/test_channel.py` |
 
-Note that the specification's PRBS rows ask for the extracted termination, which is not drawn yet, so they are met here on the schematic only. The lane costs 14 to 19 CPU minutes a corner against the 6 budgeted for it (Receiver lane architecture, Budgets), and `make test` takes about 21 minutes on 8 cores.
+Note that the specification's PRBS rows ask for the extracted termination, which is not drawn yet, so they are met here on the schematic only. The lane costs about 15 CPU minutes a corner against the 6 budgeted for it (Receiver lane architecture, Budgets), and `make test` takes about 17 minutes on 8 cores.
 
 The codes in that run come from a script procedure in `benches/lane.py`, not yet from the logic: the termination code from a replica sweep at the corner, and the CTLE boost and DFE tap from an AC run of the channel and front end and the pulse response it gives (`model/pulse.py`). Block figures are in [the datasheet](doc/datasheet.md).
 

@@ -25,7 +25,7 @@ Five slicers hang on the CTLE output. Each is a StrongARM with an input pair and
 3. A short run of the whole lane measures the clock buffers' insertion delay, and the bench clocks are then placed so that the slicers sample at the predicted cursor time (eye centre).
 4. The whole lane runs on transistors with PRBS7 from the far end: two PWL legs of ±0.4 V behind 50 Ω with 40 ps edges, through the channel and 100 nF board capacitors. The far end idles at its mid level until 2 ns, so the operating point charges the board capacitors to their mean. After 16 bits of settling, 19 words (152 bits) are read on the rising `clk_word` and aligned with PRBS7. The CTLE output is sampled at every slicer clock edge for the DFE-conditioned margin, with the tap DAC's own h1 as the threshold, and the supplies of the counted blocks give the energy.
 
-The whole-lane transient runs with gear integration and a 20 ps maximum step. Trapezoidal integration rang on the clock edges and tripled the Newton iterations. A lane run costs 14 to 19 CPU minutes a corner when three corners run side by side, against the 6 minutes budgeted for it in the architecture (Receiver lane architecture, Budgets). Most of it is the circuit itself (about 4 CPU seconds a simulated ns), and the channel ladder adds a little more.
+The whole-lane transient runs with gear integration and a 20 ps maximum step. Trapezoidal integration rang on the clock edges and tripled the Newton iterations. A lane run costs about 15 CPU minutes a corner when three corners run side by side, against the 6 minutes budgeted for it in the architecture (Receiver lane architecture, Budgets). Most of it is the circuit itself (about 4 CPU seconds a simulated ns), and the channel ladder adds a little more.
 
 ## Channel
 
