@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import lanemeasure as measure  # noqa: E402
+from benches.corner import BenchError, Corner, env, ngspice  # noqa: E402,F401
 from model import pulse  # noqa: E402
 
 UI = 500e-12
@@ -36,57 +37,8 @@ CTLE_BOOST_CODES = range(8)
 MONITOR_MID = 64
 
 
-class BenchError(RuntimeError):
-    pass
-
-
-def env(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; run this bench through signoff")
-    return value
-
-
 def bits_of(code, width):
     return [(code >> k) & 1 for k in range(width)]
-
-
-def ngspice(deck_path):
-    log = deck_path.with_suffix(".log")
-    result = subprocess.run(["ngspice", "-b", "-o", str(log), str(deck_path)],
-                            cwd=deck_path.parent, capture_output=True, text=True)
-    text = log.read_text(errors="replace") if log.exists() else ""
-    bad = [line for line in text.splitlines()
-           if line.lower().startswith(("error", "fatal")) or "simulation(s) aborted" in line.lower()
-           or "timestep too small" in line.lower()]
-    if result.returncode != 0 or bad:
-        raise BenchError(f"ngspice failed on {deck_path.name}: {bad[:3] or result.stderr[-400:]}")
-    return text
-
-
-class Corner:
-    def __init__(self):
-        self.header = env("SIGNOFF_HEADER")
-        self.netlist = env("SIGNOFF_NETLIST")
-        self.folder = Path(env("SIGNOFF_DIR"))
-        self.name = env("SIGNOFF_CORNER")
-        self.vdd = float(env("SIGNOFF_VDD"))
-        self.rpin = float(env("SIGNOFF_RPIN"))
-        # the kit's models need HSPICE compatibility; ngspice reads this from the run folder
-        (self.folder / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-
-    def deck(self, name, body, includes=()):
-        lines = [f"* lane bench {name} at {self.name}",
-                 f".include {self.header}",
-                 f".include {self.netlist}"]
-        lines += [f".include {path}" for path in includes]
-        lines += [body, ".end", ""]
-        path = self.folder / f"{name}.sp"
-        path.write_text("\n".join(lines))
-        return path
-
-    def level(self, bit):
-        return self.vdd if bit else 0.0
 
 
 def static_sources(corner, pins):
@@ -390,8 +342,18 @@ def monitor_check(words, monitor):
     return mismatches, compared
 
 
-def main():
+def run_model(corner):
+    """Block runs at the corner, then the logic trained on the link model."""
+    from benches import blocks
+    params = blocks.measure(corner)
+    (corner.folder / "blocks.json").write_text(json.dumps(params, indent=1))
+    raise BenchError("the training on the model is not built yet")
+
+
+def main(mode):
     corner = Corner()
+    if mode == "model":
+        return run_model(corner)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     subprocess.run([sys.executable, str(ROOT / "lane" / "make_channel.py"), str(corner.folder / "channel.spice")],
                    check=True)
@@ -468,8 +430,11 @@ def main():
 
 
 if __name__ == "__main__":
+    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
+        print("usage: lane.py model|lane", file=sys.stderr)
+        sys.exit(2)
     try:
-        main()
+        main(sys.argv[1])
     except (BenchError, subprocess.CalledProcessError, ValueError, OSError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         sys.exit(1)
