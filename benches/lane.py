@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Lane bench: codes at the corner, the front end's eye, then the whole lane on transistors."""
 import json
-import os
 import resource
 import subprocess
 import sys
@@ -13,7 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches import lanemeasure as measure  # noqa: E402
-from benches.corner import BenchError, Corner, env, ngspice  # noqa: E402,F401
+from benches.corner import BenchError, Corner, ngspice  # noqa: E402
 from model import pulse  # noqa: E402
 
 UI = 500e-12
@@ -158,7 +157,7 @@ def mission_pins(codes):
         pins[f"boost{k}"] = bit
     for k, bit in enumerate(bits_of(codes["tap"], 5)):
         pins[f"tap{k}"] = bit
-    for k, bit in enumerate(bits_of(MONITOR_MID, 7)):
+    for k, bit in enumerate(bits_of(codes.get("mon_zero", MONITOR_MID), 7)):
         pins[f"mon{k}"] = bit
     pins.update(h1sign=1, cal=0, en=1, cal_en=0, cmp_swap=0, cmp_clk=0)
     return pins
@@ -166,8 +165,9 @@ def mission_pins(codes):
 
 def lane_pins(codes):
     pins = mission_pins(codes)
+    trims = codes.get("trims", {})
     for slicer in SLICERS:
-        for k, bit in enumerate(bits_of(TRIM_MID, 5)):
+        for k, bit in enumerate(bits_of(trims.get(slicer, TRIM_MID), 5)):
             pins[f"tr{slicer}{k}"] = bit
     pins.update(force0=0, force1=0)
     return pins
@@ -342,32 +342,72 @@ def monitor_check(words, monitor):
     return mismatches, compared
 
 
-def run_model(corner):
-    """Block runs at the corner, then the logic trained on the link model."""
+TRAIN_SEED = 1
+
+
+def codes_of(training):
+    """Every code the logic loaded, as the lane's pins take them."""
+    return dict(term=training["term"], boost=training["boost"], tap=training["tap"],
+                trims=dict(training["trims"]), mon_zero=training["mon_zero"])
+
+
+def train_on_model(corner):
+    """Block runs at the corner, then the real logic trained on the link model under cocotb."""
     from benches import blocks
+    from tb import train as training_runner
+
     params = blocks.measure(corner)
     (corner.folder / "blocks.json").write_text(json.dumps(params, indent=1))
-    raise BenchError("the training on the model is not built yet")
+    training = training_runner.train(params, corner.folder / "training", seed=TRAIN_SEED)
+    (corner.folder / "training.json").write_text(json.dumps(training, indent=1, default=float))
+    return params, training
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {int(value)}")
+
+
+def training_figures(training):
+    codes = codes_of(training)
+    figures = dict(term_code=codes["term"], boost_code=codes["boost"], tap_code=codes["tap"],
+                   monitor_zero_code=codes["mon_zero"])
+    figures.update({f"trim_{name}_code": code for name, code in codes["trims"].items()})
+    return figures
+
+
+def run_model(corner):
+    from model import link
+
+    params, training = train_on_model(corner)
+    scan = link.scan_margin(params, training)
+    estimate = link.ber_margin(params, codes_of(training), seed=TRAIN_SEED)
+    figures = dict(margin_mv=scan["margin_v"] * 1e3)
+    figures.update({f"scan_{side}_mv": value * 1e3 for side, value in scan["sides"].items()})
+    figures.update(edges_not_found=sum(bool(flag) for flag in training["scan"]["not_found"].values()),
+                   ber_margin_mv=estimate["margin_v"] * 1e3,
+                   ber_noise_rms_mv=estimate["noise_rms_v"] * 1e3,
+                   ber_jitter_rms_ps=estimate["jitter_rms_s"] * 1e12,
+                   ber_bits=estimate["bits"])
+    figures.update(training_figures(training))
+    print_figures(figures)
 
 
 def main(mode):
     corner = Corner()
-    if mode == "model":
-        return run_model(corner)
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     subprocess.run([sys.executable, str(ROOT / "lane" / "make_channel.py"), str(corner.folder / "channel.spice")],
                    check=True)
+    if mode == "model":
+        return run_model(corner)
+    from model import link
 
-    term, replica_error = replica_code(corner)
-    taps = tap_steps(corner)
-    print(f"replica error at code {term}: {replica_error[term] * 1e3:.1f} mV", file=sys.stderr)
-
-    sent = measure.prbs7(400)
-
-    # codes and eye centre from the front end's response
-    boost, tap, cursor, predicted_eye = choose_codes(front_response(corner, term), taps)
+    # codes the logic loaded on the model, and the model's eye centre
+    params, training = train_on_model(corner)
+    codes = codes_of(training)
+    cursor = link.cursor_time(params, codes["boost"])
     centre = TX_START + cursor
-    codes = dict(term=term, boost=boost, tap=tap)
+    sent = measure.prbs7(400)
 
     # clocks at eye centre: the internal ck0 rises on the centre of even bits
     insertion = clock_delay(corner, codes, sent)
@@ -393,6 +433,11 @@ def main(mode):
                                            instants)))
     margin, upper, lower = measure.dfe_margin(measure.sample(time, diff, instants), sent[index], h1_lane)
     placement = float(np.mean(instants - centre - index * UI))
+
+    # the model on the same codes, bits and phase, noise and jitter off
+    model_margin, model_upper, model_lower = link.sampling_margin(params, codes, sent, index,
+                                                                  phase_offset_s=placement)
+    agreement = measure.agreement_pct(model_margin, margin)
     last = index[-1] - 1
     best_phase, best_margin, _ = measure.eye_centre(time, diff, sent[SETTLE_BITS:last],
                                                     centre + (SETTLE_BITS - 0.5) * UI, UI, 50)
@@ -415,18 +460,19 @@ def main(mode):
     figures = dict(errors=errors, bits=compared,
                    energy_pj_per_bit=measure.energy_pj_per_bit(counted, 1 / UI),
                    sampling_margin_mv=margin * 1e3, upper_margin_mv=upper * 1e3, lower_margin_mv=lower * 1e3,
-                   h1_mv=h1_lane * 1e3, term_code=term, boost_code=boost, tap_code=tap,
-                   predicted_eye_mv=predicted_eye * 1e3, clock_insertion_ps=insertion * 1e12,
+                   h1_mv=h1_lane * 1e3, model_margin_mv=model_margin * 1e3,
+                   model_upper_margin_mv=model_upper * 1e3, model_lower_margin_mv=model_lower * 1e3,
+                   margin_agreement_pct=agreement, clock_insertion_ps=insertion * 1e12,
                    clock_offset_ps=placement * 1e12, best_offset_ps=(best_phase - UI / 2) * 1e12,
                    best_margin_mv=best_margin * 1e3,
                    monitor_mismatches=mismatches, monitor_compared=monitor_compared,
                    lane_cpu_s=lane_cpu, bench_cpu_s=total_cpu)
     figures.update({f"power_{net}_mw": value * 1e3 for net, value in power.items()})
+    figures.update(training_figures(training))
     summary = dict(corner=corner.name, centre_s=centre, ui_s=UI, settled_s=float(settled), stop_s=stop,
                    sampling_offset_s=placement, waveform="lane.txt", figures=figures)
     (corner.folder / "lane_summary.json").write_text(json.dumps(summary, indent=1, default=float))
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -164,3 +164,12 @@ def eye_centre(time, wave, bits, t0, ui, steps):
         if best is None or margin > best[1]:
             best = (phase, margin, float(h1))
     return best
+
+
+def agreement_pct(model, transistors):
+    """Difference of the model's margin from the transistors', as a share of the transistors'."""
+    if not (math.isfinite(model) and math.isfinite(transistors)):
+        raise ValueError("non-finite margin")
+    if transistors <= 0:
+        raise ValueError("the transistors' margin must be positive to compare against")
+    return abs(model - transistors) / transistors * 100

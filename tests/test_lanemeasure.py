@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lanemeasure import (align, dfe_margin, energy_pj_per_bit, eye_centre, prbs7, read_wrdata,
+from lanemeasure import (agreement_pct, align, dfe_margin, energy_pj_per_bit, eye_centre, prbs7, read_wrdata,
                          sample)
 
 
@@ -202,3 +202,17 @@ def test_eye_centre_outside_record():
     time = np.linspace(0.0, 10e-9, 101)
     with pytest.raises(ValueError):
         eye_centre(time, np.sin(time * 1e9), prbs7(40), 0.0, 500e-12, 8)
+
+
+def test_agreement_is_a_share_of_the_transistors_margin():
+    assert agreement_pct(0.24, 0.30) == pytest.approx(20.0)
+    assert agreement_pct(0.36, 0.30) == pytest.approx(20.0)
+    # the reference is the transistors' margin, not the model's
+    assert agreement_pct(0.30, 0.24) == pytest.approx(25.0)
+
+
+def test_agreement_refuses_a_closed_or_garbled_eye():
+    with pytest.raises(ValueError):
+        agreement_pct(0.1, -0.05)
+    with pytest.raises(ValueError):
+        agreement_pct(float("nan"), 0.3)
