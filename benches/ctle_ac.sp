@@ -28,7 +28,19 @@ cpad_n padn 0 200f
 rleg_p padp vcm 50
 rleg_n padn vcm 50
 
-xdut padp padn vcm cal outp outn boost0 boost1 boost2 ib en vdd 0 ctle
+* input current sense, for the capacitance the CTLE adds at the pads
+vsense_p padp inp 0
+vsense_n padn inn 0
+
+xdut inp inn vcm cal outp outn boost0 boost1 boost2 ib en vdd 0 ctle
+
+* 100 fF to ground on each side of a like drive, a check on the capacitance arithmetic
+vref_p refp 0 dc 0 ac 0.25
+vref_n refn 0 dc 0 ac -0.25
+vsense_rp refp refcp 0
+vsense_rn refn refcn 0
+cref_p refcp 0 100f
+cref_n refcn 0 100f
 
 * five slicer inputs and their route on each output
 cslicers_p outp 0 100f
@@ -77,6 +89,18 @@ foreach code 0 1 2 3 4 5 6 7
   echo "peak_ghz_$code = $&peak_ghz"
   echo "peak_gain_db_$code = $&best"
   echo "bw_3db_ghz_$code = $&bw_ghz"
+
+  * differential input capacitance per pad, from the imaginary part of the sensed admittance
+  let yin = (i(vsense_p) - i(vsense_n)) / (v(padp) - v(padn))
+  let cin = imag(yin) / (2 * pi * frequency) * 1e15
+  meas ac cin_fF find cin at=1e9
+  echo "cin_1ghz_ff_$code = $&cin_fF"
+  if $code = 0
+    let yref = (i(vsense_rp) - i(vsense_rn)) / (v(refp) - v(refn))
+    let cref_ff = imag(yref) / (2 * pi * frequency) * 1e15
+    meas ac cref_1g find cref_ff at=1e9
+    echo "cin_check_ff = $&cref_1g"
+  end
   destroy all
 end
 .endc

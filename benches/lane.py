@@ -354,10 +354,10 @@ def codes_of(training):
 def train_on_model(corner):
     """Block runs at the corner, then the real logic trained on the link model under cocotb."""
     from benches import blocks
-    from tb import train as training_runner
 
     params = blocks.measure(corner)
     (corner.folder / "blocks.json").write_text(json.dumps(params, indent=1))
+    from tb import train as training_runner
     training = training_runner.train(params, corner.folder / "training", seed=TRAIN_SEED)
     (corner.folder / "training.json").write_text(json.dumps(training, indent=1, default=float))
     return params, training
@@ -377,9 +377,8 @@ def training_figures(training):
 
 
 def run_model(corner):
-    from model import link
-
     params, training = train_on_model(corner)
+    from model import link
     scan = link.scan_margin(params, training)
     estimate = link.ber_margin(params, codes_of(training), seed=TRAIN_SEED)
     figures = dict(margin_mv=scan["margin_v"] * 1e3)

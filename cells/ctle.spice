@@ -25,21 +25,69 @@ xtpp gp calb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.6
 xtn gn cal vcm vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16 $ gate tie
 xtnp gn calb vcm vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=4.64 as=4.64 pd=33.16 ps=33.16 $ gate tie
 
-* tail bias
-xben ib en nb vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drop at 20 uA
-xbd nb nb vss vss sky130_fd_pr__nfet_01v8_lvt w=9 l=0.5 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ 1:78 to each tail, 1.4 mA
+* bias from ib
+xben ib en nbias vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small drop at 20 uA
+xbd nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for matching in its mirrors
+xbnoff nbias enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsinka shrep nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA
+xsinkb shref nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 5 uA
+xsinkp pbias nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA
+xpd pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as its mirror xot
+xpoff pbias en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* output common-mode target, 0.68 of vdd
+* A poly ratio sets the target, so the output common mode follows the supply
+* (1.16 V at 1.71 V, 1.29 V at 1.89 V) and not the sheet resistance.
+xrvt vdd vref vss sky130_fd_pr__res_high_po w=0.69 l=80 $ 8 of 25 parts
+xrvb vref vbot vss sky130_fd_pr__res_high_po w=0.69 l=170 $ 17 of 25 parts, about 15 uA in all
+xrvsw vbot en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 6 mV drop, 2 mV on the target
+
+* replica half circuit at 1/16
+* It carries the tail current over the load's own poly, so the loop below sets the
+* tail current that puts the load drop at 0.32 of vdd at every corner.
+xrpair rep vcm srep vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ one finger of the pair
+xrtail srep nb vss vss sky130_fd_pr__nfet_01v8_lvt w=75 l=0.25 nf=3 ad=21.75 as=21.75 pd=101.16 ps=101.16 $ three fingers of a tail
+xrr1 vdd rr1 vss sky130_fd_pr__res_high_po w=5.73 l=6.18 $ sixteen load units in series
+xrr2 rr1 rr2 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr3 rr2 rr3 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr4 rr3 rr4 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr5 rr4 rr5 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr6 rr5 rr6 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr7 rr6 rr7 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr8 rr7 rr8 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr9 rr8 rr9 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr10 rr9 rr10 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr11 rr10 rr11 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr12 rr11 rr12 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr13 rr12 rr13 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr14 rr13 rr14 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr15 rr14 rr15 vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+xrr16 rr15 rep vss sky130_fd_pr__res_high_po w=5.73 l=6.18
+
+* loop amplifier
+* The pfet pair works behind nfet followers so that its output reaches the tail gate,
+* which sits near 0.5 V at ss; an nfet pair fed at 1.2 V could not pull that low.
+* The tail gates (2.7 pF) are the only compensation.
+xfa vdd rep shrep vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ long for a low Vgs offset
+xfb vdd vref shref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ as xfa
+xot otail pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 10 uA
+xoa om shrep otail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ near weak inversion for gm
+xob nb shref otail vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16 $ as xoa
+xom om om vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror load
+xon nb om vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ as xom
 xboff nb enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the tails off when en is low
 
 * split tail
-xtailp sp nb vss vss sky130_fd_pr__nfet_01v8_lvt w=700 l=0.5 nf=28 ad=203 as=203 pd=758.7 ps=758.7 $ wide so Vdsat stays near 90 mV
-xtailn sn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=700 l=0.5 nf=28 ad=203 as=203 pd=758.7 ps=758.7 $ as xtailp
+* Short and wide for a low Vdsat (76 mV at ss) and little drain capacitance on the sources.
+xtailp sp nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1200 l=0.25 nf=48 ad=348 as=348 pd=1264.5 ps=1264.5 $ 48 fingers of 25 um
+xtailn sn nb vss vss sky130_fd_pr__nfet_01v8_lvt w=1200 l=0.25 nf=48 ad=348 as=348 pd=1264.5 ps=1264.5 $ as xtailp
 
 * input pair
 xinp outn gp sp vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=27.84 as=27.84 pd=113.22 ps=113.22 $ wide so the sources sit above 0.2 V
 xinn outp gn sn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=27.84 as=27.84 pd=113.22 ps=113.22 $ as xinp
 
 * loads
-xrlp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=6.18 $ 415 ohm puts the output CM near 1.2 V; wide for 1.4 mA
+xrlp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=6.18 $ 415 ohm, 1.37 mA at tt; wide for the current
 xrln vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=6.18 $ as xrlp
 
 * degeneration resistors, 160 ohm unit
@@ -78,6 +126,31 @@ cw_sn sn vss 10f
 cw_outp outp vss 4f
 cw_outn outn vss 4f
 cw_nb nb vss 10f
+cw_nbias nbias vss 5f
+cw_pbias pbias vss 5f
+cw_vref vref vss 5f
+cw_vbot vbot vss 2f
+cw_rep rep vss 5f
+cw_srep srep vss 2f
+cw_shrep shrep vss 2f
+cw_shref shref vss 2f
+cw_otail otail vss 2f
+cw_om om vss 2f
+cw_rr1 rr1 vss 2f
+cw_rr2 rr2 vss 2f
+cw_rr3 rr3 vss 2f
+cw_rr4 rr4 vss 2f
+cw_rr5 rr5 vss 2f
+cw_rr6 rr6 vss 2f
+cw_rr7 rr7 vss 2f
+cw_rr8 rr8 vss 2f
+cw_rr9 rr9 vss 2f
+cw_rr10 rr10 vss 2f
+cw_rr11 rr11 vss 2f
+cw_rr12 rr12 vss 2f
+cw_rr13 rr13 vss 2f
+cw_rr14 rr14 vss 2f
+cw_rr15 rr15 vss 2f
 cw_r1 r1 vss 3f
 cw_r2 r2 vss 3f
 cw_r3 r3 vss 3f
