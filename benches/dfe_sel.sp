@@ -144,7 +144,9 @@ echo "errors = $&errors"
 
 * loop timing
 * Bisect the even launch between 150 ps (must pass) and 650 ps (must fail) over
-* every bit of the pattern, reading the even latch while ck0 is low.
+* every bit of the pattern. A launch counts as taken only when the retimed de and do
+* are right, because a decision latch that is still resolving can read right on its own
+* node and still miss its slave.
 let lo = 150e-12
 let hi = 650e-12
 let iter = 0
@@ -161,12 +163,14 @@ while iter < 10
   alterparam launch_even = $&mid
   reset
   run
-  linearize v(xdut.de_l)
+  linearize v(de) v(do)
   let wrong = 0
   let k = 0
   while k < nbits
-    let i1 = floor((first + k*1e-9 + 0.9e-9)/tstep + 0.5)
-    let wrong = wrong + abs((v(xdut.de_l)[i1] gt half) - exp_even[k])
+    let i1 = floor((first + k*1e-9 + 1.4e-9)/tstep + 0.5)
+    let i2 = floor((first + k*1e-9 + 2.0e-9)/tstep + 0.5)
+    let wrong = wrong + abs((v(de)[i1] gt half) - exp_even[k]) + abs((v(de)[i2] gt half) - exp_even[k])
+    let wrong = wrong + abs((v(do)[i1] gt half) - exp_odd[k]) + abs((v(do)[i2] gt half) - exp_odd[k])
     let k = k + 1
   end
   if iter eq 0
@@ -191,8 +195,7 @@ echo "search_bracketed = $&pass"
 echo "latest_arrival_ps = $&latest_ps"
 echo "loop_path_ps = $&loop_path_ps"
 
-* the whole pattern through to the outputs, 5 ps inside the latest launch
-* (at the bracket itself the even latch resolves too slowly for its slave)
+* the whole pattern through to the outputs, the monitor too, 5 ps inside the latest launch
 let mid = lo - 5e-12
 alterparam launch_even = $&mid
 reset

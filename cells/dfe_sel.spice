@@ -1,7 +1,8 @@
 * dfe_sel: loop-unrolled one-tap DFE selection and retiming to ck0
 
 * ck180 is used as the complement of ck0 in every latch, so no local clock
-* inverters add skew between the two phases.
+* inverters add skew between the two phases. The decision latches take both from
+* two matched inverter pairs instead, which delay them alike.
 
 .subckt dfe_sel_inv a y vdd vss wn=0.42 wp=0.84
 Xn y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={wn*0.29} as={wn*0.29} pd={2*(wn+0.29)} ps={2*(wn+0.29)} nf=1
@@ -65,6 +66,18 @@ Xslave m c cb q sx vdd vss dfe_sel_latch
 
 .subckt dfe_sel ep en op on mp force0 force1 ck0 ck180 de do dm vdd vss
 
+* delayed clocks for the decision latches
+* The decision latches close about 170 ps after the falling ck0 or ck180 at ss, so a slicer
+* that resolves a 1 mV input late is still taken. Their slaves stay on ck0 and ck180, which
+* only adds to their hold time, and the outputs still change shortly after the rising ck0.
+Xck0_first ck0 ck0_mid vdd vss dfe_sel_inv wn=0.42 wp=0.84 $ small, sets most of the delay
+Xck0_second ck0_mid ck0_late vdd vss dfe_sel_inv wn=1.5 wp=3.0 $ three mux latches, about 25 fF
+Xck180_first ck180 ck180_mid vdd vss dfe_sel_inv wn=0.42 wp=0.84
+Xck180_second ck180_mid ck180_late vdd vss dfe_sel_inv wn=1.5 wp=3.0
+Xbalance vdd ck0_late vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ the monitor latch puts 4 um more gate on ck180_late
+cw_ck0_late ck0_late vss 3f
+cw_ck180_late ck180_late vss 3f
+
 * force decode
 Xforce1b force1 force1b vdd vss dfe_sel_inv wn=0.42 wp=0.84 $ static
 Xforce0b force0 force0b vdd vss dfe_sel_inv wn=0.42 wp=0.84 $ static
@@ -74,16 +87,16 @@ Xforce0b force0 force0b vdd vss dfe_sel_inv wn=0.42 wp=0.84 $ static
 * of do_l), so the loop sees one gate between a decision and the next mux.
 Xsel_even force1 force0b force1b do_x sel_even vdd vss dfe_sel_aoi22 wn=1.0 wp=2.0 $ drives a mux leg
 Xselb_even force1 force0 force1b do_l selb_even vdd vss dfe_sel_aoi22 wn=1.0 wp=2.0 $ drives a mux leg
-Xlatch_even sel_even ep selb_even en ck0 ck180 de_l de_x vdd vss dfe_sel_muxlatch
+Xlatch_even sel_even ep selb_even en ck0_late ck180_late de_l de_x vdd vss dfe_sel_muxlatch
 
 * odd decision, selected by the even latch
 Xsel_odd force1 force0b force1b de_x sel_odd vdd vss dfe_sel_aoi22 wn=1.0 wp=2.0
 Xselb_odd force1 force0 force1b de_l selb_odd vdd vss dfe_sel_aoi22 wn=1.0 wp=2.0
-Xlatch_odd sel_odd op selb_odd on ck180 ck0 do_l do_x vdd vss dfe_sel_muxlatch
+Xlatch_odd sel_odd op selb_odd on ck180_late ck0_late do_l do_x vdd vss dfe_sel_muxlatch
 
 * monitor, through the same stages as the even decision
 * The mux latch with one leg always on gives mp the load and the delay that ep sees.
-Xlatch_mon vdd mp vss vss ck0 ck180 dm_l dm_x vdd vss dfe_sel_muxlatch
+Xlatch_mon vdd mp vss vss ck0_late ck180_late dm_l dm_x vdd vss dfe_sel_muxlatch
 
 * retiming to ck0
 * The even, odd and monitor latches act as the masters of the first flops. A

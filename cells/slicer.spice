@@ -27,25 +27,26 @@ Xlpp lp ln vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.5
 Xlpn ln lp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ matches Xlpp
 
 * reset
-* At the start of reset the loser's latch nfet is still on and ties the winner's l node to its
-* integrating node. With 1 um pfets dip and din were still 20 mV apart at the next edge, which gave
-* 5 mV of offset and 5 mV of hysteresis. At 2 um both are under 2 mV.
-Xrlp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ settles within the 500 ps reset
-Xrln ln clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-Xrdp dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ precharges dip within the reset
-Xrdn din clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+* While dip and din recharge, the winner's l node is pushed above vdd through the gate of the
+* loser's latch nfet, and the loser's l node comes up from 0 V. With 1 um pfets the two were still
+* 15 mV apart at the next rising clock at ss, which gave 5.9 mV of hysteresis.
+Xrlp lp clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ lp and ln within 0.3 mV by the next edge at ss
+Xrln ln clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xrdp dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ halves the trim current's drop, which moves with the corner
+Xrdn din clk vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 
 * output buffers
 * Two inverters isolate lp and ln from q and qb. A latch output that drove the SR pull-up
-* directly saw the Miller kick of q and gave 11 mV of hysteresis.
-Xbpp lpb lp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xbpn lpb lp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-Xbnp lnb ln vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xbnn lnb ln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-Xdpp lpd lpb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xdpn lpd lpb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
-Xdnp lnd lnb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
-Xdnn lnd lnb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+* directly saw the Miller kick of q and gave 11 mV of hysteresis. Only the edge that follows a
+* falling l node is timed, so each inverter is skewed for it and resets slowly within the 500 ps.
+Xbpp lpb lp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ trips early on a falling lp
+Xbpn lpb lp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 nf=1 $ reset only, light on lp
+Xbnp lnb ln vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1
+Xbnn lnb ln vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58 nf=1
+Xdpp lpd lpb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 $ reset only
+Xdpn lpd lpb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1 $ turns the q pull-up on
+Xdnp lnd lnb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1
+Xdnn lnd lnb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 
 * SR latch
 Xqup q lpd vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ drives 15 fF
@@ -94,9 +95,11 @@ Xwxp sp vdd mx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 
 * trim cascodes
 * The cascodes keep the switch and sink capacitance off dip and din. Without them that
-* capacitance, not the current, set the trim and the step was not monotonic.
-Xcdp dip vcas sp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ minimum, least coupling into dip
-Xcdn din vcas sn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ matches Xcdp
+* capacitance, not the current, set the trim and the step was not monotonic. At minimum width
+* they starved the sinks at ss, where the range fell to -31/+27 mV. At 2 um the range followed
+* the reset pfets' resistance instead, from +-20 mV at ff to +-80 mV at ss.
+Xcdp dip vcas sp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ limits the trim current just enough at ss to even out the range
+Xcdn din vcas sn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ matches Xcdp
 
 * wire
 cw_tin tin vss 2f
