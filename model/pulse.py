@@ -9,11 +9,13 @@ def trapezoid_spectrum(frequency, width, edge, amplitude):
     return amplitude * shape * np.exp(-1j * np.pi * frequency * (width + edge))
 
 
-def pulse_response(frequency, response, width, edge, amplitude):
+def pulse_response(frequency, response, width, edge, amplitude, resolution=None):
     """Time and waveform of one pulse through a transfer function sampled on a uniform grid.
 
-    The grid must run df, 2 df, ... up to its top; DC is taken as the real part of the lowest point,
-    since every path here is AC-coupled far below df.
+    The grid must run df, 2 df, ... up to its top. DC is taken from the lowest point, since every
+    path here is AC-coupled far below df. With a resolution the spectrum is padded with
+    zeros above its top until the time step is at most that, which interpolates the waveform
+    exactly as far as the response is band-limited to the grid.
     """
     frequency = np.asarray(frequency, dtype=float)
     response = np.asarray(response, dtype=complex)
@@ -24,9 +26,17 @@ def pulse_response(frequency, response, width, edge, amplitude):
         raise ValueError("the frequency grid must be uniform and start at its own step")
     if not np.all(np.isfinite(response)):
         raise ValueError("the response has non-finite values")
+    # DC from the lowest point with the path's delay taken out: a long channel turns its phase
+    # by a radian or more at df, and the real part alone would shrink the pulse's baseline.
+    delay_turn = np.angle(response[1] / response[0]) if response[0] != 0 else 0.0
+    dc = (response[0] * np.exp(-1j * delay_turn)).real
     grid = np.concatenate([[0.0], frequency])
-    spectrum = np.concatenate([[response[0].real], response]) * trapezoid_spectrum(grid, width, edge, amplitude)
+    spectrum = np.concatenate([[dc], response]) * trapezoid_spectrum(grid, width, edge, amplitude)
     count = 2 * (len(grid) - 1)
+    if resolution is not None:
+        if not resolution > 0:
+            raise ValueError("resolution must be positive")
+        count = max(count, int(2 ** np.ceil(np.log2(1 / (step * resolution)))))
     wave = np.fft.irfft(spectrum, count) * count * step
     time = np.arange(count) / (count * step)
     return time, wave

@@ -1,0 +1,153 @@
+"""Block figures of one corner, taken from the block-run dict and checked before the model uses them."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+BOOST_CODES = 8
+CODES_5BIT = 32
+MONITOR_CODES = 128
+
+
+class FigureError(ValueError):
+    pass
+
+
+def _entry(params, path):
+    node = params
+    for key in path.split("."):
+        if isinstance(node, dict) and key not in node and key.isdigit():
+            key = int(key)
+        if not isinstance(node, dict) or key not in node:
+            raise FigureError(f"block figures have no {path}")
+        node = node[key]
+    return node
+
+
+def _number(params, path, positive=False, allow_infinite=False):
+    value = _entry(params, path)
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise FigureError(f"{path} must be a number, got {value!r}")
+    value = float(value)
+    if math.isnan(value) or (math.isinf(value) and not allow_infinite):
+        raise FigureError(f"{path} is not finite")
+    if positive and value <= 0:
+        raise FigureError(f"{path} must be positive, got {value}")
+    return value
+
+
+def _table(params, path, length=None, positive=False):
+    values = _entry(params, path)
+    if not isinstance(values, (list, tuple)) or any(isinstance(v, bool) for v in values):
+        raise FigureError(f"{path} must be a list of numbers")
+    try:
+        table = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise FigureError(f"{path} holds something other than numbers") from None
+    if table.ndim != 1 or (length is not None and table.size != length):
+        raise FigureError(f"{path} must hold {length} values, got {table.size}")
+    if not np.all(np.isfinite(table)):
+        raise FigureError(f"{path} has non-finite values")
+    if positive and np.any(table <= 0):
+        raise FigureError(f"{path} must be positive throughout")
+    return table
+
+
+@dataclass(frozen=True, eq=False)
+class Figures:
+    corner: str
+    vdd: float
+    rpin_ohm: float
+    ui_s: float
+    replica_ohm: np.ndarray
+    legs_rdiff_ohm: np.ndarray
+    vref_v: float
+    comparator_offset_v: float
+    vcm_target_v: float
+    vcm_tau_s: float
+    frequency_hz: np.ndarray
+    front: dict
+    front_term_code: int
+    limit_v: float
+    tap_h1_v: np.ndarray
+    monitor_threshold_v: np.ndarray
+    monitor_h1_scale: tuple
+    slicer_offset_v: float
+    trim_v: np.ndarray
+    hysteresis_v: float
+    resolve_v: float
+    noise_rms_v: float
+    jitter_rms_s: float
+    cal_noise_rms_v: float = None
+
+    @classmethod
+    def read(cls, params):
+        if isinstance(params, Figures):
+            return params
+        if not isinstance(params, dict):
+            raise FigureError(f"block figures must be a dict, got {type(params).__name__}")
+
+        corner = _entry(params, "corner")
+        if not isinstance(corner, str) or not corner:
+            raise FigureError("corner must be a name")
+
+        frequency = _table(params, "front.frequency_hz", positive=True)
+        if frequency.size < 16:
+            raise FigureError("front.frequency_hz needs 16 points or more")
+        front = {}
+        for code in range(BOOST_CODES):
+            real = _table(params, f"front.boost.{code}.re", frequency.size)
+            imaginary = _table(params, f"front.boost.{code}.im", frequency.size)
+            front[code] = real + 1j * imaginary
+
+        term_code = _number(params, "front.term_code")
+        if term_code != int(term_code) or not 0 <= term_code < CODES_5BIT:
+            raise FigureError(f"front.term_code must be a code 0 to 31, got {term_code}")
+
+        scale = _table(params, "mon_dac.h1_scale", 2, positive=True)
+        resolve = _number(params, "slicer.resolve_v")
+        if resolve < 0:
+            raise FigureError("slicer.resolve_v must not be negative")
+
+        return cls(
+            corner=corner,
+            vdd=_number(params, "vdd", positive=True),
+            rpin_ohm=_number(params, "rpin_ohm", positive=True),
+            ui_s=_number(params, "ui_s", positive=True),
+            replica_ohm=_table(params, "replica.resistance_ohm", CODES_5BIT, positive=True),
+            legs_rdiff_ohm=_table(params, "legs.rdiff_ohm", CODES_5BIT, positive=True),
+            vref_v=_number(params, "reference.vref_v"),
+            comparator_offset_v=_number(params, "comparator.offset_v"),
+            vcm_target_v=_number(params, "vcm.target_v", positive=True),
+            vcm_tau_s=_number(params, "vcm.tau_s", positive=True),
+            frequency_hz=frequency,
+            front=front,
+            front_term_code=int(term_code),
+            limit_v=_number(params, "ctle.limit_v", positive=True),
+            tap_h1_v=_table(params, "tap_dac.h1_v", CODES_5BIT),
+            monitor_threshold_v=_table(params, "mon_dac.threshold_v", MONITOR_CODES),
+            monitor_h1_scale=(float(scale[0]), float(scale[1])),
+            slicer_offset_v=_number(params, "slicer.offset_v"),
+            trim_v=_table(params, "slicer.trim_v", CODES_5BIT),
+            hysteresis_v=_number(params, "slicer.hysteresis_v"),
+            resolve_v=resolve,
+            noise_rms_v=_number(params, "noise.input_rms_v", positive=True),
+            jitter_rms_s=_number(params, "noise.jitter_rms_s", positive=True),
+            cal_noise_rms_v=(_number(params, "ctle.cal_noise_rms_v", positive=True)
+                             if "cal_noise_rms_v" in params["ctle"] else None),
+        )
+
+    def cal_noise(self):
+        """Noise at the CTLE output with cal set, where the pads are isolated and only the
+        receiver's own noise is left. Older files lack it, and a run that needs it must stop."""
+        if self.cal_noise_rms_v is None:
+            raise FigureError("block figures have no ctle.cal_noise_rms_v, the slicers' noise with cal set")
+        return self.cal_noise_rms_v
+
+    def monitor_threshold(self, code, tap, h1sign):
+        """v(thp) - v(thn) of the monitor at its DAC code, with the tap's h1 added or taken off."""
+        h1 = self.tap_h1_v[tap]
+        if h1sign:
+            return self.monitor_threshold_v[code] + self.monitor_h1_scale[0] * h1
+        return self.monitor_threshold_v[code] - self.monitor_h1_scale[1] * h1

@@ -1,0 +1,230 @@
+import copy
+import math
+
+import numpy as np
+import pytest
+
+from model import link
+from model.channel import ChannelParameters, s21
+from model.figures import FigureError, Figures
+
+UI = 500e-12
+DELAY = 2e-9
+GRID = np.arange(1, 801) * 25e6
+
+
+def delay_line(cursors, delay=DELAY):
+    """Response whose pulse has exactly the given cursors (lag: volts) on its flat tops.
+
+    A Gaussian roll-off of 15 ps rounds the edges, so that the grid's top leaves no ringing on the tops.
+    """
+    roll_off = np.exp(-(2 * np.pi * GRID * 15e-12) ** 2 / 2)
+    response = np.zeros_like(GRID, dtype=complex)
+    for lag, volts in cursors.items():
+        response += volts / link.BIT_AMPLITUDE * np.exp(-2j * np.pi * GRID * (delay + lag * UI))
+    response *= roll_off
+    return response
+
+
+def block_figures(cursors=None, limit=100.0, fronts=None, **changes):
+    """A block-figure dict with a delay-line front at every boost code, or the given fronts."""
+    cursors = cursors or {0: 0.3}
+    fronts = fronts or {code: delay_line(cursors) for code in range(8)}
+    params = {
+        "generated_by": "tests/test_link.py", "corner": "tt", "vdd": 1.8, "temp": 27, "rpin_ohm": 400.0,
+        "ui_s": UI,
+        "replica": {"resistance_ohm": list(503.0 - 6.25 * np.arange(32))},
+        "legs": {"rdiff_ohm": list(125.75 - 1.5625 * np.arange(32))},
+        "reference": {"vref_v": 0.9},
+        "comparator": {"offset_v": 0.0},
+        "vcm": {"target_v": 0.9, "tau_s": 1e-6},
+        "front": {"frequency_hz": list(GRID),
+                  "boost": {str(code): {"re": list(np.real(response)), "im": list(np.imag(response))}
+                            for code, response in fronts.items()},
+                  "term_code": 16},
+        "ctle": {"limit_v": limit, "cal_noise_rms_v": 0.001},
+        "tap_dac": {"h1_v": list(0.005 * np.arange(32))},
+        "mon_dac": {"threshold_v": list(0.0025 * (np.arange(128) - 64)), "h1_scale": [1.0, 1.0]},
+        "slicer": {"offset_v": 0.0, "trim_v": list(0.0025 * (np.arange(32) - 16)), "hysteresis_v": 0.0,
+                   "resolve_v": 0.0},
+        "noise": {"input_rms_v": 0.002, "jitter_rms_s": 1e-11},
+    }
+    for path, value in changes.items():
+        node = params
+        keys = path.split("__")
+        for key in keys[:-1]:
+            node = node[key]
+        node[keys[-1]] = value
+    return params
+
+
+PRBS = link.prbs7(127 * 3)
+INDICES = np.arange(10, 127 * 3 - 10)
+
+
+def test_prbs7_follows_its_recurrence_and_period():
+    bits = link.prbs7(300)
+    assert list(bits[:7]) == [1] * 7
+    assert np.all(bits[7:] == bits[1:-6] ^ bits[:-7])
+    assert np.array_equal(bits[:127], bits[127:254])
+    assert bits[:127].sum() == 64
+
+
+def test_dfe_eye_by_hand():
+    # h-1 -0.02, h0 0.30, h1 0.12, h2 0.04, h3 -0.02: the tap takes out h1 and leaves
+    # 0.30 - 0.02 - 0.04 - 0.02 = 0.22, while no tap leaves 0.22 - 0.12 = 0.10
+    params = block_figures({-1: -0.02, 0: 0.30, 1: 0.12, 2: 0.04, 3: -0.02})
+    with_tap = link.sampling_margin(params, dict(boost=0, tap=24), PRBS, INDICES)
+    without = link.sampling_margin(params, dict(boost=0, tap=0), PRBS, INDICES)
+    assert with_tap == pytest.approx((0.22, 0.22, 0.22), abs=2e-3)
+    assert without == pytest.approx((0.10, 0.10, 0.10), abs=2e-3)
+
+
+def test_limit_compresses_the_level():
+    params = block_figures({0: 0.5}, limit=0.5)
+    margin, _, _ = link.sampling_margin(params, dict(boost=0, tap=0), PRBS, INDICES)
+    assert margin == pytest.approx(0.5 * math.tanh(1.0), abs=2e-3)
+
+
+@pytest.mark.parametrize("ones_after, zeros_after, expected", [
+    (0, 0, (0.25, 0.25, 0.35)),
+    (1, 1, (0.25, 0.35, 0.25)),
+])
+def test_sampling_margin_takes_the_worse_side(ones_after, zeros_after, expected):
+    # h0 0.30 and h2 0.05 with no tap: a 1 two bits after a 0 sits at 0.25, after a 1 at 0.35
+    params = block_figures({0: 0.30, 2: 0.05})
+    bits = PRBS
+    n = INDICES
+    keep = np.where(bits[n] == 1, bits[n - 2] == ones_after, bits[n - 2] == zeros_after)
+    result = link.sampling_margin(params, dict(boost=0, tap=0), bits, n[keep])
+    assert result == pytest.approx(expected, abs=2e-3)
+
+
+def test_cursor_time_lies_on_the_flat_top():
+    params = block_figures({0: 0.3})
+    time = link.cursor_time(params, 0)
+    assert DELAY + link.TX_EDGE <= time <= DELAY + UI
+
+
+def test_phase_offset_moves_the_sample():
+    # sampling a full UI late reads the next bit's h0 and this bit's h1, a swap the eye shows
+    params = block_figures({0: 0.30, 1: 0.10})
+    on_time = link.sampling_margin(params, dict(boost=0, tap=20), PRBS, INDICES)
+    late = link.sampling_margin(params, dict(boost=0, tap=20), PRBS, INDICES, phase_offset_s=UI)
+    assert on_time[0] == pytest.approx(0.30, abs=2e-3)
+    assert late[0] < 0
+
+
+def test_far_end_idles_before_the_first_bit():
+    # h2 0.1 and no tap: bit 1 (a 0) has nothing two bits back and sits at -0.30, bit 2 at 0.40
+    params = block_figures({0: 0.30, 2: 0.10})
+    bits = np.array([1, 0, 1, 0, 1])
+    assert link.sampling_margin(params, dict(boost=0, tap=0), bits, [1, 2]) == pytest.approx(
+        (0.30, 0.40, 0.30), abs=2e-3)
+
+
+def test_far_end_holds_its_last_bit():
+    # a pre-cursor of 0.1: the last bit (a 1) sees itself held after the end and sits at 0.40
+    params = block_figures({-1: 0.10, 0: 0.30})
+    bits = np.array([0, 1, 0, 0, 1])
+    assert link.sampling_margin(params, dict(boost=0, tap=0), bits, [3, 4]) == pytest.approx(
+        (0.20, 0.40, 0.20), abs=2e-3)
+
+
+def test_sampling_margin_refuses_bad_input():
+    params = block_figures()
+    with pytest.raises(ValueError):
+        link.sampling_margin(params, dict(boost=0, tap=0), PRBS, [0, 5])
+    with pytest.raises(ValueError):
+        link.sampling_margin(params, dict(boost=0, tap=0), np.array([0, 2, 1]), [1, 2])
+    with pytest.raises(ValueError):
+        link.sampling_margin(params, dict(boost=9, tap=0), PRBS, INDICES)
+    with pytest.raises(ValueError):
+        link.sampling_margin(params, dict(boost=0, tap=0), np.ones(20, dtype=int), np.arange(1, 20))
+
+
+def test_choose_codes_takes_the_open_eye_and_its_tap():
+    fronts = {code: delay_line({0: 0.2, 1: 0.15, 2: 0.1}) for code in range(8)}
+    fronts[5] = delay_line({0: 0.3, 1: 0.06})
+    params = block_figures(fronts=fronts)
+    assert link.choose_codes(params) == dict(boost=5, tap=12)
+
+
+def test_noise_follows_the_ctle_gain():
+    channel = s21(ChannelParameters(), GRID, load_capacitance=link.PAD_CAPACITANCE) / 2
+    params = block_figures(fronts={code: 3.0 * channel for code in range(8)})
+    assert link.Link(params).noise_rms(0) == pytest.approx(0.006, rel=1e-6)
+
+
+def test_ber_margin_extrapolates_the_noise():
+    params = block_figures({0: 0.3})
+    result = link.ber_margin(params, dict(boost=0, tap=0), seed=3)
+    sigma = link.Link(params).noise_rms(0)
+    assert result["margin_v"] == pytest.approx(0.3 - 7.03 * sigma, abs=0.3 * sigma)
+    assert result["noise_rms_v"] == 0.002 and result["jitter_rms_s"] == 1e-11
+    assert result["bits"] == 127 * link.BER_PERIODS
+
+
+def training(edges, not_found=None, zero=64, tap=10):
+    flags = {side: False for side in link.SCAN_SIDES}
+    flags.update(not_found or {})
+    return {"mon_zero": zero, "tap": tap, "scan": {"edges": edges, "not_found": flags}}
+
+
+def test_scan_margin_in_volts():
+    # monitor steps 2.5 mV; upper sides at +30 and +20 codes, lower at -24 and -28 from code 66
+    edges = dict(one_upper=96, one_lower=42, zero_upper=86, zero_lower=38)
+    result = link.scan_margin(block_figures(), training(edges, zero=66))
+    assert result["sides"] == pytest.approx(
+        dict(one_upper=0.075, one_lower=0.06, zero_upper=0.05, zero_lower=0.07))
+    assert result["margin_v"] == pytest.approx(0.05) and result["worst"] == "zero_upper"
+
+
+def test_scan_margin_worse_side_both_orders():
+    low_upper = dict(one_upper=70, one_lower=50, zero_upper=80, zero_lower=50)
+    low_lower = dict(one_upper=80, one_lower=58, zero_upper=80, zero_lower=50)
+    assert link.scan_margin(block_figures(), training(low_upper))["margin_v"] == pytest.approx(0.015)
+    assert link.scan_margin(block_figures(), training(low_lower))["margin_v"] == pytest.approx(0.015)
+
+
+def test_scan_margin_reports_edges_not_found():
+    edges = dict(one_upper=127, one_lower=40, zero_upper=90, zero_lower=0)
+    result = link.scan_margin(block_figures(), training(edges, dict(one_upper=True, zero_lower=True)))
+    assert result["not_found"] == ["one_upper", "zero_lower"]
+    assert result["sides"]["one_upper"] == pytest.approx(63 * 0.0025)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda t: t.pop("mon_zero"),
+    lambda t: t["scan"]["edges"].pop("one_lower"),
+    lambda t: t["scan"]["not_found"].update(zero_upper="no"),
+    lambda t: t["scan"]["edges"].update(one_upper=128),
+])
+def test_scan_margin_refuses_a_garbled_result(damage):
+    result = training(dict(one_upper=96, one_lower=42, zero_upper=86, zero_lower=38))
+    damage(result)
+    with pytest.raises(ValueError):
+        link.scan_margin(block_figures(), result)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda p: p.pop("ctle"),
+    lambda p: p["ctle"].update(cal_noise_rms_v=-0.001),
+    lambda p: p["tap_dac"].update(h1_v=list(range(31))),
+    lambda p: p["mon_dac"].update(threshold_v=[0.0] * 127),
+    lambda p: p["replica"].update(resistance_ohm=[400.0] * 31 + [-1.0]),
+    lambda p: p["front"]["boost"].pop("7"),
+    lambda p: p["front"]["boost"]["2"].update(im=[0.0] * 10),
+    lambda p: p["slicer"].update(resolve_v="fast"),
+    lambda p: p["noise"].update(input_rms_v=float("nan")),
+    lambda p: p.update(vdd=None),
+])
+def test_garbled_figures_raise(damage):
+    params = block_figures()
+    Figures.read(params)
+    broken = copy.deepcopy(params)
+    damage(broken)
+    with pytest.raises(FigureError):
+        Figures.read(broken)
+    with pytest.raises(ValueError):
+        link.Link(broken)
