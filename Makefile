@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup channel lane unit signoff test plots clean
+.PHONY: all setup channel lane cases unit signoff test plots clean
 
 all: channel
 
@@ -19,6 +19,13 @@ channel: build/lane/channel.spice
 # the whole lane on transistors at the typical corner
 lane: channel
 	signoff sim signoff/lane.toml lane --corner tt
+
+# block figures of the three corners for the logic bench's cases, from the model bench's own block runs
+cases: channel
+	@for corner in tt ss ff; do \
+		signoff sim signoff/lane.toml model --corner $$corner; \
+		$(PYTHON) benches/write_cases.py $$corner || exit 1; \
+	done
 
 unit: channel
 	$(PYTHON) -m pytest -q tests

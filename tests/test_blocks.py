@@ -1,0 +1,247 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+import blocks
+import write_cases
+from benches.corner import BenchError
+
+
+# echoed sweep rows
+
+def test_parse_rows_in_any_order():
+    text = "noise\ntable 1 2.5 -3e-3\ntable 0 1.0 2.0\nother 0 9 9\n"
+    rows = blocks.parse_rows(text, "table", 2, 2)
+    assert rows.tolist() == [[1.0, 2.0], [2.5, -0.003]]
+
+
+@pytest.mark.parametrize("text", ["table 0 1.0\n", "table 0 1.0 2.0\n", "table 0 1.0 x\ntable 1 1 1\n",
+                                  "table 0 1.0 nan\ntable 1 1 1\n", ""])
+def test_parse_rows_missing_or_garbled(text):
+    with pytest.raises(BenchError):
+        blocks.parse_rows(text, "table", 2, 2)
+
+
+# replica and centre tap
+
+def test_replica_from_rcal():
+    # 400 ohm pin at 1.8 V: 500 ohm gives 0.8 V, 320 ohm gives 1.0 V
+    assert blocks.replica_ohm([0.8, 1.0], 1.8, 400).tolist() == pytest.approx([500.0, 320.0])
+
+
+@pytest.mark.parametrize("rcal", [[0.0], [1.8], [float("nan")], [-0.1]])
+def test_replica_bad_rcal(rcal):
+    with pytest.raises(BenchError):
+        blocks.replica_ohm(rcal, 1.8, 400)
+
+
+def test_centre_tap_tau():
+    # (12 k + 100/4 + 25) x 200 nF
+    assert blocks.centre_tap_tau(12000.0, 100.0) == pytest.approx(12050 * 200e-9)
+    with pytest.raises(BenchError):
+        blocks.centre_tap_tau(-12000.0, 100.0)
+
+
+# waveform helpers
+
+def test_stepped_moves_in_the_cycle_before():
+    points = blocks.stepped([0.0, 0.0, 1.0, -1.0], 1e-9, 2e-9, 0.6, 10e-12)
+    expected = [(0.0, 0.0), (3.6e-9, 0.0), (3.61e-9, 1.0), (4.6e-9, 1.0), (4.61e-9, -1.0)]
+    assert np.array(points) == pytest.approx(np.array(expected), abs=1e-15)
+
+
+def test_crossings_both_directions():
+    time = np.linspace(0.0, 4.0, 401)
+    wave = np.sin(np.pi * time / 2)          # rises through 0.5 at 1/3, falls at 5/3, rises at 13/3
+    assert blocks.crossings(time, wave, 0.5, +1) == pytest.approx([1 / 3], abs=2e-3)
+    assert blocks.crossings(time, wave, 0.5, -1) == pytest.approx([5 / 3], abs=2e-3)
+    assert len(blocks.crossings(time, wave, 0.5, 0)) == 2
+    assert len(blocks.crossings(time, -wave, 0.5, +1)) == 1
+    assert blocks.crossings(time, -wave, -0.5, -1) == pytest.approx([1 / 3], abs=2e-3)
+
+
+# CTLE limit
+
+@pytest.mark.parametrize("amplitude, gain", [(0.6, 2.0), (1.2, 1.0)])
+def test_tanh_fit_recovers(amplitude, gain):
+    x = np.linspace(-1.5, 1.5, 121)
+    fitted, slope, rms = blocks.tanh_fit(x, amplitude * np.tanh(gain * x / amplitude))
+    assert fitted == pytest.approx(amplitude, rel=1e-3)
+    assert slope == pytest.approx(gain, rel=1e-3)
+    assert rms < 1e-4
+
+
+def test_tanh_fit_order_free():
+    x = np.linspace(-1.5, 1.5, 121)
+    y = 0.6 * np.tanh(2.0 * x / 0.6)
+    assert blocks.tanh_fit(x[::-1], y[::-1])[0] == pytest.approx(0.6, rel=1e-3)
+
+
+@pytest.mark.parametrize("x, y", [(np.linspace(-1, 1, 50), -np.tanh(np.linspace(-1, 1, 50))),
+                                  (np.linspace(-1, 1, 50), np.zeros(50)),
+                                  (np.linspace(-1, 1, 50), np.full(50, np.nan)),
+                                  (np.linspace(-1, 1, 4), np.tanh(np.linspace(-1, 1, 4)))])
+def test_tanh_fit_refuses(x, y):
+    with pytest.raises(ValueError):
+        blocks.tanh_fit(x, y)
+
+
+# comparator switching point
+
+def test_switch_point_rising_and_falling():
+    levels = [-2e-3, -1e-3, 0.0, 1e-3, 2e-3]
+    assert blocks.switch_point(levels, [0, 0, 0, 1, 1], 0) == pytest.approx(0.5e-3)
+    assert blocks.switch_point(levels, [1, 0, 0, 0, 0], 1) == pytest.approx(-1.5e-3)
+
+
+@pytest.mark.parametrize("decisions, first", [([0, 0, 0, 0, 0], 0), ([0, 1, 0, 1, 1], 0), ([1, 1, 0, 0, 0], 0),
+                                              ([0, 0, 1], 0)])
+def test_switch_point_refuses(decisions, first):
+    with pytest.raises(BenchError):
+        blocks.switch_point([-2e-3, -1e-3, 0.0, 1e-3, 2e-3], decisions, first)
+
+
+# dfe_sel latest arrival
+
+def test_latest_passing():
+    arrivals = [100e-12, 100e-12, 200e-12, 200e-12, 300e-12, 300e-12]
+    assert blocks.latest_passing(arrivals, [1, 1, 1, 0, 0, 0]) == pytest.approx(200e-12)
+    assert blocks.latest_passing(arrivals, [1, 1, 1, 1, 1, 0]) == pytest.approx(300e-12)
+    assert blocks.latest_passing(arrivals, [1, 1, 1, 1, 0, 1]) == pytest.approx(200e-12)
+
+
+@pytest.mark.parametrize("passed", [[0, 1, 1], [1, 1, 1]])
+def test_latest_passing_unbracketed(passed):
+    with pytest.raises(BenchError):
+        blocks.latest_passing([1e-10, 2e-10, 3e-10], passed)
+
+
+def test_latest_passing_garbled():
+    with pytest.raises(BenchError):
+        blocks.latest_passing([1e-10, float("nan"), 3e-10], [1, 1, 0])
+    with pytest.raises(BenchError):
+        blocks.latest_passing([3e-10, 2e-10, 1e-10], [1, 1, 0])
+
+
+# least overdrive in time
+
+OVERDRIVES = [0.02, 0.01, 0.005, 0.002, 0.001, 0.0005]
+
+
+def regeneration(overdrive, start=100e-12, tau=30e-12, full=0.1):
+    return start + tau * np.log(full / np.asarray(overdrive))
+
+
+def test_resolve_overdrive_known_answer():
+    # clock to q of 100 ps + 30 ps ln(0.1 V / od); 250 ps is met at od = 0.1 exp(-5) = 0.674 mV
+    delays = np.column_stack([regeneration(OVERDRIVES), regeneration(OVERDRIVES) - 5e-12])
+    resolve = blocks.resolve_overdrive(OVERDRIVES, delays, 250e-12)
+    assert resolve == pytest.approx(0.1 * math.exp(-5), rel=1e-6)
+
+
+def test_resolve_overdrive_takes_the_worse_edge_in_either_column():
+    fast = regeneration(OVERDRIVES)
+    slow = regeneration(OVERDRIVES, start=130e-12)   # 30 ps later: met at 0.1 exp(-4) = 1.83 mV
+    for delays in (np.column_stack([fast, slow]), np.column_stack([slow, fast])):
+        assert blocks.resolve_overdrive(OVERDRIVES, delays, 250e-12) == pytest.approx(0.1 * math.exp(-4), rel=1e-6)
+
+
+def test_resolve_overdrive_pairs_each_edge_with_its_own_latest():
+    # rising: 100 ps + 30 ps ln(0.1/od), falling 30 ps later; each edge has its own latest arrival
+    delays = np.column_stack([regeneration(OVERDRIVES), regeneration(OVERDRIVES, start=130e-12)])
+    by_falling = blocks.resolve_overdrive(OVERDRIVES, delays, [250e-12, 270e-12])
+    assert by_falling == pytest.approx(0.1 * math.exp(-14 / 3), rel=1e-6)
+    by_falling = blocks.resolve_overdrive(OVERDRIVES, delays, [270e-12, 250e-12])
+    assert by_falling == pytest.approx(0.1 * math.exp(-4), rel=1e-6)
+
+
+def test_resolve_overdrive_unresolved_cycle():
+    delays = np.column_stack([regeneration(OVERDRIVES)] * 2)
+    delays[-2:, 0] = np.inf
+    assert blocks.resolve_overdrive(OVERDRIVES, delays, 500e-12) == pytest.approx(OVERDRIVES[-3])
+
+
+def test_resolve_overdrive_below_range():
+    delays = np.column_stack([regeneration(OVERDRIVES)] * 2)
+    assert blocks.resolve_overdrive(OVERDRIVES, delays, 1e-9) is None
+
+
+@pytest.mark.parametrize("overdrives, latest", [(OVERDRIVES[::-1], 250e-12), (OVERDRIVES, 100e-12),
+                                                (OVERDRIVES, float("nan")), (OVERDRIVES[:1], 250e-12)])
+def test_resolve_overdrive_refuses(overdrives, latest):
+    delays = np.column_stack([regeneration(overdrives)] * 2)
+    with pytest.raises(ValueError):
+        blocks.resolve_overdrive(overdrives, delays, latest)
+
+
+# block-figure files
+
+def block_dict(corner="tt"):
+    frequency = [25e6 * (k + 1) for k in range(16)]
+    return {
+        "generated_by": "test", "corner": corner, "vdd": 1.8, "temp": 27, "rpin_ohm": 400, "ui_s": 5e-10,
+        "replica": {"resistance_ohm": [400.0] * 32}, "legs": {"rdiff_ohm": [100.0] * 32},
+        "reference": {"vref_v": 0.9}, "comparator": {"offset_v": 0.0}, "vcm": {"target_v": 0.9, "tau_s": 2e-3},
+        "front": {"frequency_hz": frequency, "boost": {str(code): {"re": [0.5] * 16, "im": [0.0] * 16}
+                                                        for code in range(8)}, "term_code": 15},
+        "ctle": {"limit_v": 0.6}, "tap_dac": {"h1_v": [0.0] * 32},
+        "mon_dac": {"threshold_v": [0.0] * 128, "h1_scale": [1.0, 1.0]},
+        "slicer": {"offset_v": 0.0, "trim_v": [0.0] * 32, "hysteresis_v": 0.001, "resolve_v": 0.002},
+        "noise": {"input_rms_v": 0.002, "jitter_rms_s": 1e-11},
+    }
+
+
+def test_write_case(tmp_path):
+    source = tmp_path / "blocks.json"
+    source.write_text(json.dumps(block_dict()))
+    output = tmp_path / "cases" / "blocks_tt.json"
+    write_cases.write_case(source, "tt", output)
+    written = json.loads(output.read_text())
+    assert "benches/write_cases.py" in written["generated_by"]
+    assert "--corner tt" in written["generated_by"]
+    assert written["replica"] == block_dict()["replica"]
+
+
+def damaged(change):
+    params = block_dict()
+    change(params)
+    return params
+
+
+@pytest.mark.parametrize("params", [
+    damaged(lambda p: p.pop("slicer")),
+    damaged(lambda p: p["replica"]["resistance_ohm"].pop()),
+    damaged(lambda p: p["mon_dac"]["threshold_v"].__setitem__(5, float("nan"))),
+    damaged(lambda p: p["front"]["boost"].pop("7")),
+    damaged(lambda p: p["front"]["boost"]["3"]["im"].pop()),
+    damaged(lambda p: p["front"].__setitem__("term_code", 32)),
+    damaged(lambda p: p["ctle"].__setitem__("limit_v", "0.6")),
+    damaged(lambda p: p.__setitem__("corner", "ss")),
+])
+def test_write_case_refuses(tmp_path, params):
+    source = tmp_path / "blocks.json"
+    source.write_text(json.dumps(params))
+    with pytest.raises(write_cases.CaseError):
+        write_cases.write_case(source, "tt", tmp_path / "out.json")
+    assert not (tmp_path / "out.json").exists()
+
+
+def test_write_case_missing_or_garbled(tmp_path):
+    with pytest.raises(write_cases.CaseError):
+        write_cases.write_case(tmp_path / "none.json", "tt", tmp_path / "out.json")
+    source = tmp_path / "blocks.json"
+    source.write_text('{"corner": "tt", "vdd": 1.8,')
+    with pytest.raises(write_cases.CaseError):
+        write_cases.write_case(source, "tt", tmp_path / "out.json")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
+def test_cases_in_tree(corner):
+    path = write_cases.ROOT / "tests" / "cases" / f"blocks_{corner}.json"
+    if not path.exists():
+        pytest.fail(f"{path.name} has not been generated")
+    params = json.loads(path.read_text())
+    write_cases.check(params, corner)
+    assert params["generated_by"].startswith("benches/write_cases.py")
