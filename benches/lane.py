@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Lane bench: codes at the corner, the front end's eye, then the whole lane on transistors."""
+"""Model and lane benches: block runs and the logic trained on the link model, then the whole lane on transistors."""
 import json
 import resource
 import subprocess
@@ -13,7 +13,6 @@ sys.path.insert(0, str(ROOT))
 
 from benches import lanemeasure as measure  # noqa: E402
 from benches.corner import BenchError, Corner, ngspice  # noqa: E402
-from model import pulse  # noqa: E402
 
 UI = 500e-12
 CLOCK_PERIOD = 2 * UI
@@ -22,17 +21,14 @@ TX_EDGE = 40e-12 / 0.6    # 40 ps 20-80 %, as a linear ramp
 TX_START = 2e-9           # the far end idles at its mid level until here
 SETTLE_BITS = 16
 COMPARED_WORDS = 18
-PIPELINE = 12e-9         # slicer to deserialiser output, a bound
+PIPELINE = 10e-9         # slicer to deserialiser output, a bound (6.3 ns at tt)
 STEP = 5e-12
 MAX_STEP = 20e-12
-AC_STEP = 25e6
-AC_POINTS = 400
 
 # Supplies counted in the energy row, and those that are not (pads, termination and calibration)
 COUNTED = ["vdd_ctle", "vdd_slicer", "vdd_dac", "vdd_dfe", "vdd_deser", "vdd_clk"]
 UNCOUNTED = ["vdd_pad", "vdd_term"]
 
-CTLE_BOOST_CODES = range(8)
 MONITOR_MID = 64
 
 
@@ -72,68 +68,6 @@ def transmitter(bits):
             "* board coupling capacitors\n"
             "cboardp chp rxp 100n\ncboardn chn rxn 100n\n")
 
-
-def code_lines(prefix, width, vdd):
-    # control-language lines that set sources PREFIXk to bit k of the loop's code
-    lines = []
-    for k in range(width):
-        lines.append(f"  let bit = floor(code / {2 ** k}) - 2 * floor(code / {2 ** (k + 1)})")
-        lines.append(f"  let level = bit * {vdd}")
-        lines.append(f"  alter {prefix}{k} = $&level")
-    return lines
-
-
-def code_sweep(corner, name, circuit, probes):
-    """Operating point at every 5-bit code on pins c0..c4; one row of probe values a code."""
-    body = "\n".join([
-        supplies(corner), "vss vss 0 0", f"ven en 0 {corner.vdd}",
-        *circuit,
-        *[f"vc{k} c{k} 0 0" for k in range(5)],
-        ".control",
-        "set num_threads=1",
-        "let code = 0",
-        "while code < 32",
-        *code_lines("vc", 5, corner.vdd),
-        "  op",
-        f"  echo \"{name} $&code " + " ".join(f"$&{probe}" for probe in probes) + "\"",
-        "  let code = code + 1",
-        "end",
-        ".endc"])
-    text = ngspice(corner.deck(name, body))
-    rows = [line.split()[1:] for line in text.splitlines() if line.startswith(f"{name} ")]
-    if len(rows) != 32 or any(len(row) != len(probes) + 1 for row in rows):
-        raise BenchError(f"the {name} sweep gave {len(rows)} of 32 codes")
-    return np.array(rows, dtype=float)[:, 1:]
-
-
-def replica_code(corner):
-    """Termination code from a replica sweep: the code whose RCAL voltage is nearest the reference."""
-    table = code_sweep(corner, "replica", [
-        "xreplica vdd_term rcal c0 c1 c2 c3 c4 en vss term_replica",
-        "xref vref en vdd_term vss cal_ref",
-        f"rpin rcal 0 {corner.rpin}",
-        "cw_rcal rcal 0 20f"], ["v(rcal)", "v(vref)"])
-    error = table[:, 0] - table[:, 1]
-    return int(np.argmin(np.abs(error))), error
-
-
-def tap_steps(corner):
-    """h1 of the tap DAC at every code, at this corner."""
-    unused = ["ib_ctle", "ib_mon", "ib_sl0", "ib_sl1", "ib_sl2", "ib_sl3", "ib_sl4"]
-    table = code_sweep(corner, "tap", [
-        "iref vdd_dac iref 100u",
-        "xbias iref en ib_ctle ib_tap ib_mon ib_sl0 ib_sl1 ib_sl2 ib_sl3 ib_sl4 vdd_dac vss bias",
-        "xtap c0 c1 c2 c3 c4 ib_tap thp thn vdd_dac vss tap_dac",
-        "cw_thp thp 0 50f",
-        "cw_thn thn 0 50f",
-        *[f"rload_{node} {node} 0 1g" for node in unused]], ["v(thp)", "v(thn)"])
-    return table[:, 0] - table[:, 1]
-
-
-FRONT_PORTS = ("rxp rxn rcal iref term0 term1 term2 term3 term4 boost0 boost1 boost2 "
-               "tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign "
-               "cal en cal_en cmp_swap cmp_clk cmp_q outp outn thp thn mthp mthn "
-               "ib_sl0 ib_sl1 ib_sl2 ib_sl3 ib_sl4 vdd_pad vdd_term vdd_ctle vdd_dac vss")
 
 LANE_PORTS = ("rxp rxn rcal ckin0 ckin180 iref term0 term1 term2 term3 term4 boost0 boost1 boost2 "
               "trep0 trep1 trep2 trep3 trep4 tren0 tren1 tren2 tren3 tren4 "
@@ -180,73 +114,6 @@ def common(corner, bits):
                       transmitter(bits)])
 
 
-def front_response(corner, term):
-    """Differential response from the far end's sources to the CTLE output at every boost code.
-
-    AC runs of the channel, board capacitors, pads, termination and CTLE, with the five slicers
-    as load (clocks held low, so they sit in reset).
-    """
-    pins = mission_pins(dict(term=term, boost=0, tap=0))
-    slicer_lines = []
-    for index, (slicer, (p, n)) in enumerate(zip(SLICERS, [("thp", "thn"), ("thn", "thp"), ("thp", "thn"),
-                                                            ("thn", "thp"), ("mthp", "mthn")])):
-        trims = " ".join(f"t{k}" for k in bits_of(TRIM_MID, 5))
-        slicer_lines.append(f"xs{slicer} outp outn {p} {n} vss {trims} ib_sl{index} q{slicer} qb{slicer} "
-                            f"vdd_slicer vss slicer")
-    results = corner.folder / "front"
-    body = "\n".join([
-        supplies(corner), "vss vss 0 0",
-        f"iref vdd_iref iref 100u\nriref vdd_iref iref 10meg\nv_iref vdd_iref 0 {corner.vdd}",
-        f"rpin rcal 0 {corner.rpin}",
-        "vtxp txp_src 0 dc 0 ac 0.5\nrtxp txp_src txp 50",
-        "vtxn txn_src 0 dc 0 ac 0.5 180\nrtxn txn_src txn 50",
-        "xchannel txp txn chp chn 0 channel",
-        "cboardp chp rxp 100n\ncboardn chn rxn 100n",
-        static_sources(corner, pins),
-        f"vt1 t1 0 {corner.vdd}\nvt0 t0 0 0",
-        f"xfront {FRONT_PORTS} rx_front",
-        *slicer_lines,
-        ".control",
-        "set num_threads=1",
-        "set wr_singlescale",
-        "let code = 0",
-        "while code < 8",
-        *[line.replace("alter vb", "alter v_boost") for line in code_lines("vb", 3, corner.vdd)],
-        f"  ac lin {AC_POINTS} {AC_STEP} {AC_POINTS * AC_STEP}",
-        "  let response = v(outp) - v(outn)",
-        f"  wrdata {results}_$&code real(response) imag(response)",
-        "  destroy all",
-        "  let code = code + 1",
-        "end",
-        ".endc"])
-    ngspice(corner.deck("front", body, [corner.folder / "channel.spice", ROOT / "lane" / "rx_lane.spice"]))
-    responses = {}
-    for code in range(8):
-        path = Path(f"{results}_{code}")
-        if not path.is_file():
-            raise BenchError(f"no AC result for boost code {code}")
-        table = np.loadtxt(path)
-        if table.shape != (AC_POINTS, 3):
-            raise BenchError(f"AC result for boost code {code} has shape {table.shape}")
-        responses[code] = (table[:, 0], table[:, 1] + 1j * table[:, 2])
-    return responses
-
-
-def choose_codes(responses, taps):
-    """Boost code with the widest one-tap DFE eye, its cursor time and the tap code nearest its h1."""
-    chosen = {}
-    for code, (frequency, response) in responses.items():
-        time, wave = pulse.pulse_response(frequency, response, UI, TX_EDGE, 2 * TX_SWING)
-        chosen[code] = pulse.dfe_eye(time, wave, UI)
-        cursor, eye, h0, h1 = chosen[code]
-        print(f"boost {code}: eye {eye * 1e3:.1f} mV, h0 {h0 * 1e3:.1f} mV, h1 {h1 * 1e3:.1f} mV, "
-              f"cursor {cursor * 1e12:.0f} ps", file=sys.stderr)
-    boost = max(chosen, key=lambda code: chosen[code][1])
-    cursor, eye, h0, h1 = chosen[boost]
-    tap = int(np.argmin(np.abs(taps - h1)))
-    return boost, tap, cursor, eye
-
-
 def clock_sources(corner, delay):
     edge = 50e-12
     width = UI - edge
@@ -274,8 +141,9 @@ def lane_run(corner, codes, bits, delay, stop, name):
         *[f"cw_logic_mbit{k} mbit{k} 0 10f" for k in range(4)],
         "cw_logic_clk clk_word 0 20f",
         ".save " + " ".join(LANE_SAVED),
-        # trapezoidal integration rings on the clock edges and triples the Newton iterations
-        ".options method=gear",
+        # Gear at a 20 ps step reads the margin about 3% low against a 5 ps step, which we accept.
+        # KLU halves the transient's CPU against the default sparse solver with the same waveforms.
+        ".options method=gear klu",
         f".tran {STEP} {stop} 0 {MAX_STEP}",
         ".control",
         "set num_threads=1",

@@ -103,22 +103,6 @@ def test_bits_of_is_lsb_first():
     assert lane.bits_of(31, 5) == [1, 1, 1, 1, 1]
 
 
-def test_choose_codes_takes_the_widest_eye_and_nearest_tap():
-    frequency = np.arange(1, 401) * lane.AC_STEP
-    delay = np.exp(-2j * np.pi * frequency * 5e-9)
-    slow = 0.5 * delay / (1 + 2j * np.pi * frequency * 400e-12)
-    fast = 0.5 * delay / (1 + 2j * np.pi * frequency * 100e-12)
-    taps = np.arange(32) * 4.84e-3
-    boost, tap, cursor, eye = lane.choose_codes({0: (frequency, slow), 1: (frequency, fast)}, taps)
-    assert boost == 1
-    _, _, h0, h1 = lane.pulse.dfe_eye(*lane.pulse.pulse_response(frequency, fast, lane.UI, lane.TX_EDGE,
-                                                                 2 * lane.TX_SWING), lane.UI)
-    assert tap == int(np.argmin(np.abs(taps - h1)))
-    assert 5e-9 < cursor < 5e-9 + 2 * lane.UI
-    boost, *_ = lane.choose_codes({0: (frequency, fast), 1: (frequency, slow)}, taps)
-    assert boost == 0
-
-
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(lane.BenchError):
