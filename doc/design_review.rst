@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by reading and arithmetic. Each finding below was accepted, the plan was fixed, and the fix and its covering test or run are listed. "Not covered yet" means the part that carries the fix is not built, and the item stands on ``signoff/pending``.
+The plan was reviewed before design work by reviewers who had no part in it and were given only the specification and the plan. They worked concrete cases by reading and arithmetic. Each finding below was accepted, the plan was fixed, and the fix and its covering test or run are listed. "Not covered yet" means the part that carries the fix is not built, and the item stands on ``signoff/pending``. The logic bench cases are the cocotb tests in ``tb/test_cases.py``, run by the ``logic`` bench.
 
 First review of the plan
 ------------------------
@@ -19,12 +19,12 @@ First review of the plan
      - At ss the poly is ×1.19, the balance code sits near 27 of 31 and RCAL moves only 5.6 mV a code. A comparator offset above 17 to 32 mV gave one pass no flip, and the old fallback to code 16 made the leg 59.5 Ω.
      - serious
      - cal_cmp offset σ ≤ 3 mV. The nominal code keeps three codes spare at each end with ``rpin`` at 396 Ω (ss) and 404 Ω (ff). A pass with no flip takes 32 (or 0), and only two failed passes set the fail flag.
-     - ``rx_term`` and ``term_replica`` benches at tt (balance code). Not covered yet at ss and ff: the termination bench with ±15 mV comparator offset, and the logic bench.
+     - Logic bench cases ``comparator_offset_minus_15mv``, ``comparator_offset_zero`` and ``comparator_offset_plus_15mv`` at ss, and ``pin_open`` and ``pin_shorted``. Not covered yet: the termination bench with the comparator offset at ±15 mV on the extracted legs.
    * - R2
      - Both trips are the first code past balance, so rounding the mean up loaded 0 to 1.5 LSB high, and Rdiff reached 94.7 Ω at ff.
      - serious
      - Load ``(trip_a + trip_b) >> 1``.
-     - Not covered yet: logic bench cases with trips 6 and 11 in both orders.
+     - Logic bench cases ``trips_6_then_11`` and ``trips_11_then_6`` (both load 8, trips read back from the TRIPS register).
    * - R3
      - With the far end transmitting, a shunt short at the pads left 15 to 63 mV of PRBS at the CTLE, and the offset count was flat over the trim range.
      - serious
@@ -34,32 +34,32 @@ First review of the plan
      - An offset beyond the trim range or a stuck slicer gives 0 or 256 at every code, and a nearest-50% search kept an end code silently.
      - serious
      - Accept only a clean crossing. All-0 or all-256 loads the end code and sets the fail bit. Any other shape retries once.
-     - Not covered yet: logic bench cases with a stuck slicer and a 50 mV offset.
+     - Logic bench cases ``stuck_slicer`` and ``offset_beyond_trim``.
    * - R5
      - rx_vcm charges 200 nF of board coupling with τ of about 2 ms, and offset calibration started with VCM far from its value.
      - serious
      - A settle wait after ``en`` (register, reset value from the rx_vcm bench at ss).
-     - ``rx_vcm`` bench from discharged and charged capacitors at tt. Not covered yet at ss, nor the logic's wait.
+     - ``rx_vcm`` bench from discharged and charged capacitors. The SETTLE register resets to 11 ms (``doc/registers.md``), and the logic bench case ``centre_tap_settling`` shows that offset calibration starts only after the wait.
    * - R6
      - The monitor DAC alone reached 97 mV, so the outer edges at ±(h1 + m) were clipped and the register read 37 mV for a 50 mV eye.
      - serious
      - mon_dac adds ±h1 from a copy of the tap DAC cells, and the scan runs one previous-bit class at a time. An edge at code 0 or 127 is flagged as not found.
-     - Rows ``monitor_h1_plus`` and ``monitor_h1_minus`` (``mon_dac`` bench, h1 copy against tap_dac within 3%). Not covered yet: the scan in the logic bench.
+     - Rows ``monitor_h1_plus`` and ``monitor_h1_minus`` (``mon_dac`` bench, h1 copy against tap_dac within 3%). The bring-up cases of the logic bench check every edge either found at the model's edge or flagged not found at its bound.
    * - R7
      - ngspice is silent in transient, so a noisy model compared with the transistor deck was 37.5% apart by the plan's own budget.
      - serious
      - The agreement row uses a model run with noise and jitter off and the same codes, phase and bits.
-     - Not covered yet: the link model. The lane bench prints the transistor side (``sampling_margin_mv``).
+     - Row ``model_agreement``: the lane bench compares its ``sampling_margin_mv`` with ``model.link.sampling_margin`` on the logic's codes, the same bits and the measured sampling phase, noise and jitter off.
    * - R8
      - The poly moves 3.5% from 25 to 85 °C after one calibration, with the replica off.
      - serious in use
      - Periodic recalibration in mission (100 ms default), at most one LSB a run.
-     - Not covered yet: the logic and the termination bench.
+     - Logic bench case ``recalibration_drift`` (short interval, drifting replica, at most one LSB a run, data error-free). Not covered yet: the termination bench calibrated cold and measured hot.
    * - R9
      - The self-synchronising PRBS7 checker locks on all-zero data.
      - minor
      - A run of more than 7 equal bits counts as an error and blocks lock.
-     - Not covered yet: the logic bench.
+     - Logic bench case ``all_zero_data`` (no lock, errors counted).
    * - R10
      - The replica's fixed branch was always on, drawing 1.9 mA in mission.
      - minor
@@ -97,7 +97,7 @@ Second review of the plan
      - The trim search by ``alterparam`` calls ``reset``, which can draw the kit's mismatch again at every code, so a search over 32 different slicers reports a small residual although the trim corrected nothing.
      - serious
      - The slicer offset bench must hold one sample's devices while only the code moves. Its trim pins are sources changed with ``alter``, and the first code is measured again at the end and must give the same offset.
-     - Not covered yet: the slicer offset bench.
+     - Row ``slicer_offset`` (``slicer_offset`` bench, 20 mismatch samples a corner). Its trim pins are sources changed with ``alter``, and the run fails unless code 16 measured again at the end gives the same switching point within 0.5 mV.
 
 Review of the monitor retiming
 ------------------------------
@@ -117,19 +117,59 @@ The fix to S1 changed ``dfe_sel`` and the interface to the logic, so it was revi
      - The deserialisers load on the rising ``clk_word``. Capture in the logic on that same edge, behind a clock tree of 0.2 to 0.35 ns at ff, falls inside the window where ``q`` moves, so a bit can take either word and ``mon`` can slip four even bits again.
      - serious
      - Capture and change sit on opposite edges. The deserialiser's outputs change on the falling ``clk_word`` through an output latch, and the logic captures all twelve bits in one register on the rising edge, with input delays from the deser bench in the flow's constraints.
-     - ``deser`` bench (setup and hold of ``q`` around the rising ``clk_word``). The lane bench reads the words on the rising edge. Not covered yet: the logic and its flow.
+     - ``deser`` bench (setup and hold of ``q`` around the rising ``clk_word``). The lane bench reads the words on the rising edge, and the logic's gearbox captures on it. Not covered yet: the flow's input constraints.
    * - M2
      - At the 125 MHz core clock the scan sees every other 8-bit word, so for ``mon[0]`` the previous bit is nine bits back. About one sample in eight lands in the wrong class, and the margin is under-read by 2·h1.
      - serious (as read)
      - ``mon`` goes through the 8:16 gearbox with the data, and the scan takes the previous bit from the same 16-bit word or the last bit of the one before.
-     - Not covered yet: the logic bench, with a case where h0 < 2·h1 that fails on any mislabelled word-boundary bit.
+     - Logic bench case ``word_boundary_class`` (cursors with h0 < 2·h1, the scan's edges must match them).
    * - M3
      - About 25 ns pass from slicer to counter. After a write of the monitor code, ``h1sign`` or a trim, about 24 samples taken under the old setting are counted under the new one and can make a false edge or move a trim crossing by one code.
      - minor
      - The logic discards a fixed number of core cycles after such a write (the pipeline plus mon_dac settling at ss).
-     - Not covered yet: the logic bench, with the latency in the model.
+     - Logic bench case ``writes_during_scan``, with the model's three-word latency in the bench's driver.
    * - M4
      - The 800 ps budget for 1 GHz stages does not cover the half-cycle paths (``ck180`` flip-flop to ``ck0`` flip-flop, shift to load in ``deser``, falling ``ck0`` to ``clk_word``), which have about 470 ps with 48% duty and 10 ps skew.
      - minor
      - Each half-cycle stage must have clock-to-q plus setup ≤ 400 ps at ss, and falling ``ck0`` to ``clk_word`` at the load pins ≤ 0.4 ns.
-     - Not covered yet: no bench measures the half-cycle stages against 400 ps. The lane and the ``dfe_sel`` and ``deser`` rows pass at every corner.
+     - Rows ``half_cycle_dfe``, ``half_cycle_deser_load``, ``half_cycle_word_clock`` and ``word_clock_delay`` (``half_cycle`` bench, every corner).
+
+Review of the first lane
+------------------------
+
+Held on the landed lane by reading its netlists and re-running its lane, slicer and ``dfe_sel`` benches at tt, ss and ff. The fixes are in the cells and benches named below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - The slicer's clock-to-q at ss was 291 ps at 10 mV and 351 ps at 1 mV, while ``dfe_sel`` took a slicer output only up to 255 ps after ``ck0``. Every decision under a few tens of mV was taken from the previous cycle.
+     - serious
+     - ``dfe_sel``'s decision latches run on ``ck0`` and ``ck180`` delayed by two matched inverters (about 170 ps at ss), while its slaves stay on the clocks. The slicer's output inverters are skewed toward the timed edge (313 ps at 1 mV at ss).
+     - Rows ``dfe_loop_selection`` and ``dfe_loop_slack_search`` (``dfe_loop`` bench: the real slicers into the real ``dfe_sel`` with bits 1 and 2 mV past each slicer's switching point found in place, no wrong selection at any corner, 87 ps of loop slack at ss).
+   * - C2
+     - Slicer hysteresis of 5.9 mV at ss.
+     - minor
+     - The 1 µm reset pfets on the latch nodes left them 15 mV apart at the next rising clock at ss. They are now 2 µm, and the model carries each corner's hysteresis and resolving limit from its block runs (``benches/blocks.py``).
+     - ``slicer`` bench (0.07 mV at ss); the model's block figures.
+   * - C3
+     - The half-cycle stages of M4 had no bench.
+     - minor
+     - Measured, no change needed (worst 362 ps at ss, the shift-to-load step).
+     - Rows ``half_cycle_dfe``, ``half_cycle_deser_load``, ``half_cycle_word_clock`` and ``word_clock_delay``.
+   * - C4
+     - A lane corner cost about 15 CPU minutes, and the model, cocotb and mismatch runs come on top.
+     - minor
+     - The lane transient runs on KLU, which halved its CPU time with the same waveforms.
+     - The README gives the wall time of ``make test``; the stretch row ``lane_cpu`` prints the transient's CPU time at tt.
+   * - C5
+     - The legs' off-branch capacitance is 241 fF at tt against 30 fF.
+     - serious for return loss
+     - A change of the leg topology, which is an architecture change and gets its own review before design.
+     - Not covered yet: ``term_added_capacitance`` stands on ``signoff/pending``.

@@ -1,0 +1,151 @@
+"""What the model's own figures say the logic should find, to judge the registers against."""
+import math
+
+import numpy as np
+
+from model.analog import Pins
+from model.link import PRBS7_PERIOD, prbs7
+
+SLICERS = ("ep", "en", "op", "on", "mon")
+EDGE_SIDES = ("one_upper", "one_lower", "zero_upper", "zero_lower")
+
+
+def crossing(values, level=0.0):
+    """Fractional index where a table first passes level in its overall direction, or None.
+
+    The direction is taken from the table's ends, so a table that rises overall gives the first
+    index where it rises above level, even if it dips somewhere (a DAC's carry step can). Between
+    neighbours the crossing is interpolated linearly.
+    """
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 1 or values.size < 2 or not np.all(np.isfinite(values)):
+        raise ValueError("a crossing needs a finite 1-D table of two values or more")
+    if values[-1] == values[0]:
+        raise ValueError("the table ends where it starts, so it has no direction")
+    shifted = values - level if values[-1] > values[0] else level - values
+    above = np.nonzero(shifted > 0)[0]
+    if above.size == 0:
+        return None
+    index = int(above[0])
+    if index == 0:
+        return 0.0
+    low, high = shifted[index - 1], shifted[index]
+    return index - 1 + (0.0 - low) / (high - low)
+
+
+def balance_code(side, time_s=0.0):
+    """Fractional leg code at which RCAL equals the reference, from the model's replica table."""
+    rcal = [side.rcal(time_s, code) for code in range(32)]
+    return crossing(rcal, side.figures.vref_v)
+
+
+def trim_crossings(side):
+    """Fractional trim code of each data slicer at which its switching point passes zero (tap 0).
+
+    A higher trim raises the switching point, so the count of ones with the line isolated falls
+    through half its samples there.
+    """
+    points = []
+    for code in range(32):
+        pins = Pins(tap=0, trims=dict.fromkeys(SLICERS, code))
+        points.append(side.switching_points(pins))
+    return {name: crossing([point[name] for point in points]) for name in ("ep", "en", "op", "on")}
+
+
+def monitor_zero(side, h1sign=1, trim=16):
+    """Fractional monitor code at which the monitor's switching point passes zero, at tap 0."""
+    points = [side.switching_points(Pins(tap=0, mon_code=code, h1sign=h1sign,
+                                         trims=dict(ep=16, en=16, op=16, on=16, mon=trim)))["mon"]
+              for code in range(128)]
+    return crossing(points)
+
+
+def class_levels(side, boost, term, instants_s=None):
+    """Noise-free slicer-input levels of PRBS7 sent without end, split by the previous and present bit.
+
+    Returns {(previous, present): levels} over the given sampling instants (by default the model's
+    eye centre), as the model forms them: the linear sum, scaled by the leg code, then the CTLE's limit.
+    """
+    link = side.link
+    shape = link.pulse(boost)
+    if instants_s is None:
+        instants_s = [link.centre(boost)[0]]
+    bits = prbs7(PRBS7_PERIOD)
+    symbols = 2.0 * bits - 1
+    windows = symbols[(np.arange(PRBS7_PERIOD)[:, None] - shape.lags[None, :]) % PRBS7_PERIOD]
+    linear = shape.rows(np.asarray(instants_s, dtype=float)) @ windows.T
+    levels = link.slicer_level(linear * link.termination_scale(term))
+    previous = np.roll(bits, 1)
+    return {(p, c): levels[:, (previous == p) & (bits == c)].ravel() for p in (0, 1) for c in (0, 1)}
+
+
+def monitor_points(side, tap, h1sign, trim=16):
+    return np.array([side.switching_points(Pins(tap=tap, mon_code=code, h1sign=h1sign,
+                                                trims=dict(ep=16, en=16, op=16, on=16, mon=trim)))["mon"]
+                     for code in range(128)])
+
+
+def scan_edges(side, boost, tap, term, zero, slack_codes=3):
+    """Window of monitor codes in which each scan edge must fall, from the model's eye.
+
+    The outer end is the edge of the noise-free eye at the model's sampling instant plus
+    slack_codes, since a short count can miss the rarest patterns for a code or two. The inner end
+    is the edge of the eye closed by three sigma of jitter either side and moved in by four sigma
+    of the slicer's noise and its hysteresis band. Returns {side: (inner, outer, beyond)}, inner and
+    outer as codes in scan order, where beyond says that the noise-free edge lies past the
+    monitor's range, so the outer end is the bound and the scan must flag the edge as not found.
+    """
+    link = side.link
+    figures = side.figures
+    centre = link.centre(boost)[0]
+    spread = 3 * figures.jitter_rms_s if side.jitter and link.fixed is None else 0.0
+    ideal = class_levels(side, boost, term)
+    jittered = class_levels(side, boost, term, np.linspace(centre - spread, centre + spread, 13))
+    noise = link.noise_rms(boost) if side.noise else 0.0
+    band = figures.hysteresis_v / 2 + figures.resolve_v
+    windows = {}
+    for name in EDGE_SIDES:
+        previous = 1 if name.startswith("one") else 0
+        upper = name.endswith("upper")
+        points = monitor_points(side, tap, previous)
+        step = abs(points[-1] - points[0]) / 127
+        inward = math.ceil((4 * noise + band) / step)
+
+        def edge(levels):
+            # first code from zero outward at which the monitor disagrees with some data bit
+            if upper:
+                worst = levels[(previous, 1)].min()
+                codes = [code for code in range(zero, 128) if points[code] >= worst]
+            else:
+                worst = levels[(previous, 0)].max()
+                codes = [code for code in range(zero, -1, -1) if points[code] <= worst]
+            return codes[0] if codes else None
+
+        outer, inner = edge(ideal), edge(jittered)
+        bound = 127 if upper else 0
+        beyond = outer is None
+        outer = bound if beyond else outer
+        inner = bound if inner is None else inner
+        if upper:
+            windows[name] = (max(zero, inner - inward), min(127, outer + slack_codes), beyond)
+        else:
+            windows[name] = (min(zero, inner + inward), max(0, outer - slack_codes), beyond)
+    return windows
+
+
+def edge_agrees(code, not_found, window):
+    """Whether a scan edge read back agrees with the model's window for it.
+
+    A found edge must lie in the window. An edge flagged not found must read as the bound, and is
+    right only where the window reaches the bound.
+    """
+    inner, outer, _ = window
+    bound = 127 if outer >= inner else 0
+    if not_found:
+        return code == bound and in_window(bound, window)
+    return in_window(code, window)
+
+
+def in_window(code, window):
+    inner, outer = window[:2]
+    return min(inner, outer) <= code <= max(inner, outer)

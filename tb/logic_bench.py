@@ -1,0 +1,125 @@
+#!/usr/bin/env python3
+"""Logic bench: every cocotb case of rx_ctrl on the link model, then the Icarus reset test."""
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model.analog import LATENCY_WORDS  # noqa: E402
+from tb import simulate  # noqa: E402
+from tb.test_cases import CASES  # noqa: E402
+
+# output ports of rx_ctrl in the order of reset_test.sv's mask, first port in the MSBs
+OUTPUT_PORTS = (
+    ("clk_core", 1), ("reg_rdata", 16), ("en", 1), ("cal", 1), ("cal_en", 1), ("cmp_swap", 1), ("cmp_clk", 1),
+    ("force_sel", 2), ("term_code", 5), ("boost", 3), ("tap", 5), ("trim_ep", 5), ("trim_en", 5),
+    ("trim_op", 5), ("trim_on", 5), ("trim_mon", 5), ("mon_code", 7), ("h1sign", 1), ("word", 16),
+    ("word_mon", 8),
+)
+OUTPUT_BITS = sum(width for _, width in OUTPUT_PORTS)
+MIN_SAMPLES = 400
+RESET_LINE = re.compile(r"^reset_test: unknown_mask=([0-9a-fA-F]+) unknown_bits=(\d+) checked_bits=(\d+) "
+                        r"samples=(\d+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def reset_result(text):
+    """Unknown output bits from the reset test's output, as (count, names of the unknown bits).
+
+    Exactly one result line must be there, it must cover every output bit, enough samples must
+    have been taken, and the mask must agree with the count.
+    """
+    lines = [RESET_LINE.match(line.strip()) for line in text.splitlines() if line.startswith("reset_test:")]
+    if len(lines) != 1 or lines[0] is None:
+        raise BenchError(f"expected one reset_test result line, found {len(lines)} (or an unparsed one)")
+    mask, count, checked, samples = lines[0].groups()
+    mask, count, checked, samples = int(mask, 16), int(count), int(checked), int(samples)
+    if checked != OUTPUT_BITS:
+        raise BenchError(f"the reset test checked {checked} output bits, rx_ctrl has {OUTPUT_BITS}")
+    if samples < MIN_SAMPLES:
+        raise BenchError(f"the reset test took {samples} samples, fewer than {MIN_SAMPLES}")
+    if mask >> OUTPUT_BITS or bin(mask).count("1") != count:
+        raise BenchError(f"the reset test's mask {mask:x} does not hold {count} of {OUTPUT_BITS} bits")
+    names = []
+    shift = OUTPUT_BITS
+    for port, width in OUTPUT_PORTS:
+        shift -= width
+        names += [f"{port}[{bit}]" for bit in range(width) if mask >> (shift + bit) & 1]
+    return count, names
+
+
+def run_reset_test(folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    binary = folder / "reset_test.vvp"
+    sources = [str(path) for path in simulate.rtl_sources()] + [str(ROOT / "tb" / "reset_test.sv")]
+    build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "-s", "reset_test", *sources],
+                           capture_output=True, text=True)
+    (folder / "build.log").write_text(build.stdout + build.stderr)
+    if build.returncode != 0:
+        raise BenchError(f"the reset test does not build: {build.stderr.strip()[-400:]}")
+    run = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, cwd=folder)
+    (folder / "run.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0:
+        raise BenchError(f"the reset test exited with {run.returncode}")
+    return reset_result(run.stdout)
+
+
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
+    folder.mkdir(parents=True, exist_ok=True)
+    broken = []
+
+    try:
+        runner = simulate.build(folder / "build", LATENCY_WORDS)
+    except simulate.SimulationError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        return 1
+
+    outcomes = {}
+    for name in CASES:
+        start = cpu_seconds()
+        try:
+            result = simulate.tally(simulate.run(runner, folder / "cases" / name, "tb.test_cases", name))
+            if set(result) != {name}:
+                raise simulate.SimulationError(f"results of {name} hold {sorted(result)}")
+            outcomes[name] = result[name]
+            verdict = "passed" if result[name] else "FAILED"
+        except simulate.SimulationError as error:
+            broken.append(name)
+            verdict = f"did not run to a result ({error})"
+        print(f"case {name}: {verdict}, {cpu_seconds() - start:.1f} s CPU", flush=True)
+
+    try:
+        unknowns, names = run_reset_test(folder / "reset")
+        print(f"reset test: {unknowns} unknown output bits{': ' + ' '.join(names) if names else ''}")
+    except BenchError as error:
+        print(f"logic bench: {error}", file=sys.stderr)
+        unknowns = None
+
+    # a case without a result is a failure of the bench, so no tally is printed for it
+    if not broken:
+        print(f"failures = {sum(not passed for passed in outcomes.values())}")
+        print(f"cases = {len(outcomes)}")
+    if unknowns is not None:
+        print(f"reset_unknowns = {unknowns}")
+    print(f"logic bench: {cpu_seconds():.0f} s CPU in simulators", file=sys.stderr)
+    if broken:
+        print(f"logic bench: no result from {', '.join(broken)}", file=sys.stderr)
+        return 1
+    return 0 if unknowns is not None else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,84 @@
+"""rx_ctrl's host registers: addresses, reset values and field decoding."""
+
+CTRL = 0x00
+STATUS = 0x01
+FLAGS = 0x02
+TRIPS = 0x03
+TERM = 0x04
+BOOST = 0x05
+TAP = 0x06
+TRIM = {"ep": 0x07, "en": 0x08, "op": 0x09, "on": 0x0A, "mon": 0x0B}
+MON_CODE = 0x0C
+H1SIGN = 0x0D
+MON_ZERO = 0x0E
+SETTLE = 0x0F
+RECAL = 0x10
+OFFSET_SAMPLES = 0x11
+SCAN_SAMPLES = 0x12
+EDGES = {"one_upper": 0x13, "one_lower": 0x14, "zero_upper": 0x15, "zero_lower": 0x16}
+PRBS_ERRORS = 0x17
+
+START = 1 << 0
+SCAN = 1 << 1
+POWER_DOWN = 1 << 2
+
+STATES = {0: "idle", 1: "termination", 2: "settle", 3: "offset", 4: "mission", 5: "recalibration",
+          6: "power-down"}
+MISSION = 4
+
+# one core cycle is 8 ns, and SETTLE and RECAL count in 1024 of them
+UNIT_S = 1024 * 8e-9
+
+RESET_VALUES = {
+    CTRL: 0, STATUS: 0, FLAGS: 0, TRIPS: 0, TERM: 16, BOOST: 0, TAP: 0,
+    TRIM["ep"]: 16, TRIM["en"]: 16, TRIM["op"]: 16, TRIM["on"]: 16, TRIM["mon"]: 16,
+    MON_CODE: 64, H1SIGN: 1, MON_ZERO: 64, SETTLE: 1343, RECAL: 12207,
+    OFFSET_SAMPLES: 256, SCAN_SAMPLES: 256, PRBS_ERRORS: 0,
+    **{address: 0 for address in EDGES.values()},
+}
+
+FLAG_BITS = {
+    "term_fail": 0, "ep_fail": 1, "en_fail": 2, "op_fail": 3, "on_fail": 4, "mon_fail": 5,
+    "term_timeout": 6, "offset_timeout": 7, "scan_timeout": 8,
+    "ep_retry": 9, "en_retry": 10, "op_retry": 11, "on_retry": 12, "mon_retry": 13,
+}
+
+
+def _word(value):
+    if isinstance(value, bool) or not isinstance(value, int) or not 0 <= value <= 0xFFFF:
+        raise ValueError(f"a register reads 16 bits, got {value!r}")
+    return value
+
+
+def status(value):
+    value = _word(value)
+    if value & 0x80:
+        raise ValueError(f"STATUS bit 7 is unused and read 1 ({value:#06x})")
+    state = value & 0x7
+    if state not in STATES:
+        raise ValueError(f"STATUS holds state {state}, which the sequencer does not have")
+    return {"state": state, "trained": bool(value & 0x8), "scan_busy": bool(value & 0x10),
+            "scan_done": bool(value & 0x20), "prbs_lock": bool(value & 0x40), "recal_runs": value >> 8}
+
+
+def flags(value):
+    value = _word(value)
+    if value >> 14:
+        raise ValueError(f"FLAGS bits 15:14 are unused and read 1 ({value:#06x})")
+    return {name: bool(value >> bit & 1) for name, bit in FLAG_BITS.items()}
+
+
+def trips(value):
+    value = _word(value)
+    trip_a, trip_b = value & 0x3F, value >> 8 & 0x3F
+    if value & 0xC0C0 or trip_a > 32 or trip_b > 32:
+        raise ValueError(f"TRIPS {value:#06x} is not two trip codes of 0 to 32")
+    return {"a": trip_a, "b": trip_b}
+
+
+def edge(value):
+    """(code, not_found) of an EDGE register."""
+    value = _word(value)
+    if value & 0x7F80:
+        raise ValueError(f"EDGE {value:#06x} has unused bits set")
+    return value & 0x7F, bool(value >> 15)

@@ -1,0 +1,45 @@
+"""Training of rx_ctrl on the link model: the codes the real logic finds at one corner."""
+import json
+import shutil
+from pathlib import Path
+
+from model.analog import LATENCY_WORDS
+from tb import simulate
+from tb.training import INPUT, OUTPUT
+
+
+def train(params, folder, seed=1, noise=True, jitter=True):
+    """Bring the lane up on the model under cocotb and scan its margin; returns every code and figure.
+
+    The run is reset, termination calibration, the centre-tap settle wait, offset calibration,
+    mission with the CTLE boost and DFE tap from AnalogSide.choose_codes() written before START,
+    PRBS7 lock, and the margin scan. The result holds term, boost, tap, trims, mon_zero, scan
+    (edges and not_found), flags (FLAGS decoded), trips, prbs (lock and errors over 1024 core
+    cycles) and trace, one row [time_s, term, trim_ep, trim_en, trim_op, trim_on, mon_code] at
+    every change of those pins.
+
+    The lane bench starts with its board capacitors already charged, as the transistor deck does,
+    so SETTLE is written from its 11 ms reset value (slow corner, discharged capacitors) down to
+    what the model's vcm.tau_s needs: the time for the centre tap to come within 10 mV of its
+    target from 0 V, ln(0.9 V / 10 mV) time constants, plus one unit of 8.192 us. The word feed is held during that wait, since the
+    logic reads no data in it.
+
+    A failed build or simulation, a run that does not reach mission or finish its scan, and any
+    time-out flag raise SimulationError. Calibration fail flags are returned in flags, not raised.
+    """
+    folder = Path(folder)
+    run = folder / "run"
+    if run.exists():
+        shutil.rmtree(run)
+    run.mkdir(parents=True)
+    (run / INPUT).write_text(json.dumps({"params": params, "seed": int(seed), "noise": bool(noise),
+                                         "jitter": bool(jitter)}))
+    runner = simulate.build(folder / "build", LATENCY_WORDS)
+    results = simulate.run(runner, run, "tb.training", "training", {"RX_TRAIN_FOLDER": str(run)}, seed=seed)
+    outcome = simulate.tally(results)
+    if outcome != {"training": True}:
+        raise simulate.SimulationError(f"training failed ({outcome}); see {run / 'sim.log'}")
+    answer = run / OUTPUT
+    if not answer.is_file():
+        raise simulate.SimulationError(f"training passed but left no {OUTPUT} in {run}")
+    return json.loads(answer.read_text())

@@ -1,0 +1,69 @@
+"""The training run as a cocotb test, configured and answered through files in RX_TRAIN_FOLDER."""
+import json
+import math
+import os
+from pathlib import Path
+
+import cocotb
+
+from model.analog import VCM_WINDOW_V, AnalogSide
+from tb import registers as reg
+from tb.bringup import BringUpError, Settings, codes, prbs, program, scan, wait_for
+from tb.driver import LaneDriver, SLICERS, decode_pins
+
+INPUT = "train_input.json"
+OUTPUT = "train_result.json"
+PRBS_CYCLES = 1024
+
+def settle_units(figures):
+    """SETTLE units until the model's centre tap is within VCM_WINDOW_V of its target, plus one."""
+    time = figures.vcm_tau_s * math.log(figures.vcm_target_v / VCM_WINDOW_V)
+    return math.ceil(time / reg.UNIT_S) + 1
+
+
+def trace_rows(trace):
+    rows = []
+    for time, value in trace:
+        pins = decode_pins(value)
+        rows.append([time, pins["term"], *(pins["trim_" + name] for name in SLICERS[:4]), pins["mon_code"]])
+    return rows
+
+
+@cocotb.test(timeout_time=200, timeout_unit="ms")
+async def training(dut):
+    folder = Path(os.environ["RX_TRAIN_FOLDER"])
+    config = json.loads((folder / INPUT).read_text())
+    side = AnalogSide(config["params"], seed=config["seed"], noise=config["noise"], jitter=config["jitter"])
+    lane = LaneDriver(dut, side)
+    await lane.start()
+    await lane.release()
+
+    chosen = side.choose_codes()
+    settings = Settings(settle_units=settle_units(side.figures), recal_units=0,
+                        boost=chosen["boost"], tap=chosen["tap"])
+    await program(lane, settings)
+    await lane.write(reg.CTRL, reg.START)
+
+    # the settle wait reads no data, so the feed is held for most of it
+    state = await wait_for(lane, lambda s: s["state"] in (2, 3, reg.MISSION), settings.bring_up_cycles(),
+                           "centre-tap settle wait")
+    wait = settings.settle_units * 1024 - 512
+    if state["state"] == 2 and wait > 0:
+        await lane.hold(2 * wait)
+    await wait_for(lane, lambda s: s["state"] == reg.MISSION and s["trained"], settings.bring_up_cycles(),
+                   "mission after bring-up")
+
+    found = await codes(lane)
+    link = await prbs(lane, PRBS_CYCLES)
+    result = await scan(lane, settings)
+    flags = found["flags"]
+    timeouts = [name for name in ("term_timeout", "offset_timeout", "scan_timeout") if flags[name]]
+    if timeouts:
+        raise BringUpError(f"the logic timed out: {', '.join(timeouts)}")
+
+    answer = {
+        "term": found["term"], "boost": found["boost"], "tap": found["tap"], "trims": found["trims"],
+        "mon_zero": found["mon_zero"], "scan": result, "flags": flags, "trips": found["trips"],
+        "prbs": link, "settle_units": settings.settle_units, "trace": trace_rows(lane.trace),
+    }
+    (folder / OUTPUT).write_text(json.dumps(answer, indent=1))

@@ -1,0 +1,175 @@
+import math
+
+import pytest
+
+from tb import registers as reg
+from tb.driver import PIN_WIDTH, decode_pins, encode_pins
+from tb.expect import crossing, edge_agrees, in_window
+from tb.logic_bench import OUTPUT_BITS, BenchError, reset_result
+from tb.simulate import SimulationError, tally
+
+
+# register decoding
+
+def test_status_fields():
+    # state 4 (mission), trained, scan done, PRBS lock, 3 recalibration runs
+    state = reg.status(0x0300 | 0x40 | 0x20 | 0x08 | 4)
+    assert state == {"state": 4, "trained": True, "scan_busy": False, "scan_done": True, "prbs_lock": True,
+                     "recal_runs": 3}
+    assert reg.status(0x0010 | 2) == {"state": 2, "trained": False, "scan_busy": True, "scan_done": False,
+                                      "prbs_lock": False, "recal_runs": 0}
+
+
+@pytest.mark.parametrize("value", [7, 0x80, -1, 0x10000, 1.0, True, None])
+def test_status_rejects_garbled(value):
+    with pytest.raises(ValueError):
+        reg.status(value)
+
+
+def test_flags_fields():
+    flags = reg.flags(1 << 0 | 1 << 4 | 1 << 12)
+    assert [name for name, set_ in flags.items() if set_] == ["term_fail", "on_fail", "on_retry"]
+    assert not any(reg.flags(0).values())
+    with pytest.raises(ValueError):
+        reg.flags(1 << 14)
+
+
+def test_trips_in_both_orders():
+    assert reg.trips(11 << 8 | 6) == {"a": 6, "b": 11}
+    assert reg.trips(6 << 8 | 11) == {"a": 11, "b": 6}
+    assert reg.trips(32 << 8 | 32) == {"a": 32, "b": 32}
+    for garbled in (33, 33 << 8, 0x40, 0x8000):
+        with pytest.raises(ValueError):
+            reg.trips(garbled)
+
+
+def test_edge_code_and_flag():
+    assert reg.edge(0x8000 | 127) == (127, True)
+    assert reg.edge(37) == (37, False)
+    with pytest.raises(ValueError):
+        reg.edge(0x0100)
+
+
+def test_pins_round_trip_and_field_order():
+    fields = dict(en=1, cal=0, cal_en=1, cmp_swap=0, force_sel=2, term=27, boost=5, tap=9, trim_ep=1,
+                  trim_en=2, trim_op=30, trim_on=31, trim_mon=16, mon_code=100, h1sign=0)
+    value = encode_pins(**fields)
+    assert decode_pins(value) == fields
+    # en is the MSB and h1sign the LSB, as in the harness's concatenation
+    assert encode_pins(en=1) == 1 << (PIN_WIDTH - 1)
+    assert encode_pins(h1sign=1) == 1
+    assert decode_pins(encode_pins(mon_code=1) )["mon_code"] == 1
+    assert encode_pins(mon_code=1) == 2
+
+
+def test_pins_reject_garbled():
+    with pytest.raises(ValueError):
+        decode_pins(1 << PIN_WIDTH)
+    with pytest.raises(ValueError):
+        encode_pins(term=32)
+    with pytest.raises(ValueError):
+        encode_pins(trim=3)
+
+
+# the case tally
+
+RESULTS = """<?xml version='1.0' encoding='utf-8'?>
+<testsuites name="cocotb tests"><testsuite name="all" package="all">
+<testcase name="bring_up_tt" classname="tb.test_cases" time="1.0" sim_time_ns="1" ratio_time="1" />
+<testcase name="pin_open" classname="tb.test_cases" time="1.0" sim_time_ns="1" ratio_time="1">
+<failure message="TERM_FAIL set" /></testcase>
+<testcase name="trips_6_then_11" classname="tb.test_cases" time="1.0" sim_time_ns="1" ratio_time="1">
+<error message="crash" /></testcase>
+</testsuite></testsuites>
+"""
+
+
+def test_tally_counts_passes_and_failures(tmp_path):
+    path = tmp_path / "results.xml"
+    path.write_text(RESULTS)
+    assert tally(path) == {"bring_up_tt": True, "pin_open": False, "trips_6_then_11": False}
+
+
+def test_tally_fails_on_missing_empty_or_garbled(tmp_path):
+    with pytest.raises(SimulationError):
+        tally(tmp_path / "absent.xml")
+    empty = tmp_path / "empty.xml"
+    empty.write_text('<?xml version="1.0"?><testsuites name="cocotb tests" />')
+    with pytest.raises(SimulationError):
+        tally(empty)
+    cut = tmp_path / "cut.xml"
+    cut.write_text(RESULTS[:200])
+    with pytest.raises(SimulationError):
+        tally(cut)
+    twice = tmp_path / "twice.xml"
+    twice.write_text(RESULTS.replace('"pin_open"', '"bring_up_tt"'))
+    with pytest.raises(SimulationError):
+        tally(twice)
+    skipped = tmp_path / "skipped.xml"
+    skipped.write_text(RESULTS.replace('<error message="crash" />', '<skipped />'))
+    with pytest.raises(SimulationError):
+        tally(skipped)
+
+
+# the reset test's result line
+
+def line(mask, count, checked=OUTPUT_BITS, samples=801):
+    return f"VCD info\nreset_test: unknown_mask={mask:024x} unknown_bits={count} checked_bits={checked} samples={samples}\n"
+
+
+def test_reset_result_names_the_unknown_bits():
+    assert reset_result(line(0, 0)) == (0, [])
+    # word_mon is the last port, so its bit 0 is the mask's LSB; clk_core is the MSB
+    assert reset_result(line(1, 1)) == (1, ["word_mon[0]"])
+    assert reset_result(line(1 << (OUTPUT_BITS - 1) | 1 << 8, 2)) == (2, ["clk_core[0]", "word[0]"])
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "reset_test: unknown_mask=0 unknown_bits=x checked_bits=94 samples=801\n",
+    line(0, 0) + line(0, 0),
+    line(0, 0, checked=OUTPUT_BITS - 1),
+    line(0, 0, samples=10),
+    line(3, 1),
+    line(1 << OUTPUT_BITS, 1),
+])
+def test_reset_result_rejects_garbled(text):
+    with pytest.raises(BenchError):
+        reset_result(text)
+
+
+# the expected figures' crossing
+
+def test_crossing_interpolates_both_directions():
+    rising = [-3.0, -1.0, 1.0, 3.0]
+    assert crossing(rising) == pytest.approx(1.5)
+    assert crossing(rising, 2.0) == pytest.approx(2.5)
+    assert crossing(rising[::-1]) == pytest.approx(1.5)
+    assert crossing([1.0, 2.0]) == 0.0
+    assert crossing([-2.0, -1.0]) is None
+    # a dip after the first crossing, as at a trim DAC's carry, leaves the first crossing
+    assert crossing([-2.0, 1.0, -0.5, 2.0]) == pytest.approx(2 / 3)
+
+
+@pytest.mark.parametrize("table", [[0.0], [1.0, -1.0, 1.0], [0.0, math.nan], [[0.0, 1.0]]])
+def test_crossing_rejects_bad_tables(table):
+    with pytest.raises(ValueError):
+        crossing(table)
+
+
+def test_window_either_order():
+    assert in_window(5, (3, 8)) and in_window(5, (8, 3))
+    assert not in_window(9, (3, 8)) and not in_window(2, (8, 3))
+
+
+def test_edge_agrees_with_found_and_missing_edges():
+    upper = (100, 110, False)
+    assert edge_agrees(104, False, upper)
+    assert not edge_agrees(96, False, upper) and not edge_agrees(112, False, upper)
+    # not found is right only at the bound, and only where the window reaches it
+    assert not edge_agrees(127, True, upper)
+    assert edge_agrees(127, True, (113, 127, True))
+    assert not edge_agrees(120, True, (113, 127, True))
+    lower = (14, 0, True)
+    assert edge_agrees(0, True, lower) and edge_agrees(5, False, lower)
+    assert not edge_agrees(127, True, lower) and not edge_agrees(20, False, lower)
