@@ -1,0 +1,162 @@
+// Vertical margin scan in mission. For each of the four edges the monitor code
+// starts at the monitor's zero and steps away from it (h1sign 1 for the
+// previous-bit-1 class, 0 for the previous-bit-0 class), and each code compares
+// word_mon[i] with word[2i] on the samples of that class and data value only. The
+// previous bit of word[0] is word[15] of the word before, so no word boundary is
+// mislabelled. A host write to a code register restarts the present code's count.
+module margin_scan (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic        abort,
+    input  logic        restart,
+    input  logic [15:0] word,
+    input  logic [7:0]  word_mon,
+    input  logic [6:0]  mon_zero,
+    input  logic [12:0] samples_div8,
+    output logic        busy,
+    output logic        finished,
+    output logic [6:0]  mon_code,
+    output logic        h1sign,
+    output logic [6:0]  edge_one_upper,
+    output logic [6:0]  edge_one_lower,
+    output logic [6:0]  edge_zero_upper,
+    output logic [6:0]  edge_zero_lower,
+    output logic [3:0]  not_found
+);
+
+    localparam int DISCARD_CYCLES = 32;
+
+    typedef enum logic [1:0] {IDLE, DISCARD, COUNT, DECIDE} state_t;
+
+    state_t      state;
+    logic [1:0]  edge_index;
+    logic [12:0] timer;
+    logic [12:0] cycles;
+    logic [12:0] last_cycle;
+    logic        previous_word_last;
+    logic        disagreed;
+    logic        word_disagrees;
+    logic        stepping_up;
+    logic        class_previous;
+    logic        at_bound;
+    logic [15:0] bits;
+    logic [7:0]  sample_disagrees;
+
+    assign cycles         = (samples_div8 == 13'd0) ? 13'd1 : samples_div8;
+    assign stepping_up    = !edge_index[0];
+    assign class_previous = !edge_index[1];
+    assign h1sign         = class_previous;
+    assign at_bound       = stepping_up ? (mon_code == 7'd127) : (mon_code == 7'd0);
+
+    // disagreements in this word on the scanned class; bits[2i] is the bit before word[2i]
+    assign bits = {word[14:0], previous_word_last};
+
+    for (genvar i = 0; i < 8; i++) begin : compare
+        assign sample_disagrees[i] = bits[2*i] == class_previous && bits[2*i+1] == stepping_up
+                                  && word_mon[i] != bits[2*i+1];
+    end
+
+    assign word_disagrees = |sample_disagrees;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            last_cycle <= '0;
+        else
+            last_cycle <= cycles - 13'd1;
+    end
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            previous_word_last <= 1'b0;
+            state              <= IDLE;
+            edge_index         <= '0;
+            timer              <= '0;
+            mon_code           <= 7'd64;
+            disagreed          <= 1'b0;
+            finished           <= 1'b0;
+            edge_one_upper     <= '0;
+            edge_one_lower     <= '0;
+            edge_zero_upper    <= '0;
+            edge_zero_lower    <= '0;
+            not_found          <= '0;
+        end else begin
+            previous_word_last <= word[15];
+
+            if (abort) begin
+                state <= IDLE;
+            end else if (restart && state != IDLE) begin
+                timer     <= '0;
+                disagreed <= 1'b0;
+                state     <= DISCARD;
+            end else begin
+                case (state)
+                    IDLE: begin
+                        if (start) begin
+                            finished        <= 1'b0;
+                            edge_one_upper  <= '0;
+                            edge_one_lower  <= '0;
+                            edge_zero_upper <= '0;
+                            edge_zero_lower <= '0;
+                            not_found       <= '0;
+                            edge_index      <= '0;
+                            mon_code        <= mon_zero;
+                            timer           <= '0;
+                            state           <= DISCARD;
+                        end
+                    end
+
+                    // words taken under the previous code
+                    DISCARD: begin
+                        disagreed <= 1'b0;
+                        if (timer == 13'(DISCARD_CYCLES - 1)) begin
+                            timer <= '0;
+                            state <= COUNT;
+                        end else begin
+                            timer <= timer + 13'd1;
+                        end
+                    end
+
+                    COUNT: begin
+                        if (word_disagrees)
+                            disagreed <= 1'b1;
+                        if (timer == last_cycle) begin
+                            timer <= '0;
+                            state <= DECIDE;
+                        end else begin
+                            timer <= timer + 13'd1;
+                        end
+                    end
+
+                    DECIDE: begin
+                        if (disagreed || at_bound) begin
+                            case (edge_index)
+                                2'd0:    edge_one_upper  <= mon_code;
+                                2'd1:    edge_one_lower  <= mon_code;
+                                2'd2:    edge_zero_upper <= mon_code;
+                                default: edge_zero_lower <= mon_code;
+                            endcase
+                            not_found[edge_index] <= at_bound;
+                            mon_code <= mon_zero;
+                            if (edge_index == 2'd3) begin
+                                finished <= 1'b1;
+                                state    <= IDLE;
+                            end else begin
+                                edge_index <= edge_index + 2'd1;
+                                state      <= DISCARD;
+                            end
+                        end else begin
+                            mon_code <= stepping_up ? mon_code + 7'd1 : mon_code - 7'd1;
+                            state    <= DISCARD;
+                        end
+                    end
+
+                    default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+    assign busy = state != IDLE;
+
+endmodule

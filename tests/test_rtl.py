@@ -1,0 +1,128 @@
+"""rx_ctrl builds in Icarus, lints clean in Verilator and synthesises in Yosys through read_slang."""
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+RTL = ROOT / "rtl"
+TOP = "rx_ctrl"
+TIMEOUT_S = 300
+
+# the top's ports as the logic bench and the lane bench use them
+PORTS = {
+    "clk_word": ("input", 1), "rst_n": ("input", 1), "data": ("input", 8), "mon": ("input", 4),
+    "cmp_q": ("input", 1), "clk_core": ("output", 1), "reg_addr": ("input", 5),
+    "reg_wdata": ("input", 16), "reg_we": ("input", 1), "reg_rdata": ("output", 16),
+    "en": ("output", 1), "cal": ("output", 1), "cal_en": ("output", 1), "cmp_swap": ("output", 1),
+    "cmp_clk": ("output", 1), "force_sel": ("output", 2), "term_code": ("output", 5),
+    "boost": ("output", 3), "tap": ("output", 5), "trim_ep": ("output", 5), "trim_en": ("output", 5),
+    "trim_op": ("output", 5), "trim_on": ("output", 5), "trim_mon": ("output", 5),
+    "mon_code": ("output", 7), "h1sign": ("output", 1), "word": ("output", 16), "word_mon": ("output", 8),
+}
+
+
+class ToolFailed(AssertionError):
+    pass
+
+
+def sources(folder=RTL):
+    files = sorted(folder.glob("*.sv"))
+    if not files:
+        raise ToolFailed(f"no SystemVerilog sources in {folder}")
+    return [str(path) for path in files]
+
+
+def run_tool(command, cwd):
+    """Run one tool; a missing tool, a time-out, a non-zero exit or an error line fails."""
+    if shutil.which(command[0]) is None:
+        raise ToolFailed(f"{command[0]} is not installed")
+    try:
+        done = subprocess.run(command, cwd=cwd, capture_output=True, text=True, timeout=TIMEOUT_S)
+    except subprocess.TimeoutExpired as error:
+        raise ToolFailed(f"{command[0]} timed out after {TIMEOUT_S} s") from error
+    output = done.stdout + done.stderr
+    if done.returncode != 0:
+        raise ToolFailed(f"{command[0]} exited with {done.returncode}:\n{output[-4000:]}")
+    bad = [line for line in output.splitlines()
+           if re.search(r"\b(error|sorry)\b", line, re.IGNORECASE) and not re.search(r"\b0 errors\b", line)]
+    if bad:
+        raise ToolFailed(f"{command[0]} reported:\n" + "\n".join(bad[:20]))
+    return output
+
+
+def icarus(folder, work):
+    return run_tool(["iverilog", "-g2012", "-o", str(work / "rx_ctrl.vvp"), *sources(folder)], work)
+
+
+def verilator(folder, work):
+    return run_tool(["verilator", "--lint-only", "-Wall", *sources(folder), "--top-module", TOP], work)
+
+
+def yosys(folder, work):
+    netlist = work / "rx_ctrl.json"
+    script = (f"read_slang {' '.join(sources(folder))}; hierarchy -top {TOP}; synth -top {TOP}; "
+              f"select -assert-none t:$_DLATCH* t:$dlatch* t:$sr t:$_SR_*; stat; write_json {netlist}")
+    output = run_tool(["yosys", "-p", script], work)
+    cells = re.findall(r"^\s+(\d+) cells$", output, re.MULTILINE)
+    if not cells:
+        raise ToolFailed("yosys printed no cell count")
+    return int(cells[-1]), json.loads(netlist.read_text())
+
+
+def test_icarus_compiles(tmp_path):
+    icarus(RTL, tmp_path)
+
+
+def test_verilator_lint_clean(tmp_path):
+    verilator(RTL, tmp_path)
+
+
+def test_yosys_synthesises_with_contract_ports(tmp_path):
+    cells, netlist = yosys(RTL, tmp_path)
+    assert cells > 1000, f"{cells} cells is too few for rx_ctrl"
+    ports = {name: (port["direction"], len(port["bits"]))
+             for name, port in netlist["modules"][TOP]["ports"].items()}
+    assert ports == PORTS
+
+
+def test_no_initial_blocks_or_delays():
+    for path in sources():
+        text = re.sub(r"//.*", "", Path(path).read_text())
+        assert not re.search(r"\binitial\b", text), f"{path} has an initial block"
+        assert not re.search(r"#\s*\d", text), f"{path} has a delay"
+
+
+# each check must fail on broken input
+BROKEN = {
+    "syntax": "module rx_ctrl (input logic a, output logic b);\n  assign b = a\nendmodule\n",
+    "width": ("module rx_ctrl (input logic [3:0] a, output logic [1:0] b);\n"
+              "  assign b = a;\nendmodule\n"),
+}
+
+
+@pytest.mark.parametrize("check", [icarus, yosys])
+def test_checks_fail_on_a_syntax_error(tmp_path, check):
+    (tmp_path / "rx_ctrl.sv").write_text(BROKEN["syntax"])
+    with pytest.raises(ToolFailed):
+        check(tmp_path, tmp_path)
+
+
+def test_lint_fails_on_a_width_mismatch(tmp_path):
+    (tmp_path / "rx_ctrl.sv").write_text(BROKEN["width"])
+    with pytest.raises(ToolFailed):
+        verilator(tmp_path, tmp_path)
+
+
+def test_checks_fail_without_sources(tmp_path):
+    for check in (icarus, verilator, yosys):
+        with pytest.raises(ToolFailed):
+            check(tmp_path, tmp_path)
+
+
+def test_missing_tool_fails(tmp_path):
+    with pytest.raises(ToolFailed):
+        run_tool(["nokit-iverilog", "-V"], tmp_path)

@@ -1,0 +1,114 @@
+# rx_ctrl registers
+
+The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg_wdata` and `reg_we` on a rising `clk_core`. A read is combinational, so `reg_rdata` shows the register at `reg_addr` after the last rising edge. Unused bits and the addresses 0x18 to 0x1F read as 0, and writes to read-only fields are ignored.
+
+## Clocks and resets
+
+`clk_core` is `clk_word` divided by two in a flop of `rx_ctrl`, and a complementary twin of that flop paces the gearbox, so the clock net itself drives no data pin. The twelve bits of `data` and `mon` are captured together on every rising `clk_word`. Two captures are paired on the `clk_word` edge where `clk_core` falls, and the core registers the pair on the next rising `clk_core`. Every path from `clk_word` flops to `clk_core` flops therefore has a whole `clk_word` period (4 ns), and for the flow `clk_core` is a generated clock (divide by 2) at the divider flop's output. `cmp_q` goes through two flops on `clk_core`.
+
+`rst_n` clears every flop at once. It is released through two flops on `clk_word` and then two on `clk_core`, and `clk_core` stands still while the first pair holds. Host writes are taken from the third rising `clk_core` after `rst_n` rises.
+
+## Map
+
+| Address | Name | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | CTRL | [0] START | 0 | W1 | 1 starts the bring-up (termination calibration, centre-tap settle, offset calibration, mission) and aborts whatever loop is running. Ignored while POWER_DOWN is 1. Reads 0 |
+| | | [1] SCAN | 0 | W1 | 1 starts the margin scan. Accepted in mission (STATE 4) when no scan runs, ignored otherwise. Reads 0 |
+| | | [2] POWER_DOWN | 0 | RW | 1 drops `en`, `cal_en` and `cal` and aborts every loop. Writing 0 again runs the whole bring-up, settle wait included |
+| 0x01 | STATUS | [2:0] STATE | 0 | RO | 0 idle, 1 termination calibration, 2 centre-tap settle, 3 offset calibration, 4 mission, 5 mission recalibration, 6 power-down |
+| | | [3] TRAINED | 0 | RO | the last bring-up reached mission. Cleared by START and POWER_DOWN |
+| | | [4] SCAN_BUSY | 0 | RO | a margin scan runs |
+| | | [5] SCAN_DONE | 0 | RO | the last scan finished. Cleared when a scan starts |
+| | | [6] PRBS_LOCK | 0 | RO | the PRBS7 checker is locked |
+| | | [15:8] RECAL_RUNS | 0 | RO | mission recalibration runs since the last bring-up, saturates at 255 |
+| 0x02 | FLAGS | [0] TERM_FAIL | 0 | RO | termination calibration failed (no pass flipped inside the range, or the trips are more than 24 apart) |
+| | | [1] EP_FAIL | 0 | RO | E+ offset calibration failed in its last attempt |
+| | | [2] EN_FAIL | 0 | RO | E− likewise |
+| | | [3] OP_FAIL | 0 | RO | O+ likewise |
+| | | [4] ON_FAIL | 0 | RO | O− likewise |
+| | | [5] MON_FAIL | 0 | RO | monitor zero search failed in its last attempt |
+| | | [6] TERM_TIMEOUT | 0 | RO | termination calibration or a mission recalibration run timed out |
+| | | [7] OFFSET_TIMEOUT | 0 | RO | offset calibration timed out |
+| | | [8] SCAN_TIMEOUT | 0 | RO | the margin scan timed out. Cleared when a scan starts |
+| | | [9] EP_RETRY | 0 | RO | the E+ sweep was run a second time |
+| | | [10] EN_RETRY | 0 | RO | E− likewise |
+| | | [11] OP_RETRY | 0 | RO | O+ likewise |
+| | | [12] ON_RETRY | 0 | RO | O− likewise |
+| | | [13] MON_RETRY | 0 | RO | the monitor sweep was run a second time |
+| 0x03 | TRIPS | [5:0] TRIP_A | 0 | RO | trip code of pass A (`cmp_swap` low), 0 to 32 |
+| | | [13:8] TRIP_B | 0 | RO | trip code of pass B (`cmp_swap` high), 0 to 32 |
+| 0x04 | TERM | [4:0] | 16 | RW | termination code (`term_code`) |
+| 0x05 | BOOST | [2:0] | 0 | RW | CTLE boost code |
+| 0x06 | TAP | [4:0] | 0 | RW | tap DAC code (h1) |
+| 0x07 | TRIM_EP | [4:0] | 16 | RW | E+ trim |
+| 0x08 | TRIM_EN | [4:0] | 16 | RW | E− trim |
+| 0x09 | TRIM_OP | [4:0] | 16 | RW | O+ trim |
+| 0x0A | TRIM_ON | [4:0] | 16 | RW | O− trim |
+| 0x0B | TRIM_MON | [4:0] | 16 | RW | monitor trim, never calibrated (the monitor's offset goes into MON_ZERO) |
+| 0x0C | MON_CODE | [6:0] | 64 | RW | monitor DAC code |
+| 0x0D | H1SIGN | [0] | 1 | RW | monitor threshold at +h1 (1) or −h1 (0) |
+| 0x0E | MON_ZERO | [6:0] | 64 | RW | monitor code that reads zero at tap 0, where the scan starts |
+| 0x0F | SETTLE | [15:0] | 1343 | RW | centre-tap settle wait in units of 1024 `clk_core` cycles (8.192 µs). 1343 is 11.00 ms, the settling of `rx_vcm` at ss from discharged board capacitors. 0 skips the wait |
+| 0x10 | RECAL | [15:0] | 12207 | RW | mission recalibration interval in units of 1024 `clk_core` cycles. 12207 is 100.0 ms. 0 turns recalibration off |
+| 0x11 | OFFSET_SAMPLES | [15:3] | 256 | RW | samples per code in offset calibration. Bits [2:0] read as 0, and a value below 8 acts as 8 |
+| 0x12 | SCAN_SAMPLES | [15:3] | 256 | RW | monitor samples per code in the margin scan, with the same rule |
+| 0x13 | EDGE_ONE_UPPER | [6:0] CODE, [15] NOT_FOUND | 0 | RO | previous bit 1 (`h1sign` 1), data 1, stepping up |
+| 0x14 | EDGE_ONE_LOWER | [6:0] CODE, [15] NOT_FOUND | 0 | RO | previous bit 1 (`h1sign` 1), data 0, stepping down |
+| 0x15 | EDGE_ZERO_UPPER | [6:0] CODE, [15] NOT_FOUND | 0 | RO | previous bit 0 (`h1sign` 0), data 1, stepping up |
+| 0x16 | EDGE_ZERO_LOWER | [6:0] CODE, [15] NOT_FOUND | 0 | RO | previous bit 0 (`h1sign` 0), data 0, stepping down |
+| 0x17 | PRBS_ERRORS | [15:0] | 0 | RO, clear on write | PRBS7 errors of every word, locked or not, saturating at 65535. Any write clears it |
+
+W1 fields act on a written 1 and read 0. FLAGS, TRIPS and RECAL_RUNS are cleared when a bring-up starts, except SCAN_TIMEOUT, which belongs to the scan.
+
+## Who drives the code pins
+
+Every code register can be written by the host at any time, and the loops load their results into the same registers. The last write wins. A loop drives the pins it sweeps from its own working code while it runs, so a host write to such a register during the loop is stored but does not reach the pin, and the loop's result replaces it when the loop ends.
+
+| Pin | While a loop runs | Otherwise |
+|---|---|---|
+| `term_code` | termination calibration or a recalibration run, which then loads TERM | TERM |
+| `trim_ep`, `trim_op` | offset calibration with `force_sel` = 11, which then loads TRIM_EP and TRIM_OP | the registers |
+| `trim_en`, `trim_on` | offset calibration with `force_sel` = 10, which then loads TRIM_EN and TRIM_ON | the registers |
+| `trim_mon` | 16 during the monitor zero search | TRIM_MON |
+| `mon_code` | the monitor zero search, which then loads MON_ZERO and MON_CODE, or the margin scan | MON_CODE |
+| `h1sign` | the margin scan | H1SIGN |
+| `tap` | 0 during offset calibration | TAP |
+| `boost` | | BOOST |
+| `force_sel` | 11 or 10 during offset calibration | 00 |
+
+A recalibration run reads TERM when it starts and loads at most one step from that value, so a host override of TERM in mission is tracked from there. Set RECAL to 0 to hold a written TERM. Every pin comes from a flop, one `clk_core` cycle after the value behind it.
+
+The margin scan restarts the count of its present code, after the discard time, whenever the host writes TERM, BOOST, TAP, a trim, MON_CODE or H1SIGN while it runs. Writes to MON_CODE and H1SIGN reach the pins only after the scan ends.
+
+## Sequence and time-outs
+
+After reset the lane is idle with `en` low and waits for START, so the host can program SETTLE, RECAL and the sample counts first. The bring-up raises `en`, `cal_en` and `cal`, waits 4096 cycles for the replica and `cal_ref`, runs termination calibration, drops `cal_en`, waits SETTLE, runs offset calibration with the tap at 0, and enters mission with `cal` low. In mission a recalibration run starts every RECAL × 1024 cycles. It is held back while a scan runs.
+
+| Step | Time-out (`clk_core` cycles) | On time-out |
+|---|---|---|
+| termination calibration, reference wait included | 65536 | TERM_TIMEOUT, TERM kept, sequence goes on |
+| recalibration run, reference wait included | 65536 | TERM_TIMEOUT, TERM kept, back to mission |
+| offset calibration | 16777216 | OFFSET_TIMEOUT, trims loaded so far kept, sequence goes on |
+| margin scan | 16777216 | SCAN_TIMEOUT, edges found so far kept |
+
+## Termination calibration
+
+Each pass sweeps `term_code` up from 0. After each code change 32 cycles are left for the replica to settle, then eight comparator decisions are taken, each a `cmp_clk` pulse two cycles high followed by six low, with `cmp_q` read through its two-flop synchroniser in the last cycle. A code is flipped when at least five of the eight decisions are flipped, where a flipped decision is `cmp_q` = 1 in pass A (`cmp_swap` low) and `cmp_q` = 0 in pass B (`cmp_swap` high). The trip code is the first flipped code, 32 when no code flips, and 0 when code 0 is already flipped.
+
+TERM is loaded with `(TRIP_A + TRIP_B) >> 1`, clipped to 31. For example trips 6 and 11 in either order load 8. TERM_FAIL is set when neither trip lies in 1 to 31 (no transition in either pass, as with an open or shorted pin or a stuck comparator) or the trips are more than 24 apart. The clipped mean is loaded in that case too.
+
+A recalibration run must not sweep the legs, which carry data. It counts flipped decisions over eight with `cmp_swap` low and eight with it high at the present code c. Fewer than 8 of 16 moves the code to c + 1. Otherwise it measures c − 1 the same way and moves to c − 1 when more than 8 of 16 are flipped there. The legs see only c and c − 1, and the code moves by at most one LSB a run (at code 0 only c is measured, and code 31 never moves up). With a comparator offset the two swap states disagree over the codes between the two trips, where 8 of 16 decisions are flipped, so a run leaves any code in that span alone. The span contains the code the full sweep loaded and is about twice the offset over RCAL's step a code wide (a 3 mV offset at ss, with 5.6 mV a code, gives about one code).
+
+## Offset calibration
+
+Offset calibration runs three sweeps with `cal` high and the tap at 0. E+ and O+ are swept together with `force_sel` = 11 (even bits of `word` from E+, odd bits from O+), then E− and O− with `force_sel` = 10, then the monitor's `mon_code` 0 to 127 with its trim at 16 (all eight `word_mon` bits). After every code change 32 cycles are discarded before OFFSET_SAMPLES / 8 cycles of ones are counted, eight samples a cycle for each slicer.
+
+A slicer's count n falls with the code. With N samples a code, the sweep accepts the code next to the first crossing (n ≥ N/2 at code k and n < N/2 at k + 1) whose count is nearer N/2, the lower one on a tie, provided the count three codes below it is at least 15N/16 and the count three codes above it is at most N/16. Code 0 or the top code stands in where the range ends sooner. A slicer whose count is 0 at every code is loaded with code 0, one whose count is N at every code with the top code, and both set its FAIL bit without a retry. Any other rejected shape sets RETRY and sweeps that pair again (or the monitor again). A slicer that fails its second sweep is loaded with the code whose count was nearest N/2 and keeps its FAIL bit. MON_ZERO and MON_CODE both take the monitor's code.
+
+## Margin scan
+
+The scan finds four edges in the order ONE_UPPER, ONE_LOWER, ZERO_UPPER, ZERO_LOWER, each starting at MON_ZERO. It compares `word_mon[i]` with `word[2i]` only on samples whose data bit and previous bit match the edge's class. The previous bit of `word[2i]` is `word[2i−1]`, and for `word[0]` it is `word[15]` of the word before. After every write of `mon_code` or `h1sign` 32 cycles are discarded, then SCAN_SAMPLES / 8 cycles are compared. The edge is the first code with any disagreement. An edge at code 0 or 127, or a search that reaches either without a disagreement, reads as that code with NOT_FOUND set.
+
+## PRBS7 checker
+
+The checker predicts each bit of `word`, oldest first, as the XOR of the bits six and seven before it (x^7 + x^6 + 1), so it synchronises itself to any phase. A bit that does not match, or that makes a run of more than seven equal bits, is an error, so stuck data never locks. The checker locks after 16 words in a row without an error and loses lock after 4 words in a row with errors. PRBS_ERRORS counts the errors of every word, locked or not, so it also grows during calibration, when the data is not PRBS. The host clears it once the lane is locked and reads it after the run (for example, all-zero data in mission leaves PRBS_LOCK at 0 and raises PRBS_ERRORS by at least one a word).
