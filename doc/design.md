@@ -4,28 +4,37 @@
 
 The pads carry 200 fF each (ESD diodes and pad metal) and feed two 50 Ω legs to a centre tap held at VDD/2 by `rx_vcm`. Each leg is a fixed res_high_po branch in parallel with five binary-weighted branches, every branch with an lvt switch at its centre-tap end. One code step adds 1.6% of the nominal conductance, so 31 steps span 50%. The balance code is 15 at tt, and about 28 at ss and 4 at ff, which leaves three codes spare at each end.
 
-The CTLE takes the pads through series transmission gates (about 150 Ω), which open when `cal` is set while the gates are tied to the centre tap. It is one source-degenerated lvt pair with a split tail, 415 Ω poly loads, and switched degeneration resistors and MIM capacitors under the 3-bit boost code. It draws 2.8 mA, and its output sits at 1.21 V.
+The CTLE takes the pads through series transmission gates (about 150 Ω), which open when `cal` is set while the gates are tied to the centre tap. It is one source-degenerated lvt pair with a split tail, 415 Ω poly loads, and switched degeneration resistors and MIM capacitors under the 3-bit boost code. Its tails are held by a replica loop rather than a plain mirror. A 1/16 copy of one half (a pair finger, three tail fingers and sixteen load units in series) is servoed to 0.68·VDD by a small amplifier that drives the tail gates, so the load drop, and with it the output common mode, follows the poly at every corner. The `ib` input only biases that amplifier. The tails are short (L = 0.25 µm) and wide, which keeps every pair and tail device at least 58 mV above its Vdsat even at ss with low poly. It draws 2.9 mA at tt, and its output sits at 1.22 V (1.16 V at ss, 1.28 V at ff).
 
-Five slicers hang on the CTLE output. Each is a StrongARM with an input pair and a threshold pair of equal size, each on its own clocked tail, so the threshold v(thp) − v(thn) is referred one to one to the input over the whole common-mode range. A 5-bit current DAC steers charge between the integrating nodes for trim, and an SR latch holds the decision through the reset phase. E+ and E− fire on `ck0`, O+ and O− on `ck180`, and the monitor on `ck0`. The tap DAC gives h1 to E+ and O+ straight and to E− and O− swapped. The monitor DAC adds ±h1 from a copy of the tap DAC's cells to its own 7-bit threshold.
+Five slicers hang on the CTLE output. Each is a StrongARM with an input pair and a threshold pair of equal size, each on its own clocked tail, so the threshold v(thp) − v(thn) is referred one to one to the input over the whole common-mode range. A 5-bit current DAC steers charge between the integrating nodes for trim (about 3 mV a code, ±45 mV or more at every corner), and an SR latch holds the decision through the reset phase. The reset pfets are sized so that both latch nodes are back within a fraction of a mV of the rail by the next rising clock at ss, which is what keeps the hysteresis under 0.1 mV there. E+ and E− fire on `ck0`, O+ and O− on `ck180`, and the monitor on `ck0`. The tap DAC gives h1 to E+ and O+ straight and to E− and O− swapped. The monitor DAC adds ±h1 from a copy of the tap DAC's cells to its own 7-bit threshold.
 
 ## DFE selection and retiming
 
-`dfe_sel` merges each mux into a clocked AOI22 latch. The even latch is transparent while `ck0` is high and selects E+ when the last odd decision was 1, and the odd latch does the same on `ck180` from the even one. The loop has to close within one UI: the latest slicer output the even latch still takes arrives 328 ps after the rising `ck0` at tt, against a slicer clock-to-q of 223 to 265 ps. Each decision latch is the master of its first retiming flip-flop, so the even and monitor paths take a slave on `ck180` and a flip-flop on `ck0`, and the odd path a slave on `ck0`. `de`, `do` and `dm` then leave on the same `ck0` edge, and `dm` belongs to the same bit as `de`.
+`dfe_sel` merges each mux into a clocked AOI22 latch. The even latch is transparent while its clock is high and selects E+ when the last odd decision was 1, and the odd latch does the same from the even one. The decision latches run on `ck0` and `ck180` delayed by two matched inverters (about 170 ps at ss), so a slicer that resolves late on a small input is still taken in its own cycle. At ss the loop keeps 87 ps of slack with bits 1 mV past a slicer's switching point (`dfe_loop` bench). Each decision latch is the master of its first retiming flip-flop, whose slave stays on the undelayed clock, so the even and monitor paths take a slave on `ck180` and a flip-flop on `ck0`, and the odd path a slave on `ck0`. `de`, `do` and `dm` then leave on the same `ck0` edge, and `dm` belongs to the same bit as `de`.
 
 ## Clocking and words
 
 `clk_buf` turns the bench's two clocks into rail-to-rail `ck0` and `ck180` (238 ps insertion, 4 ps skew). `clk_div` divides `ck0` by 2 and 4 from its falling edge, so the rising `clk_word` sits 765 ps after a rising `ck0`. Each `deser` shifts at 1 GHz, takes four bits on the rising `clk_word` and passes them out through a latch that opens on the falling edge, so the logic can capture on the rising `clk_word` with 2 ns either side. The word is `data[7:0]` = e0 o0 e1 o1 e2 o2 e3 o3, oldest first, and `mon[i]` is the monitor's sample of `data[2i]`.
 
-## The lane bench
+## Control logic
 
-`benches/lane.py` runs through `signoff` at each corner and works in four steps.
+`rx_ctrl` runs on `clk_core`, which is `clk_word` divided by two. After reset the host programs what it needs and writes START. The sequencer then runs the termination calibration (two sweeps of the replica code with eight comparator decisions a code, the second with `cmp_swap` set, loading the floor of the mean of the two trips), powers the replica and reference down, waits for the centre tap to settle, and runs offset calibration with `cal` set and the tap at 0. Each data slicer pair (E+ with O+, then E− with O−, through `force_sel`) is trimmed by counting ones at every code, and the monitor's zero is found by stepping its DAC code. In mission the PRBS7 checker runs on the 16-bit words, the host can start the margin scan, and the termination is tracked by one LSB at most every interval. The register map and its rules are in [registers.md](registers.md).
 
-1. The termination code is taken from a sweep of the replica against the pin resistor and `cal_ref`, as the code whose RCAL voltage is nearest the reference. The logic's two-pass calibration will replace this.
-2. An AC run of the channel, board capacitors, pads, termination and CTLE (with the slicers as load) at each boost code gives the front end's response. `model/pulse.py` turns it into the pulse response of one 40 ps-edged bit and picks the boost code and cursor time with the widest one-tap DFE eye, and the tap code whose measured h1 is nearest.
-3. A short run of the whole lane measures the clock buffers' insertion delay, and the bench clocks are then placed so that the slicers sample at the predicted cursor time (eye centre).
-4. The whole lane runs on transistors with PRBS7 from the far end: two PWL legs of ±0.4 V behind 50 Ω with 40 ps edges, through the channel and 100 nF board capacitors. The far end idles at its mid level until 2 ns, so the operating point charges the board capacitors to their mean. After 16 bits of settling, 19 words (152 bits) are read on the rising `clk_word` and aligned with PRBS7. The CTLE output is sampled at every slicer clock edge for the DFE-conditioned margin, with the tap DAC's own h1 as the threshold, and the supplies of the counted blocks give the energy.
+## Link model
 
-The whole-lane transient runs with gear integration and a 20 ps maximum step. Trapezoidal integration rang on the clock edges and tripled the Newton iterations. A lane run costs about 15 CPU minutes a corner when three corners run side by side, against the 6 minutes budgeted for it in the architecture (Receiver lane architecture, Budgets). Most of it is the circuit itself (about 4 CPU seconds a simulated ns), and the channel ladder adds a little more.
+The model in `model/` is built from block runs at the corner (`benches/blocks.py`): the replica's resistance at every code, the reference, the comparator, the centre tap's time constant, the front end's response from the far end's sources to the CTLE output at every boost code, the CTLE's large-signal limit, the tap and monitor DAC tables, and the slicer's switching point at every trim code with its hysteresis and resolving limit. It turns the front response into a pulse, runs PRBS7 bit by bit through the CTLE's compression and the loop-unrolled DFE on the five slicers, and adds 2 mV rms of input noise (scaled to the slicers by the CTLE's peak gain) and 10 ps rms of sampling jitter from fixed seeds. With `cal` set the pads are isolated, so the slicers see only the CTLE's own output noise from a `.noise` run. The model picks the boost code with the widest DFE-conditioned eye and the tap code nearest its h1.
+
+The logic bench (`tb/`) runs the real RTL in Icarus under cocotb with the model as its analog side. The model answers the comparator and gives the deserialisers' words three words after the pins that made them, as the transistors do.
+
+## The model and lane benches
+
+`benches/lane.py` runs through `signoff` at each corner. In mode `model` it makes the block runs, trains the logic on the model (termination and offset calibration, then the model's boost and tap written through the registers, PRBS7 lock and the margin scan), and prints the scanned margin read back through the registers and the 1e-12 estimate. Mode `lane` does the same and then runs the whole lane on transistors with every code the logic loaded: the termination, boost and tap codes, the five trims and the monitor's zero.
+
+1. A short run of the whole lane measures the clock buffers' insertion delay, and the bench clocks are placed so that the slicers sample at the model's eye centre.
+2. The whole lane runs with PRBS7 from the far end: two PWL legs of ±0.4 V behind 50 Ω with 40 ps edges, through the channel and 100 nF board capacitors. The far end idles at its mid level until 2 ns, so the operating point charges the board capacitors to their mean. After 16 bits of settling, the words are read on the rising `clk_word` and aligned with PRBS7. The CTLE output is sampled at every slicer clock edge for the DFE-conditioned margin, with the tap DAC's own h1 as the threshold, and the supplies of the counted blocks give the energy.
+3. The model computes the same margin on the same codes, bits and sampling phase with its noise and jitter off, and the bench prints the difference as a share of the transistors' margin.
+
+The whole-lane transient runs with gear integration at a 20 ps maximum step and the KLU solver. KLU halved the transient's CPU time against ngspice's default sparse solver with the same waveforms. Gear at 20 ps reads the margin about 3% below a 5 ps run, which we accept.
 
 ## Channel
 

@@ -36,7 +36,7 @@ Every leaf block is one subcircuit in `cells/NAME.spice`, with its ports in exac
 | `thp/thn` | static threshold voltages near the CTLE output common mode (1.2 V nominal); a slicer decides 1 when v(inp) − v(inn) > v(thp) − v(thn), so the difference is referred one to one to the slicer input |
 | `tap_dac` | v(thp) − v(thn) = code × 4.84 mV, from 0 to 150 mV |
 | `mon_dac` | v(thp) − v(thn) = (code − 64) × 2.52 mV + h1 when `h1sign` is 1, − h1 when it is 0, with h1 the tap DAC's value for `tap[4:0]` |
-| slicer `trim` | code 16 adds no offset; each code away from 16 moves the slicer's own threshold by one trim LSB (about 2.6 mV, ±40 mV or more over the range) |
+| slicer `trim` | code 16 adds no offset; each code away from 16 moves the slicer's own threshold by one trim LSB (about 3 mV, ±45 mV or more over the range at every corner; the steps are not uniform, so the logic measures each code rather than assuming one step) |
 | slicer `q/qb` | StrongARM evaluates while `clk` is high and resets while it is low; the SR latch holds `q` and `qb` across the reset, so they change only shortly after a rising `clk` |
 | `force1 force0` | `force1` = 0 selects by the previous decision; `force1` = 1 pins both lanes to the + slicers (`force0` = 1) or the − slicers (`force0` = 0) |
 | `de do dm` | even, odd and monitor decisions, all retimed to change shortly after a rising `ck0` and stable for 1 ns; e[n], o[n] (sampled 500 ps after e[n]) and the monitor's sample taken with e[n] leave on the same `ck0` edge |
@@ -54,3 +54,27 @@ The lane's 8-bit word is `data[7:0]` = e0 o0 e1 o1 e2 o2 e3 o3, with `data0` the
 ## Wire loads
 
 Schematic wiring is estimated with plain capacitors whose names start with `cw_`, placed inside the cell for its own nets and in the lane top for the nets between blocks. As a rule of thumb we use 0.1 fF per µm of route and a 2 fF floor on every internal net that leaves a device.
+
+## Control logic
+
+`rx_ctrl` (`rtl/rx_ctrl.sv`) takes the deserialisers' words and the comparator and drives every code pin of the analog blocks statically. Its registers are in [registers.md](registers.md).
+
+| Port | Dir | Width | Meaning |
+|---|---|---|---|
+| clk_word | in | 1 | 250 MHz word clock from clk_div; `data` and `mon` are captured on its rising edge |
+| rst_n | in | 1 | asynchronous reset, active low |
+| data | in | 8 | e0 o0 e1 o1 e2 o2 e3 o3, `data[0]` oldest |
+| mon | in | 4 | `mon[i]` is the monitor's sample of the same bit as `data[2i]` |
+| cmp_q | in | 1 | cal_cmp output, asynchronous (two flops on `clk_core` inside) |
+| clk_core | out | 1 | 125 MHz core clock; the host port is sampled on its rising edge |
+| reg_addr, reg_wdata, reg_we | in | 5, 16, 1 | host write port |
+| reg_rdata | out | 16 | read data of `reg_addr` |
+| en, cal, cal_en | out | 1 each | blocks enabled, CTLE gates isolated, replica and reference enabled |
+| cmp_swap, cmp_clk | out | 1 each | comparator input swap and clock (it decides on the rising edge) |
+| force_sel | out | 2 | {force1, force0} |
+| term_code, boost, tap | out | 5, 3, 5 | termination, CTLE boost and tap DAC codes |
+| trim_ep, trim_en, trim_op, trim_on, trim_mon | out | 5 each | slicer trims, 16 is zero |
+| mon_code, h1sign | out | 7, 1 | monitor DAC code (64 is zero) and the sign of its h1 |
+| word, word_mon | out | 16, 8 | the 16-bit word at 125 MHz, `word[0]` oldest, and its monitor bits |
+
+A higher trim code raises a slicer's switching point, and a higher `mon_code` raises the monitor's threshold, so with zero input either gives fewer ones. A higher `term_code` lowers the replica's resistance, so RCAL rises with the code.
