@@ -78,10 +78,13 @@ cw_dm dm 0 20f
 
 Xdut ep en op on mp force0 force1 ck0 ck180 de do dm vdd 0 dfe_sel
 
-.tran 5p 66.5n
+* A 20 ps step ceiling in place of the 5 ps print step. Every output is read several hundred ps
+* after its edge, and the latest arrival and loop path come out as at 5 ps.
+.tran 5p 66.5n 0 20p
 
 .control
 set num_threads=1
+save v(vdd) v(ck0) v(de) v(do) v(dm)
 
 * patterns
 compose ep_bits values 1 0 1 0 0 0 1 0 0 0 0 1 1 0 0 0 1 0 0 0 0 1 0 0 0 0 1 1 0 0 1 0 1 1 1 1 1 1 1 1 0 0 0 0 0 0 0 0 0 0 1 1 1 1 1 0 0 1 0 1 0 1 1 0
@@ -120,6 +123,7 @@ let mid = 0
 let pass = 0
 let iter = 0
 let t_fall = 0
+let early_wrong = 0
 let i1 = 0
 let i2 = 0
 
@@ -142,6 +146,20 @@ end
 echo "bits = $&nbits"
 echo "errors = $&errors"
 
+* The functional run has the even launch at 150 ps, so it is also the search's check that the
+* earliest launch passes (de and do only).
+let wrong = 0
+let k = 0
+while k < nbits
+  let i1 = floor((first + k*1e-9 + 1.4e-9)/tstep + 0.5)
+  let i2 = floor((first + k*1e-9 + 2.0e-9)/tstep + 0.5)
+  let wrong = wrong + abs((v(de)[i1] gt half) - exp_even[k]) + abs((v(de)[i2] gt half) - exp_even[k])
+  let wrong = wrong + abs((v(do)[i1] gt half) - exp_odd[k]) + abs((v(do)[i2] gt half) - exp_odd[k])
+  let k = k + 1
+end
+let early_wrong = wrong
+destroy all
+
 * loop timing
 * Bisect the even launch between 150 ps (must pass) and 650 ps (must fail) over
 * every bit of the pattern. A launch counts as taken only when the retimed de and do
@@ -160,18 +178,23 @@ while iter < 10
       let mid = (lo + hi)/2
     end
   end
-  alterparam launch_even = $&mid
-  reset
-  run
-  linearize v(de) v(do)
-  let wrong = 0
-  let k = 0
-  while k < nbits
-    let i1 = floor((first + k*1e-9 + 1.4e-9)/tstep + 0.5)
-    let i2 = floor((first + k*1e-9 + 2.0e-9)/tstep + 0.5)
-    let wrong = wrong + abs((v(de)[i1] gt half) - exp_even[k]) + abs((v(de)[i2] gt half) - exp_even[k])
-    let wrong = wrong + abs((v(do)[i1] gt half) - exp_odd[k]) + abs((v(do)[i2] gt half) - exp_odd[k])
-    let k = k + 1
+  if iter eq 1
+    let wrong = early_wrong
+  else
+    alterparam launch_even = $&mid
+    reset
+    run
+    linearize v(de) v(do)
+    let wrong = 0
+    let k = 0
+    while k < nbits
+      let i1 = floor((first + k*1e-9 + 1.4e-9)/tstep + 0.5)
+      let i2 = floor((first + k*1e-9 + 2.0e-9)/tstep + 0.5)
+      let wrong = wrong + abs((v(de)[i1] gt half) - exp_even[k]) + abs((v(de)[i2] gt half) - exp_even[k])
+      let wrong = wrong + abs((v(do)[i1] gt half) - exp_odd[k]) + abs((v(do)[i2] gt half) - exp_odd[k])
+      let k = k + 1
+    end
+    destroy all
   end
   if iter eq 0
     let pass = wrong gt 0
@@ -186,7 +209,6 @@ while iter < 10
       let hi = mid
     end
   end
-  destroy all
   let iter = iter + 1
 end
 let latest_ps = lo*1e12

@@ -244,15 +244,25 @@ def training_figures(training):
     return figures
 
 
+def scan_figures(params, training):
+    """The margin scan as read through the registers, in mV at the data slicers' input."""
+    from model import link
+
+    scan = link.scan_margin(params, training)
+    figures = dict(scan_margin_mv=scan["margin_v"] * 1e3,
+                   edges_not_found=sum(bool(flag) for flag in training["scan"]["not_found"].values()))
+    figures.update({f"scan_{side}_mv": value * 1e3 for side, value in scan["sides"].items()})
+    return figures
+
+
 def run_model(corner):
     params, training = train_on_model(corner)
     from model import link
-    scan = link.scan_margin(params, training)
+    scan = scan_figures(params, training)
     estimate = link.ber_margin(params, codes_of(training), seed=TRAIN_SEED)
-    figures = dict(margin_mv=scan["margin_v"] * 1e3)
-    figures.update({f"scan_{side}_mv": value * 1e3 for side, value in scan["sides"].items()})
-    figures.update(edges_not_found=sum(bool(flag) for flag in training["scan"]["not_found"].values()),
-                   ber_margin_mv=estimate["margin_v"] * 1e3,
+    figures = dict(margin_mv=scan.pop("scan_margin_mv"))
+    figures.update(scan)
+    figures.update(ber_margin_mv=estimate["margin_v"] * 1e3,
                    ber_noise_rms_mv=estimate["noise_rms_v"] * 1e3,
                    ber_jitter_rms_ps=estimate["jitter_rms_s"] * 1e12,
                    ber_bits=estimate["bits"])
@@ -336,6 +346,7 @@ def main(mode):
                    lane_cpu_s=lane_cpu, bench_cpu_s=total_cpu)
     figures.update({f"power_{net}_mw": value * 1e3 for net, value in power.items()})
     figures.update(training_figures(training))
+    figures.update(scan_figures(params, training))
     summary = dict(corner=corner.name, centre_s=centre, ui_s=UI, settled_s=float(settled), stop_s=stop,
                    sampling_offset_s=placement, waveform="lane.txt", figures=figures)
     (corner.folder / "lane_summary.json").write_text(json.dumps(summary, indent=1, default=float))

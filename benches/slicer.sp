@@ -50,6 +50,11 @@ cw_qb qb 0 10f
 set num_threads=1
 save v(q) v(clk) v(vdd) i(vsl) i(vip)
 
+* The transients take a 4 ps step ceiling in place of the 2 ps print step. That nearly halves
+* the run time and moves the switching points by one bisection step at most, clock to q by
+* under 0.1 ps and the input capacitance by 0.2 %. Do not go coarser, because at 10 ps clock
+* to q at 1 mV reads up to 3 ps short and at 20 ps the trim end points move by 3 to 4 mV.
+
 * switching points
 * Each run holds -100 mV for two cycles, tests x2, holds +100 mV and tests x4, so the two
 * bisections find the switching point after a 0 and after a 1 in the same transient.
@@ -82,7 +87,7 @@ while k < 8
     alterparam x2 = $&mid0
     alterparam x4 = $&mid1
     reset
-    tran 2p 5.5n
+    tran 2p 5.5n 0 4p
     meas tran half find v(vdd) at=1n
     meas tran d0 find v(q) at=3.45n
     meas tran d1 find v(q) at=5.45n
@@ -135,7 +140,7 @@ while k < 2
   alterparam x6 = $&rise_level
   alterparam x7 = $&fall_level
   reset
-  tran 2p 8.3n
+  tran 2p 8.3n 0 4p
   meas tran half find v(vdd) at=1n
   let mid = half/2
   meas tran edge4 when v(clk)=$&mid rise=5
@@ -184,7 +189,7 @@ while k < 2
   let sl = k*12.5e6
   alterparam slope = $&sl
   reset
-  tran 2p 10n
+  tran 2p 10n 0 4p
   meas tran iin avg i(vip) from=2n to=10n
   set iin = "$&iin"
   destroy all
