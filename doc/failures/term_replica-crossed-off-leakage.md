@@ -1,0 +1,13 @@
+# term_replica: off current over its limit when fast and hot
+
+With `en` low the replica draws 1070 nA at ff transistors, 1.71 V and 105 °C (resistors and capacitors low), against the 1000 nA limit of the replica off current row. The locked corners do not show it because ff is run cold (3.5 nA) and ss is run with slow devices (43 nA).
+
+We split the current with the device currents of an operating point at that crossing, codes all low:
+
+| Path | Current |
+|---|---|
+| output pfets of the six enable AND gates (w = 2 µm, off with 1.71 V across) | 689 nA |
+| lvt branch switches (316 µm in all, off, drains at VDD through the strings) | 380 nA |
+| everything else | under 1 nA |
+
+The AND gates' output pfets are the larger part. Their outputs only move with `en` and the code, so a narrower or longer output pfet would cut the leakage without slowing anything that matters, and the switches alone stay under the limit. The cell is being redesigned, so the fix is left to that work.
