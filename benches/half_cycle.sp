@@ -79,8 +79,8 @@ cw_m1 m1 0 20f
 cw_m2 m2 0 20f
 cw_m3 m3 0 20f
 
-* probe lane, a copy of the even deserialiser loaded a swept delay after rising ckin0 4m+1
-Vword_probe word_probe_src 0 pulse(0 {vdd} 2.7n 50p 50p 1.95n 4n)
+* probe lane, a copy of the even deserialiser loaded a swept delay after rising ckin0 4m+3
+Vword_probe word_probe_src 0 pulse(0 {vdd} 4.7n 50p 50p 1.95n 4n)
 Rword_probe word_probe_src word_probe 50
 Xdprobe de ck0 word_probe p0 p1 p2 p3 vdd 0 deser
 cw_word_probe word_probe 0 10f
@@ -93,24 +93,17 @@ cw_p1 p1 0 20f
 cw_p2 p2 0 20f
 cw_p3 p3 0 20f
 
-* only the nodes that the measures read
-.save v(vdd) v(ck0) v(ck180) v(clk_word) v(word_probe) v(de) v(do) v(dm)
-.save v(e0) v(e1) v(e2) v(e3) v(o0) v(o1) v(o2) v(o3)
-.save v(m0) v(m1) v(m2) v(m3) v(p0) v(p1) v(p2) v(p3)
-
 .control
 set num_threads=1
 option klu
 
-* Bit k+4 is the inverse of bit k, so both words of every lane hold each bit
-* position at both values, whatever the word alignment.
-compose ep_bits values 1 0 1 1 0 1 0 0 1 0 1 1 0
-compose op_bits values 1 1 0 1 0 0 1 0 1 1 0 1 0
-compose mp_bits values 0 1 1 1 1 0 0 0 0 1 1 1 1
+compose ep_bits values 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0
+compose op_bits values 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0
+compose mp_bits values 0 1 1 1 0 1 1 1 0 0 1 1 0 0 1 0 1 0 1 0
 let nbits = length(ep_bits)
 let tstep = 10e-12
 let tmax = 40e-12
-let stop = 15e-9
+let stop = 21e-9
 let launch = 400e-12
 let trials = 12
 let slots = 24
@@ -175,10 +168,6 @@ let probe_words = 0
 * Narrowing the ck0 low phase, with ck180 kept as its complement, squeezes ck180 to ck0 in
 * dfe_sel and falling ck0 to the next rising ck0 behind clk_word. The probe lane is loaded a
 * swept delay after a rising ck0, which squeezes the shift-to-load step alone.
-* The dfe and word searches share the low phase: each trial halves the wider of the two
-* brackets and also narrows the other one when its low phase falls inside it. The search
-* ends once the low phase brackets are 12.5 ps wide and the probe's 10.9 ps, or after
-* 12 trials, whichever comes first.
 let dfe_pass = 500e-12
 let dfe_fail = 100e-12
 let word_pass = 500e-12
@@ -189,10 +178,6 @@ let dfe_at_pass = 0
 let word_at_pass = 0
 let probe_at_pass = 0
 let bracketed = 0
-let low_step = 12.5e-12*1.001
-let probe_step = 700e-12/64*1.001
-let done = 0
-let search_step_ps = 0
 
 op
 let supply = v(vdd)
@@ -223,7 +208,7 @@ let pwl_mp[0] = 0
 alter @vep[pwl] = pwl_ep
 alter @vmp[pwl] = pwl_mp
 
-while (trial lt trials) and (done eq 0)
+while trial lt trials
   if trial eq 0
     let low = dfe_pass
     let probe = probe_pass
@@ -233,7 +218,7 @@ while (trial lt trials) and (done eq 0)
       let probe = probe_fail
     else
       let probe = (probe_pass + probe_fail)/2
-      if (dfe_pass - dfe_fail) ge (word_pass - word_fail)
+      if trial lt 7
         let low = (dfe_pass + dfe_fail)/2
       else
         let low = (word_pass + word_fail)/2
@@ -255,7 +240,7 @@ while (trial lt trials) and (done eq 0)
   let pulse180[5] = low - 50e-12
   let pulse180[6] = 1e-9
   let pulse_probe[1] = supply
-  let pulse_probe[2] = 2e-9 + probe
+  let pulse_probe[2] = 4e-9 + probe
   let pulse_probe[3] = 50e-12
   let pulse_probe[4] = 50e-12
   let pulse_probe[5] = 1.95e-9
@@ -279,11 +264,6 @@ while (trial lt trials) and (done eq 0)
   let pwl_op[0] = 0
   alter @vop[pwl] = pwl_op
 
-  let ck0_rise = vector(slots)*0
-  let ck0_fall = vector(slots)*0
-  let ck180_rise = vector(slots)*0
-  let word_rise = vector(slots)*0
-  let probe_rise = vector(slots)*0
   tran $&tstep $&stop 0 $&tmax
   linearize v(ck0) v(ck180) v(clk_word) v(word_probe) v(de) v(do) v(dm) v(e0) v(e1) v(e2) v(e3) v(o0) v(o1) v(o2) v(o3) v(m0) v(m1) v(m2) v(m3) v(p0) v(p1) v(p2) v(p3)
 
@@ -333,11 +313,11 @@ while (trial lt trials) and (done eq 0)
     let k = k + 1
   end
 
-  * a clock that lost edges fails the trial; the figures need cycle 4 and two words
-  let missing = (ck0_rises lt 13) + (ck0_falls lt 12) + (ck180_rises lt 12) + (word_rises lt 3) + (probe_rises lt 3)
+  * a clock that lost edges fails the trial; the figures need cycle 4 and three words
+  let missing = (ck0_rises lt 19) + (ck0_falls lt 18) + (ck180_rises lt 18) + (word_rises lt 4) + (probe_rises lt 4)
   let dfe_window = ck0_rise[5] - ck180_rise[4]
   let low_window = ck0_rise[5] - ck0_fall[4]
-  let probe_window = probe_rise[1] - ck0_rise[5]
+  let probe_window = probe_rise[1] - ck0_rise[7]
 
   * the bit each lane's shift register takes at rising ck0 k, read 150 ps before it
   let k = 0
@@ -353,7 +333,7 @@ while (trial lt trials) and (done eq 0)
   * dfe_sel: bit k of ep and mp leaves on rising ck0 k+1 and is taken by the lanes at k+2
   let dfe_errors = 0
   let k = 3
-  while k lt min(ck0_rises, nbits)
+  while k lt ck0_rises
     let dfe_errors = dfe_errors + abs(de_bits[k] - ep_bits[k - 2]) + abs(dm_bits[k] - mp_bits[k - 2])
     let k = k + 1
   end
@@ -392,12 +372,12 @@ while (trial lt trials) and (done eq 0)
     let m = m + 1
   end
 
-  * probe lane: edge m follows rising ck0 4m+1
+  * probe lane: edge m follows rising ck0 4m+3
   let probe_errors = 0
   let probe_words = 0
   let m = 0
   while m lt probe_rises
-    let i = 4*m + 1
+    let i = 4*m + 3
     let j = floor((probe_rise[m] + 3e-9)/tstep + 0.5)
     if (i ge 4) and (i lt nbits) and (j lt n)
       let probe_errors = probe_errors + abs((v(p3)[j] gt half) - de_bits[i]) + abs((v(p2)[j] gt half) - de_bits[i - 1])
@@ -409,7 +389,7 @@ while (trial lt trials) and (done eq 0)
   destroy all
 
   * a trial that lost a clock edge or checked too few words counts as failing
-  if (missing gt 0) or (words lt 2) or (probe_words lt 2)
+  if (missing gt 0) or (words lt 3) or (probe_words lt 3)
     let dfe_errors = dfe_errors + 100
     let word_errors = word_errors + 100
     let probe_errors = probe_errors + 100
@@ -434,15 +414,14 @@ while (trial lt trials) and (done eq 0)
       else
         let probe_fail = probe
       end
-      if (low gt dfe_fail) and (low lt dfe_pass)
+      if trial lt 7
         if dfe_errors eq 0
           let dfe_pass = low
           let dfe_at_pass = dfe_window
         else
           let dfe_fail = low
         end
-      end
-      if (low gt word_fail) and (low lt word_pass)
+      else
         if word_errors eq 0
           let word_pass = low
           let word_at_pass = low_window
@@ -452,7 +431,6 @@ while (trial lt trials) and (done eq 0)
       end
     end
   end
-  let done = (bracketed eq 0) + ((dfe_pass - dfe_fail lt low_step)*(word_pass - word_fail lt low_step)*(probe_pass - probe_fail lt probe_step))
   let trial = trial + 1
 end
 
@@ -462,7 +440,6 @@ let deser_load_ps = probe_at_pass*1e12
 let word_clock_ps = word_at_pass*1e12
 let worst_half_ps = max(dfe_half_ps, max(deser_load_ps, word_clock_ps))
 let word_delay_ps = word_delay*1e12
-let search_step_ps = max(max(dfe_pass - dfe_fail, word_pass - word_fail), probe_pass - probe_fail)*1e12
 let lane_load_ps = lane_load*1e12
 echo "search_bracketed = $&bracketed"
 echo "word_delay_ps = $&word_delay_ps"
@@ -472,7 +449,6 @@ if bracketed eq 1
   echo "deser_load_ps = $&deser_load_ps"
   echo "word_clock_ps = $&word_clock_ps"
   echo "worst_half_ps = $&worst_half_ps"
-  echo "search_step_ps = $&search_step_ps"
 else
   echo "a search end did not pass or fail as it must: no stage figures"
 end
