@@ -53,7 +53,10 @@ def main():
     side = AnalogSide(params, seed=1)
     pins = Pins(en=1, term=training["term"], boost=training["boost"], tap=training["tap"],
                 trims=dict(training["trims"]))
-    time_s = 20e-3
+
+    # en rises at 0, and the scan starts long after the centre tap has settled
+    side.words(0.0, pins, 1)
+    time_s = 50e-3
     one, time_s = disagreements(side, pins, 1, time_s)
     zero, time_s = disagreements(side, pins, 0, time_s)
 

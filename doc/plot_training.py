@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Training trace: the termination code and the slicer trims against time, from a bench run's training.json."""
+"""Training trace: the termination code, the slicer trims and the monitor code against time, from a bench run's training.json.
+
+The centre-tap settle wait (milliseconds with nothing moving) is cut out of the time axis, so the
+termination calibration is drawn before it and the offset calibration and scan after it.
+"""
 import argparse
 import json
 from pathlib import Path
@@ -19,19 +23,30 @@ def main():
     parser.add_argument("output")
     args = parser.parse_args()
     trace = np.array(json.loads((Path(args.run) / "training.json").read_text())["trace"], dtype=float)
-    if trace.ndim != 2 or trace.shape[1] != len(COLUMNS) + 1 or len(trace) < 2:
+    if trace.ndim != 2 or trace.shape[1] != len(COLUMNS) + 1 or len(trace) < 3:
         raise SystemExit("training.json has no usable trace")
-    time_us = trace[:, 0] * 1e6
 
-    figure, axes = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    axes[0].step(time_us, trace[:, 1], where="post", label=COLUMNS[0])
-    for column in range(2, 6):
-        axes[0].step(time_us, trace[:, column], where="post", label=COLUMNS[column - 1])
+    # the settle wait is the longest gap between two entries
+    gap = int(np.argmax(np.diff(trace[:, 0])))
+    before, after = trace[:gap + 1], trace[gap + 1:]
+    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.6), gridspec_kw=dict(width_ratios=[1, 1.4, 1.4]))
+
+    axes[0].step(before[:, 0] * 1e6, before[:, 1], where="post", label=COLUMNS[0])
+    axes[0].set_title("termination calibration", fontsize=9)
+    axes[0].set_xlabel("time (us)")
     axes[0].set_ylabel("code")
-    axes[0].legend(fontsize=7, ncol=3)
-    axes[1].step(time_us, trace[:, 6], where="post", color="C5", label=COLUMNS[5])
-    axes[1].set_ylabel("monitor code")
-    axes[1].set_xlabel("simulated time (us)")
+
+    start = after[0, 0]
+    for column in range(2, 6):
+        axes[1].step((after[:, 0] - start) * 1e6, after[:, column], where="post", label=COLUMNS[column - 1])
+    axes[1].set_title(f"offset calibration, {start * 1e3:.1f} ms on", fontsize=9)
+    axes[1].set_xlabel("time after the settle wait (us)")
+    axes[1].legend(fontsize=7)
+
+    axes[2].step((after[:, 0] - start) * 1e6, after[:, 6], where="post", color="C5")
+    axes[2].set_title("monitor zero search and margin scan", fontsize=9)
+    axes[2].set_xlabel("time after the settle wait (us)")
+    axes[2].set_ylabel("monitor code")
     figure.tight_layout()
     figure.savefig(args.output, dpi=90)
 
