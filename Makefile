@@ -30,11 +30,19 @@ cases: channel
 unit: channel
 	$(PYTHON) -m pytest -q tests
 
+# every configuration side by side, each into its own log, printed in order once all have ended
 signoff: channel
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
+		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+	done; wait
+	@status=0; for config in $(CONFIGS); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
-	done
+		cat build/logs/$$name.log; \
+		[ "$$(cat build/logs/$$name.rc 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 test: unit signoff
 	@echo "== open items (signoff/pending)"

@@ -42,11 +42,11 @@ Eye at the slicer input at tt, from the lane bench's tt run in `make test` above
 Two commands, from a clone:
 
 ```
-make setup lane     # installs the Python packages, then runs the whole lane at tt
+make setup lane     # installs the Python packages, then trains the logic on the model and runs the whole lane at tt
 make test           # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` runs `make setup` and `make test` in a clean tree. Block benches run one at a time with `signoff sim signoff/lane.toml BENCH --corner tt`, where BENCH is a `[[bench]]` name in `signoff/lane.toml`.
+`.ci/run` runs `make setup` and `make test` in a clean tree. Block benches run one at a time with `signoff sim signoff/lane.toml BENCH --corner tt`, where BENCH is a `[[bench]]` name in `signoff/lane.toml`. `make cases` regenerates the logic bench's block figures (`tests/cases/blocks_*.json`) from the model bench at tt, ss and ff.
 
 ## Sign-off
 
@@ -54,7 +54,7 @@ The project needs `signoff`, the sign-off tool installed on this machine (`signo
 
 ## Tools and packages
 
-ngspice 45, signoff and Python 3.11 come with the machine. `requirements.txt` holds what the Python code imports (numpy, matplotlib, pytest).
+ngspice 45, Icarus Verilog 13, Verilator, Yosys (with `read_slang` built in), signoff and Python 3.11 come with the machine, and `.ci/run` stops if one is missing. `requirements.txt` holds what the Python code imports (numpy, matplotlib, pytest and cocotb 2.1).
 
 ## Repository
 
@@ -62,8 +62,10 @@ ngspice 45, signoff and Python 3.11 come with the machine. `requirements.txt` ho
 |---|---|
 | `cells/` | one SPICE subcircuit per leaf block, with the reason for each size beside the device |
 | `lane/` | the lane top (`rx_front`, `rx_lane`) and the channel netlist generator |
-| `benches/` | block benches (plain ngspice decks), the lane bench and its measurement code |
-| `model/` | the channel model and the pulse response |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `tests/` | unit tests of the measurement code and the channel |
-| `doc/` | interfaces, datasheet, design review, failure notes and figures |
+| `benches/` | block benches (plain ngspice decks), the block runs for the model, the model and lane bench and its measurement code |
+| `model/` | the channel model, the pulse response and the bit-by-bit link model with its analog side for the logic bench |
+| `rtl/` | the control logic `rx_ctrl` in SystemVerilog |
+| `tb/` | the logic's cocotb bench on the model, the training runner and the Icarus reset test |
+| `signoff/` | the sign-off configurations, the locked limits and the pending list |
+| `tests/` | unit tests, and in `cases/` the block figures of tt, ss and ff for the logic bench |
+| `doc/` | interfaces, registers, datasheet, design notes, design review, crossed corners, failure notes and figures |
