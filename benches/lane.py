@@ -130,31 +130,48 @@ LANE_SAVED = (["v(xlane.outp)", "v(xlane.outn)", "v(xlane.thp)", "v(xlane.thn)",
               + [f"i(v_{net})" for net in COUNTED + UNCOUNTED])
 
 
+SOLVERS = ("klu", "sparse")
+
+
 def lane_run(corner, codes, bits, delay, stop, name):
+    """The whole lane on transistors; returns its waveforms and the linear solver that finished it.
+
+    KLU halves the transient's CPU against ngspice's default sparse solver with the same waveforms,
+    but it stopped on a too small time step early in the ss and ff runs (at the channel's end and at
+    a pad's ESD diode), where the sparse solver goes through. So a run that KLU cannot finish is made
+    again on the sparse solver.
+    """
     pins = lane_pins(codes)
-    body = "\n".join([
-        common(corner, bits),
-        static_sources(corner, pins),
-        clock_sources(corner, delay),
-        f"xlane {LANE_PORTS} rx_lane",
-        *[f"cw_logic_data{k} data{k} 0 10f" for k in range(8)],
-        *[f"cw_logic_mbit{k} mbit{k} 0 10f" for k in range(4)],
-        "cw_logic_clk clk_word 0 20f",
-        ".save " + " ".join(LANE_SAVED),
-        # Gear at a 20 ps step reads the margin about 3% low against a 5 ps step, which we accept.
-        # KLU halves the transient's CPU against the default sparse solver with the same waveforms.
-        ".options method=gear klu",
-        f".tran {STEP} {stop} 0 {MAX_STEP}",
-        ".control",
-        "set num_threads=1",
-        "run",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "linearize " + " ".join(LANE_SAVED),
-        f"wrdata {corner.folder}/{name}.txt " + " ".join(LANE_SAVED),
-        ".endc"])
-    ngspice(corner.deck(name, body, [corner.folder / "channel.spice", ROOT / "lane" / "rx_lane.spice"]))
-    return measure.read_wrdata(corner.folder / f"{name}.txt", ["time"] + LANE_SAVED)
+    for solver in SOLVERS:
+        body = "\n".join([
+            common(corner, bits),
+            static_sources(corner, pins),
+            clock_sources(corner, delay),
+            f"xlane {LANE_PORTS} rx_lane",
+            *[f"cw_logic_data{k} data{k} 0 10f" for k in range(8)],
+            *[f"cw_logic_mbit{k} mbit{k} 0 10f" for k in range(4)],
+            "cw_logic_clk clk_word 0 20f",
+            ".save " + " ".join(LANE_SAVED),
+            # Gear at a 20 ps step reads the margin about 3% low against a 5 ps step, which we accept.
+            ".options method=gear" + (" klu" if solver == "klu" else ""),
+            f".tran {STEP} {stop} 0 {MAX_STEP}",
+            ".control",
+            "set num_threads=1",
+            "run",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "linearize " + " ".join(LANE_SAVED),
+            f"wrdata {corner.folder}/{name}.txt " + " ".join(LANE_SAVED),
+            ".endc"])
+        try:
+            ngspice(corner.deck(name, body, [corner.folder / "channel.spice", ROOT / "lane" / "rx_lane.spice"]))
+        except BenchError as failure:
+            if solver == SOLVERS[-1] or "timestep too small" not in str(failure).lower():
+                raise
+            print(f"{name}: {failure}; run again on the sparse solver", file=sys.stderr)
+            continue
+        return measure.read_wrdata(corner.folder / f"{name}.txt", ["time"] + LANE_SAVED), solver
+    raise BenchError(f"{name}: no solver finished the run")
 
 
 def rising(time, wave, level):
@@ -169,7 +186,7 @@ def rising(time, wave, level):
 
 def clock_delay(corner, codes, sent):
     """Insertion delay of the clock buffers into their real load, from a short lane run."""
-    data = lane_run(corner, codes, sent[:16], delay=1e-9, stop=3.6e-9, name="clock")
+    data, _ = lane_run(corner, codes, sent[:16], delay=1e-9, stop=3.6e-9, name="clock")
     time = data["time"]
     internal = rising(time, data["v(xlane.ck0)"], corner.vdd / 2)
     source = rising(time, data["v(ckin0)"], corner.vdd / 2)
@@ -292,7 +309,7 @@ def main(mode):
     lane_started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     settled_guess = centre + SETTLE_BITS * UI
     stop = settled_guess + PIPELINE + (COMPARED_WORDS * 8 + 8) * UI
-    data = lane_run(corner, codes, sent, delay=source_delay, stop=stop, name="lane")
+    data, solver = lane_run(corner, codes, sent, delay=source_delay, stop=stop, name="lane")
     lane_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - lane_started
     time = data["time"]
 
@@ -343,7 +360,7 @@ def main(mode):
                    clock_offset_ps=placement * 1e12, best_offset_ps=(best_phase - UI / 2) * 1e12,
                    best_margin_mv=best_margin * 1e3,
                    monitor_mismatches=mismatches, monitor_compared=monitor_compared,
-                   lane_cpu_s=lane_cpu, bench_cpu_s=total_cpu)
+                   lane_cpu_s=lane_cpu, bench_cpu_s=total_cpu, lane_on_klu=int(solver == "klu"))
     figures.update({f"power_{net}_mw": value * 1e3 for net, value in power.items()})
     figures.update(training_figures(training))
     figures.update(scan_figures(params, training))
