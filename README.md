@@ -1,6 +1,6 @@
 # SKY130 2 Gb/s NRZ receiver lane
 
-This is a receiver lane for the host-side electrical interface of an optical module, built in SKY130 for one 1.8 V supply. It takes a 2 Gb/s NRZ stream from two pads through a calibrated 100 Ω termination, a CTLE and a half-rate, loop-unrolled one-tap DFE on four StrongARM slicers, and deserialises it to 8 bits at 250 MHz. A fifth slicer with its own threshold DAC scans the eye. Its termination is trimmed against a 400 Ω pin resistor through a scaled replica leg, in the manner of LVDS receivers, with the comparator's offset cancelled by a second pass with swapped inputs. Every block is hand-written SPICE on the kit's devices.
+This is a receiver lane for the host-side electrical interface of an optical module, built in SKY130 for one 1.8 V supply. It takes a 2 Gb/s NRZ stream from two pads through a calibrated 100 Ω termination, a CTLE and a half-rate, loop-unrolled one-tap DFE on four StrongARM slicers, and deserialises it to 8 bits at 250 MHz. A fifth slicer with its own threshold DAC scans the eye. Its termination is trimmed against a 400 Ω pin resistor through a scaled replica leg, in the manner of LVDS receivers, with the comparator's offset cancelled by a second pass with swapped inputs. Every analog block is hand-written SPICE on the kit's devices. The control logic (`rtl/`, SystemVerilog) calibrates the termination and the slicer offsets, checks PRBS7 on a 16-bit word at 125 MHz and scans the eye, and a bit-by-bit link model in Python (`model/`) stands in for the analog side while the logic trains and picks the CTLE and DFE codes.
 
 ```
  RXP ─pad─┬─ leg (50 Ω, 5b trim) ─┐                 ┌ slicer E+ ┐ (ck0)      ┌ deser 1:4 ┐
