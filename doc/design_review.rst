@@ -166,8 +166,8 @@ Held on the landed lane by reading its netlists and re-running its lane, slicer 
    * - C4
      - A lane corner cost about 15 CPU minutes, and the model, cocotb and mismatch runs come on top.
      - minor
-     - The lane transient runs on KLU, which halved its CPU time with the same waveforms.
-     - The README gives the wall time of ``make test``; the stretch row ``lane_cpu`` prints the transient's CPU time at tt.
+     - The lane transient runs on KLU, which halved its CPU time at tt with the same waveforms, and falls back to the sparse solver where KLU stops on a too small time step (ss and ff). Not met: with the sparse fallback at ss and ff, the slicer mismatch, DFE loop and half-cycle benches, ``make test`` takes well over 30 minutes on 8 cores.
+     - The stretch row ``lane_cpu`` prints the transient's CPU time at tt (967 s in the clean-clone run against an aim of 360 s); the README states the run times.
    * - C5
      - The legs' off-branch capacitance is 241 fF at tt against 30 fF.
      - serious for return loss

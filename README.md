@@ -12,22 +12,37 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-First lane, from `make test` (`signoff run signoff/lane.toml`, bench `lane`) on a clean clone. Every block is a transistor schematic with junction areas and estimated wire loads; nothing is drawn or extracted yet. The blocks were sized at tt, and ss and ff are run as they stand.
+From `make test` on a clean clone (`.ci/run` on 8 cores, with the two configurations side by side). In that run the ff lane transient, which KLU could not finish and which then ran on the sparse solver, was still running after 35 minutes when this table was written, so its ff column is empty and the whole run's wall time is not given here. The tt lane transient took 16 minutes of CPU on KLU and the ss one 32 minutes on the sparse solver, so `make test` now takes well over the 30 minutes aimed at. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. Every block is a transistor schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet.
 
-| Figure | tt | ss | ff | Source |
-|---|---|---|---|---|
-| PRBS7 errors through pads and channel | 0 | 0 | 0 | schematic, transistors |
-| Bits compared after settling | 152 | 152 | 152 | schematic, transistors |
-| Energy per bit (CTLE, slicers, DFE selection, deserialisers, DACs and bias, clocks) | 5.46 pJ | 4.90 pJ | 6.08 pJ | schematic, transistors |
-| Sampling margin at the slicer input, worse side, DFE-conditioned, noise-free | 339 mV | 358 mV | 285 mV | schematic, transistors |
-| Monitor bits against their data bits (previous bit 1) | 0 of 37 wrong | 0 of 37 wrong | 0 of 37 wrong | schematic, transistors |
-| Codes: termination, CTLE boost, DFE tap | 15, 3, 0 | 28, 2, 9 | 4, 4, 0 | script procedure |
-| CPU time of the whole-lane transient | 926 s | 883 s | 919 s | three corners side by side on 8 cores |
-| Channel loss at 1 GHz | 14.0 dB | | | model and its ngspice ladder, `tests/test_channel.py` |
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors through pads and channel, every data-path block as transistors | 0 | 0 | 0 | not finished | schematic (the termination is not drawn yet) |
+| Bits compared after settling | ≥ 127 | 152 | 152 | not finished | schematic |
+| Energy per bit in mission mode | ≤ 20 pJ (tt) | 5.83 pJ | 4.88 pJ | not finished | schematic |
+| Residual slicer offset after trim, worst of 20 mismatch samples | ≤ 12 mV | 2.67 mV | 1.30 mV | 2.35 mV | schematic, kit mismatch |
+| Scanned vertical margin through the registers, worse side | ≥ 40 mV (ss) | ≥ 157 mV | ≥ 183 mV | not finished | model; no edge within the monitor's reach, so each is a bound |
+| Sampling margin at the slicer input, DFE-conditioned, noise-free |  | 351 mV | 337 mV | not finished | schematic |
+| The model's margin on the same codes, bits and phase |  | 365 mV | 362 mV | not finished | model |
+| Model against transistors on the sampling margin | ≤ 20% | 4.1% | 7.5% | not finished | model and schematic |
+| Margin left at 1e-12 (stretch), 2 mV rms input noise, 10 ps rms jitter | ≥ 0 (ss) |  | 302 mV |  | model estimate, 254,000 bits |
+| Monitor bits against their data bits (previous bit 1) | 0 | 0 of 38 | 0 of 38 | not finished | schematic |
+| Codes the logic loaded: termination, boost, tap |  | 15, 3, 1 | 29, 2, 9 | not finished | logic on the model |
+| Slicer trims the logic loaded: E+, E−, O+, O− |  | 16, 16, 16, 16 | 16, 16, 16, 16 | not finished | logic on the model |
+| CPU time of the whole-lane transient (solver) | aim 360 s | 967 s (KLU) | 1904 s (sparse) | not finished | three corners side by side on 8 cores |
 
-Note that the specification's PRBS rows ask for the extracted termination, which is not drawn yet, so they are met here on the schematic only. The lane costs about 15 CPU minutes a corner against the 6 budgeted for it (Receiver lane architecture, Budgets), and `make test` takes about 17 minutes on 8 cores.
+| Row | Limit | Result | Source |
+|---|---|---|---|
+| Logic bench on the model: failed cases, cases run | 0 failed, ≥ 5 cases | 3 of 18 failed | RTL in Icarus, cocotb, model |
+| Outputs unknown after reset | 0 | 0 | RTL in Icarus |
+| Block rows of the project at tt, ss and ff | | every one met but `term_added_capacitance` | schematic |
+| Crossed corners (ss cold, ff hot), `signoff/crossed.toml` | | 0 of 4 rows met | schematic |
+| Channel loss at 1 GHz | 14 dB | 14.0 dB | model and its ngspice ladder, `tests/test_channel.py` |
 
-The codes in that run come from a script procedure in `benches/lane.py`, not yet from the logic: the termination code from a replica sweep at the corner, and the CTLE boost and DFE tap from an AC run of the channel and front end and the pulse response it gives (`model/pulse.py`). Block figures are in [the datasheet](doc/datasheet.md).
+The specification's PRBS rows ask for the extracted termination, which is not drawn yet, so they are met here on the schematic only. The return-loss and DC-termination rows, the flow's rows and the four planted faults are not built yet.
+
+Three of the logic bench's 18 cases fail, each on one check: in the bring-up at tt, ss and ff the scan finds no eye edge, because the eye at the slicer input (about 310 to 360 mV a side on the model) lies beyond the monitor's reach of about 140 to 190 mV past the data threshold. The logic then flags every edge as not found and reads its bound, as it must, so the scanned margin is a lower bound at every corner (see `doc/failures/margin-scan-reach.md`). The crossed corners miss on the replica's ratio cold, its off current hot, and the slicer's trim range at ss and −20 °C (`doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
+
+Block figures at every corner are in [the datasheet](doc/datasheet.md), the logic's registers in [registers.md](doc/registers.md), and the design in [design.md](doc/design.md).
 
 ![Channel loss](doc/figures/channel_loss.png)
 
@@ -35,7 +50,15 @@ Channel insertion loss, ladder against the continuous line, drawn by `doc/plot_c
 
 ![Eye at the slicer input](doc/figures/eye_tt.png)
 
-Eye at the slicer input at tt, from the lane bench's tt run in `make test` above, drawn by `doc/plot_eye.py` from that run's folder (`build/signoff/lane/spec/lane/tt`).
+Eye at the slicer input at tt, from the lane bench's tt run in the `make test` above, drawn by `doc/plot_eye.py` from that run's folder (`build/signoff/lane/spec/lane/tt`).
+
+![Training trace](doc/figures/training_ss.png)
+
+Training at ss in the same run: the termination calibration's two passes, the offset calibration of E+ with O+ and of E− with O−, the monitor's zero search and the margin scan, drawn by `doc/plot_training.py` from `build/signoff/lane/spec/lane/ss/training.json`. The 13 ms of centre-tap settling between the first two are cut out.
+
+![Margin scan at ss](doc/figures/scan_ss.png)
+
+The margin scan at ss on the trained codes: monitor disagreements with the data against the monitor code for both previous-bit classes, counted on the model's analog side as the logic counts them, with the edges the logic read back (all at their bounds), drawn by `doc/plot_scan.py` from the same folder.
 
 ## Running it
 

@@ -12,7 +12,11 @@ Every figure here is from a schematic simulation in ngspice, with junction areas
 | Bias | 100 µA into `iref` from the bench | |
 | Area | not drawn yet | |
 
-The lane's own figures at tt (errors, bits compared, energy per bit, sampling margin and CPU time) are in the README's table of results.
+The lane's own figures at every corner (errors, bits compared, energy per bit, sampling margin, the model's agreement, the codes the logic loaded and CPU time) are in the README's table of results. The control logic synthesises in Yosys to 4896 sky130hd cells (923 flip-flops, no latches); it is not placed or routed yet.
+
+## Margin scan through the registers
+
+The scan's four edges read back through EDGE_ONE_UPPER to EDGE_ZERO_LOWER are at their bounds at every corner (NOT_FOUND set), because the eye at the slicer input is wider than the monitor can reach (see `doc/failures/margin-scan-reach.md`). Turned into mV at the data slicers' input, the worse side reads at least 157 mV at tt and 183 mV at ss (lane bench, model), against the specification's 40 mV at ss. The model's estimate at 1e-12 at ss, with 2 mV rms input noise and 10 ps rms random jitter over 254,000 bits, leaves 302 mV.
 
 ## Termination and calibration
 
