@@ -12,7 +12,7 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-From `make test` on a clean clone (`.ci/run` on 8 cores, with the two configurations side by side). In that run the ff lane transient, which KLU could not finish and which then ran on the sparse solver, was still running after 35 minutes when this table was written, so its ff column is empty and the whole run's wall time is not given here. The tt lane transient took 16 minutes of CPU on KLU and the ss one 32 minutes on the sparse solver, so `make test` now takes well over the 30 minutes aimed at. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. Every block is a transistor schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet.
+From `make test` on a clean clone (`.ci/run` on 8 cores, with the two configurations side by side). That run took 50 minutes and ended SIGNOFF FAIL for two faults of the lane bench, both mended since. At ff the lane transient, which KLU could not finish and which then ran on the sparse solver, passed the bench's 50-minute time-out (now 90 minutes), so the ff column of the lane is empty. At ss the run finished and printed the figures below, but signoff voided it because the solver retry's message quoted ngspice's error text (the message no longer does). The tt lane transient took 16 minutes of CPU on KLU and the ss one 32 minutes on the sparse solver, so `make test` takes well over the 30 minutes aimed at. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. Every block is a transistor schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
