@@ -90,6 +90,13 @@ xinn outp gn sn vss sky130_fd_pr__nfet_01v8_lvt w=96 l=0.15 nf=16 ad=27.84 as=27
 xrlp vdd outp vss sky130_fd_pr__res_high_po w=5.73 l=6.18 $ 415 ohm, 1.37 mA at tt; wide for the current
 xrln vdd outn vss sky130_fd_pr__res_high_po w=5.73 l=6.18 $ as xrlp
 
+* differential shunt
+* The poly across the outputs cuts the differential gain so that the eye at the slicers stays
+* inside the monitor's reach. It carries no common-mode current, so the output common mode and the
+* replica loop are untouched, and it tracks the loads over the poly corners.
+xrsh1 outp outn vss sky130_fd_pr__res_high_po w=5.73 l=7.71 $ 510 ohm, two in parallel to halve the current density
+xrsh2 outp outn vss sky130_fd_pr__res_high_po w=5.73 l=7.71 $ as xrsh1
+
 * degeneration resistors, 160 ohm unit
 * string is 160 + 80 k ohm for boost code k; a bit low bypasses its segment
 xr0 sp r1 vss sky130_fd_pr__res_high_po w=5.73 l=1.58 $ fixed 160 ohm
@@ -123,8 +130,8 @@ cw_gp gp vss 5f
 cw_gn gn vss 5f
 cw_sp sp vss 10f
 cw_sn sn vss 10f
-cw_outp outp vss 4f
-cw_outn outn vss 4f
+cw_outp outp vss 6f
+cw_outn outn vss 6f
 cw_nb nb vss 10f
 cw_nbias nbias vss 5f
 cw_pbias pbias vss 5f
