@@ -60,11 +60,11 @@ Peaking (gain at its peak over DC gain, in dB) at each boost code, differential 
 
 | Boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 3.5 | 5.5 | 7.2 | 8.5 | 9.6 | 10.5 | 11.3 | 12.0 |
-| ss | 3.0 | 4.8 | 6.2 | 7.3 | 8.2 | 9.0 | 9.6 | 10.2 |
-| ff | 2.7 | 4.7 | 6.4 | 7.8 | 9.0 | 10.0 | 10.9 | 11.7 |
+| tt | 5.1 | 7.5 | 9.3 | 10.9 | 12.1 | 13.1 | 14.0 | 14.8 |
+| ss | 5.4 | 7.4 | 9.0 | 10.2 | 11.2 | 12.1 | 12.8 | 13.4 |
+| ff | 3.9 | 6.3 | 8.2 | 9.9 | 11.3 | 12.5 | 13.5 | 14.4 |
 
-At tt the DC gain falls from 7.5 dB at code 0 to 0.8 dB at code 7, the gain at 1 GHz rises from 11.0 to 12.8 dB, and the peak moves from 1.15 to 0.85 GHz. The input capacitance per pad in mission is 256 to 278 fF at tt (217 to 221 fF at ss, 254 to 285 fF at ff), and 13 fF with `cal` set.
+The poly shunt across the outputs sets the differential load to about a quarter of one load resistor, so the stage attenuates at DC and gains a little near its peak. At tt the DC gain falls from −4.1 dB at code 0 to −11.4 dB at code 7, the gain at 1 GHz rises from 1.0 to 3.4 dB, and the peak moves from 1.9 to 1.3 GHz (0.8 to 1.2 GHz at ss, 2.0 to 2.8 GHz at ff). This keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach. The input capacitance per pad in mission is 211 to 231 fF at tt (203 to 209 fF at ss, 203 to 224 fF at ff), and 13 fF with `cal` set.
 
 | Item | tt | ss | ff | Bench |
 |---|---|---|---|---|
@@ -73,7 +73,7 @@ At tt the DC gain falls from 7.5 dB at code 0 to 0.8 dB at code 7, the gain at 1
 | Least Vds − Vdsat of the pair and tail devices | 152 mV | 84 mV | 239 mV | ctle_op |
 | Settling of the output common mode after `en` | 323 ns | 321 ns | 311 ns | ctle_op |
 | Current with `en` low | 1.3 nA | 46 nA | 0.14 nA | ctle_op |
-| PRBS left at the output with `cal` set | 0.061 mV | 0.076 mV | 0.040 mV | ctle_cal |
+| PRBS left at the output with `cal` set | 0.034 mV | 0.042 mV | 0.024 mV | ctle_cal |
 | Boost code the model chose | 3 | 2 | 4 | model and lane (training) |
 
 ## Slicers and thresholds
