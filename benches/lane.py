@@ -117,9 +117,11 @@ def common(corner, bits):
 def clock_sources(corner, delay):
     edge = 50e-12
     width = UI - edge
-    return (f"vck0 ck0_src 0 pulse(0 {corner.vdd} {delay:.4e} {edge} {edge} {width} {CLOCK_PERIOD})\n"
+    # Write the delays in full. At four digits ck180 rose 20 to 30 fs before ck0 fell, and the
+    # femtosecond steps ngspice took between those two breakpoints stopped KLU at ss and ff.
+    return (f"vck0 ck0_src 0 pulse(0 {corner.vdd} {delay:.12e} {edge} {edge} {width} {CLOCK_PERIOD})\n"
             f"rck0 ck0_src ckin0 50\n"
-            f"vck180 ck180_src 0 pulse(0 {corner.vdd} {delay + UI:.4e} {edge} {edge} {width} {CLOCK_PERIOD})\n"
+            f"vck180 ck180_src 0 pulse(0 {corner.vdd} {delay + UI:.12e} {edge} {edge} {width} {CLOCK_PERIOD})\n"
             f"rck180 ck180_src ckin180 50\n"
             f"vrst rst_src 0 pwl(0 {corner.vdd} 1.5n {corner.vdd} 1.55n 0)\nrrst rst_src rst 100\n")
 
@@ -136,10 +138,9 @@ SOLVERS = ("klu", "sparse")
 def lane_run(corner, codes, bits, delay, stop, name):
     """The whole lane on transistors; returns its waveforms and the linear solver that finished it.
 
-    KLU halves the transient's CPU against ngspice's default sparse solver with the same waveforms,
-    but it stopped on a too small time step early in the ss and ff runs (at the channel's end and at
-    a pad's ESD diode), where the sparse solver goes through. So a run that KLU cannot finish is made
-    again on the sparse solver.
+    KLU runs the transient in about two thirds of the sparse solver's CPU with the same waveforms. It
+    is less forgiving of femtosecond steps, where the 100 nF board capacitors dwarf everything else in
+    the matrix, so a run that KLU cannot finish is still made again on the sparse solver.
     """
     pins = lane_pins(codes)
     for solver in SOLVERS:

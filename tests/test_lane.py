@@ -107,3 +107,23 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(lane.BenchError):
         lane.Corner()
+
+
+def pulse_delay(text, name):
+    fields = re.search(rf"^{name} \S+ 0 pulse\(([^)]*)\)", text, re.M).group(1).split()
+    return float(fields[2]), float(fields[3]), float(fields[5])
+
+
+class FakeCorner:
+    vdd = 1.71
+
+
+@pytest.mark.parametrize("delay", [0.91313e-9, 0.93332e-9, 0.9257009e-9])
+def test_ck180_rises_where_ck0_falls(delay):
+    text = lane.clock_sources(FakeCorner(), delay)
+    start0, edge0, width0 = pulse_delay(text, "vck0")
+    start180, _, _ = pulse_delay(text, "vck180")
+    assert start0 == pytest.approx(delay, abs=1e-21)
+    # two breakpoints a few fs apart stop the KLU transient
+    assert abs(start180 - (start0 + edge0 + width0)) < 1e-18
+    assert start180 - start0 == pytest.approx(lane.UI, abs=1e-18)

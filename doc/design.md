@@ -34,7 +34,7 @@ The logic bench (`tb/`) runs the real RTL in Icarus under cocotb with the model 
 2. The whole lane runs with PRBS7 from the far end: two PWL legs of ±0.4 V behind 50 Ω with 40 ps edges, through the channel and 100 nF board capacitors. The far end idles at its mid level until 2 ns, so the operating point charges the board capacitors to their mean. After 16 bits of settling, the words are read on the rising `clk_word` and aligned with PRBS7. The CTLE output is sampled at every slicer clock edge for the DFE-conditioned margin, with the tap DAC's own h1 as the threshold, and the supplies of the counted blocks give the energy.
 3. The model computes the same margin on the same codes, bits and sampling phase with its noise and jitter off, and the bench prints the difference as a share of the transistors' margin.
 
-The whole-lane transient runs with gear integration at a 20 ps maximum step, on the KLU solver where it finishes. KLU halved the transient's CPU time at tt against ngspice's default sparse solver with the same waveforms, but it stops on a too small time step at ss and ff, so there the bench runs the lane again on the sparse solver and says so in `lane_on_klu`. Gear at 20 ps reads the margin about 3% below a 5 ps run, which we accept.
+The whole-lane transient runs with gear integration at a 20 ps maximum step on the KLU solver, which takes about two thirds of the sparse solver's CPU time with the same bits and margin. The clock sources' delays are written in full, so that ck180 rises exactly where ck0 falls. With delays rounded to four digits the two breakpoints sat 20 to 30 fs apart at ss and ff, and the femtosecond steps between them stopped KLU (see `doc/failures/lane-klu-timestep.md`). Should KLU still stop on a too small step, the bench runs the lane again on the sparse solver and says so in `lane_on_klu`. Gear at 20 ps reads the margin 3 to 5% below a 5 ps run, which we accept.
 
 ## Channel
 
