@@ -41,16 +41,16 @@ Each cell is the figure as printed by its row, in the row's unit, with its verdi
 | clk_buf | clock_duty_ck0 | ≥ 48 and ≤ 52 % | 49.5 | 50.3 | 49.8 | 49.9 | 50 | 50.3 | 49.4 |
 | clk_buf | clock_duty_ck180 | ≥ 48 and ≤ 52 % | 49.1 | 50.5 | 49.3 | 49.7 | 49.8 | 50.2 | 49.1 |
 | clk_buf | clock_skew | ≤ 10 ps | 5.19 | 1.75 | 5.88 | 4.04 | 3.87 | 3.42 | 3.92 |
-| slicer | slicer_searches | ≤ 0 searches | 0 | 0 | 0 | 0 | not run | not run | not run |
-| slicer | slicer_threshold_gain | ≥ 0.9 and ≤ 1.1 V/V | 0.999 | 1 | 1 | 1 | not run | not run | not run |
-| slicer | slicer_trim_high | ≥ 40 mV | **16 missed** | 72.4 | 59.2 | **36.9 missed** | not run | not run | not run |
-| slicer | slicer_trim_low | ≤ -40 mV | **-18 missed** | -75.7 | -62 | **-39.1 missed** | not run | not run | not run |
+| slicer | slicer_searches | ≤ 0 searches | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| slicer | slicer_threshold_gain | ≥ 0.9 and ≤ 1.1 V/V | 0.999 | 1 | 1 | 1 | 1 | 1 | 0.999 |
+| slicer | slicer_trim_high | ≥ 40 mV | **16 missed** | 72.5 | 59.2 | **36.9 missed** | 51.6 | 45.3 | 49 |
+| slicer | slicer_trim_low | ≤ -40 mV | **-18 missed** | -75.9 | -62 | **-39.1 missed** | -53.8 | -48.5 | -52.3 |
 | dfe_sel | dfe_selection | ≤ 0 bits | 0 | 0 | not run | not run | not run | not run | not run |
 | deser | deser_hold | ≥ 1000 ps | 2375 | 2305 | 2270 | 2360 | not run | not run | not run |
 | deser | deser_setup | ≥ 1000 ps | 1455 | 1595 | 1630 | 1505 | not run | not run | not run |
 | deser | deser_words | ≤ 0 bits | 0 | 0 | 0 | 0 | not run | not run | not run |
 
-The slicer, dfe_sel and deser runs are of those cells as they stood at 04:45 UTC, while they were still being changed. The clk_buf runs were made earlier, with the dfe_sel, deser and clk_div cells of that time as its loads. The dfe_loop bench has no row. Its run at ss_cold was stopped unfinished when these results were written down, and it was not run at the other crossings.
+The slicer figures are from the present cell, run again at all seven corners after the attempts in the failure note on the trim range at slow and cold (ff_rchigh and ss_rclow gave the same figures as before). The dfe_sel and deser runs are of those cells as they stood at 04:45 UTC, while they were still being changed. The clk_buf runs were made earlier, with the dfe_sel, deser and clk_div cells of that time as its loads. The dfe_loop bench has no row. Its run at ss_cold was stopped unfinished when these results were written down, and it was not run at the other crossings.
 
 ## Misses
 
@@ -58,7 +58,7 @@ The slicer, dfe_sel and deser runs are of those cells as they stood at 04:45 UTC
 |---|---|---|---|---|---|
 | rx_term | replica_ratio | ss_cold | 3.07 % against 1 % | The replica's lvt switches carry DC and have about 70 mV of overdrive at −20 °C and 1.71 V, so their resistance runs 48 % above the legs' (see the failure note on the replica ratio at slow and cold). | stands, the cell is to be redesigned |
 | term_replica | replica_off_current | ff_hot | 1070 nA against 1000 nA | Leakage at 105 °C with fast devices, 689 nA in the output pfets of the six enable AND gates and 380 nA in the off lvt switches (see the failure note on off current when fast and hot). | stands, the cell is to be redesigned |
-| slicer | slicer_trim_low, slicer_trim_high | ss_cold, ss_rclow | −18.0 and +16.0 mV at ss_cold, −39.1 and +36.9 mV at ss_rclow, against ±40 mV | The trim LSB falls to 1.10 mV at ss_cold and 2.45 mV at ss_rclow. At the locked ss corner the mended slicer reaches −48.4 and +45.3 mV, but the trim still works partly through charge on its cascoded summing nodes, and slow devices at lower temperature take most of that away (see the failure note on the trim range at slow and cold). | stands, listed |
+| slicer | slicer_trim_low, slicer_trim_high | ss_cold, ss_rclow | −18.0 and +16.0 mV at ss_cold, −39.1 and +36.9 mV at ss_rclow, against ±40 mV | The trim LSB falls to 1.10 mV at ss_cold and 2.45 mV at ss_rclow. The trim cascodes take their gate from a pfet diode hung from `vdd`, which sits at 0.96 V at ss_cold, so the trim sinks fall into triode. An nfet-referenced bias reached −52.8 and +50.6 mV there, but broke the residual-offset search at ss (see the failure note on the trim range at slow and cold). | stands, listed, three attempts recorded |
 | rx_term | term_added_capacitance | every corner | 132 to 388 fF against 30 fF | Already pending at every locked corner (switched-off branches leave their switch drains behind the branch resistor). The crossings add nothing new. | stands |
 
 No cell was changed, because none of the blocks that could be mended here (rx_pad, rx_vcm, cal_ref, cal_cmp, tap_dac, mon_dac and clk_buf) missed a row.
@@ -84,7 +84,7 @@ The replica ratio at ss_rclow (0.89 %) has the same cause as the ss_cold miss, w
 
 ## CTLE
 
-The CTLE's benches were run at the same crossings from their own scratch configuration (`ctle_op`, `ctle_ac`, `ctle_cal` and `bias`), after its tail was put on a replica loop. Every row holds there. The thinnest case is the headroom at ss with low resistors (58 mV against 50 mV).
+The CTLE's benches were run at the same crossings from their own scratch configuration (`ctle_op`, `ctle_ac`, `ctle_cal` and `bias`), after its tail was put on a replica loop and before the poly shunt went across its outputs. Every row holds there. The shunt carries no common-mode current, so the headroom, output common mode and supply stand, while the residual with `cal` set is now smaller by the lower gain. The crossings were not run again with the shunt. The thinnest case is the headroom at ss with low resistors (58 mV against 50 mV).
 
 | Corner | Headroom (mV) | Output CM (V) | Supply (mA) | Cal residual (mV) | ib_ctle (µA) |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ Before the replica loop the headroom was 30.1 mV at ss and −20 °C and 31.8 mV
 
 ## Rows worth holding
 
-Three cases need a crossed corner in CI: the replica ratio and the slicer's trim range at ss_cold, and the replica off current at ff_hot. The replica benches take about 5 CPU seconds a corner and the slicer bench about 250, so they can be held in a configuration of their own beside the lane's at little cost to CI. The other crossings stay inside limits that the locked corners already hold closely, so we do not propose to run them on every landing.
+Three cases need a crossed corner in CI: the replica ratio and the slicer's trim range at ss_cold, and the replica off current at ff_hot. The replica benches take about 5 CPU seconds a corner and the slicer bench about 80, so they can be held in a configuration of their own beside the lane's at little cost to CI. The other crossings stay inside limits that the locked corners already hold closely, so we do not propose to run them on every landing.
 
 These three cases are kept as rows of `signoff/crossed.toml`, which CI runs beside the lane's configuration at the two crossings ss_cold and ff_hot, and each stands on `signoff/pending` with its figure until the cells are mended.
 
