@@ -44,7 +44,7 @@ First review of the plan
      - The monitor DAC alone reached 97 mV, so the outer edges at ±(h1 + m) were clipped and the register read 37 mV for a 50 mV eye.
      - serious
      - mon_dac adds ±h1 from a copy of the tap DAC cells, and the scan runs one previous-bit class at a time. An edge at code 0 or 127 is flagged as not found.
-     - Rows ``monitor_h1_plus`` and ``monitor_h1_minus`` (``mon_dac`` bench, h1 copy against tap_dac within 3%). The bring-up cases of the logic bench check every edge either found at the model's edge or flagged not found at its bound.
+     - Rows ``monitor_h1_plus`` and ``monitor_h1_minus`` (``mon_dac`` bench, h1 copy against tap_dac within 3%). The bring-up cases of the logic bench at tt, ss and ff require all four edges found, each at the model's own edge, and row ``margin_scan`` reads the worse side at ss. Both rely on the eye staying inside the monitor's reach, which the CTLE's output shunt sets at about 90 to 105 mV a side (``doc/failures/margin-scan-reach.md``).
    * - R7
      - ngspice is silent in transient, so a noisy model compared with the transistor deck was 37.5% apart by the plan's own budget.
      - serious
