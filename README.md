@@ -12,27 +12,27 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-From `make test` on a clean clone (`.ci/run` on 8 cores, with the two configurations side by side). That run took 50 minutes and ended SIGNOFF FAIL for two faults of the lane bench, both mended since. At ff the lane transient, which KLU could not finish and which then ran on the sparse solver, passed the bench's 50-minute time-out (now 90 minutes), so the ff column of the lane is empty. At ss the run finished and printed the figures below, but signoff voided it because the solver retry's message quoted ngspice's error text (the message no longer does). The tt lane transient took 16 minutes of CPU on KLU and the ss one 32 minutes on the sparse solver, so `make test` takes well over the 30 minutes aimed at. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. Every block is a transistor schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet.
+From `make test` on a clean clone (`.ci/run` on 8 cores, with the two configurations side by side, on the commit that made the CTLE's output shunt and the lane bench's clock delays). The test command took 17 minutes 23 seconds of wall time and ended SIGNOFF OPEN on both configurations: in `signoff/lane.toml` 45 of 54 spec items passed and every failing one is on the pending list. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. Every block is a transistor schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors through pads and channel, every data-path block as transistors | 0 | 0 | 0 | not finished | schematic (the termination is not drawn yet) |
-| Bits compared after settling | ≥ 127 | 152 | 152 | not finished | schematic |
-| Energy per bit in mission mode | ≤ 20 pJ (tt) | 5.83 pJ | 4.88 pJ | not finished | schematic |
+| PRBS7 errors through pads and channel, every data-path block as transistors | 0 | 0 | 0 | 0 | schematic (the termination is not drawn yet) |
+| Bits compared after settling | ≥ 127 | 152 | 152 | 152 | schematic |
+| Energy per bit in mission mode | ≤ 20 pJ (tt) | 5.83 pJ | 4.87 pJ | 7.05 pJ | schematic |
 | Residual slicer offset after trim, worst of 20 mismatch samples | ≤ 12 mV | 2.67 mV | 1.30 mV | 2.35 mV | schematic, kit mismatch |
-| Scanned vertical margin through the registers, worse side | ≥ 40 mV (ss) | ≥ 157 mV | ≥ 183 mV | not finished | model; no edge within the monitor's reach, so each is a bound |
-| Sampling margin at the slicer input, DFE-conditioned, noise-free |  | 351 mV | 337 mV | not finished | schematic |
-| The model's margin on the same codes, bits and phase |  | 365 mV | 362 mV | not finished | model |
-| Model against transistors on the sampling margin | ≤ 20% | 4.1% | 7.5% | not finished | model and schematic |
-| Margin left at 1e-12 (stretch), 2 mV rms input noise, 10 ps rms jitter | ≥ 0 (ss) |  | 302 mV |  | model estimate, 254,000 bits |
-| Monitor bits against their data bits (previous bit 1) | 0 | 0 of 38 | 0 of 38 | not finished | schematic |
-| Codes the logic loaded: termination, boost, tap |  | 15, 3, 1 | 29, 2, 9 | not finished | logic on the model |
-| Slicer trims the logic loaded: E+, E−, O+, O− |  | 16, 16, 16, 16 | 16, 16, 16, 16 | not finished | logic on the model |
-| CPU time of the whole-lane transient (solver) | aim 360 s | 967 s (KLU) | 1904 s (sparse) | not finished | three corners side by side on 8 cores |
+| Scanned vertical margin through the registers, worse side | ≥ 40 mV (ss) | | 101.7 mV | | model, all four edges found |
+| Sampling margin at the slicer input, DFE-conditioned, noise-free | | 96.8 mV | 98.9 mV | 82.9 mV | schematic |
+| The model's margin on the same codes, bits and phase | | 100.3 mV | 102.6 mV | 88.5 mV | model |
+| Model against transistors on the sampling margin | ≤ 20% | 3.6% | 3.8% | 6.8% | model and schematic |
+| Margin left at 1e-12 (stretch), 2 mV rms input noise, 10 ps rms jitter | ≥ 0 (ss) | | 86.3 mV | | model estimate, 254,000 bits |
+| Monitor bits against their data bits (previous bit 1) | 0 | 0 of 38 | 0 of 38 | 0 of 38 | schematic |
+| Codes the logic loaded: termination, boost, tap | | 15, 2, 0 | 29, 2, 0 | 4, 3, 0 | logic on the model |
+| Slicer trims the logic loaded: E+, E−, O+, O−, monitor | | 16 each | 16 each | 16 each | logic on the model |
+| CPU time of the whole-lane transient, all on KLU | aim 360 s | 367 s | 304 s | 466 s | the benches side by side on 8 cores |
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Logic bench on the model: failed cases, cases run | 0 failed, ≥ 5 cases | 3 of 18 failed | RTL in Icarus, cocotb, model |
+| Logic bench on the model: failed cases, cases run | 0 failed, ≥ 5 cases | 0 of 18 failed | RTL in Icarus, cocotb, model |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus |
 | Block rows of the project at tt, ss and ff | | every one met but `term_added_capacitance` | schematic |
 | Crossed corners (ss cold, ff hot), `signoff/crossed.toml` | | 0 of 4 rows met | schematic |
@@ -40,7 +40,7 @@ From `make test` on a clean clone (`.ci/run` on 8 cores, with the two configurat
 
 The specification's PRBS rows ask for the extracted termination, which is not drawn yet, so they are met here on the schematic only. The return-loss and DC-termination rows, the flow's rows and the four planted faults are not built yet.
 
-Three of the logic bench's 18 cases fail, each on one check: in the bring-up at tt, ss and ff the scan finds no eye edge, because the eye at the slicer input (about 310 to 360 mV a side on the model) lies beyond the monitor's reach of about 140 to 190 mV past the data threshold. The logic then flags every edge as not found and reads its bound, as it must, so the scanned margin is a lower bound at every corner (see `doc/failures/margin-scan-reach.md`). The crossed corners miss on the replica's ratio cold, its off current hot, and the slicer's trim range at ss and −20 °C (`doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
+The model bench runs at ss only, where the margin row lies. Its scan finds all four edges there (108.2 and 104.7 mV on the previous-bit-1 class, 105.1 and 101.7 mV on the previous-bit-0 class), because a poly shunt across the CTLE's outputs keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach (see `doc/failures/margin-scan-reach.md`). With that shunt the CTLE's peak sits near or above 1 GHz, the first post-cursor the lane bench reads at the slicers is under 0.5 mV at every corner, and the model sets the tap to 0. The lane's whole-transient CPU misses the 360 s aim at tt and ff. The crossed corners miss on the replica's ratio cold, its off current hot, and the slicer's trim range at ss and −20 °C, the last after three recorded attempts (`doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
 
 Block figures at every corner are in [the datasheet](doc/datasheet.md), the logic's registers in [registers.md](doc/registers.md), and the design in [design.md](doc/design.md).
 
@@ -58,7 +58,7 @@ Training at ss in the same run: the termination calibration's two passes, the of
 
 ![Margin scan at ss](doc/figures/scan_ss.png)
 
-The margin scan at ss on the trained codes: monitor disagreements with the data against the monitor code for both previous-bit classes, counted on the model's analog side as the logic counts them, with the edges the logic read back (all at their bounds), drawn by `doc/plot_scan.py` from the same folder.
+The margin scan at ss on the trained codes: monitor disagreements with the data against the monitor code for both previous-bit classes, counted on the model's analog side as the logic counts them, with the edges the logic read back, drawn by `doc/plot_scan.py` from the same folder.
 
 ## Running it
 

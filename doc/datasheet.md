@@ -16,7 +16,7 @@ The lane's own figures at every corner (errors, bits compared, energy per bit, s
 
 ## Margin scan through the registers
 
-The scan's four edges read back through EDGE_ONE_UPPER to EDGE_ZERO_LOWER are at their bounds at every corner (NOT_FOUND set), because the eye at the slicer input is wider than the monitor can reach (see `doc/failures/margin-scan-reach.md`). Turned into mV at the data slicers' input, the worse side reads at least 157 mV at tt and 183 mV at ss (lane bench, model), against the specification's 40 mV at ss. The model's estimate at 1e-12 at ss, with 2 mV rms input noise and 10 ps rms random jitter over 254,000 bits, leaves 302 mV.
+At ss the scan finds all four edges and reads them back through EDGE_ONE_UPPER to EDGE_ZERO_LOWER with NOT_FOUND clear. Turned into mV at the data slicers' input they are 108.2 and 104.7 mV for the previous-bit-1 class and 105.1 and 101.7 mV for the previous-bit-0 class, so the worse side reads 101.7 mV against the specification's 40 mV (model bench at ss in `make test`, trained codes 29, 2 and 0 for the termination, boost and tap, monitor zero at code 63). The model's estimate at 1e-12 at ss, with 2 mV rms input noise and 10 ps rms random jitter over 254,000 bits, leaves 86.3 mV.
 
 ## Termination and calibration
 
@@ -74,7 +74,7 @@ The poly shunt across the outputs sets the differential load to about a quarter 
 | Settling of the output common mode after `en` | 323 ns | 321 ns | 311 ns | ctle_op |
 | Current with `en` low | 1.3 nA | 46 nA | 0.14 nA | ctle_op |
 | PRBS left at the output with `cal` set | 0.034 mV | 0.042 mV | 0.024 mV | ctle_cal |
-| Boost code the model chose | 3 | 2 | 4 | model and lane (training) |
+| Boost code the model chose | 2 | 2 | 3 | lane (training) |
 
 ## Slicers and thresholds
 
