@@ -8,7 +8,7 @@ from tb import simulate
 from tb.training import INPUT, OUTPUT
 
 
-def train(params, folder, seed=1, noise=True, jitter=True):
+def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None):
     """Bring the lane up on the model under cocotb and scan its margin; returns every code and figure.
 
     The run is reset, termination calibration, the centre-tap settle wait, offset calibration,
@@ -24,6 +24,9 @@ def train(params, folder, seed=1, noise=True, jitter=True):
     target from 0 V, ln(0.9 V / 10 mV) time constants, plus one unit of 8.192 us. The word feed is held during that wait, since the
     logic reads no data in it.
 
+    cmp_offset_v, when given, is added to the comparator offset of the block figures on the model's
+    analog side (AnalogSide's cmp_offset_v). None leaves the model's comparator as measured.
+
     A failed build or simulation, a run that does not reach mission or finish its scan, and any
     time-out flag raise SimulationError. Calibration fail flags are returned in flags, not raised.
     """
@@ -32,8 +35,10 @@ def train(params, folder, seed=1, noise=True, jitter=True):
     if run.exists():
         shutil.rmtree(run)
     run.mkdir(parents=True)
-    (run / INPUT).write_text(json.dumps({"params": params, "seed": int(seed), "noise": bool(noise),
-                                         "jitter": bool(jitter)}))
+    config = {"params": params, "seed": int(seed), "noise": bool(noise), "jitter": bool(jitter)}
+    if cmp_offset_v is not None:
+        config["cmp_offset_v"] = float(cmp_offset_v)
+    (run / INPUT).write_text(json.dumps(config))
     runner = simulate.build(folder / "build", LATENCY_WORDS)
     results = simulate.run(runner, run, "tb.training", "training", {"RX_TRAIN_FOLDER": str(run)}, seed=seed)
     outcome = simulate.tally(results)

@@ -33,7 +33,11 @@ def trace_rows(trace):
 async def training(dut):
     folder = Path(os.environ["RX_TRAIN_FOLDER"])
     config = json.loads((folder / INPUT).read_text())
-    side = AnalogSide(config["params"], seed=config["seed"], noise=config["noise"], jitter=config["jitter"])
+    overrides = {}
+    if config.get("cmp_offset_v") is not None:
+        overrides["cmp_offset_v"] = config["cmp_offset_v"]
+    side = AnalogSide(config["params"], seed=config["seed"], noise=config["noise"], jitter=config["jitter"],
+                      **overrides)
     lane = LaneDriver(dut, side)
     await lane.start()
     await lane.release()

@@ -36,6 +36,8 @@ The logic bench (`tb/`) runs the real RTL in Icarus under cocotb with the model 
 
 The whole-lane transient runs with gear integration at a 20 ps maximum step on the KLU solver, which takes about two thirds of the sparse solver's CPU time with the same bits and margin. The clock sources' delays are written in full, so that ck180 rises exactly where ck0 falls. With delays rounded to four digits the two breakpoints sat 20 to 30 fs apart at ss and ff, and the femtosecond steps between them stopped KLU (see `doc/failures/lane-klu-timestep.md`). Should KLU still stop on a too small step, the bench runs the lane again on the sparse solver and says so in `lane_on_klu`. Gear at 20 ps reads the margin 3 to 5% below a 5 ps run, which we accept.
 
+`benches/termination.py` measures the figures of the two termination rows on the schematic. It makes the same block runs at the corner and trains the logic on the model three times, with the comparator's offset set to −15, 0 and +15 mV (R1). The override is added to the offset the block runs measured, so the totals are exactly those three. For every termination and boost code pair those trainings loaded, the lane's `rx_front` (pads, legs, centre tap and the CTLE in mission with its five slicers) goes into ngspice with a floating current source across the pads. Two operating points at +1 mA and −1 mA give the DC resistance, and the bench keeps whichever of the two lies further from 100 Ω. An AC run with 1 A of differential current reads Zdd straight off the pads, and the return loss against 100 Ω is taken at its worst from 50 MHz to 1 GHz in 10 MHz steps. `rdiff_ohm` and `rl_min_db` are printed once for each offset, because signoff judges every value printed under a row's figure, and again under each offset's own name next to its code, trips and the frequency of the worst return loss. The replica's supply current after calibration (R10) comes from a copy of the replica on its own supply at the loaded code with `cal_en` low. A corner costs 230 to 290 CPU seconds, of which the block runs take 100 to 170 and the three trainings 120 to 150, and the leg decks about 10.
+
 ## Channel
 
 Each leg is a 50 Ω line of 1 m (6.7 ns, εr 4), with copper loss as DC resistance plus a √f term from five parallel R–L cells and dielectric loss (tan δ 0.02) from five series R–C branches, lumped once per six 20 ps segments, and two connectors (0.3 nH, 0.35 pF, 0.3 nH) 5 cm in from each end. The loss is 14.0 dB at 1 GHz. numpy's S21 is the ABCD cascade of the same ladder that `lane/make_channel.py` writes for ngspice, and a unit test holds the ngspice pulse against an inverse FFT of that S21.
