@@ -166,10 +166,84 @@ Held on the landed lane by reading its netlists and re-running its lane, slicer 
    * - C4
      - A lane corner cost about 15 CPU minutes, and the model, cocotb and mismatch runs come on top.
      - minor
-     - The lane transient runs on KLU, which halved its CPU time at tt with the same waveforms, and falls back to the sparse solver where KLU stops on a too small time step (ss and ff). Not met: with the sparse fallback at ss and ff, the slicer mismatch, DFE loop and half-cycle benches, ``make test`` takes well over 30 minutes on 8 cores.
-     - The stretch row ``lane_cpu`` prints the transient's CPU time at tt (967 s in the clean-clone run against an aim of 360 s); the README states the run times.
+     - The lane transient runs on KLU at every corner. It had stopped at ss and ff because the clock sources' delays, rounded to four digits, put ck180's rising edge 20 to 30 fs before ck0's falling one; they are now written in full (``doc/failures/lane-klu-timestep.md``), and the sparse solver stays only as a fallback. ``make test`` took 17 minutes 23 seconds on 8 cores in the clean-clone run of the commit with the CTLE's output shunt, and 17 minutes 34 seconds once the termination bench was added.
+     - The stretch row ``lane_cpu`` prints the transient's CPU time at tt (367 s in that run and 356 s in the next against an aim of 360 s); the README states the wall time of the test command.
    * - C5
      - The legs' off-branch capacitance is 241 fF at tt against 30 fF.
      - serious for return loss
      - A change of the leg topology, which is an architecture change and gets its own review before design.
-     - Not covered yet: ``term_added_capacitance`` stands on ``signoff/pending``.
+     - Not covered yet: ``term_added_capacitance`` stands on ``signoff/pending``. A first changed plan for the leg was reviewed (below) and does not hold, so the leg is unchanged. The ``termination`` bench reads the return loss on today's legs at every corner (19.36, 21.81 and 18.02 dB at tt, ss and ff against 18 dB).
+
+Review of a changed termination leg
+-----------------------------------
+
+The plan under review kept the leg's conductance-switched branches with their lvt switches at the centre tap, and raised every switch's share of its branch from 3.2% at tt (5.4% at ss, 2% at ff) to 15% at every corner. The switches would be sized for 15% at ss, 105 °C and 1.71 V with their gates at the supply, about 0.4 of today's width, and a new block ``term_gate`` would hold the share at 15% elsewhere by driving every switch gate and code driver from a regulated level ``von``, set by a reference switch against a reference poly resistor. The replica would keep its strings of eight and switches of one eighth, with its gates on ``von`` and its switches widened to make up for their 135 mV of DC drop. The argument was that the off branches add C_off ≈ τ·G_off/s to each input (τ the switch's R_on·C_off, about 1.4 ps at tt, G_off the conductance switched off at balance), so a larger share cuts it, while a share held constant takes nothing from the trim range. The plan expected about 100, 55 and 165 fF per input at tt, ss and ff, still above the 30 fF row.
+
+One reviewer new to the plan was given only the specification and the plan. The reviewer read the kit's model files, ran single-device ngspice decks of the lvt nfet and the high-resistance poly, and worked the rest by arithmetic. No project circuit was simulated. Most findings come from one cause. With its source at 0.9 V and its body at ground, the lvt switch has only about 0.1 V of gate overdrive at 1.71 V, where the plan had assumed 0.5 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix asked for
+     - Run or row that would cover it
+   * - L1
+     - At 1.71 V the switch sees V_GS = 0.81 V. R_on·W is 9.4 kΩ·µm at ss and 105 °C (the plan used 5.2) and 13.4 kΩ·µm at ss and −20 °C, so the weakest corner is ss and cold. There ``von`` would have to be 1.737 V, above the supply, the share clips at 20.8% and the leg reads 7.5% high at the same code. At ss and 105 °C a ``von`` 20, 50 or 100 mV short of the supply puts the leg 3, 10 or 31% high.
+     - serious
+     - Size the switches at ss, −20 °C and 1.71 V (1.42 times wider), and require ``von`` within 5 mV of the supply at full load.
+     - R_on at ss, −20 °C and 1.71 V; ``von`` against the supply at ss at both temperatures.
+   * - L2
+     - With the pin resistor at 396 Ω at ss and 404 Ω at ff, the trim must span 1.463 where codes 3 to 28 give 1.500. The replica, reference and share errors at both ends raise the need to 1.519, a code short. At ss and −20 °C the clipped share of L1 alone needs code 30.6. The kit's ss and ff libraries load typical poly, so a bench at ss does not reach the plan's poly extremes.
+     - serious
+     - Fix L1, then widen the span until three codes hold at each end with every error, and pair the poly's extremes with the transistor corners in the bench.
+     - Balance code between 3 and 28 at ss, −20 °C, 1.71 V, 396 Ω and at ff, −20 °C, 1.89 V, 404 Ω, poly at its extremes.
+   * - L3
+     - At 135 mV of DC the replica's switch reads 50 to 140% above its R_on at 0 V over the corners (the plan assumed 13%), and its source sits at the RCAL node rather than at 0.9 V. Solved against eight legs, the ratio error is −3.7 to +86%, against 1%. Tying the body to the source does not rescue it.
+     - serious
+     - A switch that carries DC must keep a share of about 5% or less, or the replica's poly must be sensed by Kelvin taps with switches ten times wider and the legs' share budgeted apart in the DC row.
+     - term_replica against eight legs at tt, ss and ff, −20 and 105 °C, 1.71 and 1.89 V, limit 1%.
+   * - L4
+     - With ±30 mV on the switch, R_on moves by −26 to +21% (the plan said 3%). The single-ended leg at ±200 mV reads 58.5 and 50.6 Ω against 53.8 Ω at ss and −20 °C. Differentially the even order cancels, and HD3 is −47 dBc at ss and −20 °C. Rectification shifts the pads' common mode by about 13 mV.
+     - minor
+     - Correct the figures, and carry the common-mode shift into the CTLE's input range.
+     - Leg DC sweep of ±200 mV at ss, −20 °C, 1.71 V.
+   * - L5
+     - Sized at the plan's own corner the switches are 0.65 of today's width, or 0.95 with the L1 sizing, not 0.4. At ff with 27 LSB off the legs add 219 to 274 fF, or 305 to 383 fF with the L1 sizing, so the return loss at 1 GHz falls to 18.5 to 17.6 dB with 200 fF of pad and 230 fF of CTLE input. For 18 dB the legs may add at most 347 fF a side, for 1 dB of room 259 fF.
+     - serious
+     - Take C_off from a device AC deck with the layout's junction areas, with shared drains, and derive the legs' budget from the return-loss row.
+     - Return loss at ff with extracted legs; a leg bench for the off-branch capacitance.
+   * - L6
+     - A reference that drops 15% of the poly's drop gives a share of 13%. A reference switch with its source at ground settles ``von`` at 0.70 V at tt, which leaves the legs off. For ±2% of share the reference may drop only about 3 mV, which allows about 60 µV of amplifier offset.
+     - serious
+     - State the reference's current, drop and source node (at the centre tap), and give the offset a budget with chopping, auto-zero or a trim.
+     - term_gate share at tt, ss and ff, −20 and 105 °C, with a fixed-seed mismatch run, limit ±2%.
+   * - L7
+     - ``von`` must sit within 113 mV of the supply at tt and at the supply at ss, so the amplifier needs a pfet output stage. Its load is the gates of every on switch, 3 to 5 pF.
+     - minor
+     - Choose the topology and its compensation for 3 to 6 pF, pull ``von`` down in power-down, and bring up the centre tap before ``term_gate``.
+     - Step and start-up bench of term_gate with its load, phase margin at least 45°.
+   * - L8
+     - A code step from 15 to 16 switches on the 16-LSB branch, about 1 pF of gates, and draws about 1.7 pC from ``von``. Against about 3.5 pF of gates already on, ``von`` droops by about 0.38 V, and every on switch nearly opens for tens of ns while data flow.
+     - serious
+     - Decouple ``von`` and give the drivers a stiff supply, or allow only unit steps in mission.
+     - Transient of the legs and term_gate through 15 to 16 and back, leg within 1% after a stated time.
+   * - L9
+     - The plan's replica switches follow ``en``, which also keeps the legs on, so the replica would draw 2.25 mA in mission against the specification's power-down after calibration. Off leakage holds.
+     - serious, easy
+     - Give the replica its own enable, released after calibration.
+     - Supply current in mission with the replica off.
+   * - L10
+     - The DC budget of 4.6% plus 0.3% for the share leaves 0.1% of the 5% row, and the replica's 1% line is not met (L3).
+     - serious
+     - Rebuild the budget once L3 is fixed, with at least 0.5% of room.
+     - DC termination at tt, ss and ff, −20 and 105 °C.
+   * - L11
+     - Checked and holding: the kit's poly spread lies inside the plan's ×1.19 and ×0.83, the legs add about 50 fF at ss, the return loss at 50 MHz is 32.7 dB, code drivers on ``von`` work, and off leakage is small.
+     - none
+     - None.
+     - Covered by the rows above.
+
+The plan does not hold, so the leg is unchanged and its redesign waits for a plan that answers L1 to L10. The review points at what that plan must face. A centre-tap lvt switch has little overdrive at 1.71 V, so its share cannot be raised without a gate drive above the supply, and a switch that carries DC cannot take a large share and still track. The 30 fF row stays as it is. The ``termination`` bench reads 18.02 dB of return loss at ff on today's legs, so any capacitance that the extracted legs add at ff comes out of 0.02 dB of room.

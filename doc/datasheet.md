@@ -52,6 +52,19 @@ At the three corners the termination and its calibration parts give:
 | Centre tap error, settling from discharged board capacitors | −0.24 mV, 11.0 ms | +0.07 mV, 12.8 ms | −0.53 mV, 9.3 ms | rx_vcm |
 | Reference error, current on | −0.14 mV, 24.8 µA | +0.21 mV, 20.0 µA | −0.35 mV, 31.0 µA | cal_ref |
 
+After the logic's calibration on the model, with the comparator's offset set to −15, 0 and +15 mV (`termination` bench in `make test`; pads, legs, centre tap and the CTLE input in mission, schematic):
+
+| Item | tt | ss | ff |
+|---|---|---|---|
+| Code loaded at −15, 0 and +15 mV | 15, 15, 15 | 29, 29, 29 | 4, 4, 4 |
+| Trips of the two passes at −15, 0 and +15 mV | 13 and 18, 15 and 15, 18 and 13 | 26 and 32, 29 and 29, 32 and 26 | 3 and 6, 4 and 4, 6 and 3 |
+| Differential DC resistance, ±1 mA, at each offset | 99.32 Ω | 97.34 Ω | 100.77 Ω |
+| Worst differential return loss, 50 MHz to 1 GHz, at each offset | 19.36 dB | 21.81 dB | 18.02 dB |
+| Frequency of the worst return loss | 1 GHz | 1 GHz | 1 GHz |
+| Replica supply current after calibration | 5.1 nA | 43.4 nA | 3.5 nA |
+
+At ss with ±15 mV one pass finds no flip and takes 32, and the mean still loads 29 (review finding R1).
+
 The logic's SETTLE register resets to 11 ms. The rx_vcm bench at ss gives 12.8 ms from fully discharged capacitors, so a cold start at ss needs the register written to at least 1560 (12.8 ms in units of 8.192 µs) before START.
 
 ## CTLE
