@@ -15,26 +15,36 @@ cw_vcm vcm vss 10f
 * Finger width is 4 um throughout.
 .subckt rx_term_leg in vcm code0 code1 code2 code3 code4 on vss
 
+* gate feeds
+* Each leg's switch gates take their code through their own poly resistor, so an off gate
+* follows its drain at signal frequencies and the overlap capacitance no longer loads the branch.
+* The legs must not share these nodes, or the gates would sit at the differential midpoint.
+xrg0 code0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kohm, a 30 ns code edge on the MSB gates
+xrg1 code1 gate1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as xrg0
+xrg2 code2 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as xrg0
+xrg3 code3 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as xrg0
+xrg4 code4 gate4 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as xrg0
+
 * bit 0, 3125 ohm: two units in series
 xr0a in b0m vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xr0b b0m b0 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
-xs0 b0 code0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xs0 b0 gate0 vcm vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 
 * bit 1, 1562 ohm: one unit
 xr1a in b1 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
-xs1 b1 code1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xs1 b1 gate1 vcm vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.15 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * bit 2: two units
 xr2a in b2 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xr2b in b2 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
-xs2 b2 code2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
+xs2 b2 gate2 vcm vss sky130_fd_pr__nfet_01v8_lvt w=128 l=0.15 nf=32 ad=18.56 as=19.72 pd=137.28 ps=145.86
 
 * bit 3: four units
 xr3a in b3 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xr3b in b3 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xr3c in b3 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xr3d in b3 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
-xs3 b3 code3 vcm vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
+xs3 b3 gate3 vcm vss sky130_fd_pr__nfet_01v8_lvt w=256 l=0.15 nf=64 ad=37.12 as=38.28 pd=274.56 ps=283.14
 
 * bit 4: eight units
 xr4a in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
@@ -45,7 +55,7 @@ xr4e in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xr4f in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xr4g in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xr4h in b4 vss sky130_fd_pr__res_high_po w=1.41 l=5.365
-xs4 b4 code4 vcm vss sky130_fd_pr__nfet_01v8_lvt w=512 l=0.15 nf=128 ad=74.24 as=75.4 pd=549.12 ps=557.7
+xs4 b4 gate4 vcm vss sky130_fd_pr__nfet_01v8_lvt w=512 l=0.15 nf=128 ad=74.24 as=75.4 pd=549.12 ps=557.7
 
 * Fixed branch: 24 units, so the 50 ohm code sits near 15 at tt and three codes stay
 * spare at each end over the kit's ss and ff poly spread.
