@@ -19,7 +19,7 @@ cw_vcm vcm vss 10f
 * Each leg's switch gates take their code through their own poly resistor, so an off gate
 * follows its drain at signal frequencies and the overlap capacitance no longer loads the branch.
 * The legs must not share these nodes, or the gates would sit at the differential midpoint.
-xrg0 code0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ about 50 kohm, a 30 ns code edge on the MSB gates
+xrg0 code0 gate0 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ 49.5 kohm, about 40 ns into the MSB gates; the replica, not the legs, is read during calibration
 xrg1 code1 gate1 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as xrg0
 xrg2 code2 gate2 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as xrg0
 xrg3 code3 gate3 vss sky130_fd_pr__res_high_po w=0.35 l=50 $ as xrg0
