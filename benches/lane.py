@@ -153,6 +153,10 @@ def lane_run(corner, codes, bits, delay, stop, name):
             *[f"cw_logic_mbit{k} mbit{k} 0 10f" for k in range(4)],
             "cw_logic_clk clk_word 0 20f",
             ".save " + " ".join(LANE_SAVED),
+            # The operating point must not start from a centre tap far off its own level. At ff one
+            # solution through source stepping and the transient start put it at -0.8 V, with the
+            # CTLE's pair and tail off; the hint lets gmin stepping find the real one.
+            f".nodeset v(xlane.xfront.vcm)={corner.vdd / 2}",
             # Gear at a 20 ps step reads the margin about 3% low against a 5 ps step, which we accept.
             ".options method=gear" + (" klu" if solver == "klu" else ""),
             f".tran {STEP} {stop} 0 {MAX_STEP}",
