@@ -16,7 +16,7 @@ The lane's own figures at every corner (errors, bits compared, energy per bit, s
 
 ## Margin scan through the registers
 
-At ss the scan finds all four edges and reads them back through EDGE_ONE_UPPER to EDGE_ZERO_LOWER with NOT_FOUND clear. Turned into mV at the data slicers' input they are 108.2 and 104.7 mV for the previous-bit-1 class and 105.1 and 101.7 mV for the previous-bit-0 class, so the worse side reads 101.7 mV against the specification's 40 mV (model bench at ss in `make test`, trained codes 29, 2 and 0 for the termination, boost and tap, monitor zero at code 63). The model's estimate at 1e-12 at ss, with 2 mV rms input noise and 10 ps rms random jitter over 254,000 bits, leaves 86.3 mV.
+At ss the scan finds all four edges and reads them back through EDGE_ONE_UPPER to EDGE_ZERO_LOWER with NOT_FOUND clear. Turned into mV at the data slicers' input they are 108.2 and 104.7 mV for the previous-bit-1 class and 105.1 and 101.7 mV for the previous-bit-0 class, so the worse side reads 101.7 mV against the specification's 40 mV (model bench at ss in `make test`, trained codes 29, 2 and 0 for the termination, boost and tap, monitor zero at code 63). The model's estimate at 1e-12 at ss, with 2 mV rms input noise and 10 ps rms random jitter over 254,000 bits, leaves 86.6 mV.
 
 ## Termination and calibration
 
@@ -26,7 +26,7 @@ At ss the scan finds all four edges and reads them back through EDGE_ONE_UPPER t
 | Trim step | 1.60% of the leg conductance per LSB, 31 steps | rx_term |
 | Balance code (50 Ω) | 15 | rx_term, term_replica |
 | Replica-to-leg ratio error | 0.24% at every code | rx_term |
-| Input capacitance added by the legs at codes 0, 15, 31 | 448, 241, 30 fF | rx_term |
+| Input capacitance added by the legs at codes 0, 15, 31 | 417, 226, 30 fF | rx_term |
 | Pad capacitance at 0.9 V | 200 fF | rx_pad |
 | RCAL step at balance | 6.5 mV per LSB | term_replica |
 | Replica current with `en` low | 5 nA | term_replica |
@@ -35,7 +35,7 @@ At ss the scan finds all four edges and reads them back through EDGE_ONE_UPPER t
 | Reference error, current on, current off | −0.14 mV, 25 µA, under 1 nA | cal_ref |
 | Comparator decision at ±2 mV, both swap states | correct | cal_cmp |
 
-The legs add far more capacitance than the 30 fF budgeted for them in the architecture (Receiver lane architecture, Blocks), because each switched-off branch leaves its switch's drain capacitance behind its resistor (see `doc/failures/rx_term-off-branch-capacitance.md`).
+The legs add far more capacitance than the 30 fF budgeted for them in the architecture (Receiver lane architecture, Blocks), because each switched-off branch leaves its switch's drain capacitance behind its resistor. Each leg's switch gates take their code through their own 49.5 kΩ poly resistor, which took 6 to 9% of it away (see `doc/failures/rx_term-off-branch-capacitance.md`).
 
 At the three corners the termination and its calibration parts give:
 
@@ -46,7 +46,7 @@ At the three corners the termination and its calibration parts give:
 | Code the logic loaded on the model | 15 | 29 | 4 | model and lane (training) |
 | Leg resistance at the balance code | 49.67 Ω | 49.98 Ω | 50.39 Ω | rx_term |
 | Replica-to-leg ratio error, worst code | 0.24% | 0.66% | 0.10% | rx_term |
-| Input capacitance added by the legs at balance | 241 fF | 95 fF | 371 fF | rx_term |
+| Input capacitance added by the legs at balance | 226 fF | 91 fF | 339 fF | rx_term |
 | Pad capacitance at 0.9 V | 199.9 fF | 215.2 fF | 184.3 fF | rx_pad |
 | Replica current with `en` low | 5.1 nA | 43.4 nA | 3.5 nA | term_replica |
 | Centre tap error, settling from discharged board capacitors | −0.24 mV, 11.0 ms | +0.07 mV, 12.8 ms | −0.53 mV, 9.3 ms | rx_vcm |
@@ -59,7 +59,7 @@ After the logic's calibration on the model, with the comparator's offset set to 
 | Code loaded at −15, 0 and +15 mV | 15, 15, 15 | 29, 29, 29 | 4, 4, 4 |
 | Trips of the two passes at −15, 0 and +15 mV | 13 and 18, 15 and 15, 18 and 13 | 26 and 32, 29 and 29, 32 and 26 | 3 and 6, 4 and 4, 6 and 3 |
 | Differential DC resistance, ±1 mA, at each offset | 99.32 Ω | 97.34 Ω | 100.77 Ω |
-| Worst differential return loss, 50 MHz to 1 GHz, at each offset | 19.36 dB | 21.81 dB | 18.02 dB |
+| Worst differential return loss, 50 MHz to 1 GHz, at each offset | 19.77 dB | 21.88 dB | 18.67 dB |
 | Frequency of the worst return loss | 1 GHz | 1 GHz | 1 GHz |
 | Replica supply current after calibration | 5.1 nA | 43.4 nA | 3.5 nA |
 
