@@ -85,7 +85,7 @@ xrf23 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xrf24 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xsf bf on vcm vss sky130_fd_pr__nfet_01v8_lvt w=1536 l=0.15 nf=384 ad=222.72 as=223.88 pd=1647.36 ps=1655.94
 
-* switch-side nodes
+* switch-side nodes and gate straps
 cw_b0m b0m vss 2f
 cw_b0 b0 vss 2f
 cw_b1 b1 vss 2f
@@ -93,4 +93,9 @@ cw_b2 b2 vss 2f
 cw_b3 b3 vss 3f
 cw_b4 b4 vss 5f
 cw_bf bf vss 12f
+cw_gate0 gate0 vss 2f
+cw_gate1 gate1 vss 2f
+cw_gate2 gate2 vss 3f
+cw_gate3 gate3 vss 4f
+cw_gate4 gate4 vss 6f
 .ends rx_term_leg

@@ -40,7 +40,7 @@ From `make test` on a clean clone (`.ci/run` on 8 cores, with the two configurat
 | Crossed corners (ss cold, ff hot), `signoff/crossed.toml` | | 0 of 4 rows met | schematic |
 | Channel loss at 1 GHz | 14 dB | 14.0 dB | model and its ngspice ladder, `tests/test_channel.py` |
 
-The specification's PRBS, return-loss and DC-termination rows ask for the extracted termination, which is not drawn yet, so they are met here on the schematic only. The three comparator offsets loaded the same termination code at each corner, so each corner's three figures are equal. The return loss at ff has 0.67 dB to spare, because the legs add 339 fF to each input there (`term_added_capacitance`, 30 fF). A first plan to change the leg was reviewed and does not hold (`doc/design_review.rst`). Gate resistors on the leg switches took 6 to 9% off the legs' capacitance and raised the return loss at ff from 18.02 dB (`doc/failures/rx_term-off-branch-capacitance.md`). The flow's rows and the four planted faults are not built yet.
+The specification's PRBS, return-loss and DC-termination rows ask for the extracted termination, which is not drawn yet, so they are met here on the schematic only. The three comparator offsets loaded the same termination code at each corner, so each corner's three figures are equal. The return loss at ff has 0.67 dB to spare, because the legs add 340 fF to each input there (`term_added_capacitance`, 30 fF). A first plan to change the leg was reviewed and does not hold (`doc/design_review.rst`). Gate resistors on the leg switches took 6 to 9% off the legs' capacitance and raised the return loss at ff from 18.02 dB (`doc/failures/rx_term-off-branch-capacitance.md`). The flow's rows and the four planted faults are not built yet.
 
 The model bench runs at ss only, where the margin row lies. Its scan finds all four edges there (108.2 and 104.7 mV on the previous-bit-1 class, 105.1 and 101.7 mV on the previous-bit-0 class), because a poly shunt across the CTLE's outputs keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach (see `doc/failures/margin-scan-reach.md`). With that shunt the CTLE's peak sits near or above 1 GHz, the first post-cursor the lane bench reads at the slicers is under 0.5 mV at every corner, and the model sets the tap to 0. The lane's whole-transient CPU depends on what else runs beside it. It missed the 360 s aim at tt in this run (434 s) and met it in an earlier one (356 s). The crossed corners miss on the replica's ratio cold, its off current hot, and the slicer's trim range at ss and −20 °C, the last after three recorded attempts (`doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
 

@@ -26,7 +26,7 @@ At ss the scan finds all four edges and reads them back through EDGE_ONE_UPPER t
 | Trim step | 1.60% of the leg conductance per LSB, 31 steps | rx_term |
 | Balance code (50 Ω) | 15 | rx_term, term_replica |
 | Replica-to-leg ratio error | 0.24% at every code | rx_term |
-| Input capacitance added by the legs at codes 0, 15, 31 | 417, 226, 30 fF | rx_term |
+| Input capacitance added by the legs at codes 0, 15, 31 | 418, 227, 30 fF | rx_term |
 | Pad capacitance at 0.9 V | 200 fF | rx_pad |
 | RCAL step at balance | 6.5 mV per LSB | term_replica |
 | Replica current with `en` low | 5 nA | term_replica |
@@ -46,7 +46,7 @@ At the three corners the termination and its calibration parts give:
 | Code the logic loaded on the model | 15 | 29 | 4 | model and lane (training) |
 | Leg resistance at the balance code | 49.67 Ω | 49.98 Ω | 50.39 Ω | rx_term |
 | Replica-to-leg ratio error, worst code | 0.24% | 0.66% | 0.10% | rx_term |
-| Input capacitance added by the legs at balance | 226 fF | 91 fF | 339 fF | rx_term |
+| Input capacitance added by the legs at balance | 227 fF | 91 fF | 340 fF | rx_term |
 | Pad capacitance at 0.9 V | 199.9 fF | 215.2 fF | 184.3 fF | rx_pad |
 | Replica current with `en` low | 5.1 nA | 43.4 nA | 3.5 nA | term_replica |
 | Centre tap error, settling from discharged board capacitors | −0.24 mV, 11.0 ms | +0.07 mV, 12.8 ms | −0.53 mV, 9.3 ms | rx_vcm |

@@ -12,7 +12,7 @@ Summed over the off branches, the capacitance behind the resistors is about τ·
 |---|---|---|---|
 | As first drawn | switch at the centre-tap end of each branch, sized to 3.2% at tt | 241 / 95 / 371 fF | 18.02 dB |
 | 1, plan only | switch share raised to 15% and held there by a regulated gate level | not built: the review found that the switch has about 0.1 V of overdrive at 1.71 V, so the share cannot be held without a gate above the supply, and the replica's switches, which carry DC, would be 4 to 86% off (findings L1 to L10 in `doc/design_review.rst`) | |
-| 2 | each leg's switch gates fed through their own 50 kΩ poly resistor, so an off gate follows its drain at signal frequencies | 226 / 91 / 339 fF | 18.67 dB |
+| 2 | each leg's switch gates fed through their own 50 kΩ poly resistor, so an off gate follows its drain at signal frequencies | 227 / 91 / 340 fF (gate straps of 2 to 6 fF included) | 18.67 dB |
 
 Attempt 2 is in the cell. The figures are from `signoff sim signoff/lane.toml rx_term --corner C` and `signoff sim signoff/lane.toml termination --corner ff`. The resistors must not be shared between the legs, since the two gates would then sit at the differential midpoint and stay at AC ground.
 
