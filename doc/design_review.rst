@@ -166,13 +166,13 @@ Held on the landed lane by reading its netlists and re-running its lane, slicer 
    * - C4
      - A lane corner cost about 15 CPU minutes, and the model, cocotb and mismatch runs come on top.
      - minor
-     - The lane transient runs on KLU at every corner. It had stopped at ss and ff because the clock sources' delays, rounded to four digits, put ck180's rising edge 20 to 30 fs before ck0's falling one; they are now written in full (``doc/failures/lane-klu-timestep.md``), and the sparse solver stays only as a fallback. ``make test`` took 17 minutes 23 seconds on 8 cores in the clean-clone run of the commit with the CTLE's output shunt, 17 minutes 34 seconds once the termination bench was added, and 20 minutes 30 seconds in the last run.
-     - The stretch row ``lane_cpu`` prints the transient's CPU time at tt (367, 356 and 434 s in three clean-clone runs against an aim of 360 s); the README states the wall time of the test command.
+     - The lane transient runs on KLU at every corner. It had stopped at ss and ff because the clock sources' delays, rounded to four digits, put ck180's rising edge 20 to 30 fs before ck0's falling one; they are now written in full (``doc/failures/lane-klu-timestep.md``), and the sparse solver stays only as a fallback. ``make test`` took 17 minutes 23 seconds on 8 cores in the clean-clone run of the commit with the CTLE's output shunt, 17 minutes 34 seconds once the termination bench was added, 20 minutes 30 seconds with the gate resistors, and 22 minutes 32 seconds in the last run.
+     - The stretch row ``lane_cpu`` prints the transient's CPU time at tt (367, 356, 434 and 495 s in four clean-clone runs against an aim of 360 s); the README states the wall time of the test command.
    * - C5
      - The legs' off-branch capacitance is 241 fF at tt against 30 fF.
      - serious for return loss
      - A change of the leg topology, which is an architecture change and gets its own review before design.
-     - Not covered yet: ``term_added_capacitance`` stands on ``signoff/pending``. A first changed plan for the leg was reviewed (below) and does not hold, so the leg is unchanged. The ``termination`` bench reads the return loss at every corner, 19.77, 21.88 and 18.67 dB at tt, ss and ff against 18 dB, with gate resistors on the leg switches (18.02 dB at ff without them).
+     - Not covered yet: ``term_added_capacitance`` stands on ``signoff/pending``. A first changed plan for the leg was reviewed (below) and does not hold, so the leg is unchanged. The ``termination`` bench reads the return loss at every corner, 19.76, 21.88 and 18.66 dB at tt, ss and ff against 18 dB, with gate resistors on the leg switches (18.02 dB at ff without them).
 
 Review of a changed termination leg
 -----------------------------------
@@ -246,4 +246,4 @@ One reviewer new to the plan was given only the specification and the plan. The 
      - None.
      - Covered by the rows above.
 
-The plan does not hold, so the leg is unchanged and its redesign waits for a plan that answers L1 to L10. The review points at what that plan must face. A centre-tap lvt switch has little overdrive at 1.71 V, so its share cannot be raised without a gate drive above the supply, and a switch that carries DC cannot take a large share and still track. The 30 fF row stays as it is. The ``termination`` bench read 18.02 dB of return loss at ff on the legs as they were. Gate resistors on the leg switches have since raised it to 18.67 dB, and any capacitance that the extracted legs add at ff comes out of that room.
+The plan does not hold, so the leg is unchanged and its redesign waits for a plan that answers L1 to L10. The review points at what that plan must face. A centre-tap lvt switch has little overdrive at 1.71 V, so its share cannot be raised without a gate drive above the supply, and a switch that carries DC cannot take a large share and still track. The 30 fF row stays as it is. The ``termination`` bench read 18.02 dB of return loss at ff on the legs as they were. Gate resistors on the leg switches have since raised it to 18.66 dB, and any capacitance that the extracted legs add at ff comes out of that room.

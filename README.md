@@ -12,14 +12,14 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-From `make test` on a clean clone (`.ci/run` on 8 cores, with the two configurations side by side, on the commit that gave the lane deck its centre-tap nodeset). The test command took 20 minutes 30 seconds of wall time and ended SIGNOFF OPEN on both configurations: in `signoff/lane.toml` 47 of 54 spec items passed and every failing one is on the pending list. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. Every block is a transistor schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet.
+From `make test` on a clean clone (`.ci/run` on 8 cores, with the two configurations side by side, on the commit that gave the leg switches' gate straps their wire loads). The test command took 22 minutes 32 seconds of wall time and ended SIGNOFF OPEN on both configurations: in `signoff/lane.toml` 47 of 54 spec items passed and every failing one is on the pending list. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. Every block is a transistor schematic with junction areas and estimated wire loads. Nothing is drawn or extracted yet.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through pads and channel, every data-path block as transistors | 0 | 0 | 0 | 0 | schematic (the termination is not drawn yet) |
 | Bits compared after settling | ≥ 127 | 152 | 152 | 152 | schematic |
 | Energy per bit in mission mode | ≤ 20 pJ (tt) | 5.83 pJ | 4.87 pJ | 7.05 pJ | schematic |
-| Differential return loss, 50 MHz to 1 GHz, after calibration, at comparator offsets of −15, 0 and +15 mV | ≥ 18 dB | 19.77 dB | 21.88 dB | 18.67 dB | schematic, termination bench (worst at 1 GHz) |
+| Differential return loss, 50 MHz to 1 GHz, after calibration, at comparator offsets of −15, 0 and +15 mV | ≥ 18 dB | 19.76 dB | 21.88 dB | 18.66 dB | schematic, termination bench (worst at 1 GHz) |
 | Differential DC termination after calibration, same three offsets | 95 to 105 Ω | 99.32 Ω | 97.34 Ω | 100.77 Ω | schematic, termination bench |
 | Residual slicer offset after trim, worst of 20 mismatch samples | ≤ 12 mV | 2.67 mV | 1.30 mV | 2.35 mV | schematic, kit mismatch |
 | Scanned vertical margin through the registers, worse side | ≥ 40 mV (ss) | | 101.7 mV | | model, all four edges found |
@@ -30,7 +30,7 @@ From `make test` on a clean clone (`.ci/run` on 8 cores, with the two configurat
 | Monitor bits against their data bits (previous bit 1) | 0 | 0 of 38 | 0 of 38 | 0 of 38 | schematic |
 | Codes the logic loaded: termination, boost, tap | | 15, 2, 0 | 29, 2, 0 | 4, 3, 0 | logic on the model |
 | Slicer trims the logic loaded: E+, E−, O+, O−, monitor | | 16 each | 16 each | 16 each | logic on the model |
-| CPU time of the whole-lane transient, all on KLU | aim 360 s | 434 s | 402 s | 441 s | the benches side by side on 8 cores |
+| CPU time of the whole-lane transient, all on KLU | aim 360 s | 495 s | 429 s | 531 s | the benches side by side on 8 cores |
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -40,9 +40,9 @@ From `make test` on a clean clone (`.ci/run` on 8 cores, with the two configurat
 | Crossed corners (ss cold, ff hot), `signoff/crossed.toml` | | 0 of 4 rows met | schematic |
 | Channel loss at 1 GHz | 14 dB | 14.0 dB | model and its ngspice ladder, `tests/test_channel.py` |
 
-The specification's PRBS, return-loss and DC-termination rows ask for the extracted termination, which is not drawn yet, so they are met here on the schematic only. The three comparator offsets loaded the same termination code at each corner, so each corner's three figures are equal. The return loss at ff has 0.67 dB to spare, because the legs add 340 fF to each input there (`term_added_capacitance`, 30 fF). A first plan to change the leg was reviewed and does not hold (`doc/design_review.rst`). Gate resistors on the leg switches took 6 to 9% off the legs' capacitance and raised the return loss at ff from 18.02 dB (`doc/failures/rx_term-off-branch-capacitance.md`). The flow's rows and the four planted faults are not built yet.
+The specification's PRBS, return-loss and DC-termination rows ask for the extracted termination, which is not drawn yet, so they are met here on the schematic only. The three comparator offsets loaded the same termination code at each corner, so each corner's three figures are equal. The return loss at ff has 0.66 dB to spare, because the legs add 340 fF to each input there (`term_added_capacitance`, 30 fF). A first plan to change the leg was reviewed and does not hold (`doc/design_review.rst`). Gate resistors on the leg switches took 6 to 9% off the legs' capacitance and raised the return loss at ff from 18.02 dB (`doc/failures/rx_term-off-branch-capacitance.md`). The flow's rows and the four planted faults are not built yet.
 
-The model bench runs at ss only, where the margin row lies. Its scan finds all four edges there (108.2 and 104.7 mV on the previous-bit-1 class, 105.1 and 101.7 mV on the previous-bit-0 class), because a poly shunt across the CTLE's outputs keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach (see `doc/failures/margin-scan-reach.md`). With that shunt the CTLE's peak sits near or above 1 GHz, the first post-cursor the lane bench reads at the slicers is under 0.5 mV at every corner, and the model sets the tap to 0. The lane's whole-transient CPU depends on what else runs beside it. It missed the 360 s aim at tt in this run (434 s) and met it in an earlier one (356 s). The crossed corners miss on the replica's ratio cold, its off current hot, and the slicer's trim range at ss and −20 °C, the last after three recorded attempts (`doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
+The model bench runs at ss only, where the margin row lies. Its scan finds all four edges there (108.2 and 104.7 mV on the previous-bit-1 class, 105.1 and 101.7 mV on the previous-bit-0 class), because a poly shunt across the CTLE's outputs keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach (see `doc/failures/margin-scan-reach.md`). With that shunt the CTLE's peak sits near or above 1 GHz, the first post-cursor the lane bench reads at the slicers is under 0.5 mV at every corner, and the model sets the tap to 0. The lane's whole-transient CPU depends on what else runs beside it. It missed the 360 s aim at tt in this run (495 s) and met it in an earlier one (356 s). The crossed corners miss on the replica's ratio cold, its off current hot, and the slicer's trim range at ss and −20 °C, the last after three recorded attempts (`doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
 
 Block figures at every corner are in [the datasheet](doc/datasheet.md), the logic's registers in [registers.md](doc/registers.md), and the design in [design.md](doc/design.md).
 

@@ -59,7 +59,7 @@ After the logic's calibration on the model, with the comparator's offset set to 
 | Code loaded at −15, 0 and +15 mV | 15, 15, 15 | 29, 29, 29 | 4, 4, 4 |
 | Trips of the two passes at −15, 0 and +15 mV | 13 and 18, 15 and 15, 18 and 13 | 26 and 32, 29 and 29, 32 and 26 | 3 and 6, 4 and 4, 6 and 3 |
 | Differential DC resistance, ±1 mA, at each offset | 99.32 Ω | 97.34 Ω | 100.77 Ω |
-| Worst differential return loss, 50 MHz to 1 GHz, at each offset | 19.77 dB | 21.88 dB | 18.67 dB |
+| Worst differential return loss, 50 MHz to 1 GHz, at each offset | 19.76 dB | 21.88 dB | 18.66 dB |
 | Frequency of the worst return loss | 1 GHz | 1 GHz | 1 GHz |
 | Replica supply current after calibration | 5.1 nA | 43.4 nA | 3.5 nA |
 
