@@ -86,4 +86,12 @@ echo "rdiff_balance_ohm = $&rdiff_balance"
 echo "step_max_pct = $&step_max"
 echo "step_min_pct = $&step_min"
 echo "leg_mismatch_pct = $&leg_mismatch_pct"
+
+* every code, for the trim table and the drift run
+let code = 0
+while code < 32
+  let value = rdiff[code]
+  echo "rdiff_ohm_code$&code = $&value"
+  let code = code + 1
+end
 .endc

@@ -15,3 +15,7 @@ All three rows are ss transistors, resistors high and 1.71 V. The switch share o
 The miss reaches the DC termination. At −20 °C the replica balances the 396 Ω pin near code 27, where each leg is 47.8 Ω, so Rdiff is 95.5 Ω before the LSB, reference and comparator terms are added, against the 95 Ω floor.
 
 The fix belongs to the leg and replica redesign. Any fix must keep the replica switch's DC drop small against its overdrive at −20 °C, for example by wider replica switches with a matching share in the legs, by driving the switch gates above VDD, or by a replica switch arrangement that carries less DC.
+
+## Fix
+
+The switches of both the legs and the replica now sit in a deep n-well with the p-well at the centre tap (the replica's at its mid node), so they lose the body effect and gain overdrive at −20 °C. The replica's switches are 8 % wider than an eighth of the legs', which takes out the part of their DC drop that remains at the locked corners. The ratio error is now 0.76 % at ss, 1.71 V and −20 °C (`signoff sim signoff/crossed.toml rx_term --corner ss_cold`) and 0.01 / 0.20 / 0.08 % at tt / ss / ff.

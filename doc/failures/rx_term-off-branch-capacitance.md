@@ -14,6 +14,10 @@ Summed over the off branches, the capacitance behind the resistors is about τ·
 | 1, plan only | switch share raised to 15% and held there by a regulated gate level | not built: the review found that the switch has about 0.1 V of overdrive at 1.71 V, so the share cannot be held without a gate above the supply, and the replica's switches, which carry DC, would be 4 to 86% off (findings L1 to L10 in `doc/design_review.rst`) | |
 | 2 | each leg's switch gates fed through their own 50 kΩ poly resistor, so an off gate follows its drain at signal frequencies | 227 / 91 / 340 fF (gate straps of 2 to 6 fF included) | 18.67 dB |
 
-Attempt 2 is in the cell. The figures are from `signoff sim signoff/lane.toml rx_term --corner C` and `signoff sim signoff/lane.toml termination --corner ff`. The resistors must not be shared between the legs, since the two gates would then sit at the differential midpoint and stay at AC ground.
+| 3 | switches in a deep n-well with the p-well at the centre tap (no body effect), half as wide, 2 um fingers; the replica's switches likewise, 8 % wider than an eighth of the legs' because they carry DC | 172.7 / 73.2 / 241.1 fF | see the return-loss row |
 
-A switch in a deep n-well with its p-well tied to the centre tap loses its body effect. In single-device runs at 1.71 V its on-resistance falls from 6.7 to 4.3 kΩ·µm at ss and 105 °C and from 6.5 to 3.2 kΩ·µm at ss and −20 °C, but its off capacitance rises from about 0.47 to 0.60 to 0.67 fF/µm, because the drain junction loses its 0.9 V of reverse bias. Sized for the same share it would cut the added capacitance by about a sixth, and it would give the replica's switches more overdrive at ss and −20 °C, where the crossed-corner replica ratio misses. It has not been tried in the cell.
+Attempt 3 is in the cell. The figures are from `signoff sim signoff/lane.toml rx_term --corner C` on the schematic, with the wire loads of attempt 2. The balance codes moved from 15 / 27 / 4 to 16 / 28 / 5, the replica ratio error is 0.01 / 0.20 / 0.08 % at tt / ss / ff and 0.76 % at ss, 1.71 V and −20 °C (3.07 % before), and the replica's current with its enable low is unchanged within 5 %.
+
+A tied body raises the drain's junction capacitance per micron (from about 0.47 to 0.6 fF/µm, as its reverse bias falls from 0.9 V to zero), but it takes away the body effect, so the switch's on-resistance per micron falls further, most of all at ss. Halving the width left the switch share near where the bulk switches had it at ss and raised it at ff, where the capacitance was worst. Going further moves the ss balance code past 28 of 31 and raises the replica's ratio error, whose DC-carrying switches see more of the supply as the share grows.
+
+The row stays open. By the τ·G_off/s bound above, 30 fF at ff needs about eight times the present switch share (so more than the whole trim range at ss) or a trim range an eighth as wide as the poly spread asks for, and neither leaves a calibrated 50 Ω leg. The resistors must not be shared between the legs, since the two gates would then sit at the differential midpoint and stay at AC ground.
