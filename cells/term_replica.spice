@@ -3,28 +3,28 @@
 
 * Branches are the leg's branches with every unit replaced by a string of eight. Switches
 * sit at the mid end, in a deep n-well with the p-well at mid, as in the legs. They carry
-* DC here, which the legs' switches never do, so each is 8 % wider than an eighth of the
-* leg's; that centres the ratio within 0.2 % at tt, ss and ff.
+* DC here, which the legs' switches never do, so each is 12 % wider than an eighth of the
+* leg's; that holds the ratio within 0.41 % from ss at -20 C to ff at 105 C.
 * bit 0
 xr0a vdd b0m vss term_replica_string
 xr0b b0m b0 vss term_replica_string
-xs0 b0 g0 mid mid sky130_fd_pr__nfet_01v8_lvt w=2.16 l=0.15 nf=1 ad=0.6264 as=0.6264 pd=4.9 ps=4.9
+xs0 b0 g0 mid mid sky130_fd_pr__nfet_01v8_lvt w=2.24 l=0.15 nf=1 ad=0.6496 as=0.6496 pd=5.06 ps=5.06
 
 * bit 1
 xr1a vdd b1 vss term_replica_string
-xs1 b1 g1 mid mid sky130_fd_pr__nfet_01v8_lvt w=4.32 l=0.15 nf=2 ad=0.6264 as=1.253 pd=4.9 ps=9.8
+xs1 b1 g1 mid mid sky130_fd_pr__nfet_01v8_lvt w=4.48 l=0.15 nf=2 ad=0.6496 as=1.299 pd=5.06 ps=10.12
 
 * bit 2
 xr2a vdd b2 vss term_replica_string
 xr2b vdd b2 vss term_replica_string
-xs2 b2 g2 mid mid sky130_fd_pr__nfet_01v8_lvt w=8.64 l=0.15 nf=4 ad=1.253 as=1.879 pd=9.8 ps=14.7
+xs2 b2 g2 mid mid sky130_fd_pr__nfet_01v8_lvt w=8.96 l=0.15 nf=4 ad=1.299 as=1.949 pd=10.12 ps=15.18
 
 * bit 3
 xr3a vdd b3 vss term_replica_string
 xr3b vdd b3 vss term_replica_string
 xr3c vdd b3 vss term_replica_string
 xr3d vdd b3 vss term_replica_string
-xs3 b3 g3 mid mid sky130_fd_pr__nfet_01v8_lvt w=17.28 l=0.15 nf=8 ad=2.506 as=3.132 pd=19.6 ps=24.5
+xs3 b3 g3 mid mid sky130_fd_pr__nfet_01v8_lvt w=17.92 l=0.15 nf=8 ad=2.598 as=3.248 pd=20.24 ps=25.3
 
 * bit 4
 xr4a vdd b4 vss term_replica_string
@@ -35,7 +35,7 @@ xr4e vdd b4 vss term_replica_string
 xr4f vdd b4 vss term_replica_string
 xr4g vdd b4 vss term_replica_string
 xr4h vdd b4 vss term_replica_string
-xs4 b4 g4 mid mid sky130_fd_pr__nfet_01v8_lvt w=34.56 l=0.15 nf=16 ad=5.011 as=5.638 pd=39.2 ps=44.1
+xs4 b4 g4 mid mid sky130_fd_pr__nfet_01v8_lvt w=35.84 l=0.15 nf=16 ad=5.197 as=5.846 pd=40.48 ps=45.54
 
 * fixed branch, switched on en alone
 xrf01 vdd bf vss term_replica_string
@@ -62,7 +62,7 @@ xrf21 vdd bf vss term_replica_string
 xrf22 vdd bf vss term_replica_string
 xrf23 vdd bf vss term_replica_string
 xrf24 vdd bf vss term_replica_string
-xsf bf gf mid mid sky130_fd_pr__nfet_01v8_lvt w=103.7 l=0.15 nf=48 ad=15.04 as=15.66 pd=117.6 ps=122.5
+xsf bf gf mid mid sky130_fd_pr__nfet_01v8_lvt w=107.5 l=0.15 nf=48 ad=15.59 as=16.24 pd=121.5 ps=126.5
 
 * switch gates: en AND code
 xand0 code0 en g0 vdd vss term_replica_and

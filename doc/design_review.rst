@@ -172,7 +172,7 @@ Held on the landed lane by reading its netlists and re-running its lane, slicer 
      - The legs' off-branch capacitance is 241 fF at tt against 30 fF.
      - serious for return loss
      - A change of the leg topology, which is an architecture change and gets its own review before design.
-     - Not covered yet: ``term_added_capacitance`` stands on ``signoff/pending``. A first changed plan for the leg was reviewed (below) and does not hold, so the leg is unchanged. The ``termination`` bench reads the return loss at every corner, 19.76, 21.88 and 18.66 dB at tt, ss and ff against 18 dB, with gate resistors on the leg switches (18.02 dB at ff without them).
+     - ``term_added_capacitance`` stands on ``signoff/pending`` after three recorded attempts. A first changed plan for the leg was reviewed (below) and does not hold. Gate resistors on the switches, and then switches in a deep n-well with their body at the centre tap (reviewed below), took the capacitance to 173, 73 and 241 fF at tt, ss and ff on the schematic. The resistor bodies alone give 59 to 77 fF (D2), so the row is out of reach for this leg. The ``termination`` bench reads 19.85 dB of return loss at ff on the schematic with these switches (18.02 dB as first drawn).
 
 Review of a changed termination leg
 -----------------------------------
@@ -247,3 +247,35 @@ One reviewer new to the plan was given only the specification and the plan. The 
      - Covered by the rows above.
 
 The plan does not hold, so the leg is unchanged and its redesign waits for a plan that answers L1 to L10. The review points at what that plan must face. A centre-tap lvt switch has little overdrive at 1.71 V, so its share cannot be raised without a gate drive above the supply, and a switch that carries DC cannot take a large share and still track. The 30 fF row stays as it is. The ``termination`` bench read 18.02 dB of return loss at ff on the legs as they were. Gate resistors on the leg switches have since raised it to 18.66 dB, and any capacitance that the extracted legs add at ff comes out of that room.
+
+Review of the deep n-well switches
+----------------------------------
+
+The leg keeps its branches and its switches at the centre tap, but every switch of both legs now sits in one deep n-well whose p-well is the centre tap, so its body is at its source, and each switch is half as wide (2 µm fingers). The replica's switches sit in their own deep n-well with the p-well at ``mid``. The change was first simulated on the cells with the ``rx_term`` bench, and this review was held before the layout was finished. One reviewer new to it was given only the specification and the changed plan, and ran single-device and single-branch ngspice decks with the kit's models, with the resistor corners set apart from the transistor corners.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Run or row that covers it
+   * - D1
+     - The replica ratio is +1.24 % at ss, 1.71 V and −20 °C with the replica's switches 8 % wider than an eighth. Its fixed-branch switch carries 1.41 mA with 77.9 mV across it and reads 55.2 Ω where 44.2 Ω would track.
+     - serious
+     - Replica switches 12 % wider than an eighth. The ``rx_term`` bench then reads −0.21, −0.12 and −0.21 % at tt, ss and ff, +0.41 % at ss, 1.71 V and −20 °C, and −0.27 % at ff, 1.71 V and 105 °C.
+     - ``replica_ratio`` in ``lane.toml`` and ``replica_ratio_cold`` in ``crossed.toml``.
+   * - D2
+     - The added capacitance per input at the calibrated code is 104 to 263 fF over five corners against 30 fF. The resistor bodies alone give 59 to 77 fF, so 30 fF can't be met even with ideal switches.
+     - serious
+     - None in this leg. The return-loss row that the budget protects holds (21.7 dB worst in the review's decks, 19.85 dB at ff in the ``termination`` bench). ``term_added_capacitance`` stays on the pending list with three recorded attempts.
+     - ``term_added_capacitance`` and ``return_loss``.
+   * - D3
+     - The trim step is 1.89 to 1.92 % at the ff codes (4 to 6) and 2.08 % at code 0, against the plan's 1.6 %. The conductance trim steps by 0.5 / (24 + code/2) units.
+     - minor
+     - The datasheet gives the step range of the extracted legs at every corner. The DC termination holds (worst leg −3.0 % at ss and −20 °C before D1's fix, −1.9 % after).
+     - ``term_legs`` prints the largest and smallest step.
+
+Cases that held: the trim reaches 50 Ω with 2 to 3 codes spare at ss and 5 to 6 at ff; the leg's resistance moves by at most 0.7 % over ±200 mV of swing; an off drain sees at most 0.1 V of forward bias from the signal; at start-up with the centre tap ramping, the bit-4 drain is up to 0.46 V forward against the p-well for about 10 µs (8.5 µA, and the kit has no model of the parasitic npn, so its current was not simulated); the replica with its enable low draws 0.47 to 0.67 µA at ff and 105 °C; the p-well to deep n-well capacitance puts about 0.6 pF from the centre tap to the supply. The reviewer also found that ``m=`` on a res_high_po instance divides its resistance but not its parasitic capacitance; no cell of the lane uses ``m`` on a resistor.

@@ -18,4 +18,4 @@ The fix belongs to the leg and replica redesign. Any fix must keep the replica s
 
 ## Fix
 
-The switches of both the legs and the replica now sit in a deep n-well with the p-well at the centre tap (the replica's at its mid node), so they lose the body effect and gain overdrive at −20 °C. The replica's switches are 8 % wider than an eighth of the legs', which takes out the part of their DC drop that remains at the locked corners. The ratio error is now 0.76 % at ss, 1.71 V and −20 °C (`signoff sim signoff/crossed.toml rx_term --corner ss_cold`) and 0.01 / 0.20 / 0.08 % at tt / ss / ff.
+The switches of both the legs and the replica now sit in a deep n-well with the p-well at the centre tap (the replica's at its mid node), so they lose the body effect and gain overdrive at −20 °C. The replica's switches are 12 % wider than an eighth of the legs', which takes out the part of their DC drop that remains. With 8 % the error was 0.76 % at ss, 1.71 V and −20 °C, and a review that simulated each branch on its own found 1.24 % there. With 12 % it is +0.41 % at ss, 1.71 V and −20 °C, −0.27 % at ff, 1.71 V and 105 °C (`signoff sim signoff/crossed.toml rx_term --corner ss_cold` and `ff_hot`) and −0.21 / −0.12 / −0.21 % at tt / ss / ff.

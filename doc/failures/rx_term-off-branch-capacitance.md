@@ -16,7 +16,7 @@ Summed over the off branches, the capacitance behind the resistors is about τ·
 
 | 3 | switches in a deep n-well with the p-well at the centre tap (no body effect), half as wide, 2 um fingers; the replica's switches likewise, 8 % wider than an eighth of the legs' because they carry DC | 172.7 / 73.2 / 241.1 fF | see the return-loss row |
 
-Attempt 3 is in the cell. The figures are from `signoff sim signoff/lane.toml rx_term --corner C` on the schematic, with the wire loads of attempt 2. The balance codes moved from 15 / 27 / 4 to 16 / 28 / 5, the replica ratio error is 0.01 / 0.20 / 0.08 % at tt / ss / ff and 0.76 % at ss, 1.71 V and −20 °C (3.07 % before), and the replica's current with its enable low is unchanged within 5 %.
+Attempt 3 is in the cell. The figures are from `signoff sim signoff/lane.toml rx_term --corner C` on the schematic, with the wire loads of attempt 2. The balance codes moved from 15 / 27 / 4 to 16 / 28 / 5, the replica ratio error (with its switches 12 % wider than an eighth) is −0.21 / −0.12 / −0.21 % at tt / ss / ff and +0.41 % at ss, 1.71 V and −20 °C (3.07 % before). The replica's current with its enable low is in its own note.
 
 A tied body raises the drain's junction capacitance per micron (from about 0.47 to 0.6 fF/µm, as its reverse bias falls from 0.9 V to zero), but it takes away the body effect, so the switch's on-resistance per micron falls further, most of all at ss. Halving the width left the switch share near where the bulk switches had it at ss and raised it at ff, where the capacitance was worst. Going further moves the ss balance code past 28 of 31 and raises the replica's ratio error, whose DC-carrying switches see more of the supply as the share grows.
 

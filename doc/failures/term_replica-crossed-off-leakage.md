@@ -14,4 +14,4 @@ The AND gates' output pfets are the larger part. Their outputs only move with `e
 
 ## Fix
 
-The AND gates' output pull-up is now a high-Vt pfet, 1 µm wide and 0.5 µm long. With `en` low the replica draws 523 nA at that crossing (`signoff sim signoff/crossed.toml term_replica --corner ff_hot`), most of it in the lvt switches, which now sit in a deep n-well with their body at mid. At the locked corners it draws 1.7 / 13.2 / 1.8 nA (tt / ss / ff).
+The AND gates' output pull-up is now a high-Vt pfet, 1 µm wide and 0.5 µm long. With `en` low the replica draws 568 nA at that crossing (`signoff sim signoff/crossed.toml term_replica --corner ff_hot`), most of it in the lvt switches, which now sit in a deep n-well with their body at mid. At the locked corners it draws 1.7 / 13.2 / 1.8 nA (tt / ss / ff).
