@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup channel lane cases unit signoff test plots clean
+.PHONY: all setup channel layout drift lane cases unit signoff test plots clean
 
 all: channel
 
@@ -16,12 +16,27 @@ build/lane/channel.spice: model/channel.py lane/make_channel.py
 
 channel: build/lane/channel.spice
 
+# the drawn termination, its extraction and the netlist the lane simulates
+build/gds/rx_term.gds: layout/rx_term.py
+	$(PYTHON) layout/rx_term.py $@
+
+build/layout/rx_term.spice: build/gds/rx_term.gds layout/merge_fingers.py cells/rx_term.spice
+	signoff extract signoff/rx_term.toml rx_term
+	@mkdir -p $(dir $@)
+	$(PYTHON) layout/merge_fingers.py build/extracted/rx_term.spice $@
+
+layout: build/layout/rx_term.spice
+
+# legs balanced at -20 C and read at 105 C with the same code, outside CI
+drift: layout
+	signoff sim signoff/rx_term.toml term_legs --corner tt --at temp=-20,105
+
 # the whole lane on transistors at the typical corner
-lane: channel
+lane: channel layout
 	signoff sim signoff/lane.toml lane --corner tt
 
 # block figures of the three corners for the logic bench's cases, from the model bench's own block runs
-cases: channel
+cases: channel layout
 	@for corner in tt ss ff; do \
 		signoff sim signoff/lane.toml model --corner $$corner; \
 		$(PYTHON) benches/write_cases.py $$corner || exit 1; \
@@ -31,7 +46,7 @@ unit: channel
 	$(PYTHON) -m pytest -q tests
 
 # every configuration side by side, each into its own log, printed in order once all have ended
-signoff: channel
+signoff: channel layout
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

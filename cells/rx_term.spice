@@ -2,11 +2,6 @@
 .subckt rx_term inp inn vcm code0 code1 code2 code3 code4 vdd vss
 xlegp inp vcm code0 code1 code2 code3 code4 vdd vss rx_term_leg
 xlegn inn vcm code0 code1 code2 code3 code4 vdd vss rx_term_leg
-
-* input spines across each leg array, centre tap strap between the legs
-cw_inp inp vss 5f
-cw_inn inn vss 5f
-cw_vcm vcm vss 10f
 .ends rx_term
 
 * One leg. Every resistor is the same unit (1.41 x 5.365 um, 1513 ohm at tt), so a
@@ -85,18 +80,4 @@ xrf22 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xrf23 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xrf24 in bf vss sky130_fd_pr__res_high_po w=1.41 l=5.365
 xsf bf on vcm vcm sky130_fd_pr__nfet_01v8_lvt w=768 l=0.15 nf=384 ad=111.4 as=111.9 pd=879.4 ps=883.9
-
-* switch-side nodes and gate straps
-cw_b0m b0m vss 2f
-cw_b0 b0 vss 2f
-cw_b1 b1 vss 2f
-cw_b2 b2 vss 2f
-cw_b3 b3 vss 3f
-cw_b4 b4 vss 5f
-cw_bf bf vss 12f
-cw_gate0 gate0 vss 2f
-cw_gate1 gate1 vss 2f
-cw_gate2 gate2 vss 3f
-cw_gate3 gate3 vss 4f
-cw_gate4 gate4 vss 6f
 .ends rx_term_leg
