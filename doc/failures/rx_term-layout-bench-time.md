@@ -18,4 +18,9 @@ The first two rows used `--schematic` (the first with the committed cell through
 
 ## Fix
 
-Open. The layout can't merge the fingers, since a finger is a transistor to Magic and the cell asks for 2 µm fingers. Either the termination bench (and the lane bench, which also includes rx_term and was not run here) gets a longer time in `signoff/lane.toml`, or the project signs off on its own netlist (`extracted` on the `[[cell]]` entry), written from Magic's by merging each switch's parallel fingers into one device with their nf, w, ad and as summed and every wiring capacitor kept.
+The lane signs off on its own netlist of the drawn legs. `make layout` draws the GDS, runs Magic's extraction and netgen's match (`signoff extract signoff/rx_term.toml rx_term`), and `layout/merge_fingers.py` writes build/layout/rx_term.spice from Magic's netlist: parallel fingers with the same gate, body, length and nets become one transistor with their nf, w, areas and perimeters summed (each area kept on the net it sits on), and every resistor and wiring capacitor is kept as extracted. `signoff/lane.toml` and `signoff/crossed.toml` name it as rx_term's `extracted` netlist, so signoff still matches it against the schematic. `signoff/rx_term.toml` signs off the block on Magic's own netlist.
+
+| ff, one ngspice at a time | CPU of the bench | rl_min_db | rdiff_ohm | added input capacitance (rx_term bench) |
+|---|---|---|---|---|
+| extracted legs, Magic's netlist (the table above) | 1206 s | 19.21 dB | 100.26 Ω | 292.1 fF |
+| extracted legs, fingers merged | 481 s | 19.22 dB | 100.33 Ω | 291.5 fF |
