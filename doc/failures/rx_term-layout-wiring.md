@@ -22,4 +22,4 @@ Figures are from `signoff extract signoff/rx_term.toml rx_term` (wiring capacita
 
 All capacitances are in fF. The narrower rail saved 0.2 fF and was not kept, because the rails carry the branch current. Fewer contacts a strip would cut the li coupling, but the diffusion is not silicided (120 Ω/sq, 185 Ω a contact in Magic's tables), so the switch resistance would rise where the capacitance-only extraction cannot show it. We kept five contacts a strip.
 
-At tt and ss the drawn legs read 208.5 and 95.5 fF against 172.7 and 73.2 fF on the schematic. The return loss at ff came to 19.21 dB on the extracted legs against 19.85 dB on the schematic with its wire loads, so 1.2 dB of the 18 dB row is left. That figure comes from a diagnostic run with a longer time-out, because the termination bench does not finish in its 20 minutes with the extracted legs (`rx_term-layout-bench-time.md`).
+At tt and ss the drawn legs read 208.5 and 95.5 fF against 172.7 and 73.2 fF on the schematic. The return loss at ff came to 19.21 dB on the extracted legs against 19.85 dB on the schematic with its wire loads, so 1.2 dB of the 18 dB row is left. That figure came from a diagnostic run with a longer time-out. With the fingers merged, the termination bench finishes in its time and reads 19.22 dB (`rx_term-layout-bench-time.md`).

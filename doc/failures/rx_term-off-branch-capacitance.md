@@ -14,7 +14,7 @@ Summed over the off branches, the capacitance behind the resistors is about τ·
 | 1, plan only | switch share raised to 15% and held there by a regulated gate level | not built: the review found that the switch has about 0.1 V of overdrive at 1.71 V, so the share cannot be held without a gate above the supply, and the replica's switches, which carry DC, would be 4 to 86% off (findings L1 to L10 in `doc/design_review.rst`) | |
 | 2 | each leg's switch gates fed through their own 50 kΩ poly resistor, so an off gate follows its drain at signal frequencies | 227 / 91 / 340 fF (gate straps of 2 to 6 fF included) | 18.67 dB |
 
-| 3 | switches in a deep n-well with the p-well at the centre tap (no body effect), half as wide, 2 um fingers; the replica's switches likewise, 8 % wider than an eighth of the legs' because they carry DC | 172.7 / 73.2 / 241.1 fF | see the return-loss row |
+| 3 | switches in a deep n-well with the p-well at the centre tap (no body effect), half as wide, 2 um fingers; the replica's switches likewise, 12 % wider than an eighth of the legs' because they carry DC | 172.7 / 73.2 / 241.1 fF on the schematic, 208.5 / 95.5 / 291.5 fF on the drawn legs | 19.85 dB on the schematic, 19.22 dB on the drawn legs |
 
 Attempt 3 is in the cell. The figures are from `signoff sim signoff/lane.toml rx_term --corner C` on the schematic, with the wire loads of attempt 2. The balance codes moved from 15 / 27 / 4 to 16 / 28 / 5, the replica ratio error (with its switches 12 % wider than an eighth) is −0.21 / −0.12 / −0.21 % at tt / ss / ff and +0.41 % at ss, 1.71 V and −20 °C (3.07 % before). The replica's current with its enable low is in its own note.
 
