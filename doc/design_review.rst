@@ -54,7 +54,7 @@ First review of the plan
      - The poly moves 3.5% from 25 to 85 °C after one calibration, with the replica off.
      - serious in use
      - Periodic recalibration in mission (100 ms default), at most one LSB a run.
-     - Logic bench case ``recalibration_drift`` (short interval, drifting replica, at most one LSB a run, data error-free). Not covered yet: the termination bench calibrated cold and measured hot.
+     - Logic bench case ``recalibration_drift`` (short interval, drifting replica, at most one LSB a run, data error-free). ``make drift`` (the ``term_legs`` bench on the drawn legs at tt, −20 °C and 105 °C): balanced at code 14 (100.36 Ω) cold, the same code reads 107.28 Ω hot, and the hot balance is code 19, so five recalibration runs bring it back. The calibration itself was not run at the two temperatures.
    * - R9
      - The self-synchronising PRBS7 checker locks on all-zero data.
      - minor
