@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Draw the built rx_term GDS as a small layer plot (doc/layout_rx_term.png)."""
+"""Draw the built rx_term GDS as a small layer plot (doc/figures/layout_rx_term.png)."""
 
 import sys
 from pathlib import Path
@@ -14,7 +14,7 @@ from matplotlib.patches import Patch  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 GDS = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "gds" / "rx_term.gds"
-OUTPUT = ROOT / "doc" / "layout_rx_term.png"
+OUTPUT = ROOT / "doc" / "figures" / "layout_rx_term.png"
 
 # drawn bottom to top; contacts and vias are left out to keep the plot readable
 LAYERS = [

@@ -56,14 +56,16 @@ The slicer figures are from the present cell, run again at all seven corners aft
 
 | Bench | Row | Crossing | Figure | Cause | State |
 |---|---|---|---|---|---|
-| rx_term | replica_ratio | ss_cold | 3.07 % against 1 % | The replica's lvt switches carry DC and have about 70 mV of overdrive at −20 °C and 1.71 V, so their resistance runs 48 % above the legs' (see the failure note on the replica ratio at slow and cold). | stands, the cell is to be redesigned |
-| term_replica | replica_off_current | ff_hot | 1070 nA against 1000 nA | Leakage at 105 °C with fast devices, 689 nA in the output pfets of the six enable AND gates and 380 nA in the off lvt switches (see the failure note on off current when fast and hot). | stands, the cell is to be redesigned |
+| rx_term | replica_ratio | ss_cold | 3.07 % against 1 % | The replica's lvt switches carried DC and had about 70 mV of overdrive at −20 °C and 1.71 V, so their resistance ran 48 % above the legs' (see the failure note on the replica ratio at slow and cold). | fixed: switches in a deep n-well with the body at the source, the replica's 12 % wider than an eighth; 0.41 % in CI |
+| term_replica | replica_off_current | ff_hot | 1070 nA against 1000 nA | Leakage at 105 °C with fast devices, 689 nA in the output pfets of the six enable AND gates and 380 nA in the off lvt switches (see the failure note on off current when fast and hot). | fixed: high-Vt, long output pull-ups in the enable gates; 568 nA in CI |
 | slicer | slicer_trim_low, slicer_trim_high | ss_cold, ss_rclow | −18.0 and +16.0 mV at ss_cold, −39.1 and +36.9 mV at ss_rclow, against ±40 mV | The trim LSB falls to 1.10 mV at ss_cold and 2.45 mV at ss_rclow. The trim cascodes take their gate from a pfet diode hung from `vdd`, which sits at 0.96 V at ss_cold, so the trim sinks fall into triode. An nfet-referenced bias reached −52.8 and +50.6 mV there, but broke the residual-offset search at ss (see the failure note on the trim range at slow and cold). | stands, listed, three attempts recorded |
-| rx_term | term_added_capacitance | every corner | 132 to 388 fF against 30 fF | Already pending at every locked corner (switched-off branches leave their switch drains behind the branch resistor). The crossings add nothing new. | stands |
+| rx_term | term_added_capacitance | every corner | 132 to 388 fF against 30 fF (the bulk-switch legs) | Already pending at every locked corner (switched-off branches leave their switch drains behind the branch resistor). The crossings add nothing new. | stands, out of reach after three attempts |
 
-No cell was changed, because none of the blocks that could be mended here (rx_pad, rx_vcm, cal_ref, cal_cmp, tap_dac, mon_dac and clk_buf) missed a row.
+The crossings above were run on the cells as they were before the termination's switches moved into a deep n-well. Since that change only the three rows of `signoff/crossed.toml` have been run at the crossings (the replica ratio at ss_cold, the replica's off current at ff_hot and the slicer's trim range at ss_cold, in CI).
 
-The replica ratio miss also reaches the DC termination. At ss_cold the replica balances the 396 Ω pin near code 27, where each leg measures 47.8 Ω, so Rdiff would be 95.5 Ω before the LSB, reference and comparator terms are added (the specification's floor is 95 Ω).
+At the time of the first runs no cell was changed, because none of the blocks that could be mended here (rx_pad, rx_vcm, cal_ref, cal_cmp, tap_dac, mon_dac and clk_buf) missed a row.
+
+The replica ratio miss also reached the DC termination before its fix. At ss_cold the replica balanced the 396 Ω pin near code 27, where each leg measured 47.8 Ω, so Rdiff would have been 95.5 Ω before the LSB, reference and comparator terms are added (the specification's floor is 95 Ω).
 
 ## Blocks without a row
 

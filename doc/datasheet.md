@@ -1,6 +1,6 @@
 # Receiver lane datasheet
 
-Every figure here is from a schematic simulation in ngspice, with junction areas on every transistor and estimated wire loads. Nothing is drawn or extracted yet. Unless a table says otherwise, the figures at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, resistors and capacitors high) and ff (1.89 V, −20 °C, low) come from the benches of `make test` (`signoff run signoff/lane.toml`) in a clean clone, where every bench runs at every corner its rows need. Block benches can be run alone with `signoff sim signoff/lane.toml BENCH --corner C`. Figures from the link model say so.
+Every figure here is from a simulation in ngspice. The termination legs (`rx_term`) are drawn and simulated from their extracted netlist (Magic, capacitance only, each switch's fingers merged); every other block is a schematic with junction areas on every transistor and estimated wire loads. Unless a table says otherwise, the figures at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, resistors and capacitors high) and ff (1.89 V, −20 °C, low) come from the benches of `make test` (`signoff run signoff/lane.toml`) in a clean clone, where every bench runs at every corner its rows need. Block benches can be run alone with `signoff sim signoff/lane.toml BENCH --corner C`. Figures from the link model say so.
 
 ## Lane
 
@@ -10,7 +10,7 @@ Every figure here is from a schematic simulation in ngspice, with junction areas
 | Output | 8 bits at 250 MHz (`data0` oldest), plus 4 monitor bits | |
 | Supply | one 1.8 V supply (1.71 to 1.89 V specified) | |
 | Bias | 100 µA into `iref` from the bench | |
-| Area | not drawn yet | |
+| Area | termination legs 6221 µm² drawn (158.8 × 39.2 µm); the other blocks are not drawn yet | `signoff run signoff/rx_term.toml` |
 
 The lane's own figures at every corner (errors, bits compared, energy per bit, sampling margin, the model's agreement, the codes the logic loaded and CPU time) are in the README's table of results. The control logic synthesises in Yosys to 4896 sky130hd cells (923 flip-flops, no latches); it is not placed or routed yet.
 
@@ -20,50 +20,53 @@ At ss the scan finds all four edges and reads them back through EDGE_ONE_UPPER t
 
 ## Termination and calibration
 
-| Item | Value | Bench |
-|---|---|---|
-| Leg resistance at codes 0, 16, 31 | 65.2, 48.9, 39.6 Ω | rx_term |
-| Trim step | 1.60% of the leg conductance per LSB, 31 steps | rx_term |
-| Balance code (50 Ω) | 15 | rx_term, term_replica |
-| Replica-to-leg ratio error | 0.24% at every code | rx_term |
-| Input capacitance added by the legs at codes 0, 15, 31 | 418, 227, 30 fF | rx_term |
-| Pad capacitance at 0.9 V | 200 fF | rx_pad |
-| RCAL step at balance | 6.5 mV per LSB | term_replica |
-| Replica current with `en` low | 5 nA | term_replica |
-| Centre tap error, divider current | −0.24 mV, 37 µA | rx_vcm |
-| Centre tap settling through 2 × 100 nF, from discharged | 11 ms | rx_vcm |
-| Reference error, current on, current off | −0.14 mV, 25 µA, under 1 nA | cal_ref |
-| Comparator decision at ±2 mV, both swap states | correct | cal_cmp |
+Each leg is a fixed branch of 24 res_high_po units and five binary branches, every branch with an lvt switch at the centre tap in a deep n-well whose p-well is the centre tap. The figures below are from the clean-clone run of `make test` on the commit that renewed the logic bench's cases for the drawn legs (16 min 39 s of wall time). The legs are the extracted layout in every bench of `signoff/lane.toml` and `signoff/rx_term.toml`; the replica, reference, comparator, pads and CTLE are schematics.
 
-The legs add far more capacitance than the 30 fF budgeted for them in the architecture (Receiver lane architecture, Blocks), because each switched-off branch leaves its switch's drain capacitance behind its resistor. Each leg's switch gates take their code through their own 49.5 kΩ poly resistor, which took 6 to 9% of it away (see `doc/failures/rx_term-off-branch-capacitance.md`).
+![rx_term layout](figures/layout_rx_term.png)
 
-At the three corners the termination and its calibration parts give:
+The drawn legs, from the GDS that `make layout` builds, drawn by `doc/plot_layout.py`. The resistor columns sit on top with the pad spine on metal 4, the switch tub in the middle and the gate resistors with the code buses at the bottom. `signoff run signoff/rx_term.toml` finds no DRC error in the kit's KLayout deck or Magic's full rules, and netgen matches the layout to `cells/rx_term.spice`.
 
-| Item | tt | ss | ff | Bench |
-|---|---|---|---|---|
-| Balance code of the legs (50 Ω) | 15 | 27 | 4 | rx_term |
-| Balance code of the replica with the corner's pin resistor | 15 | 29 | 4 | term_replica |
-| Code the logic loaded on the model | 15 | 29 | 4 | model and lane (training) |
-| Leg resistance at the balance code | 49.67 Ω | 49.98 Ω | 50.39 Ω | rx_term |
-| Replica-to-leg ratio error, worst code | 0.24% | 0.66% | 0.10% | rx_term |
-| Input capacitance added by the legs at balance | 227 fF | 91 fF | 340 fF | rx_term |
-| Pad capacitance at 0.9 V | 199.9 fF | 215.2 fF | 184.3 fF | rx_pad |
-| Replica current with `en` low | 5.1 nA | 43.4 nA | 3.5 nA | term_replica |
-| Centre tap error, settling from discharged board capacitors | −0.24 mV, 11.0 ms | +0.07 mV, 12.8 ms | −0.53 mV, 9.3 ms | rx_vcm |
-| Reference error, current on | −0.14 mV, 24.8 µA | +0.21 mV, 20.0 µA | −0.35 mV, 31.0 µA | cal_ref |
-
-After the logic's calibration on the model, with the comparator's offset set to −15, 0 and +15 mV (`termination` bench in `make test`; pads, legs, centre tap and the CTLE input in mission, schematic):
+Trim of the drawn legs (`term_legs` bench of `signoff/rx_term.toml`, differential resistance of both legs in series at every code):
 
 | Item | tt | ss | ff |
 |---|---|---|---|
-| Code loaded at −15, 0 and +15 mV | 15, 15, 15 | 29, 29, 29 | 4, 4, 4 |
-| Trips of the two passes at −15, 0 and +15 mV | 13 and 18, 15 and 15, 18 and 13 | 26 and 32, 29 and 29, 32 and 26 | 3 and 6, 4 and 4, 6 and 3 |
-| Differential DC resistance, ±1 mA, at each offset | 99.32 Ω | 97.34 Ω | 100.77 Ω |
-| Worst differential return loss, 50 MHz to 1 GHz, at each offset | 19.76 dB | 21.88 dB | 18.66 dB |
+| Rdiff at code 0 and code 31 | 132.48 and 80.49 Ω | 159.34 and 96.82 Ω | 110.71 and 67.27 Ω |
+| Code nearest 100 Ω, and its Rdiff (`leg_balance`, 98 to 102 Ω) | 16, 99.36 Ω | 28, 100.64 Ω | 5, 100.27 Ω |
+| Step, code to code | 2.08 % at code 0 to 1.28 % at code 31 | same | same |
+| Mismatch between the legs at that code | 0.010 % | 0.028 % | 0.004 % |
+
+The step is a constant conductance (1/48 of the fixed branch), so it is a share of the leg that falls from 2.08 % to 1.28 % over the codes, against 1.6 % in the plan (design review D3). The spread of 1.65 to 1 covers the poly from ss to ff with three codes spare at ss and five at ff.
+
+Per leg and replica (`rx_term` and `term_replica` benches):
+
+| Item | tt | ss | ff |
+|---|---|---|---|
+| Leg resistance at codes 0 and 31 | 66.24 and 40.25 Ω | 79.48 and 48.29 Ω | 55.40 and 33.66 Ω |
+| Balance code of one leg (50 Ω) and its resistance | 16, 49.68 Ω | 28, 50.20 Ω | 5, 50.17 Ω |
+| Replica-to-leg ratio error, worst code | 0.21 % | 0.12 % | 0.21 % |
+| Input capacitance added by the legs at the balance code (budget 30 fF) | 208.2 fF | 95.0 fF | 291.5 fF |
+| The same at codes 0 and 31 | 369.9 and 49.8 fF | 395.9 and 58.1 fF | 341.9 and 43.9 fF |
+| Pad capacitance at 0.9 V | 199.9 fF | 215.2 fF | 184.3 fF |
+| Replica current with `en` low, all code bits high | 1.8 nA | 13.9 nA | 2.0 nA |
+| Centre tap error, settling from discharged board capacitors | −0.24 mV, 11.0 ms | +0.18 mV, 12.8 ms | −0.53 mV, 9.3 ms |
+| Reference error, current on | −0.14 mV, 24.8 µA | +0.21 mV, 20.0 µA | −0.35 mV, 31.0 µA |
+
+The legs' added capacitance stays far above the 30 fF the plan budgeted. Each switched-off branch leaves its switch's drain behind its resistor, and the resistor bodies alone give 59 to 77 fF. Three recorded attempts (a regulated switch gate, gate resistors, and the deep n-well switches) are in `doc/failures/rx_term-off-branch-capacitance.md`, and the row stays open as out of reach. The return loss that the budget protects is met at every corner.
+
+After the logic's calibration on the model, with the comparator's offset set to −15, 0 and +15 mV (`termination` bench; pads, extracted legs, centre tap and the CTLE input in mission):
+
+| Item | tt | ss | ff |
+|---|---|---|---|
+| Code loaded at −15, 0 and +15 mV | 16, 16, 16 | 29, 30, 29 | 5, 5, 5 |
+| Trips of the two passes at −15, 0 and +15 mV | 14 and 18, 16 and 16, 18 and 14 | 26 and 32, 30 and 30, 32 and 27 | 3 and 7, 5 and 5, 7 and 3 |
+| Differential DC resistance, ±1 mA, at −15, 0 and +15 mV | 99.35, 99.35, 99.35 Ω | 99.08, 97.81, 99.08 Ω | 100.33, 100.33, 100.33 Ω |
+| Worst differential return loss, 50 MHz to 1 GHz, at −15, 0 and +15 mV | 20.00, 20.00, 20.00 dB | 21.76, 21.80, 21.76 dB | 19.22, 19.22, 19.22 dB |
 | Frequency of the worst return loss | 1 GHz | 1 GHz | 1 GHz |
-| Replica supply current after calibration | 5.1 nA | 43.4 nA | 3.5 nA |
+| Replica supply current after calibration | 1.8 nA | 13.9 nA | 2.0 nA |
 
 At ss with ±15 mV one pass finds no flip and takes 32, and the mean still loads 29 (review finding R1).
+
+One calibration does not hold over temperature. At tt with the legs balanced at −20 °C (code 14, 100.36 Ω), the same code reads 107.28 Ω at 105 °C, where the balance code is 19 (`make drift`, the `term_legs` bench on the drawn legs). The logic's periodic recalibration moves the code by at most one step a run, so five runs bring it back (review finding R8).
 
 The logic's SETTLE register resets to 11 ms. The rx_vcm bench at ss gives 12.8 ms from fully discharged capacitors, so a cold start at ss needs the register written to at least 1560 (12.8 ms in units of 8.192 µs) before START.
 

@@ -2,7 +2,11 @@
 
 ## Data path
 
-The pads carry 200 fF each (ESD diodes and pad metal) and feed two 50 Ω legs to a centre tap held at VDD/2 by `rx_vcm`. Each leg is a fixed res_high_po branch in parallel with five binary-weighted branches, every branch with an lvt switch at its centre-tap end. One code step adds 1.6% of the nominal conductance, so 31 steps span 50%. The balance code is 15 at tt, and about 28 at ss and 4 at ff, which leaves three codes spare at each end.
+The pads carry 200 fF each (ESD diodes and pad metal) and feed two 50 Ω legs to a centre tap held at VDD/2 by `rx_vcm`. Each leg is a fixed res_high_po branch of 24 units in parallel with five binary-weighted branches, every branch with an lvt switch at its centre-tap end. One code step adds 1/48 of the fixed branch's conductance, so the step is 2.1% of the leg at code 0 and 1.3% at code 31, and the 31 steps span 65%. The balance code is 16 at tt, 28 at ss and 5 at ff, which leaves three codes spare at ss and five at ff.
+
+The switches sit in one deep n-well whose p-well is the centre tap, so their body is at their source and they have no body effect. An off branch still leaves its switch's drain behind its resistor, and the legs add 209, 95 and 292 fF to each input at the balance code (tt, ss, ff), far above the 30 fF that the plan budgeted. The resistor bodies alone give 59 to 77 fF, so that budget is out of reach for this leg, and the return-loss row is what counts. Each leg's switch gates take their code through their own 49.5 kΩ poly resistor, so an off gate follows its drain at signal frequencies. The replica copies one leg at 400 Ω with strings of eight units and switches 12% wider than an eighth, because its switches carry DC.
+
+The legs are drawn by `layout/rx_term.py` (klayout.db) as two mirrored halves, 158.8 × 39.2 µm in all: the resistor columns on top with the pad spine on metal 4 over their heads, one shared switch tub below them with each branch's fingers under its own resistors, and the gate resistors and code buses at the bottom. `make layout` draws the GDS, runs Magic's extraction and netgen's match, and merges each switch's parallel fingers into one transistor (`layout/merge_fingers.py`), because Magic gives every finger as its own device and the 1264 of them slowed every bench that holds the termination by two to three times. The lane and the crossed corners simulate that merged netlist, and `signoff/rx_term.toml` signs off the block on Magic's own.
 
 The CTLE takes the pads through series transmission gates (about 150 Ω), which open when `cal` is set while the gates are tied to the centre tap. It is one source-degenerated lvt pair with a split tail, 415 Ω poly loads, and switched degeneration resistors and MIM capacitors under the 3-bit boost code. Its tails are held by a replica loop rather than a plain mirror. A 1/16 copy of one half (a pair finger, three tail fingers and sixteen load units in series) is servoed to 0.68·VDD by a small amplifier that drives the tail gates, so the load drop, and with it the output common mode, follows the poly at every corner. The `ib` input only biases that amplifier. The tails are short (L = 0.25 µm) and wide, which keeps every pair and tail device at least 58 mV above its Vdsat even at ss with low poly. It draws 2.9 mA at tt, and its output sits at 1.22 V (1.16 V at ss, 1.28 V at ff). Two poly legs across the outputs (255 Ω in all) shunt the differential load down to about a quarter of a load resistor. This keeps the eye at the slicers near 100 mV a side, inside the monitor's reach of about 135 mV either way at ff, where it was over 300 mV without the shunt. The shunt carries no common-mode current, so the bias and the replica loop are as they were, and since it is the loads' own poly the gain holds over the corners (the DC slope at boost code 4 is 0.39 at tt, ss and ff). At tt the response runs from −4 dB at DC and 1 dB at 1 GHz (code 0) to −11 dB and 3.4 dB (code 7), and with the output pole pushed out the peak sits between 1.9 and 1.3 GHz.
 
