@@ -61,7 +61,7 @@ The slicer figures are from the present cell, run again at all seven corners aft
 | slicer | slicer_trim_low, slicer_trim_high | ss_cold, ss_rclow | −18.0 and +16.0 mV at ss_cold, −39.1 and +36.9 mV at ss_rclow, against ±40 mV | The trim LSB falls to 1.10 mV at ss_cold and 2.45 mV at ss_rclow. The trim cascodes take their gate from a pfet diode hung from `vdd`, which sits at 0.96 V at ss_cold, so the trim sinks fall into triode. An nfet-referenced bias reached −52.8 and +50.6 mV there, but broke the residual-offset search at ss (see the failure note on the trim range at slow and cold). | stands, listed, three attempts recorded |
 | rx_term | term_added_capacitance | every corner | 132 to 388 fF against 30 fF (the bulk-switch legs) | Already pending at every locked corner (switched-off branches leave their switch drains behind the branch resistor). The crossings add nothing new. | stands, out of reach after three attempts |
 
-The crossings above were run on the cells as they were before the termination's switches moved into a deep n-well. Since that change only the three rows of `signoff/crossed.toml` have been run at the crossings (the replica ratio at ss_cold, the replica's off current at ff_hot and the slicer's trim range at ss_cold, in CI).
+The crossings above were run on the cells as they were before the termination's switches moved into a deep n-well. Since that change only the four rows of `signoff/crossed.toml` have been run at the crossings (the replica ratio at ss_cold, the replica's off current at ff_hot and the two ends of the slicer's trim range at ss_cold, in CI).
 
 At the time of the first runs no cell was changed, because none of the blocks that could be mended here (rx_pad, rx_vcm, cal_ref, cal_cmp, tap_dac, mon_dac and clk_buf) missed a row.
 
