@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup channel layout drift lane cases unit signoff test plots clean
+.PHONY: all setup channel layout drift crossed-lane slicer-mismatch bathtub lane cases unit signoff test plots clean
 
 all: channel
 
@@ -27,9 +27,26 @@ build/layout/rx_term.spice: build/gds/rx_term.gds layout/merge_fingers.py cells/
 
 layout: build/layout/rx_term.spice
 
-# legs balanced at -20 C and read at 105 C with the same code, outside CI
+# longer sweeps, outside CI; their results are recorded in doc/sweeps.md
+
+# legs balanced at -20 C and read at 105 C with the same code
 drift: layout
 	signoff sim signoff/rx_term.toml term_legs --corner tt --at temp=-20,105
+
+# the whole lane at the crossed corners
+crossed-lane: channel layout
+	signoff sim sweeps/crossed_lane.toml lane
+
+# residual slicer offset over 200 mismatch samples a corner
+slicer-mismatch: channel
+	@for corner in tt ss ff; do \
+		signoff sim signoff/lane.toml slicer_offset --samples 200 --corner $$corner || exit 1; \
+	done
+
+# the model's bathtub at ss on the codes the logic trains
+bathtub: channel layout
+	signoff sim signoff/lane.toml model --corner ss
+	$(PYTHON) doc/plot_bathtub.py build/signoff/lane.sim.model/spec/model/ss doc/figures/bathtub_ss.png
 
 # the whole lane on transistors at the typical corner
 lane: channel layout

@@ -392,3 +392,48 @@ def ber_margin(params, codes, seed):
                 upper_v=float(extrapolated[ones].min()), lower_v=float(extrapolated[~ones].min()),
                 noise_rms_v=figures.noise_rms_v, slicer_noise_rms_v=noise_rms,
                 jitter_rms_s=figures.jitter_rms_s, bits=count, q=q)
+
+
+def bathtub(params, codes, seed, offsets_s, periods=BER_PERIODS):
+    """Estimated error rate against the sampling instant, for the bathtub.
+
+    The noisy model runs as in ber_margin, with the sampling instant moved by each offset from
+    the eye's centre. Each of the 127 PRBS7 positions gives the mean and standard deviation of
+    its distance to its threshold, and its error rate is the Gaussian tail Q(mean / sigma). The
+    rate at an offset is the average over positions, as every position is sent equally often.
+    Noise and jitter draws are the same at every offset.
+    """
+    offsets = np.asarray(offsets_s, dtype=float)
+    if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
+        raise ValueError("offsets must be a non-empty 1-D array of finite times")
+    if int(periods) < 2:
+        raise ValueError("at least two PRBS7 periods are needed for a spread")
+    link = Link(params)
+    boost = check_code(codes["boost"], 8, "boost")
+    tap = check_code(codes["tap"], 32, "tap")
+    shape = link.pulse(boost)
+    figures = link.figures
+    rng = np.random.default_rng([int(seed), 0xBA7])
+
+    period = prbs7(PRBS7_PERIOD)
+    count = int(periods) * PRBS7_PERIOD
+    bits = np.tile(period, int(periods) + 2)
+    first = PRBS7_PERIOD
+    symbols = 2.0 * bits[first - shape.post: first + count + shape.pre] - 1
+    jitter = figures.jitter_rms_s * rng.standard_normal(count)
+    noise = link.noise_rms(boost) * rng.standard_normal(count)
+    centre = link.centre(boost)[0]
+    scale = link.termination_scale(codes.get("term"))
+    current = bits[first: first + count].astype(bool)
+    previous = bits[first - 1: first + count - 1].astype(bool)
+    threshold = np.where(previous, 1.0, -1.0) * figures.tap_h1_v[tap]
+    tail = np.vectorize(lambda x: NormalDist().cdf(x))
+
+    rates = []
+    for offset in offsets:
+        levels = link.levels(boost, symbols, centre + offset + jitter, scale, noise)
+        distance = np.where(current, levels - threshold, threshold - levels).reshape(int(periods), PRBS7_PERIOD)
+        mean, spread = distance.mean(axis=0), distance.std(axis=0, ddof=1)
+        rates.append(float(np.mean(tail(-mean / np.maximum(spread, 1e-12)))))
+    return dict(offsets_s=offsets.tolist(), error_rate=rates, bits=count,
+                noise_rms_v=figures.noise_rms_v, jitter_rms_s=figures.jitter_rms_s)
