@@ -44,7 +44,7 @@ From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configur
 
 The PRBS, return-loss and DC-termination rows are met on the drawn and extracted termination. The legs add 208, 95 and 292 fF to each input at tt, ss and ff against the plan's 30 fF (`term_added_capacitance`), because every switched-off branch leaves its switch's drain behind its resistor; the resistor bodies alone give 59 to 77 fF. After three recorded attempts (a regulated switch gate that the design review turned down, gate resistors on the switches, and switches in a deep n-well with their body at the centre tap) the row stays open as out of reach, and the return loss it protects keeps 1.2 dB of room at ff (`doc/failures/rx_term-off-branch-capacitance.md`, `doc/design_review.rst`). Magic gives every switch finger as its own transistor, so `make layout` merges each switch's fingers into one device before the lane simulates the extraction (`doc/failures/rx_term-layout-bench-time.md`). The three comparator offsets loaded the same termination code at tt and ff; at ss the zero-offset run loaded code 30 and the two offset runs code 29. The flow's rows and three of the four planted faults are not built yet.
 
-The model bench runs at ss only, where the margin row lies. Its scan finds all four edges there (108.2 and 104.7 mV on the previous-bit-1 class, 105.1 and 101.7 mV on the previous-bit-0 class), because a poly shunt across the CTLE's outputs keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach (see `doc/failures/margin-scan-reach.md`). With that shunt the CTLE's peak sits near or above 1 GHz, the first post-cursor the lane bench reads at the slicers is under 0.5 mV at every corner, and the model sets the tap to 0. The lane's whole-transient CPU depends on what else runs beside it; it met the 360 s aim at tt in this run (344 s) and missed it in an earlier one (495 s). At the crossed corners the replica's ratio cold (0.41 %) and its off current hot (568 nA) are now met with the deep n-well switches and high-Vt enable gates; the slicer's trim range at ss and −20 °C still misses after three recorded attempts (`doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
+The model bench runs at ss only, where the margin row lies. Its scan finds all four edges there (105.1 and 104.7 mV on the previous-bit-1 class, 105.1 and 101.7 mV on the previous-bit-0 class), because a poly shunt across the CTLE's outputs keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach (see `doc/failures/margin-scan-reach.md`). With that shunt the CTLE's peak sits near or above 1 GHz, the first post-cursor the lane bench reads at the slicers is under 0.5 mV at every corner, and the model sets the tap to 0. The lane's whole-transient CPU depends on what else runs beside it; it met the 360 s aim at tt in this run (344 s) and missed it in an earlier one (495 s). At the crossed corners the replica's ratio cold (0.41 %) and its off current hot (568 nA) are now met with the deep n-well switches and high-Vt enable gates; the slicer's trim range at ss and −20 °C still misses after three recorded attempts (`doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
 
 Block figures at every corner are in [the datasheet](doc/datasheet.md), the logic's registers in [registers.md](doc/registers.md), and the design in [design.md](doc/design.md).
 

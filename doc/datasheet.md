@@ -2,6 +2,26 @@
 
 Every figure here is from a simulation in ngspice. The termination legs (`rx_term`) are drawn and simulated from their extracted netlist (Magic, capacitance only, each switch's fingers merged); every other block is a schematic with junction areas on every transistor and estimated wire loads. Unless a table says otherwise, the figures at tt (1.8 V, 27 °C), ss (1.71 V, 105 °C, resistors and capacitors high) and ff (1.89 V, −20 °C, low) come from the benches of `make test` (`signoff run signoff/lane.toml`) in a clean clone, where every bench runs at every corner its rows need. Block benches can be run alone with `signoff sim signoff/lane.toml BENCH --corner C`. Figures from the link model say so.
 
+## Specification rows
+
+Every row of the specification at each corner, from the clean-clone run of `make test` on the commit that renewed the logic bench's cases for the drawn termination (16 min 39 s of wall time). The source says whether the figure comes from the model, from transistor schematics, or from the extracted layout of the termination.
+
+| Row | Limit | tt | ss | ff | Source |
+|---|---|---|---|---|---|
+| PRBS7 errors at 2 Gb/s through pads and channel | 0 | 0 | 0 | 0 | schematics with the extracted termination, lane bench |
+| Bits compared after settling | ≥ 127 | 152 | 152 | 152 | same |
+| Differential return loss, 50 MHz to 1 GHz, after calibration | ≥ 18 dB | 20.00 dB | 21.76 dB | 19.22 dB | extracted termination, schematic pads and CTLE input, termination bench |
+| Differential DC termination after calibration | 95 to 105 Ω | 99.35 Ω | 97.81 Ω | 100.33 Ω | extracted termination, termination bench |
+| Residual slicer offset after trim, worst of 20 samples | ≤ 12 mV | 2.67 mV | 1.30 mV | 2.35 mV | schematic with the kit's mismatch, slicer_offset bench |
+| Energy per bit in mission mode | ≤ 20 pJ at tt | 5.83 pJ | 4.87 pJ | 7.05 pJ | schematics with the extracted termination, lane bench |
+| Scanned vertical margin, worse side | ≥ 40 mV at ss | | 101.7 mV | | model, model bench |
+| Model against transistors on the sampling margin | ≤ 20 % | 3.6 % | 3.9 % | 6.7 % | model and transistors, lane bench |
+| Margin left at an estimated 1e-12 (stretch) | ≥ 0 at ss | | 86.7 mV | | model estimate, 2 mV rms and 10 ps rms, 254,000 bits |
+| Logic bench: failed cases, cases run; unknown outputs after reset | 0, ≥ 5; 0 | 0 of 18; 0 | | | RTL in Icarus around the model |
+| Flow: violations, setup and hold slack at the slow and fast corners, derate | 0, ≥ 0 ns, 5 % | not built yet | | | |
+| Drawn legs: Rdiff at the code nearest 100 Ω | 98 to 102 Ω | 99.36 Ω | 100.64 Ω | 100.27 Ω | extracted layout, `signoff/rx_term.toml` |
+| Legs' added input capacitance at the balance code | ≤ 30 fF | 208.2 fF | 95.0 fF | 291.5 fF | extracted layout; out of reach after three attempts |
+
 ## Lane
 
 | Item | Value | Run |
@@ -10,13 +30,73 @@ Every figure here is from a simulation in ngspice. The termination legs (`rx_ter
 | Output | 8 bits at 250 MHz (`data0` oldest), plus 4 monitor bits | |
 | Supply | one 1.8 V supply (1.71 to 1.89 V specified) | |
 | Bias | 100 µA into `iref` from the bench | |
-| Area | termination legs 6221 µm² drawn (158.8 × 39.2 µm); the other blocks are not drawn yet | `signoff run signoff/rx_term.toml` |
+| Area | termination legs 6221 µm² drawn (158.8 × 39.2 µm); the other blocks are estimated below | `signoff run signoff/rx_term.toml` |
 
 The lane's own figures at every corner (errors, bits compared, energy per bit, sampling margin, the model's agreement, the codes the logic loaded and CPU time) are in the README's table of results. The control logic synthesises in Yosys to 4896 sky130hd cells (923 flip-flops, no latches); it is not placed or routed yet.
 
+### Eyes
+
+The eye at the slicer input (CTLE output, differential) in the lane bench's transient at each corner, with every code the logic loaded, drawn by `doc/plot_eye.py` from the run folders of the same `make test`. Each is 152 bits on transistors, so it shows the deterministic eye only.
+
+| tt | ss | ff |
+|---|---|---|
+| ![eye tt](figures/eye_tt.png) | ![eye ss](figures/eye_ss.png) | ![eye ff](figures/eye_ff.png) |
+
+### Area
+
+Only the termination legs are drawn. For every other block the table gives its device area, summed from its subcircuit by `doc/block_area.py` (gate and diffusion of each transistor, body and heads of each poly resistor, each MIM capacitor and ESD diode). Wiring, wells, taps and spacing are not counted, and the drawn legs came out 2.6 times their device area.
+
+| Block | In the lane | Device area, each | Drawn |
+|---|---|---|---|
+| rx_pad | 3 | 80 µm² | |
+| rx_term | 1 | 2410 µm² | 6221 µm² (158.8 × 39.2 µm) |
+| rx_vcm | 1 | 2145 µm² | |
+| term_replica | 1 | 4515 µm² | |
+| cal_ref | 1 | 892 µm² | |
+| cal_cmp | 1 | 156 µm² | |
+| ctle | 1 | 5608 µm² | |
+| slicer | 5 | 1224 µm² | |
+| tap_dac | 1 | 2497 µm² | |
+| mon_dac | 1 | 3324 µm² | |
+| dfe_sel | 1 | 149 µm² | |
+| clk_div | 1 | 47 µm² | |
+| deser | 3 | 86 µm² | |
+| clk_buf | 1 | 62 µm² | |
+| bias | 1 | 974 µm² | |
+
+The lane's blocks hold 29,400 µm² of devices in all. The control logic is not placed or routed yet.
+
+### Energy by block
+
+Supply power of each block in the lane bench's mission run, as energy per bit at 2 Gb/s. The lane's energy counts the CTLE, slicers, DACs, DFE selection, deserialisers and clock buffer; the termination's supply (centre tap, replica, reference and comparator) is shown apart, and the pads draw under 5 nW.
+
+| Block | tt | ss | ff |
+|---|---|---|---|
+| CTLE | 2.58 pJ | 1.98 pJ | 3.36 pJ |
+| Five slicers | 1.17 pJ | 0.99 pJ | 1.41 pJ |
+| Tap and monitor DACs, bias | 0.47 pJ | 0.44 pJ | 0.50 pJ |
+| dfe_sel | 0.24 pJ | 0.22 pJ | 0.26 pJ |
+| Deserialisers and clk_div | 0.59 pJ | 0.54 pJ | 0.65 pJ |
+| Clock buffer | 0.78 pJ | 0.71 pJ | 0.86 pJ |
+| Lane | 5.83 pJ | 4.87 pJ | 7.05 pJ |
+| Termination supply: centre-tap divider, replica, reference, comparator (not counted) | 0.05 pJ | 0.04 pJ | 0.06 pJ |
+
 ## Margin scan through the registers
 
-At ss the scan finds all four edges and reads them back through EDGE_ONE_UPPER to EDGE_ZERO_LOWER with NOT_FOUND clear. Turned into mV at the data slicers' input they are 108.2 and 104.7 mV for the previous-bit-1 class and 105.1 and 101.7 mV for the previous-bit-0 class, so the worse side reads 101.7 mV against the specification's 40 mV (model bench at ss in `make test`, trained codes 29, 2 and 0 for the termination, boost and tap, monitor zero at code 63). The model's estimate at 1e-12 at ss, with 2 mV rms input noise and 10 ps rms random jitter over 254,000 bits, leaves 86.6 mV.
+The logic's scan finds all four edges at every corner and reads them back through EDGE_ONE_UPPER to EDGE_ZERO_LOWER with NOT_FOUND clear. Turned into mV at the data slicers' input (lane bench, training on the model at the corner):
+
+| Side | tt | ss | ff |
+|---|---|---|---|
+| Previous bit 1, upper and lower | 104.9, 105.0 mV | 105.1, 104.7 mV | 88.0, 96.5 mV |
+| Previous bit 0, upper and lower | 107.4, 95.0 mV | 105.1, 101.7 mV | 96.7, 85.7 mV |
+| Worse side | 95.0 mV | 101.7 mV | 85.7 mV |
+| Codes trained: termination, boost, tap | 16, 2, 0 | 30, 2, 0 | 5, 3, 0 |
+
+The specification's row is the ss figure, 101.7 mV against 40 mV, which the model bench reads the same.
+
+![Bathtub at ss](figures/bathtub_ss.png)
+
+The model's bathtub at ss on the trained codes (30, 2 and 0), drawn by `doc/plot_bathtub.py` from the model bench's run in the same `make test` (`make bathtub` runs it again). It assumes 2 mV rms of input noise at the pads and 10 ps rms of random sampling jitter, over 254,000 bits, and extrapolates each PRBS7 position's spread as a Gaussian. The eye is 0.65 UI (325 ps) wide at 1e-12, and at its centre the vertical margin left at 1e-12 is 86.7 mV. Neither counts slicer offset, hysteresis or metastability, and ngspice's devices are silent in transient, so these are model estimates, not measured rates.
 
 ## Termination and calibration
 
@@ -138,3 +218,22 @@ Each half-cycle stage must fit in 400 ps at ss.
 | Duty of ck0 and ck180 | 50.1%, 50.0% | 50.3%, 50.3% | 49.5%, 49.3% | clk_buf |
 | Clock buffer insertion delay, current | 234 ps, 779 µA | 292 ps, 746 µA | 194 ps, 819 µA | clk_buf |
 | Deserialiser output setup and hold around the rising clk_word | 1.58, 2.31 ns | 1.46, 2.41 ns | 1.66, 2.25 ns | deser |
+
+## Registers
+
+The host port runs on `clk_core` (125 MHz). The fields, resets and access of each register are in [registers.md](registers.md).
+
+| Address | Register | Address | Register |
+|---|---|---|---|
+| 0x00 | CTRL | 0x0C | MON_CODE |
+| 0x01 | STATUS | 0x0D | H1SIGN |
+| 0x02 | FLAGS | 0x0E | MON_ZERO |
+| 0x03 | TRIPS | 0x0F | SETTLE |
+| 0x04 | TERM | 0x10 | RECAL |
+| 0x05 | BOOST | 0x11 | OFFSET_SAMPLES |
+| 0x06 | TAP | 0x12 | SCAN_SAMPLES |
+| 0x07 | TRIM_EP | 0x13 | EDGE_ONE_UPPER |
+| 0x08 | TRIM_EN | 0x14 | EDGE_ONE_LOWER |
+| 0x09 | TRIM_OP | 0x15 | EDGE_ZERO_UPPER |
+| 0x0A | TRIM_ON | 0x16 | EDGE_ZERO_LOWER |
+| 0x0B | TRIM_MON | 0x17 | PRBS_ERRORS |
