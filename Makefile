@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup channel layout drift crossed-lane slicer-mismatch bathtub lane cases unit signoff test plots clean
+.PHONY: all setup channel layout drift crossed-lane slicer-mismatch bathtub lane cases flow unit signoff test plots clean
 
 all: channel
 
@@ -58,6 +58,10 @@ cases: channel layout
 		signoff sim signoff/lane.toml model --corner $$corner; \
 		$(PYTHON) benches/write_cases.py $$corner || exit 1; \
 	done
+
+# the control logic through the stock OpenROAD flow, into build/flow
+flow:
+	$(PYTHON) flow/run.py
 
 unit: channel
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,41 @@
+# rx_ctrl on sky130hd through the stock ORFS flow (run by flow/run.py)
+FLOW_DIR := $(abspath $(dir $(DESIGN_CONFIG)))
+ROOT_DIR := $(abspath $(FLOW_DIR)/..)
+
+export DESIGN_NAME = rx_ctrl
+export DESIGN_NICKNAME = rx_ctrl
+export PLATFORM = sky130hd
+
+export VERILOG_FILES = $(sort $(wildcard $(ROOT_DIR)/rtl/*.sv))
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE = $(FLOW_DIR)/rx_ctrl.sdc
+
+# Leave adders to Yosys's prefix adder and ABC. The kit's full-adder map gives
+# ripple carries that miss the 8 ns core period at ss.
+export ADDER_MAP_FILE :=
+
+# corners the flow times and repairs
+LIB_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS = slow fast
+export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# floorplan and placement
+export CORE_UTILIZATION = 35
+export CORE_ASPECT_RATIO = 1
+export CORE_MARGIN = 4
+export PLACE_DENSITY = 0.55
+
+# clock tree
+# Without -apply_ndr none, repair_timing after the tree stops with ODB-0445.
+export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -apply_ndr none
+
+# repair
+export HOLD_SLACK_MARGIN = 0.1
+export SETUP_SLACK_MARGIN = 0.05
+export TNS_END_PERCENT = 100
+
+export NUM_CORES = 2
+
+# worst paths at each corner for run.py
+export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_slack.tcl
