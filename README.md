@@ -77,11 +77,20 @@ make setup lane     # installs the Python packages, then trains the logic on the
 make test           # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` runs `make setup` and `make test` in a clean tree. `make layout` draws the termination (`layout/rx_term.py`), extracts it and merges its switch fingers; `make test` calls it first. `make drift` reads the drawn legs balanced at −20 °C and measured at 105 °C. Block benches run one at a time with `signoff sim signoff/lane.toml BENCH --corner tt`, where BENCH is a `[[bench]]` name in `signoff/lane.toml`. `make cases` regenerates the logic bench's block figures (`tests/cases/blocks_*.json`) from the model bench at tt, ss and ff.
+`.ci/run` runs `make setup` and `make test` in a clean tree. `make layout` draws the termination (`layout/rx_term.py`), extracts it and merges its switch fingers; `make test` calls it first. `make flow` takes the control logic through the kit's stock OpenROAD flow alone (`flow/run.py`, about 18 minutes). The longer sweeps are make targets outside CI, with their results in [sweeps.md](doc/sweeps.md): `make drift` (the drawn legs balanced at −20 °C and read at 105 °C), `make crossed-lane` (the whole lane at the crossed corners), `make slicer-mismatch` (200 mismatch samples a corner) and `make bathtub` (the model's bathtub at ss). Block benches run one at a time with `signoff sim signoff/lane.toml BENCH --corner tt`, where BENCH is a `[[bench]]` name in `signoff/lane.toml`. `make cases` regenerates the logic bench's block figures (`tests/cases/blocks_*.json`) from the model bench at tt, ss and ff.
 
 ## Sign-off
 
-The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run` on every configuration in `signoff/`: `lane.toml` (which includes the locked limits in `signoff/lane.limits.toml`), `rx_term.toml` (the drawn termination, including `signoff/rx_term.limits.toml`) and `crossed.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Today `rx_term.toml` ends SIGNOFF PASS and the other two SIGNOFF OPEN: every row not met and every part of the specification not built yet stands in `signoff/pending` with its reason, and CI prints that list.
+The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run` on every configuration in `signoff/`: `lane.toml` (which includes the locked limits in `signoff/lane.limits.toml`), `rx_term.toml` (the drawn termination, including `signoff/rx_term.limits.toml`) and `crossed.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row not met stands in `signoff/pending` with its reason, and CI prints that list.
+
+Four planted faults, each a patch under `tests/faults/` that signoff applies to a copy of the project, must each turn a met row or check into a failing one:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| `mon_dac_code_reversed` | the monitor DAC's code steering wired with its polarity reversed | `margin_scan` (model bench at ss) |
+| `bias_ctle_gate_miswired` | the CTLE's bias output gated from the nfet reference diode | `bias_output` (bias bench) |
+| `term_cal_mean_rounded_up` | the termination calibration's mean of its two trips rounded up | `logic_bench` (the trips cases) |
+| `rx_term_unit_open` | one fixed-branch unit of each leg left off the pad spine in the layout | LVS in `signoff/rx_term.toml` |
 
 ## Tools and packages
 
@@ -97,6 +106,8 @@ ngspice 45, Icarus Verilog 13, Verilator, Yosys (with `read_slang` built in), si
 | `benches/` | block benches (plain ngspice decks), the block runs for the model, the model and lane bench and its measurement code |
 | `model/` | the channel model, the pulse response and the bit-by-bit link model with its analog side for the logic bench |
 | `rtl/` | the control logic `rx_ctrl` in SystemVerilog |
+| `flow/` | the ORFS configuration, SDC and script that take `rx_ctrl` through the stock flow |
+| `sweeps/` | configurations of the longer sweeps outside CI |
 | `tb/` | the logic's cocotb bench on the model, the training runner and the Icarus reset test |
 | `signoff/` | the sign-off configurations, the locked limits and the pending list |
 | `tests/` | unit tests, in `cases/` the block figures of tt, ss and ff for the logic bench, and in `faults/` the planted faults |
