@@ -17,8 +17,17 @@ Xcst cth ib vss vss sky130_fd_pr__nfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 p
 * bias
 Xbias ib ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=1 $ takes the 20 uA
 Xdecouple ib vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ keeps the clock edge kick on the tail drains off ib
-Xcasp vcas vcas vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ vcas one pfet threshold below vdd
-Xcasn vcas ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=20 $ about 10 uA, lowers vcas so the summing nodes sit low
+
+* cascode bias
+* vcas is an nfet diode of the cascodes' length on a triode foot, so it follows the nfet
+* threshold and the summing nodes sit a little under the foot's drop. A pfet diode from vdd
+* put vcas at 0.96 V at ss, 1.71 V and -20 C, and the trim sinks fell into triode.
+Xcasn casg ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 m=10 $ about 5 uA
+Xcasp casg casg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+Xcasm vcas casg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 5 uA into the stack
+Xcasd vcas vcas casf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ cascodes' length, tracks their threshold
+Xcasf casf vcas vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1 $ triode, short so that slow sinks lose some headroom toward the end codes, for about 5 mV a step at ss
+Xhold vcas vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ holds vcas while dip and din fall
 
 * regenerative latch
 Xlnp lp ln dip vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 nf=1 $ lvt for drive at low gate voltage
@@ -59,12 +68,15 @@ Xkbp qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 p
 Xkbn qb q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * trim sinks
-Xs0 m0 ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=1 $ one unit
-Xs1 m1 ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=2
-Xs2 m2 ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=4
-Xs3 m3 ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=8
-Xs4 m4 ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=16
-Xsx mx ib vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=3.5 ad=0.37 as=0.37 pd=3.1 ps=3.1 nf=1 m=1 $ always on sp, so code 16 is balanced
+* Every cycle dip and din drag the summing nodes down into the sinks' triode region, where the
+* drain sees much of the channel. Long sinks (1.26/3.5 um) had not recharged by the next edge at
+* ss, and the slicer leaned against its last decision, so the units are short.
+Xs0 m0 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1 $ one unit, W/L of 1 for +-40 mV at ff
+Xs1 m1 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=2
+Xs2 m2 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=4
+Xs3 m3 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=8
+Xs4 m4 ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=16
+Xsx mx ib vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nf=1 m=1 $ always on sp, so code 16 is balanced
 
 * trim steering
 Xi0p trimb0 trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
@@ -98,7 +110,7 @@ Xwxp sp vdd mx vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42
 * capacitance, not the current, set the trim and the step was not monotonic. At minimum width
 * they starved the sinks at ss, where the range fell to -31/+27 mV. At 2 um the range followed
 * the reset pfets' resistance instead, from +-20 mV at ff to +-80 mV at ss.
-Xcdp dip vcas sp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ limits the trim current just enough at ss to even out the range
+Xcdp dip vcas sp vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ passes the sinks' current at every corner
 Xcdn din vcas sn vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1 $ matches Xcdp
 
 * wire
@@ -117,6 +129,8 @@ cw_lnd lnd vss 2f
 cw_sp sp vss 2f
 cw_sn sn vss 2f
 cw_vcas vcas vss 2f
+cw_casg casg vss 2f
+cw_casf casf vss 2f
 cw_ib ib vss 4f
 cw_m0 m0 vss 2f
 cw_m1 m1 vss 2f

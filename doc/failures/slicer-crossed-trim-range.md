@@ -74,6 +74,28 @@ Attempt 3 still misses, on the residual-offset bench. `signoff sim -j 1 signoff/
 
 So the disorder comes neither from the time step nor from the bias node alone. It goes with the new operating point of the summing nodes. The nominal cell shows little memory (in the shortened bench at ss, the switching points after 20 cycles at +100 mV and at −100 mV differ by 0.39 mV, against 0.20 mV for the old cell), so the cause lies in what the mismatch bench adds: mismatch, the real bias and clock buffer, and a threshold source with a 3 ns time constant. We did not find it in the time we had.
 
+4. Attempt 1's bias with a shorter foot (0.42/2.5 µm) and short trim sinks (1 by 1 µm units in place of 1.26/3.5 µm). This is the cell we kept. Attempt 1 as it stood printed a residual for only 2 of 20 samples with `signoff sim -j 2 signoff/lane.toml slicer_offset --corner ss`, and that run showed what attempt 3 had left open. The long sinks go into triode every cycle when `dip` and `din` pull the summing nodes down, and their channel charge is not back by the next edge, so the slicer leans against its last decision (see the note on the trim sink memory). Short sinks remove that, a W/L of 1 gets the range back from current, and the shorter foot keeps the ss step small enough for the mismatch bench's first jump. The slicer bench reads, with the unchanged cell run again beside it:
+
+| Corner | Code 0 (mV) | Code 31 (mV) | Step (mV) | Supply (µA), before and after | Clock to q at 10 mV (ps), before and after | At 1 mV (ps), before and after |
+|---|---|---|---|---|---|---|
+| ss_cold | −49.3 | +46.7 | 3.10 | 243.9, 272.2 | 243.6, 243.6 | 315.7, 315.9 |
+| tt | −58.4 | +55.2 | 3.66 | 303.0, 308.1 | 196.7, 196.8 | 237.8, 239.7 |
+| ss | −77.9 | +73.6 | 4.89 | 278.2, 302.2 | 254.8, 254.7 | 312.7, 313.2 |
+| ff | −45.8 | +42.8 | 2.86 | 341.9, 322.5 | 156.5, 155.5 | 183.5, 182.0 |
+| ff_hot | −80.6 | +76.0 | 5.05 | 329.0, 332.2 | 192.4, 191.5 | 231.5, 235.3 |
+
+The supply rises by 1.7 % at tt, 8.6 % at ss and 11.6 % at ss_cold, and falls by 5.7 % at ff. The threshold gain stays between 0.99 and 1.05 at every corner and common mode, and no search ends unbracketed. The hysteresis reads 0.22 mV at ss (three bisection steps) and 0.15 mV at ss_cold, against 0.07 mV for the old cell, and 0.07 mV or less elsewhere. The offset at code 16 is −1.61 mV at tt, −2.34 mV at ss and −0.73 mV at ff.
+
+Every one of the 20 mismatch samples prints its residual at each locked corner, and the recheck of code 16 reads 0 in all of them:
+
+| Corner | Worst residual | Untrimmed offsets | Codes chosen |
+|---|---|---|---|
+| tt | 2.5 mV | −23.5 to +13.5 mV | 13 to 21 |
+| ss | 3.5 mV | −24.5 to +11.5 mV | 14 to 20 |
+| ff | 1.8 mV | −21.5 to +14.5 mV | 12 to 24 |
+
+At ss, `signoff sim signoff/lane.toml dfe_loop` reads no wrong selections, a bracketed slack search and 150 ps of loop slack, and `half_cycle` reads 283.1, 362.4, 216.0 and 351.7 ps against its 400 ps rows (that bench has no slicer in it).
+
 ## Where it stands
 
-After three attempts that miss, the cell is back to the version that meets every locked row, and the ss_cold rows stand at −18.0 and +16.0 mV. The best figure at ss_cold with every slicer bench row met is attempt 3's −52.8/+50.6 mV, with the residual-offset search at ss broken. The range itself is not out of reach. What is left is the decision disorder of attempt 3 near its switching point at ss, and the supply that the higher summing nodes cost (+5.6 % at ss). Attempt 3's netlist differs from the kept cell only in the cascode bias described above (0.42/0.15 µm nfet diode on a 0.42/8 µm triode nfet foot, two 4/0.5 µm lvt pfets, `Xcasn` at m = 4, a 5 by 5 µm MIM capacitor on `vcas`).
+With attempt 4 both crossed rows are met (−49.3 and +46.7 mV at ss_cold), and so is every slicer row at tt, ss and ff. The closest margins are the ff range (+42.8 mV at code 31) and the ss_cold range (+46.7 mV). The cost is slicer supply at the slow corners (+8.6 % at ss); at tt it is +1.7 %.
