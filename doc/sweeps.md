@@ -33,3 +33,7 @@ One calibration does not hold over the temperature range (107.28 Ω is outside 1
 ## Bathtub (`make bathtub`)
 
 The model at ss on the codes the logic trained (30, 2 and 0), with 2 mV rms of input noise and 10 ps rms of random jitter over 254,000 bits: the eye is 0.65 UI (325 ps) wide at an estimated 1e-12, drawn in `figures/bathtub_ss.png` by `doc/plot_bathtub.py` from the model bench's run of the README's `make test`.
+
+## Slicer mismatch, 200 samples a corner (`make slicer-mismatch`)
+
+Not run to the end. A first run at tt was stopped after about 10 samples, because the slicer's trim bias and sinks were then changed to restore its range at ss, 1.71 V and −20 °C, which made those samples stale. The changed cell has been run with the 20 samples a corner that CI holds (worst residual 2.5, 3.5 and 1.8 mV at tt, ss and ff in its design runs); the 200-sample run waits for a session with the cores to spare (about 90 CPU minutes a corner).
