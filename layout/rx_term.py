@@ -270,14 +270,19 @@ for sign in (-1, 1):
     draw_leg(sign)
 
 # ---------------------------------------------------------------- shared tub
+def p_tap_strip(half, y):
+    """Horizontal p-tap strip from -half to +half, strapped on li and metal 1."""
+    rect("tap", -half, y - 0.2, half, y + 0.2)
+    rect("psdm", -half - 0.125, y - 0.325, half + 0.125, y + 0.325)
+    rect("li", -half, y - 0.2, half, y + 0.2)
+    rect("m1", -half, y - 0.2, half, y + 0.2)
+    cuts("licon", 0.17, -half + 0.12, y - 0.085, half - 0.12, y + 0.085, 0.17)
+    cuts("mcon", 0.17, -half + 0.06, y - 0.085, half - 0.06, y + 0.085, 0.19)
+
+
 u_rail = SEGMENTS[-1][1] + 0.3
 for y in VCM_RAILS:
-    rect("tap", -u_rail, y - 0.2, u_rail, y + 0.2)
-    rect("psdm", -u_rail - 0.125, y - 0.325, u_rail + 0.125, y + 0.325)
-    rect("li", -u_rail, y - 0.2, u_rail, y + 0.2)
-    rect("m1", -u_rail, y - 0.2, u_rail, y + 0.2)
-    cuts("licon", 0.17, -u_rail + 0.12, y - 0.085, u_rail - 0.12, y + 0.085, 0.17)
-    cuts("mcon", 0.17, -u_rail + 0.06, y - 0.085, u_rail - 0.06, y + 0.085, 0.19)
+    p_tap_strip(u_rail, y)
 rect("m1", -0.3, VCM_RAILS[0], 0.3, VCM_RAILS[-1])
 
 inner = (-U_TUB, Y_TUB_LOW, U_TUB, Y_TUB_HIGH)
@@ -313,12 +318,7 @@ for k in range(5):
     label("m3", f"code{k}", 0.0, y)
 y_sub = Y_CODE - 4 * 0.7 - 1.2
 x_sub = inner[2] + RING
-rect("tap", -x_sub, y_sub - 0.2, x_sub, y_sub + 0.2)
-rect("psdm", -x_sub - 0.125, y_sub - 0.325, x_sub + 0.125, y_sub + 0.325)
-rect("li", -x_sub, y_sub - 0.2, x_sub, y_sub + 0.2)
-rect("m1", -x_sub, y_sub - 0.2, x_sub, y_sub + 0.2)
-cuts("licon", 0.17, -x_sub + 0.12, y_sub - 0.085, x_sub - 0.12, y_sub + 0.085, 0.17)
-cuts("mcon", 0.17, -x_sub + 0.06, y_sub - 0.085, x_sub - 0.06, y_sub + 0.085, 0.19)
+p_tap_strip(x_sub, y_sub)
 
 # ---------------------------------------------------------------- pins
 head_y = Y_RES + UNIT_L + 1.5 * HEAD

@@ -352,88 +352,83 @@ def scan_margin(params, training):
     return dict(margin_v=sides[worst], worst=worst, sides=sides, not_found=not_found)
 
 
+class _NoisyPrbs:
+    """PRBS7 through the model with input noise and random jitter from a seeded generator.
+
+    Each of the 127 positions in the period is one ISI pattern, repeated over the periods, so a
+    position's samples scatter about its level from noise and jitter alone.
+    """
+
+    def __init__(self, params, codes, seed, salt, periods):
+        if int(periods) < 2:
+            raise ValueError("at least two PRBS7 periods are needed for a spread")
+        self.link = Link(params)
+        self.boost = check_code(codes["boost"], 8, "boost")
+        tap = check_code(codes["tap"], 32, "tap")
+        shape = self.link.pulse(self.boost)
+        self.figures = self.link.figures
+        rng = np.random.default_rng([int(seed), salt])
+
+        self.period = prbs7(PRBS7_PERIOD)
+        self.periods = int(periods)
+        self.count = self.periods * PRBS7_PERIOD
+        bits = np.tile(self.period, self.periods + 2)
+        first = PRBS7_PERIOD
+        self.symbols = 2.0 * bits[first - shape.post: first + self.count + shape.pre] - 1
+        self.slicer_noise_rms = self.link.noise_rms(self.boost)
+        self.jitter = self.figures.jitter_rms_s * rng.standard_normal(self.count)
+        self.noise = self.slicer_noise_rms * rng.standard_normal(self.count)
+        self.centre = self.link.centre(self.boost)[0]
+        self.scale = self.link.termination_scale(codes.get("term"))
+        self.current = bits[first: first + self.count].astype(bool)
+        previous = bits[first - 1: first + self.count - 1].astype(bool)
+        self.threshold = np.where(previous, 1.0, -1.0) * self.figures.tap_h1_v[tap]
+
+    def distances(self, offset_s=0.0):
+        """Distance of every sample to its threshold, a row for each period."""
+        levels = self.link.levels(self.boost, self.symbols, self.centre + offset_s + self.jitter,
+                                  self.scale, self.noise)
+        distance = np.where(self.current, levels - self.threshold, self.threshold - levels)
+        return distance.reshape(self.periods, PRBS7_PERIOD)
+
+
 def ber_margin(params, codes, seed):
     """Vertical margin left at an error rate of 1e-12, estimated from the noisy model.
 
-    PRBS7 runs for BER_PERIODS periods with the input noise and random jitter on. Each of the 127
-    positions in the period is one ISI pattern, so its samples scatter about that pattern's level
-    from noise and jitter alone. We take every position's mean and standard deviation of its
-    distance to its threshold (+-h1 of the tap DAC by the bit before) and extrapolate that
-    Gaussian to 1e-12, mean - Q^-1(1e-12) sigma with Q^-1(1e-12) = 7.03. The margin is the least
-    over positions and both sides. It counts no slicer offset, hysteresis or metastability.
+    PRBS7 runs for BER_PERIODS periods with the input noise and random jitter on. We take every
+    position's mean and standard deviation of its distance to its threshold (+-h1 of the tap DAC
+    by the bit before) and extrapolate that Gaussian to 1e-12, mean - Q^-1(1e-12) sigma with
+    Q^-1(1e-12) = 7.03. The margin is the least over positions and both sides. It counts no
+    slicer offset, hysteresis or metastability.
     """
-    link = Link(params)
-    boost = check_code(codes["boost"], 8, "boost")
-    tap = check_code(codes["tap"], 32, "tap")
-    shape = link.pulse(boost)
-    figures = link.figures
-    rng = np.random.default_rng([int(seed), 0xBE12])
-
-    period = prbs7(PRBS7_PERIOD)
-    count = BER_PERIODS * PRBS7_PERIOD
-    bits = np.tile(period, BER_PERIODS + 2)
-    first = PRBS7_PERIOD
-    symbols = 2.0 * bits[first - shape.post: first + count + shape.pre] - 1
-    noise_rms = link.noise_rms(boost)
-    jitter = figures.jitter_rms_s * rng.standard_normal(count)
-    noise = noise_rms * rng.standard_normal(count)
-    centre = link.centre(boost)[0]
-    levels = link.levels(boost, symbols, centre + jitter, link.termination_scale(codes.get("term")), noise)
-
-    current = bits[first: first + count].astype(bool)
-    previous = bits[first - 1: first + count - 1].astype(bool)
-    h1 = figures.tap_h1_v[tap]
-    distance = np.where(current, levels - np.where(previous, h1, -h1), np.where(previous, h1, -h1) - levels)
-    distance = distance.reshape(BER_PERIODS, PRBS7_PERIOD)
+    run = _NoisyPrbs(params, codes, seed, 0xBE12, BER_PERIODS)
+    distance = run.distances()
     q = NormalDist().inv_cdf(1 - BER_TARGET)
     extrapolated = distance.mean(axis=0) - q * distance.std(axis=0, ddof=1)
-    ones = period.astype(bool)
+    ones = run.period.astype(bool)
     return dict(margin_v=float(extrapolated.min()),
                 upper_v=float(extrapolated[ones].min()), lower_v=float(extrapolated[~ones].min()),
-                noise_rms_v=figures.noise_rms_v, slicer_noise_rms_v=noise_rms,
-                jitter_rms_s=figures.jitter_rms_s, bits=count, q=q)
+                noise_rms_v=run.figures.noise_rms_v, slicer_noise_rms_v=run.slicer_noise_rms,
+                jitter_rms_s=run.figures.jitter_rms_s, bits=run.count, q=q)
 
 
 def bathtub(params, codes, seed, offsets_s, periods=BER_PERIODS):
     """Estimated error rate against the sampling instant, for the bathtub.
 
     The noisy model runs as in ber_margin, with the sampling instant moved by each offset from
-    the eye's centre. Each of the 127 PRBS7 positions gives the mean and standard deviation of
-    its distance to its threshold, and its error rate is the Gaussian tail Q(mean / sigma). The
-    rate at an offset is the average over positions, as every position is sent equally often.
-    Noise and jitter draws are the same at every offset.
+    the eye's centre. Each position's error rate is the Gaussian tail Q(mean / sigma) of its
+    distance to its threshold, and the rate at an offset is the average over positions, as every
+    position is sent equally often. Noise and jitter draws are the same at every offset.
     """
     offsets = np.asarray(offsets_s, dtype=float)
     if offsets.ndim != 1 or offsets.size == 0 or not np.all(np.isfinite(offsets)):
         raise ValueError("offsets must be a non-empty 1-D array of finite times")
-    if int(periods) < 2:
-        raise ValueError("at least two PRBS7 periods are needed for a spread")
-    link = Link(params)
-    boost = check_code(codes["boost"], 8, "boost")
-    tap = check_code(codes["tap"], 32, "tap")
-    shape = link.pulse(boost)
-    figures = link.figures
-    rng = np.random.default_rng([int(seed), 0xBA7])
-
-    period = prbs7(PRBS7_PERIOD)
-    count = int(periods) * PRBS7_PERIOD
-    bits = np.tile(period, int(periods) + 2)
-    first = PRBS7_PERIOD
-    symbols = 2.0 * bits[first - shape.post: first + count + shape.pre] - 1
-    jitter = figures.jitter_rms_s * rng.standard_normal(count)
-    noise = link.noise_rms(boost) * rng.standard_normal(count)
-    centre = link.centre(boost)[0]
-    scale = link.termination_scale(codes.get("term"))
-    current = bits[first: first + count].astype(bool)
-    previous = bits[first - 1: first + count - 1].astype(bool)
-    threshold = np.where(previous, 1.0, -1.0) * figures.tap_h1_v[tap]
+    run = _NoisyPrbs(params, codes, seed, 0xBA7, periods)
     tail = np.vectorize(lambda x: NormalDist().cdf(x))
-
     rates = []
     for offset in offsets:
-        levels = link.levels(boost, symbols, centre + offset + jitter, scale, noise)
-        distance = np.where(current, levels - threshold, threshold - levels).reshape(int(periods), PRBS7_PERIOD)
+        distance = run.distances(offset)
         mean, spread = distance.mean(axis=0), distance.std(axis=0, ddof=1)
         rates.append(float(np.mean(tail(-mean / np.maximum(spread, 1e-12)))))
-    return dict(offsets_s=offsets.tolist(), error_rate=rates, bits=count,
-                noise_rms_v=figures.noise_rms_v, jitter_rms_s=figures.jitter_rms_s)
+    return dict(offsets_s=offsets.tolist(), error_rate=rates, bits=run.count,
+                noise_rms_v=run.figures.noise_rms_v, jitter_rms_s=run.figures.jitter_rms_s)
