@@ -58,7 +58,7 @@ The slicer figures are from the present cell, run again at all seven corners aft
 |---|---|---|---|---|---|
 | rx_term | replica_ratio | ss_cold | 3.07 % against 1 % | The replica's lvt switches carried DC and had about 70 mV of overdrive at −20 °C and 1.71 V, so their resistance ran 48 % above the legs' (see the failure note on the replica ratio at slow and cold). | fixed: switches in a deep n-well with the body at the source, the replica's 12 % wider than an eighth; 0.41 % in CI |
 | term_replica | replica_off_current | ff_hot | 1070 nA against 1000 nA | Leakage at 105 °C with fast devices, 689 nA in the output pfets of the six enable AND gates and 380 nA in the off lvt switches (see the failure note on off current when fast and hot). | fixed: high-Vt, long output pull-ups in the enable gates; 568 nA in CI |
-| slicer | slicer_trim_low, slicer_trim_high | ss_cold, ss_rclow | −18.0 and +16.0 mV at ss_cold, −39.1 and +36.9 mV at ss_rclow, against ±40 mV | The trim LSB falls to 1.10 mV at ss_cold and 2.45 mV at ss_rclow. The trim cascodes take their gate from a pfet diode hung from `vdd`, which sits at 0.96 V at ss_cold, so the trim sinks fall into triode. An nfet-referenced bias reached −52.8 and +50.6 mV there, but broke the residual-offset search at ss (see the failure note on the trim range at slow and cold). | stands, listed, three attempts recorded |
+| slicer | slicer_trim_low, slicer_trim_high | ss_cold, ss_rclow | −18.0 and +16.0 mV at ss_cold, −39.1 and +36.9 mV at ss_rclow, against ±40 mV | The trim LSB falls to 1.10 mV at ss_cold and 2.45 mV at ss_rclow. The trim cascodes take their gate from a pfet diode hung from `vdd`, which sits at 0.96 V at ss_cold, so the trim sinks fall into triode. An nfet-referenced bias reached −52.8 and +50.6 mV there, but broke the residual-offset search at ss (see the failure note on the trim range at slow and cold). | fixed by a fourth attempt (nfet-referenced cascode bias on a triode foot, short trim sinks): −49.3 and +46.7 mV at ss_cold |
 | rx_term | term_added_capacitance | every corner | 132 to 388 fF against 30 fF (the bulk-switch legs) | Already pending at every locked corner (switched-off branches leave their switch drains behind the branch resistor). The crossings add nothing new. | stands, out of reach after three attempts |
 
 The crossings above were run on the cells as they were before the termination's switches moved into a deep n-well. Since that change only the four rows of `signoff/crossed.toml` have been run at the crossings (the replica ratio at ss_cold, the replica's off current at ff_hot and the two ends of the slicer's trim range at ss_cold, in CI).

@@ -55,7 +55,7 @@ Only the termination legs are drawn. For every other block the table gives its d
 | cal_ref | 1 | 892 µm² | |
 | cal_cmp | 1 | 156 µm² | |
 | ctle | 1 | 5608 µm² | |
-| slicer | 5 | 1224 µm² | |
+| slicer | 5 | 1123 µm² | |
 | tap_dac | 1 | 2497 µm² | |
 | mon_dac | 1 | 3324 µm² | |
 | dfe_sel | 1 | 149 µm² | |
@@ -64,7 +64,7 @@ Only the termination legs are drawn. For every other block the table gives its d
 | clk_buf | 1 | 62 µm² | |
 | bias | 1 | 974 µm² | |
 
-The lane's blocks hold 29,400 µm² of devices in all. The control logic is not placed or routed yet.
+The lane's blocks hold 28,900 µm² of devices in all. The control logic is not placed or routed yet.
 
 ### Energy by block
 

@@ -10,7 +10,7 @@ The legs are drawn by `layout/rx_term.py` (klayout.db) as two mirrored halves, 1
 
 The CTLE takes the pads through series transmission gates (about 150 Ω), which open when `cal` is set while the gates are tied to the centre tap. It is one source-degenerated lvt pair with a split tail, 415 Ω poly loads, and switched degeneration resistors and MIM capacitors under the 3-bit boost code. Its tails are held by a replica loop rather than a plain mirror. A 1/16 copy of one half (a pair finger, three tail fingers and sixteen load units in series) is servoed to 0.68·VDD by a small amplifier that drives the tail gates, so the load drop, and with it the output common mode, follows the poly at every corner. The `ib` input only biases that amplifier. The tails are short (L = 0.25 µm) and wide, which keeps every pair and tail device at least 58 mV above its Vdsat even at ss with low poly. It draws 2.9 mA at tt, and its output sits at 1.22 V (1.16 V at ss, 1.28 V at ff). Two poly legs across the outputs (255 Ω in all) shunt the differential load down to about a quarter of a load resistor. This keeps the eye at the slicers near 100 mV a side, inside the monitor's reach of about 135 mV either way at ff, where it was over 300 mV without the shunt. The shunt carries no common-mode current, so the bias and the replica loop are as they were, and since it is the loads' own poly the gain holds over the corners (the DC slope at boost code 4 is 0.39 at tt, ss and ff). At tt the response runs from −4 dB at DC and 1 dB at 1 GHz (code 0) to −11 dB and 3.4 dB (code 7), and with the output pole pushed out the peak sits between 1.9 and 1.3 GHz.
 
-Five slicers hang on the CTLE output. Each is a StrongARM with an input pair and a threshold pair of equal size, each on its own clocked tail, so the threshold v(thp) − v(thn) is referred one to one to the input over the whole common-mode range. A 5-bit current DAC steers charge between the integrating nodes for trim (about 3 mV a code, ±45 mV or more at every corner), and an SR latch holds the decision through the reset phase. The reset pfets are sized so that both latch nodes are back within a fraction of a mV of the rail by the next rising clock at ss, which is what keeps the hysteresis under 0.1 mV there. E+ and E− fire on `ck0`, O+ and O− on `ck180`, and the monitor on `ck0`. The tap DAC gives h1 to E+ and O+ straight and to E− and O− swapped. The monitor DAC adds ±h1 from a copy of the tap DAC's cells to its own 7-bit threshold.
+Five slicers hang on the CTLE output. Each is a StrongARM with an input pair and a threshold pair of equal size, each on its own clocked tail, so the threshold v(thp) − v(thn) is referred one to one to the input over the whole common-mode range. A 5-bit current DAC steers charge between the integrating nodes for trim (about 3 to 5 mV a code, ±42 mV or more at every corner and at ss, 1.71 V and −20 °C), and an SR latch holds the decision through the reset phase. The trim cascodes take their gate from an nfet diode on a triode foot, so the summing nodes follow the nfet threshold and the sinks stay out of triode when cold, and the sink units are short (1 by 1 µm) so that the charge they take in triode every cycle is back by the next edge. The reset pfets are sized so that both latch nodes are back within a fraction of a mV of the rail by the next rising clock at ss, which keeps the hysteresis at 0.22 mV or less. E+ and E− fire on `ck0`, O+ and O− on `ck180`, and the monitor on `ck0`. The tap DAC gives h1 to E+ and O+ straight and to E− and O− swapped. The monitor DAC adds ±h1 from a copy of the tap DAC's cells to its own 7-bit threshold.
 
 ## DFE selection and retiming
 

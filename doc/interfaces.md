@@ -36,7 +36,7 @@ Every leaf block is one subcircuit in `cells/NAME.spice`, with its ports in exac
 | `thp/thn` | static threshold voltages near the CTLE output common mode (1.2 V nominal); a slicer decides 1 when v(inp) − v(inn) > v(thp) − v(thn), so the difference is referred one to one to the slicer input |
 | `tap_dac` | v(thp) − v(thn) = code × 4.84 mV, from 0 to 150 mV |
 | `mon_dac` | v(thp) − v(thn) = (code − 64) × 2.52 mV + h1 when `h1sign` is 1, − h1 when it is 0, with h1 the tap DAC's value for `tap[4:0]` |
-| slicer `trim` | code 16 adds no offset; each code away from 16 moves the slicer's own threshold by one trim LSB (about 3 mV, ±45 mV or more over the range at every corner; the steps are not uniform, so the logic measures each code rather than assuming one step) |
+| slicer `trim` | code 16 adds no offset; each code away from 16 moves the slicer's own threshold by one trim LSB (about 3 to 5 mV, ±42 mV or more over the range at every corner; the steps are not uniform, so the logic measures each code rather than assuming one step) |
 | slicer `q/qb` | StrongARM evaluates while `clk` is high and resets while it is low; the SR latch holds `q` and `qb` across the reset, so they change only shortly after a rising `clk` |
 | `force1 force0` | `force1` = 0 selects by the previous decision; `force1` = 1 pins both lanes to the + slicers (`force0` = 1) or the − slicers (`force0` = 0) |
 | `de do dm` | even, odd and monitor decisions, all retimed to change shortly after a rising `ck0` and stable for 1 ns; e[n], o[n] (sampled 500 ps after e[n]) and the monitor's sample taken with e[n] leave on the same `ck0` edge |
