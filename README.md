@@ -12,39 +12,40 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on the commit that renewed the logic bench's cases for the drawn termination). The test command took 16 minutes 39 seconds of wall time and ran 279 unit tests. `signoff/rx_term.toml` ended SIGNOFF PASS (DRC, LVS and `leg_balance` on the drawn legs, and the layout fault caught), `signoff/lane.toml` ended SIGNOFF OPEN with 47 of 54 spec items passed and every failing one on the pending list, and `signoff/crossed.toml` SIGNOFF OPEN with 2 of 4. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
+From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on the commit that added the flow, the planted faults and the slicer's new trim bias). The test command took 35 minutes 2 seconds of wall time, over the 30 minutes aimed at: the flow bench takes about 18 minutes beside the lane's benches, and the three planted faults of `signoff/lane.toml` rerun their rows for another 3 minutes at the end. It ran 313 unit tests. `signoff/rx_term.toml` and `signoff/crossed.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN with 53 of 54 spec items passed and all three of its faults caught; the one open item is `term_added_capacitance`, out of reach after three recorded attempts. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through pads and channel, every data-path block as transistors | 0 | 0 | 0 | 0 | schematic, extracted termination |
 | Bits compared after settling | ≥ 127 | 152 | 152 | 152 | schematic, extracted termination |
-| Energy per bit in mission mode | ≤ 20 pJ (tt) | 5.83 pJ | 4.87 pJ | 7.05 pJ | schematic, extracted termination |
+| Energy per bit in mission mode | ≤ 20 pJ (tt) | 5.84 pJ | 4.97 pJ | 6.95 pJ | schematic, extracted termination |
 | Differential return loss, 50 MHz to 1 GHz, after calibration, at comparator offsets of −15, 0 and +15 mV | ≥ 18 dB | 20.00 dB | 21.76 dB | 19.22 dB | extracted termination, schematic pads and CTLE, termination bench (worst at 1 GHz) |
 | Differential DC termination after calibration, same three offsets | 95 to 105 Ω | 99.35 Ω | 97.81 to 99.08 Ω | 100.33 Ω | extracted termination, termination bench |
 | Drawn legs: Rdiff at the code nearest 100 Ω (`leg_balance`) | 98 to 102 Ω | 99.36 Ω | 100.64 Ω | 100.27 Ω | extracted, `signoff/rx_term.toml` |
-| Residual slicer offset after trim, worst of 20 mismatch samples | ≤ 12 mV | 2.67 mV | 1.30 mV | 2.35 mV | schematic, kit mismatch |
-| Scanned vertical margin through the registers, worse side | ≥ 40 mV (ss) | | 101.7 mV | | model, all four edges found |
-| Sampling margin at the slicer input, DFE-conditioned, noise-free | | 96.8 mV | 99.1 mV | 82.8 mV | schematic, extracted termination |
+| Residual slicer offset after trim, worst of 20 mismatch samples | ≤ 12 mV | 2.5 mV | 3.5 mV | 1.8 mV | schematic, kit mismatch |
+| Scanned vertical margin through the registers, worse side | ≥ 40 mV (ss) | | 102.3 mV | | model, all four edges found |
+| Sampling margin at the slicer input, DFE-conditioned, noise-free | | 96.8 mV | 99.0 mV | 82.8 mV | schematic, extracted termination |
 | The model's margin on the same codes, bits and phase | | 100.3 mV | 103.0 mV | 88.4 mV | model |
-| Model against transistors on the sampling margin | ≤ 20% | 3.6% | 3.9% | 6.7% | model and transistors |
+| Model against transistors on the sampling margin | ≤ 20% | 3.6% | 4.0% | 6.7% | model and transistors |
 | Margin left at 1e-12 (stretch), 2 mV rms input noise, 10 ps rms jitter | ≥ 0 (ss) | | 86.6 mV | | model estimate, 254,000 bits |
 | Monitor bits against their data bits (previous bit 1) | 0 | 0 of 38 | 0 of 38 | 0 of 38 | schematic, extracted termination |
 | Codes the logic loaded: termination, boost, tap | | 16, 2, 0 | 30, 2, 0 | 5, 3, 0 | logic on the model |
 | Slicer trims the logic loaded: E+, E−, O+, O−, monitor | | 16 each | 16 each | 16 each | logic on the model |
-| CPU time of the whole-lane transient, all on KLU | aim 360 s | 344 s | 317 s | 364 s | the benches side by side on 8 cores |
+| CPU time of the whole-lane transient, all on KLU | aim 360 s | 448 s | 390 s | 503 s | the benches side by side on 8 cores |
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | Logic bench on the model: failed cases, cases run | 0 failed, ≥ 5 cases | 0 of 18 failed | RTL in Icarus, cocotb, model |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus |
+| Flow: routing and DRC violations; setup and hold slack slow; setup and hold slack fast; derate | 0; ≥ 0 ns; ≥ 0 ns; ≥ 5 % | 0; +0.02 and +0.26 ns; +1.35 and +0.10 ns; 5 % | routed logic, stock OpenROAD flow, `flow` bench |
 | Block rows of the project at tt, ss and ff | | every one met but `term_added_capacitance` (out of reach, 208 / 95 / 292 fF against 30 fF) | schematic, extracted termination |
 | Drawn termination: DRC (KLayout and Magic), LVS, layout fault | 0, match, caught | 0 and 0, match, caught | `signoff/rx_term.toml` |
-| Crossed corners (ss cold, ff hot), `signoff/crossed.toml` | | 2 of 4 rows met (replica ratio and off current met, slicer trim range at ss cold not) | schematic, extracted termination |
+| Crossed corners (ss cold, ff hot), `signoff/crossed.toml` | | 4 of 4 rows met (replica ratio 0.41 %, off current 568 nA, slicer trim −49.3 and +46.7 mV) | schematic, extracted termination |
 | Channel loss at 1 GHz | 14 dB | 14.0 dB | model and its ngspice ladder, `tests/test_channel.py` |
 
-The PRBS, return-loss and DC-termination rows are met on the drawn and extracted termination. The legs add 208, 95 and 292 fF to each input at tt, ss and ff against the plan's 30 fF (`term_added_capacitance`), because every switched-off branch leaves its switch's drain behind its resistor; the resistor bodies alone give 59 to 77 fF. After three recorded attempts (a regulated switch gate that the design review turned down, gate resistors on the switches, and switches in a deep n-well with their body at the centre tap) the row stays open as out of reach, and the return loss it protects keeps 1.2 dB of room at ff (`doc/failures/rx_term-off-branch-capacitance.md`, `doc/design_review.rst`). Magic gives every switch finger as its own transistor, so `make layout` merges each switch's fingers into one device before the lane simulates the extraction (`doc/failures/rx_term-layout-bench-time.md`). The three comparator offsets loaded the same termination code at tt and ff; at ss the zero-offset run loaded code 30 and the two offset runs code 29. The flow's rows and three of the four planted faults are not built yet.
+The PRBS, return-loss and DC-termination rows are met on the drawn and extracted termination. The legs add 208, 95 and 292 fF to each input at tt, ss and ff against the plan's 30 fF (`term_added_capacitance`), because every switched-off branch leaves its switch's drain behind its resistor; the resistor bodies alone give 59 to 77 fF. After three recorded attempts (a regulated switch gate that the design review turned down, gate resistors on the switches, and switches in a deep n-well with their body at the centre tap) the row stays open as out of reach, and the return loss it protects keeps 1.2 dB of room at ff (`doc/failures/rx_term-off-branch-capacitance.md`, `doc/design_review.rst`). Magic gives every switch finger as its own transistor, so `make layout` merges each switch's fingers into one device before the lane simulates the extraction (`doc/failures/rx_term-layout-bench-time.md`). The three comparator offsets loaded the same termination code at tt and ff; at ss the zero-offset run loaded code 30 and the two offset runs code 29. 
 
-The model bench runs at ss only, where the margin row lies. Its scan finds all four edges there (105.1 and 104.7 mV on the previous-bit-1 class, 105.1 and 101.7 mV on the previous-bit-0 class), because a poly shunt across the CTLE's outputs keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach (see `doc/failures/margin-scan-reach.md`). With that shunt the CTLE's peak sits near or above 1 GHz, the first post-cursor the lane bench reads at the slicers is under 0.5 mV at every corner, and the model sets the tap to 0. The lane's whole-transient CPU depends on what else runs beside it; it met the 360 s aim at tt in this run (344 s) and missed it in an earlier one (495 s). At the crossed corners the replica's ratio cold (0.41 %) and its off current hot (568 nA) are now met with the deep n-well switches and high-Vt enable gates; the slicer's trim range at ss and −20 °C still misses after three recorded attempts (`doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
+The model bench runs at ss only, where the margin row lies. Its scan finds all four edges there (104.7 and 105.1 mV on the previous-bit-1 class, 104.7 and 102.3 mV on the previous-bit-0 class), because a poly shunt across the CTLE's outputs keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach (see `doc/failures/margin-scan-reach.md`). With that shunt the CTLE's peak sits near or above 1 GHz, the first post-cursor the lane bench reads at the slicers is under 0.5 mV at every corner, and the model sets the tap to 0. The lane's whole-transient CPU depends on what else runs beside it; it missed the 360 s aim in this run (448 s at tt, with the flow running beside it) and met it in the run before (344 s). At the crossed corners every row is now met: the replica's ratio cold (0.41 %) and its off current hot (568 nA) with the deep n-well switches and high-Vt enable gates, and the slicer's trim range at ss and −20 °C (−49.3 and +46.7 mV) with an nfet-referenced cascode bias and short trim sinks, at 1.7 % more slicer supply at tt and 8.6 % at ss (`doc/failures/slicer-crossed-trim-range.md`, `doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
 
 Block figures at every corner are in [the datasheet](doc/datasheet.md), the logic's registers in [registers.md](doc/registers.md), and the design in [design.md](doc/design.md).
 

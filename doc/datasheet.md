@@ -4,7 +4,7 @@ Every figure here is from a simulation in ngspice. The termination legs (`rx_ter
 
 ## Specification rows
 
-Every row of the specification at each corner, from the clean-clone run of `make test` on the commit that renewed the logic bench's cases for the drawn termination (16 min 39 s of wall time). The source says whether the figure comes from the model, from transistor schematics, or from the extracted layout of the termination.
+Every row of the specification at each corner, from the clean-clone run of `make test` on the commit that added the flow, the planted faults and the slicer's new trim bias (bb54ab6). The source says whether the figure comes from the model, from transistor schematics, or from the extracted layout of the termination.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -12,13 +12,13 @@ Every row of the specification at each corner, from the clean-clone run of `make
 | Bits compared after settling | ≥ 127 | 152 | 152 | 152 | same |
 | Differential return loss, 50 MHz to 1 GHz, after calibration | ≥ 18 dB | 20.00 dB | 21.76 dB | 19.22 dB | extracted termination, schematic pads and CTLE input, termination bench |
 | Differential DC termination after calibration | 95 to 105 Ω | 99.35 Ω | 97.81 Ω | 100.33 Ω | extracted termination, termination bench |
-| Residual slicer offset after trim, worst of 20 samples | ≤ 12 mV | 2.67 mV | 1.30 mV | 2.35 mV | schematic with the kit's mismatch, slicer_offset bench |
-| Energy per bit in mission mode | ≤ 20 pJ at tt | 5.83 pJ | 4.87 pJ | 7.05 pJ | schematics with the extracted termination, lane bench |
-| Scanned vertical margin, worse side | ≥ 40 mV at ss | | 101.7 mV | | model, model bench |
-| Model against transistors on the sampling margin | ≤ 20 % | 3.6 % | 3.9 % | 6.7 % | model and transistors, lane bench |
+| Residual slicer offset after trim, worst of 20 samples | ≤ 12 mV | 2.5 mV | 3.5 mV | 1.8 mV | schematic with the kit's mismatch, slicer_offset bench |
+| Energy per bit in mission mode | ≤ 20 pJ at tt | 5.84 pJ | 4.97 pJ | 6.95 pJ | schematics with the extracted termination, lane bench |
+| Scanned vertical margin, worse side | ≥ 40 mV at ss | | 102.3 mV | | model, model bench |
+| Model against transistors on the sampling margin | ≤ 20 % | 3.6 % | 4.0 % | 6.7 % | model and transistors, lane bench |
 | Margin left at an estimated 1e-12 (stretch) | ≥ 0 at ss | | 86.7 mV | | model estimate, 2 mV rms and 10 ps rms, 254,000 bits |
 | Logic bench: failed cases, cases run; unknown outputs after reset | 0, ≥ 5; 0 | 0 of 18; 0 | | | RTL in Icarus around the model |
-| Flow: violations, setup and hold slack at the slow and fast corners, derate | 0, ≥ 0 ns, 5 % | not built yet | | | |
+| Flow: violations, setup and hold slack at the slow and fast corners, derate | 0, ≥ 0 ns, 5 % | 0; +0.02 and +0.26 ns slow; +1.35 and +0.10 ns fast; 5 % | | | routed logic, `flow` bench (once, with its own slow and fast Liberty) |
 | Drawn legs: Rdiff at the code nearest 100 Ω | 98 to 102 Ω | 99.36 Ω | 100.64 Ω | 100.27 Ω | extracted layout, `signoff/rx_term.toml` |
 | Legs' added input capacitance at the balance code | ≤ 30 fF | 208.2 fF | 95.0 fF | 291.5 fF | extracted layout; out of reach after three attempts |
 
@@ -64,7 +64,7 @@ Only the termination legs are drawn. For every other block the table gives its d
 | clk_buf | 1 | 62 µm² | |
 | bias | 1 | 974 µm² | |
 
-The lane's blocks hold 28,900 µm² of devices in all. The control logic is not placed or routed yet.
+The lane's blocks hold 28,900 µm² of devices in all. The control logic is routed by the kit's stock OpenROAD flow (`flow` bench): 135,299 µm² of core in a 142,076 µm² die, 7,286 standard-cell instances of which 1,781 are tap cells (5,079 cells after synthesis), in the `flow` bench of the same `make test`. The slack at each corner is read with that corner's Liberty alone on the routed design, its SDC and its extracted parasitics, because a generated clock's latency mixes the corners when both are loaded in one session (`doc/failures/flow-corner-mixed-latency.md`).
 
 ### Energy by block
 
@@ -73,12 +73,12 @@ Supply power of each block in the lane bench's mission run, as energy per bit at
 | Block | tt | ss | ff |
 |---|---|---|---|
 | CTLE | 2.58 pJ | 1.98 pJ | 3.36 pJ |
-| Five slicers | 1.17 pJ | 0.99 pJ | 1.41 pJ |
+| Five slicers | 1.18 pJ | 1.08 pJ | 1.31 pJ |
 | Tap and monitor DACs, bias | 0.47 pJ | 0.44 pJ | 0.50 pJ |
 | dfe_sel | 0.24 pJ | 0.22 pJ | 0.26 pJ |
 | Deserialisers and clk_div | 0.59 pJ | 0.54 pJ | 0.65 pJ |
-| Clock buffer | 0.78 pJ | 0.71 pJ | 0.86 pJ |
-| Lane | 5.83 pJ | 4.87 pJ | 7.05 pJ |
+| Clock buffer | 0.78 pJ | 0.71 pJ | 0.87 pJ |
+| Lane | 5.84 pJ | 4.97 pJ | 6.95 pJ |
 | Termination supply: centre-tap divider, replica, reference, comparator (not counted) | 0.05 pJ | 0.04 pJ | 0.06 pJ |
 
 ## Margin scan through the registers
@@ -87,12 +87,12 @@ The logic's scan finds all four edges at every corner and reads them back throug
 
 | Side | tt | ss | ff |
 |---|---|---|---|
-| Previous bit 1, upper and lower | 104.9, 105.0 mV | 105.1, 104.7 mV | 88.0, 96.5 mV |
-| Previous bit 0, upper and lower | 107.4, 95.0 mV | 105.1, 101.7 mV | 96.7, 85.7 mV |
-| Worse side | 95.0 mV | 101.7 mV | 85.7 mV |
+| Previous bit 1, upper and lower | 104.9, 105.0 mV | 104.7, 105.1 mV | 88.1, 96.3 mV |
+| Previous bit 0, upper and lower | 107.4, 95.0 mV | 104.7, 102.3 mV | 96.7, 85.7 mV |
+| Worse side | 95.0 mV | 102.3 mV | 85.7 mV |
 | Codes trained: termination, boost, tap | 16, 2, 0 | 30, 2, 0 | 5, 3, 0 |
 
-The specification's row is the ss figure, 101.7 mV against 40 mV, which the model bench reads the same.
+The specification's row is the ss figure, 102.3 mV against 40 mV, which the model bench reads the same.
 
 ![Bathtub at ss](figures/bathtub_ss.png)
 
@@ -100,7 +100,7 @@ The model's bathtub at ss on the trained codes (30, 2 and 0), drawn by `doc/plot
 
 ## Termination and calibration
 
-Each leg is a fixed branch of 24 res_high_po units and five binary branches, every branch with an lvt switch at the centre tap in a deep n-well whose p-well is the centre tap. The figures below are from the clean-clone run of `make test` on the commit that renewed the logic bench's cases for the drawn legs (16 min 39 s of wall time). The legs are the extracted layout in every bench of `signoff/lane.toml` and `signoff/rx_term.toml`; the replica, reference, comparator, pads and CTLE are schematics.
+Each leg is a fixed branch of 24 res_high_po units and five binary branches, every branch with an lvt switch at the centre tap in a deep n-well whose p-well is the centre tap. The figures below are from the clean-clone runs of `make test` on the commit that renewed the logic bench's cases for the drawn legs (16 min 39 s of wall time) and on the commit that added the flow, the faults and the slicer's new trim bias; the termination's figures were the same in both. The legs are the extracted layout in every bench of `signoff/lane.toml` and `signoff/rx_term.toml`; the replica, reference, comparator, pads and CTLE are schematics.
 
 ![rx_term layout](figures/layout_rx_term.png)
 
@@ -176,17 +176,17 @@ The poly shunt across the outputs sets the differential load to about a quarter 
 
 | Item | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Trim range, switching point at codes 0 and 31 | −53.8 to +51.6 mV | −48.5 to +45.3 mV | −52.3 to +49.0 mV | slicer |
-| Mean trim step | 3.40 mV | 3.03 mV | 3.27 mV | slicer |
-| Offset at code 16 (nominal devices) | −0.95 mV | −0.15 mV | −2.93 mV | slicer |
-| Hysteresis | 0.00 mV | 0.07 mV | 0.07 mV | slicer |
-| Clock to q at 10 mV and 1 mV | 197, 238 ps | 255, 313 ps | 156, 183 ps | slicer |
+| Trim range, switching point at codes 0 and 31 | −58.4 to +55.2 mV | −77.9 to +73.6 mV | −45.8 to +42.8 mV | slicer |
+| Mean trim step | 3.66 mV | 4.89 mV | 2.86 mV | slicer |
+| Offset at code 16 (nominal devices) | −1.61 mV | −2.34 mV | −0.73 mV | slicer |
+| Hysteresis | 0.07 mV | 0.22 mV | 0.07 mV | slicer |
+| Clock to q at 10 mV and 1 mV | 197, 240 ps | 255, 313 ps | 156, 182 ps | slicer |
 | Threshold gain at 1.1, 1.2, 1.35 V common mode | 1.030, 1.002, 1.002 | 1.052, 1.000, 0.995 | 1.008, 0.999, 1.008 | slicer |
-| Supply current toggling at 1 GHz | 303 µA | 278 µA | 342 µA | slicer |
+| Supply current toggling at 1 GHz | 308 µA | 302 µA | 323 µA | slicer |
 | Input capacitance | 11.8 fF | 11.5 fF | 12.0 fF | slicer |
-| Untrimmed offset over 20 mismatch samples | −26.0 to +14.0 mV | −24.5 to +14.5 mV | −26.5 to +15.5 mV | slicer_offset |
-| Trim codes found | 13 to 22 | 11 to 24 | 10 to 26 | slicer_offset |
-| Residual offset after trim, worst of 20 samples | 2.67 mV | 1.30 mV | 2.35 mV | slicer_offset |
+| Untrimmed offset over 20 mismatch samples | −23.5 to +13.5 mV | −24.5 to +11.5 mV | −21.5 to +14.5 mV | slicer_offset |
+| Trim codes found | 13 to 21 | 14 to 20 | 12 to 24 | slicer_offset |
+| Residual offset after trim, worst of 20 samples | 2.5 mV | 3.5 mV | 1.8 mV | slicer_offset |
 | Tap DAC step, code 31 | 4.84 mV, 150.0 mV | 5.61 mV, 174.4 mV | 4.16 mV, 128.6 mV | tap_dac |
 | Tap DAC INL, DNL | 0.015, 0.029 LSB | 0.072, 0.119 LSB | 0.055, 0.080 LSB | tap_dac |
 | Monitor DAC step, range at tap 0 | 2.52 mV, −161 to +159 mV | 2.94 mV, −188 to +186 mV | 2.16 mV, −138 to +136 mV | mon_dac |
