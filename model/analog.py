@@ -66,7 +66,7 @@ def recur(if_one, if_zero, start):
 class AnalogSide:
     def __init__(self, params, seed=1, noise=True, jitter=True, *, cmp_offset_v=0.0, rpin_ohm=None,
                  slicer_offset_v=None, stuck=None, vcm_tau_s=None, pattern="prbs7", cursors=None,
-                 replica_drift_per_s=0.0):
+                 replica_drift_per_s=0.0, cmp_stuck=None):
         self.link = Link(params, cursors)
         figures = self.figures = self.link.figures
         self.noise, self.jitter = bool(noise), bool(jitter)
@@ -90,6 +90,7 @@ class AnalogSide:
             raise ValueError(f"pattern must be prbs7 or zeros, got {pattern!r}")
         self.pattern = pattern
         self.drift = _finite(replica_drift_per_s, "replica_drift_per_s")
+        self.cmp_stuck = cmp_stuck
 
         self.seed = int(seed)
         self.cmp_rng = np.random.default_rng([self.seed, COMPARATOR_STREAM])
@@ -121,6 +122,18 @@ class AnalogSide:
 
     # replica and comparator
 
+    @property
+    def cmp_stuck(self):
+        """cal_cmp's output held at 0 or 1 whatever its inputs, or None for a working comparator.
+        A case may set it in mission to kill the comparator after a good bring-up."""
+        return self._cmp_stuck
+
+    @cmp_stuck.setter
+    def cmp_stuck(self, value):
+        if value is not None and (isinstance(value, bool) or value not in (0, 1)):
+            raise ValueError(f"cmp_stuck must be None, 0 or 1, got {value!r}")
+        self._cmp_stuck = None if value is None else int(value)
+
     def rcal(self, time_s, term):
         figures = self.figures
         replica = figures.replica_ohm[check_code(term, 32, "term")] * (1 + self.drift * time_s)
@@ -137,6 +150,8 @@ class AnalogSide:
             rcal = vref = 0.0
         plus, minus = (vref, rcal) if pins.cmp_swap else (rcal, vref)
         noise = CMP_NOISE_RMS_V * self.cmp_rng.standard_normal() if self.noise else 0.0
+        if self._cmp_stuck is not None:
+            return self._cmp_stuck
         return int(plus - minus + noise > self.figures.comparator_offset_v + self.cmp_offset_v)
 
     # data path

@@ -53,7 +53,7 @@ module rx_ctrl (
     logic        term_timeout, offset_timeout, scan_timeout;
 
     logic        term_start_sweep, term_start_track, term_abort;
-    logic        term_busy, term_done, term_swap, term_clock, term_fail;
+    logic        term_busy, term_done, term_swap, term_clock, term_fail, recal_stuck;
     logic [4:0]  term_work, term_result;
     logic [5:0]  trip_a, trip_b;
 
@@ -149,6 +149,7 @@ module rx_ctrl (
         .term_timeout       (term_timeout),
         .offset_timeout     (offset_timeout),
         .scan_timeout       (scan_timeout),
+        .recal_stuck        (recal_stuck),
         .trip_a             (trip_a),
         .trip_b             (trip_b),
         .edge_one_upper     (edge_one_upper),
@@ -222,7 +223,8 @@ module rx_ctrl (
         .result      (term_result),
         .trip_a      (trip_a),
         .trip_b      (trip_b),
-        .fail        (term_fail)
+        .fail        (term_fail),
+        .stuck       (recal_stuck)
     );
 
     offset_cal offsets (

@@ -43,6 +43,7 @@ module rx_regs (
     input  logic        term_timeout,
     input  logic        offset_timeout,
     input  logic        scan_timeout,
+    input  logic        recal_stuck,
     input  logic [5:0]  trip_a,
     input  logic [5:0]  trip_b,
     input  logic [6:0]  edge_one_upper,
@@ -95,8 +96,9 @@ module rx_regs (
     localparam logic [4:0] ADDR_EDGE_ZERO_LOWER = 5'h16;
     localparam logic [4:0] ADDR_PRBS_ERRORS     = 5'h17;
 
-    // 11.00 ms and 100.0 ms at 125 MHz, in units of 1024 cycles
-    localparam logic [15:0] SETTLE_RESET = 16'd1343;
+    // 15.56 ms and 100.0 ms at 125 MHz, in units of 1024 cycles. SETTLE covers the
+    // rx_vcm bench at ss from discharged board capacitors (12.75 ms) with 22 % to spare.
+    localparam logic [15:0] SETTLE_RESET = 16'd1900;
     localparam logic [15:0] RECAL_RESET  = 16'd12207;
 
 
@@ -203,7 +205,7 @@ module rx_regs (
         case (addr)
             ADDR_CTRL:            rdata = {13'd0, power_down, 2'b00};
             ADDR_STATUS:          rdata = {recal_runs, 1'b0, prbs_lock, scan_done, scan_busy, trained, state_code};
-            ADDR_FLAGS:           rdata = {2'b00, offset_retry, scan_timeout, offset_timeout, term_timeout, offset_fail, term_fail};
+            ADDR_FLAGS:           rdata = {1'b0, recal_stuck, offset_retry, scan_timeout, offset_timeout, term_timeout, offset_fail, term_fail};
             ADDR_TRIPS:           rdata = {2'b00, trip_b, 2'b00, trip_a};
             ADDR_TERM:            rdata = {11'd0, term};
             ADDR_BOOST:           rdata = {13'd0, boost};

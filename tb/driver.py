@@ -117,8 +117,15 @@ class LaneDriver:
         Only for waits in which the logic reads no data, such as the centre-tap settle wait: the
         model makes no words meanwhile, and its far end simply goes on where it stopped.
         """
-        self.dut.feed_on.value = 0
+        self.pause()
         await self.words(words)
+        await self.resume()
+
+    def pause(self):
+        """Stop the feed, as hold() does, until resume(). The pin trace has no entry meanwhile."""
+        self.dut.feed_on.value = 0
+
+    async def resume(self):
         await FallingEdge(self.dut.clk_word)
         self._resume()
 
@@ -205,6 +212,21 @@ class LaneDriver:
     async def cycles(self, count):
         """Wait count core clocks (two words each)."""
         await self.words(2 * count)
+
+    def watch(self, name):
+        """(time_s, value) of one harness signal now and at every change from now on. Unlike the pin
+        trace it goes on while the feed is paused."""
+        handle = getattr(self.dut, name)
+        changes = [(now_s(), handle.value.to_unsigned())]
+
+        async def follow():
+            change = ValueChange(handle)
+            while True:
+                await change
+                changes.append((now_s(), handle.value.to_unsigned()))
+
+        start_soon(follow())
+        return changes
 
     def trace_fields(self):
         """The pin trace as (time_s, fields) pairs, one at each change."""

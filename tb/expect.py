@@ -39,6 +39,21 @@ def balance_code(side, time_s=0.0):
     return crossing(rcal, side.figures.vref_v)
 
 
+def full_calibration(side, time_s=0.0):
+    """Trips and TERM of a noise-free full termination sweep on the model at time_s.
+
+    With the model's comparator, pass A (cmp_swap low) flips at the first code whose RCAL lies
+    above the reference by more than the comparator's offset, and pass B at the first code whose
+    RCAL is no further below the reference than that offset. A pass that never flips reads 32, and
+    TERM is the floor of the mean of the trips, clipped to 31.
+    """
+    offset = side.figures.comparator_offset_v + side.cmp_offset_v
+    above = [side.rcal(time_s, code) - side.figures.vref_v for code in range(32)]
+    trip_a = next((code for code, value in enumerate(above) if value > offset), 32)
+    trip_b = next((code for code, value in enumerate(above) if value >= -offset), 32)
+    return {"a": trip_a, "b": trip_b, "term": min(31, (trip_a + trip_b) >> 1)}
+
+
 def trim_crossings(side):
     """Fractional trim code of each data slicer at which its switching point passes zero (tap 0).
 

@@ -29,10 +29,12 @@ MISSION = 4
 # one core cycle is 8 ns, and SETTLE and RECAL count in 1024 of them
 UNIT_S = 1024 * 8e-9
 
+# SETTLE's reset value is the rx_vcm bench's settling at ss from discharged board capacitors to
+# within 10 mV (12.75 ms) with 22 % to spare
 RESET_VALUES = {
     CTRL: 0, STATUS: 0, FLAGS: 0, TRIPS: 0, TERM: 16, BOOST: 0, TAP: 0,
     TRIM["ep"]: 16, TRIM["en"]: 16, TRIM["op"]: 16, TRIM["on"]: 16, TRIM["mon"]: 16,
-    MON_CODE: 64, H1SIGN: 1, MON_ZERO: 64, SETTLE: 1343, RECAL: 12207,
+    MON_CODE: 64, H1SIGN: 1, MON_ZERO: 64, SETTLE: 1900, RECAL: 12207,
     OFFSET_SAMPLES: 256, SCAN_SAMPLES: 256, PRBS_ERRORS: 0,
     **{address: 0 for address in EDGES.values()},
 }
@@ -41,6 +43,7 @@ FLAG_BITS = {
     "term_fail": 0, "ep_fail": 1, "en_fail": 2, "op_fail": 3, "on_fail": 4, "mon_fail": 5,
     "term_timeout": 6, "offset_timeout": 7, "scan_timeout": 8,
     "ep_retry": 9, "en_retry": 10, "op_retry": 11, "on_retry": 12, "mon_retry": 13,
+    "recal_stuck": 14,
 }
 
 
@@ -63,8 +66,8 @@ def status(value):
 
 def flags(value):
     value = _word(value)
-    if value >> 14:
-        raise ValueError(f"FLAGS bits 15:14 are unused and read 1 ({value:#06x})")
+    if value >> 15:
+        raise ValueError(f"FLAGS bit 15 is unused and reads 1 ({value:#06x})")
     return {name: bool(value >> bit & 1) for name, bit in FLAG_BITS.items()}
 
 

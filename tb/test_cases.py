@@ -472,3 +472,219 @@ async def reset_during_calibration(dut):
     link = await prbs(lane, PRBS_CYCLES)
     check(link["lock"] and link["errors"] == 0, f"PRBS7 locked with no error ({link})")
     check.done()
+
+
+# Mission recalibration: a comparator offset of 15 mV while the replica drifts, a host override far
+# from balance, and a comparator that dies in mission. The loop reads no data, so the word feed is
+# paused through the runs and the leg code is followed on its own pin.
+
+RECAL_UNITS = 2
+DRIFT_RUNS = 12
+DRIFT_PER_RUN = 0.005
+TRACK_REACH = 4
+# the shortest run period in core cycles: interval, reference wait, one code a pass, one walk step
+SHORTEST_RUN_S = (RECAL_UNITS * 1024 + 4096 + 2 * (32 + 64) + 32) * 8e-9
+RUN_POLLS = 40
+
+
+async def recalibration_runs(lane, runs):
+    """(RECAL_RUNS, TERM, time_s) at every new run seen back in mission, until RECAL_RUNS reaches runs."""
+    history = []
+    last = (await status(lane))["recal_runs"]
+    for _ in range(RUN_POLLS * max(1, runs - last)):
+        state = await status(lane)
+        if state["state"] == reg.MISSION and state["recal_runs"] != last:
+            last = state["recal_runs"]
+            history.append((last, await lane.read(reg.TERM), now_s()))
+            if last >= runs:
+                break
+        await lane.cycles(256)
+    return history
+
+
+def check_steps(check, history):
+    for (runs_a, code_a, _), (runs_b, code_b, _) in zip(history, history[1:]):
+        check(abs(code_b - code_a) <= runs_b - runs_a, f"TERM moves {code_b - code_a} over {runs_b - runs_a} run(s)")
+
+
+def check_pin_steps(check, changes):
+    codes_seen = [code for _, code in changes]
+    check(all(abs(b - a) <= 1 for a, b in zip(codes_seen, codes_seen[1:])),
+          f"the leg code pin steps by one at most ({len(codes_seen)} values)")
+
+
+async def recalibration_drift_offset(dut, corner, offset_v, sign):
+    check = Checks(dut)
+    drift = sign * DRIFT_PER_RUN / SHORTEST_RUN_S
+    lane, side = await open_lane(dut, corner, seed=121, cmp_offset_v=offset_v, replica_drift_per_s=drift)
+    settings = settings_for(side, offset_samples=64, recal_units=RECAL_UNITS)
+    await bring_up(lane, settings)
+    found = await codes(lane)
+    trace = lane.trace_fields()
+    en_rise = next(time for time, pins in trace if pins["en"])
+    sweep_end = next(time for time, pins in trace if time > en_rise and not pins["cal_en"])
+    swept = expect.full_calibration(side, sweep_end)
+    check(abs(found["term"] - swept["term"]) <= 1,
+          f"bring-up TERM {found['term']} within one LSB of the full sweep's {swept} on the model")
+
+    pin = lane.watch("term_code")
+    lane.pause()
+    history = [(0, found["term"], now_s())] + await recalibration_runs(lane, DRIFT_RUNS)
+    runs, final, end = history[-1]
+    dut._log.info("runs, codes and times: %s", [(run, code, f"{time * 1e6:.1f} us") for run, code, time in history])
+    check(runs >= DRIFT_RUNS, f"{DRIFT_RUNS} recalibration runs seen (last {runs})")
+    per_run = abs(drift) * (end - history[0][2]) / max(1, runs)
+    check(per_run >= DRIFT_PER_RUN, f"the replica drifts {per_run * 100:.2f} % a run")
+    check_steps(check, history)
+    target = expect.full_calibration(side, end)
+    check(abs(final - target["term"]) <= 1,
+          f"final TERM {final} within one LSB of a full calibration now, {target['term']} (trips {target})")
+    check(sign * (target["term"] - swept["term"]) >= 2,
+          f"since bring-up the drift moved a full calibration by two codes or more ({swept['term']} to {target['term']})")
+    check_pin_steps(check, pin)
+    after = await codes(lane)
+    check(not any(after["flags"].values()), f"no flag set ({after['flags']})")
+    check(after["trips"] == found["trips"], f"TRIPS keeps the bring-up's trips {found['trips']} ({after['trips']})")
+    check.done()
+
+
+@case
+async def recalibration_plus_15mv_drift_up_tt(dut):
+    await recalibration_drift_offset(dut, "tt", 15e-3, +1)
+
+
+@case
+async def recalibration_plus_15mv_drift_down_tt(dut):
+    await recalibration_drift_offset(dut, "tt", 15e-3, -1)
+
+
+@case
+async def recalibration_minus_15mv_drift_up_tt(dut):
+    await recalibration_drift_offset(dut, "tt", -15e-3, +1)
+
+
+@case
+async def recalibration_minus_15mv_drift_down_tt(dut):
+    await recalibration_drift_offset(dut, "tt", -15e-3, -1)
+
+
+@case
+async def recalibration_plus_15mv_drift_up_ss(dut):
+    # ss balances at 29, so the drift runs into code 31
+    await recalibration_drift_offset(dut, "ss", 15e-3, +1)
+
+
+@case
+async def recalibration_plus_15mv_drift_down_ss(dut):
+    await recalibration_drift_offset(dut, "ss", 15e-3, -1)
+
+
+@case
+async def recalibration_minus_15mv_drift_up_ss(dut):
+    await recalibration_drift_offset(dut, "ss", -15e-3, +1)
+
+
+@case
+async def recalibration_minus_15mv_drift_down_ss(dut):
+    await recalibration_drift_offset(dut, "ss", -15e-3, -1)
+
+
+@case
+async def recalibration_far_from_balance(dut):
+    """TERM written eight codes off balance: both passes end at the window's edge and the code steps back."""
+    check = Checks(dut)
+    lane, side = await open_lane(dut, "tt", seed=131, cmp_offset_v=15e-3)
+    settings = settings_for(side, offset_samples=64, recal_units=RECAL_UNITS)
+    await bring_up(lane, settings)
+    target = expect.full_calibration(side)["term"]
+    lane.pause()
+    await recalibration_runs(lane, 1)
+    for start in (target - 2 * TRACK_REACH, target + 2 * TRACK_REACH):
+        await lane.write(reg.TERM, start)
+        runs = (await status(lane))["recal_runs"]
+        history = [(runs, start, now_s())] + await recalibration_runs(lane, runs + 3)
+        dut._log.info("from %d: %s", start, [(run, code) for run, code, _ in history])
+        toward = 1 if target > start else -1
+        check([code for _, code, _ in history] == [start + toward * step for step in range(4)],
+              f"from {start} TERM steps one code a run toward {target}")
+    flags = (await codes(lane))["flags"]
+    check(not flags["recal_stuck"] and not flags["term_timeout"], f"no RECAL_STUCK or TERM_TIMEOUT ({flags})")
+    check.done()
+
+
+async def recalibration_dead_comparator(dut, level):
+    check = Checks(dut)
+    lane, side = await open_lane(dut, "tt", seed=141)
+    settings = settings_for(side, offset_samples=64, recal_units=RECAL_UNITS)
+    await bring_up(lane, settings)
+    lane.pause()
+    alive = await recalibration_runs(lane, 2)
+    flags = (await codes(lane))["flags"]
+    check(len(alive) == 2 and not flags["recal_stuck"], f"two runs with a working comparator, RECAL_STUCK clear ({flags})")
+
+    held = await lane.read(reg.TERM)
+    side.cmp_stuck = level
+    pin = lane.watch("term_code")
+    history = await recalibration_runs(lane, 5)
+    dut._log.info("runs and codes with cmp_q stuck at %d: %s", level, [(run, code) for run, code, _ in history])
+    check(len(history) == 3, f"three more runs end, none hangs (RECAL_RUNS {history[-1][0] if history else None})")
+    check(all(code == held for _, code, _ in history), f"TERM held at {held}")
+    found = await codes(lane)
+    check(found["flags"]["recal_stuck"], "RECAL_STUCK set")
+    others = {name: value for name, value in found["flags"].items() if name != "recal_stuck" and value}
+    check(not others, f"no other flag set ({others})")
+    check(all(abs(code - held) <= TRACK_REACH for _, code in pin), f"the leg code pin stays within {TRACK_REACH} of {held}")
+    check_pin_steps(check, pin)
+    check.done()
+
+
+@case
+async def recalibration_comparator_stuck_high(dut):
+    await recalibration_dead_comparator(dut, 1)
+
+
+@case
+async def recalibration_comparator_stuck_low(dut):
+    await recalibration_dead_comparator(dut, 0)
+
+
+# cold start at ss from reset values, the board capacitors discharged
+
+def long_case(function):
+    CASES.append(function.__name__)
+    return cocotb.test(timeout_time=40, timeout_unit="ms")(function)
+
+
+@long_case
+async def cold_start_ss(dut):
+    """The host writes START and nothing else, so SETTLE's reset value must cover the centre tap's
+    settling through the board capacitors at the model's own time constant."""
+    check = Checks(dut)
+    lane, side = await open_lane(dut, "ss", seed=151, vcm_tau_s=None)
+    settle = reg.RESET_VALUES[reg.SETTLE]
+    dut._log.info("centre tap tau %.3f ms, SETTLE %d units (%.2f ms)", side.vcm_tau_s * 1e3, settle,
+                  settle * reg.UNIT_S * 1e3)
+    await lane.write(reg.CTRL, reg.START)
+
+    # the settle wait reads no data, so the feed is held for most of it
+    state = await wait_for(lane, lambda s: s["state"] in (2, 3, reg.MISSION), 65536 + 4096, "centre-tap settle wait")
+    if state["state"] == 2:
+        await lane.hold(2 * (settle * 1024 - 512))
+    await wait_for(lane, lambda s: s["state"] == reg.MISSION and s["trained"], Settings().bring_up_cycles(),
+                   "mission after bring-up")
+
+    found = await codes(lane)
+    check(await lane.read(reg.SETTLE) == settle, f"SETTLE reads its reset value {settle}")
+    trace = lane.trace_fields()
+    en_rise = next(time for time, pins in trace if pins["en"])
+    offset_start = next(time for time, pins in trace if time > en_rise and pins["force_sel"])
+    target = side.figures.vcm_target_v
+    miss = target * math.exp(-(offset_start - en_rise) / side.vcm_tau_s)
+    dut._log.info("en %.3f ms, offset calibration %.3f ms, centre tap %.2f mV from its target", en_rise * 1e3,
+                  offset_start * 1e3, miss * 1e3)
+    check(miss <= VCM_WINDOW_V, f"offset calibration starts with the centre tap {miss * 1e3:.2f} mV from its "
+                                f"target, within {VCM_WINDOW_V * 1e3:.0f} mV")
+    check_term(check, side, found)
+    check_trims(check, side, found)
+    check(not any(found["flags"].values()), f"no flag set ({found['flags']})")
+    check.done()

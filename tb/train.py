@@ -19,10 +19,11 @@ def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None):
     every change of those pins.
 
     The lane bench starts with its board capacitors already charged, as the transistor deck does,
-    so SETTLE is written from its 11 ms reset value (slow corner, discharged capacitors) down to
-    what the model's vcm.tau_s needs: the time for the centre tap to come within 10 mV of its
-    target from 0 V, ln(0.9 V / 10 mV) time constants, plus one unit of 8.192 us. The word feed is held during that wait, since the
-    logic reads no data in it.
+    so SETTLE is written from its reset value of 15.56 ms (the rx_vcm bench at ss, settling from
+    discharged capacitors in 12.75 ms, with 22 % to spare) down to what the model's vcm.tau_s
+    needs: the time for the centre tap to come within 10 mV of its target from 0 V,
+    ln(0.9 V / 10 mV) time constants, plus one unit of 8.192 us. The word feed is held during that
+    wait, since the logic reads no data in it.
 
     cmp_offset_v, when given, is added to the comparator offset of the block figures on the model's
     analog side (AnalogSide's cmp_offset_v). None leaves the model's comparator as measured.

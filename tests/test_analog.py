@@ -202,6 +202,25 @@ def test_replica_drift_moves_the_balance():
     assert side.compare(0.1, pins) == 0  # 2% more replica resistance
 
 
+def test_stuck_comparator_ignores_code_and_swap():
+    side = AnalogSide(block_figures(), noise=False, cmp_stuck=1)
+    assert balance_code(side, 0) == [1] * 32 and balance_code(side, 1) == [1] * 32
+    side.cmp_stuck = 0
+    assert balance_code(side, 0) == [0] * 32 and balance_code(side, 1) == [0] * 32
+    side.cmp_stuck = None
+    assert balance_code(side, 0) == [0] * 17 + [1] * 15
+
+
+@pytest.mark.parametrize("value", [2, -1, 0.5, "1", True])
+def test_stuck_comparator_takes_only_0_or_1(value):
+    with pytest.raises(ValueError):
+        AnalogSide(block_figures(), cmp_stuck=value)
+    side = AnalogSide(block_figures())
+    with pytest.raises(ValueError):
+        side.cmp_stuck = value
+    assert side.cmp_stuck is None
+
+
 def test_slicers_give_garbage_until_the_centre_tap_settles():
     side = AnalogSide(block_figures({0: 0.3}), seed=4, vcm_tau_s=1e-6)
     pins = mission()

@@ -3,10 +3,12 @@ import math
 import pytest
 
 from tb import registers as reg
+from model.analog import AnalogSide
 from tb.driver import PIN_WIDTH, decode_pins, encode_pins
-from tb.expect import crossing, edge_agrees, in_window
+from tb.expect import crossing, edge_agrees, full_calibration, in_window
 from tb.logic_bench import OUTPUT_BITS, BenchError, reset_result
 from tb.simulate import SimulationError, tally
+from test_link import block_figures
 
 
 # register decoding
@@ -30,8 +32,9 @@ def test_flags_fields():
     flags = reg.flags(1 << 0 | 1 << 4 | 1 << 12)
     assert [name for name, set_ in flags.items() if set_] == ["term_fail", "on_fail", "on_retry"]
     assert not any(reg.flags(0).values())
+    assert [name for name, set_ in reg.flags(1 << 14 | 1 << 6).items() if set_] == ["term_timeout", "recal_stuck"]
     with pytest.raises(ValueError):
-        reg.flags(1 << 14)
+        reg.flags(1 << 15)
 
 
 def test_trips_in_both_orders():
@@ -155,6 +158,26 @@ def test_crossing_interpolates_both_directions():
 def test_crossing_rejects_bad_tables(table):
     with pytest.raises(ValueError):
         crossing(table)
+
+
+# the full termination sweep the model expects; the test replica gives RCAL - vref of
+# -3.4 mV at code 16 and +3.7 mV at code 17, about 7 mV a code
+
+@pytest.mark.parametrize("offset, trips, term", [
+    (0.0, (17, 17), 17), (0.015, (19, 15), 17), (-0.015, (15, 19), 17),
+    (0.0035, (17, 16), 16),
+])
+def test_full_calibration_trips_and_floor_of_the_mean(offset, trips, term):
+    # the block figures' own comparator offset adds to the override
+    side = AnalogSide(block_figures(comparator__offset_v=0.002), noise=False, cmp_offset_v=offset - 0.002)
+    assert full_calibration(side) == {"a": trips[0], "b": trips[1], "term": term}
+
+
+def test_full_calibration_at_the_range_ends_and_under_drift():
+    assert full_calibration(AnalogSide(block_figures(), rpin_ohm=math.inf)) == {"a": 0, "b": 0, "term": 0}
+    assert full_calibration(AnalogSide(block_figures(), rpin_ohm=0.0)) == {"a": 32, "b": 32, "term": 31}
+    drifting = AnalogSide(block_figures(), cmp_offset_v=0.015, replica_drift_per_s=0.2)
+    assert full_calibration(drifting, 0.1) == {"a": 20, "b": 16, "term": 18}
 
 
 def test_window_either_order():

@@ -22,7 +22,9 @@ Five slicers hang on the CTLE output. Each is a StrongARM with an input pair and
 
 ## Control logic
 
-`rx_ctrl` runs on `clk_core`, which is `clk_word` divided by two. After reset the host programs what it needs and writes START. The sequencer then runs the termination calibration (two sweeps of the replica code with eight comparator decisions a code, the second with `cmp_swap` set, loading the floor of the mean of the two trips), powers the replica and reference down, waits for the centre tap to settle, and runs offset calibration with `cal` set and the tap at 0. Each data slicer pair (E+ with O+, then E− with O−, through `force_sel`) is trimmed by counting ones at every code, and the monitor's zero is found by stepping its DAC code. In mission the PRBS7 checker runs on the 16-bit words, the host can start the margin scan, and the termination is tracked by one LSB at most every interval. The register map and its rules are in [registers.md](registers.md).
+`rx_ctrl` runs on `clk_core`, which is `clk_word` divided by two. After reset the host programs what it needs and writes START. The sequencer then runs the termination calibration (two sweeps of the replica code with eight comparator decisions a code, the second with `cmp_swap` set, loading the floor of the mean of the two trips), powers the replica and reference down, waits for the centre tap to settle, and runs offset calibration with `cal` set and the tap at 0. Each data slicer pair (E+ with O+, then E− with O−, through `force_sel`) is trimmed by counting ones at every code, and the monitor's zero is found by stepping its DAC code. In mission the PRBS7 checker runs on the 16-bit words and the host can start the margin scan.
+
+The termination is recalibrated in mission every RECAL interval, because the poly moves with the die's temperature. A run must not sweep the legs, which carry data, so it searches each pass's trip from the present code one code at a time, no further than four codes either way, and then moves the code by one LSB toward the mean of the two trips. Each pass is measured on its own, so the comparator's offset cancels as in the full sweep, and the code follows a drifting replica to within one LSB of what a full calibration would load. A run whose comparator output never changes, although `cmp_swap` exchanges its inputs between the passes, holds the code and sets RECAL_STUCK. The register map and its rules are in [registers.md](registers.md).
 
 ## Link model
 

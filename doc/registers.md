@@ -35,8 +35,9 @@ The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg
 | | | [11] OP_RETRY | 0 | RO | O+ likewise |
 | | | [12] ON_RETRY | 0 | RO | O− likewise |
 | | | [13] MON_RETRY | 0 | RO | the monitor sweep was run a second time |
-| 0x03 | TRIPS | [5:0] TRIP_A | 0 | RO | trip code of pass A (`cmp_swap` low), 0 to 32 |
-| | | [13:8] TRIP_B | 0 | RO | trip code of pass B (`cmp_swap` high), 0 to 32 |
+| | | [14] RECAL_STUCK | 0 | RO | a mission recalibration run read the same `cmp_q` in every decision of both passes and held TERM |
+| 0x03 | TRIPS | [5:0] TRIP_A | 0 | RO | trip code of pass A (`cmp_swap` low) in the bring-up's full sweep, 0 to 32 |
+| | | [13:8] TRIP_B | 0 | RO | trip code of pass B (`cmp_swap` high) in the bring-up's full sweep, 0 to 32 |
 | 0x04 | TERM | [4:0] | 16 | RW | termination code (`term_code`) |
 | 0x05 | BOOST | [2:0] | 0 | RW | CTLE boost code |
 | 0x06 | TAP | [4:0] | 0 | RW | tap DAC code (h1) |
@@ -48,7 +49,7 @@ The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg
 | 0x0C | MON_CODE | [6:0] | 64 | RW | monitor DAC code |
 | 0x0D | H1SIGN | [0] | 1 | RW | monitor threshold at +h1 (1) or −h1 (0) |
 | 0x0E | MON_ZERO | [6:0] | 64 | RW | monitor code that reads zero at tap 0, where the scan starts |
-| 0x0F | SETTLE | [15:0] | 1343 | RW | centre-tap settle wait in units of 1024 `clk_core` cycles (8.192 µs). 1343 is 11.00 ms, the settling of `rx_vcm` at ss from discharged board capacitors. 0 skips the wait |
+| 0x0F | SETTLE | [15:0] | 1343 | RW | centre-tap settle wait in units of 1024 `clk_core` cycles (8.192 µs). 1900 is 15.56 ms. The `rx_vcm` bench at ss settles from discharged board capacitors to within 10 mV in 12.75 ms, and the reset value leaves 22 % over that. 0 skips the wait |
 | 0x10 | RECAL | [15:0] | 12207 | RW | mission recalibration interval in units of 1024 `clk_core` cycles. 12207 is 100.0 ms. 0 turns recalibration off |
 | 0x11 | OFFSET_SAMPLES | [15:3] | 256 | RW | samples per code in offset calibration. Bits [2:0] read as 0, and a value below 8 acts as 8 |
 | 0x12 | SCAN_SAMPLES | [15:3] | 256 | RW | monitor samples per code in the margin scan, with the same rule |
@@ -97,7 +98,15 @@ Each pass sweeps `term_code` up from 0. After each code change 32 cycles are lef
 
 TERM is loaded with `(TRIP_A + TRIP_B) >> 1`, clipped to 31. For example trips 6 and 11 in either order load 8. TERM_FAIL is set when neither trip lies in 1 to 31 (no transition in either pass, as with an open or shorted pin or a stuck comparator) or the trips are more than 24 apart. The clipped mean is loaded in that case too.
 
-A recalibration run must not sweep the legs, which carry data. It counts flipped decisions over eight with `cmp_swap` low and eight with it high at the present code c. Fewer than 8 of 16 moves the code to c + 1. Otherwise it measures c − 1 the same way and moves to c − 1 when more than 8 of 16 are flipped there. The legs see only c and c − 1, and the code moves by at most one LSB a run (at code 0 only c is measured, and code 31 never moves up). With a comparator offset the two swap states disagree over the codes between the two trips, where 8 of 16 decisions are flipped, so a run leaves any code in that span alone. The span contains the code the full sweep loaded and is about twice the offset over RCAL's step a code wide (a 3 mV offset at ss, with 5.6 mV a code, gives about one code).
+In mission the legs carry data, so a recalibration run does not sweep them. It looks for each pass's trip near the present code c instead, with the same settle time and eight-decision majority as the full sweep. Pass A (`cmp_swap` low) starts at c. If c is flipped, the pass steps down one code at a time until a code is not flipped, and otherwise it steps up until one is. The trip is the lowest flipped code, as in the full sweep. The search stays inside a window of c − 4 to c + 4, cut at 0 and 31. A pass that is still flipped at the window's bottom reads the bottom, and one that is not flipped at its top reads the top plus one, just as a full sweep reads 0 and 32. Pass B (`cmp_swap` high) then searches the same way from the code where pass A stopped.
+
+The run then moves the code one LSB toward `(trip_a + trip_b) >> 1`, the code a full sweep would load, or holds it when the two agree. Code 31 never moves up. The offset of the comparator cancels in the mean as it does in the full sweep, so the code keeps following the replica to within one LSB of a full calibration, at any offset the window holds. If the replica has drifted past the window, or the host has written TERM far from balance, both passes read the same window edge and the mean still points the right way. The code then walks back, one LSB every 32 cycles, to c or to its new value, and TERM is loaded. For example, at tt with the comparator's offset at +15 mV and the replica at balance, a run from c = 16 finds trips 19 and 14 and holds 16.
+
+The legs see every code the search visits, one step at a time and never more than four codes from c. A comparator offset within a code of zero keeps them within c ± 2. A run takes 97 cycles for every code it decides, about 1000 cycles with a 15 mV offset, after the 4096-cycle reference wait.
+
+TRIP_A and TRIP_B keep the trips of the bring-up's full sweep. A mission run's trips are clipped to its window and mean little without the code it started from, so they are not stored.
+
+`cmp_swap` swaps the comparator's inputs between the passes, so a working comparator reads `cmp_q` = 0 in one pass and 1 in the other even when the replica lies far outside the window. A run in which `cmp_q` reads the same value in all its decisions sets RECAL_STUCK and holds the code, and the next runs go on as usual. A comparator whose offset is larger than the whole change of RCAL across the window reads the same way and also sets the flag. The legs then walk to both window edges in every run, so the host should set RECAL to 0 once it sees the flag.
 
 ## Offset calibration
 
