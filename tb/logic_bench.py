@@ -5,6 +5,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +24,9 @@ OUTPUT_PORTS = (
 )
 OUTPUT_BITS = sum(width for _, width in OUTPUT_PORTS)
 MIN_SAMPLES = 400
+# Cases run side by side, each Icarus process on one core; the bench is rerun alone under the
+# logic fault, where this is most of its wall time.
+WORKERS = min(4, len(os.sched_getaffinity(0)))
 RESET_LINE = re.compile(r"^reset_test: unknown_mask=([0-9a-fA-F]+) unknown_bits=(\d+) checked_bits=(\d+) "
                         r"samples=(\d+)$")
 
@@ -76,30 +80,44 @@ def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
 
 
+def run_case(build_folder, folder, name):
+    """One cocotb case in its own simulator; returns (passed or None, error text, CPU seconds)."""
+    start = cpu_seconds()
+    try:
+        result = simulate.tally(simulate.run(simulate.built(build_folder), folder / "cases" / name,
+                                             "tb.test_cases", name))
+        if set(result) != {name}:
+            raise simulate.SimulationError(f"results of {name} hold {sorted(result)}")
+        return result[name], "", cpu_seconds() - start
+    except simulate.SimulationError as error:
+        return None, str(error), cpu_seconds() - start
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic")
     folder.mkdir(parents=True, exist_ok=True)
     broken = []
 
     try:
-        runner = simulate.build(folder / "build", LATENCY_WORDS)
+        simulate.build(folder / "build", LATENCY_WORDS)
     except simulate.SimulationError as error:
         print(f"logic bench: {error}", file=sys.stderr)
         return 1
 
     outcomes = {}
-    for name in CASES:
-        start = cpu_seconds()
-        try:
-            result = simulate.tally(simulate.run(runner, folder / "cases" / name, "tb.test_cases", name))
-            if set(result) != {name}:
-                raise simulate.SimulationError(f"results of {name} hold {sorted(result)}")
-            outcomes[name] = result[name]
-            verdict = "passed" if result[name] else "FAILED"
-        except simulate.SimulationError as error:
-            broken.append(name)
-            verdict = f"did not run to a result ({error})"
-        print(f"case {name}: {verdict}, {cpu_seconds() - start:.1f} s CPU", flush=True)
+    with ProcessPoolExecutor(WORKERS) as pool:
+        # the cold start simulates the whole settle wait, so it starts first
+        order = sorted(CASES, key=lambda name: name != "cold_start_ss")
+        futures = {name: pool.submit(run_case, folder / "build", folder, name) for name in order}
+        for name, future in futures.items():
+            passed, error, seconds = future.result()
+            if passed is None:
+                broken.append(name)
+                verdict = f"did not run to a result ({error})"
+            else:
+                outcomes[name] = passed
+                verdict = "passed" if passed else "FAILED"
+            print(f"case {name}: {verdict}, {seconds:.1f} s CPU", flush=True)
 
     try:
         unknowns, names = run_reset_test(folder / "reset")
@@ -114,6 +132,7 @@ def main():
         print(f"cases = {len(outcomes)}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
+    # the workers have been reaped, so their simulators count here
     print(f"logic bench: {cpu_seconds():.0f} s CPU in simulators", file=sys.stderr)
     if broken:
         print(f"logic bench: no result from {', '.join(broken)}", file=sys.stderr)

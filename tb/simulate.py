@@ -45,6 +45,16 @@ def build(folder, latency):
     return runner
 
 
+def built(folder):
+    """A runner for the build already in folder, for a process other than the one that built it."""
+    folder = Path(folder)
+    if not (folder / "sim.vvp").is_file():
+        raise SimulationError(f"no Icarus build in {folder}")
+    runner = _runner()
+    runner.build_dir = folder
+    return runner
+
+
 def run(runner, folder, module, case, environment=None, seed=1):
     """Run one cocotb test in its own simulator process; returns its results file."""
     folder = Path(folder)
@@ -52,7 +62,8 @@ def run(runner, folder, module, case, environment=None, seed=1):
     results = folder / "results.xml"
     results.unlink(missing_ok=True)
     try:
-        runner.test(test_module=module, hdl_toplevel="harness", build_dir=runner.build_dir, test_dir=folder,
+        runner.test(test_module=module, hdl_toplevel="harness", hdl_toplevel_lang="verilog",
+                    build_dir=runner.build_dir, test_dir=folder,
                     test_filter=rf"(^|\.){re.escape(case)}$", seed=seed,
                     extra_env=dict(environment or {}), results_xml=str(results), log_file=folder / "sim.log")
     except SystemExit as error:
