@@ -66,7 +66,7 @@ def recur(if_one, if_zero, start):
 class AnalogSide:
     def __init__(self, params, seed=1, noise=True, jitter=True, *, cmp_offset_v=0.0, rpin_ohm=None,
                  slicer_offset_v=None, stuck=None, vcm_tau_s=None, pattern="prbs7", cursors=None,
-                 replica_drift_per_s=0.0):
+                 replica_drift_per_s=0.0, trim_v=None):
         self.link = Link(params, cursors)
         figures = self.figures = self.link.figures
         self.noise, self.jitter = bool(noise), bool(jitter)
@@ -78,6 +78,10 @@ class AnalogSide:
         self.slicer_offset_v = dict.fromkeys(SLICERS, 0.0)
         for name, value in (slicer_offset_v or {}).items():
             self.slicer_offset_v[_slicer(name)] = _finite(value, f"slicer_offset_v[{name}]")
+        # a slicer's own trim table, as a mismatch sample gives it, in place of the corner's
+        self.trim_v = dict.fromkeys(SLICERS, figures.trim_v)
+        for name, table in (trim_v or {}).items():
+            self.trim_v[_slicer(name)] = _trim_table(table, f"trim_v[{name}]")
         self.stuck = {}
         for name, value in (stuck or {}).items():
             if value not in (0, 1):
@@ -198,7 +202,7 @@ class AnalogSide:
                                                 1 if pins.h1sign else 0)
             threshold = dict(ep=h1, en=-h1, op=h1, on=-h1, mon=monitor)
             self._points[key] = {
-                name: float(threshold[name] + figures.trim_v[check_code(pins.trims[name], 32, f"trim of {name}")]
+                name: float(threshold[name] + self.trim_v[name][check_code(pins.trims[name], 32, f"trim of {name}")]
                             + figures.slicer_offset_v + self.slicer_offset_v[name])
                 for name in SLICERS}
         return self._points[key]
@@ -285,6 +289,21 @@ def _slicer(name):
     if name not in SLICERS:
         raise ValueError(f"no slicer named {name!r}; slicers are {', '.join(SLICERS)}")
     return name
+
+
+def _trim_table(table, name):
+    if isinstance(table, (str, bytes)) or not hasattr(table, "__len__") or len(table) != 32:
+        raise ValueError(f"{name} must hold 32 values, one a trim code")
+    if any(isinstance(value, bool) for value in table):
+        raise ValueError(f"{name} holds a bool")
+    try:
+        values = np.array(table, dtype=float)
+    except (TypeError, ValueError):
+        raise ValueError(f"{name} holds something other than numbers") from None
+    if values.ndim != 1 or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name} must be 32 finite volts")
+    values.setflags(write=False)
+    return values
 
 
 def _finite(value, name):

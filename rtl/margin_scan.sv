@@ -4,6 +4,8 @@
 // word_mon[i] with word[2i] on the samples of that class and data value only. The
 // previous bit of word[0] is word[15] of the word before, so no word boundary is
 // mislabelled. A host write to a code register restarts the present code's count.
+// A scan that counts while the PRBS7 checker is out of lock, or that finds none of
+// its four edges, ends marked invalid.
 module margin_scan (
     input  logic        clk,
     input  logic        rst_n,
@@ -14,8 +16,10 @@ module margin_scan (
     input  logic [7:0]  word_mon,
     input  logic [6:0]  mon_zero,
     input  logic [12:0] samples_div8,
+    input  logic        locked,
     output logic        busy,
     output logic        finished,
+    output logic        invalid,
     output logic [6:0]  mon_code,
     output logic        h1sign,
     output logic [6:0]  edge_one_upper,
@@ -75,6 +79,7 @@ module margin_scan (
             mon_code           <= 7'd64;
             disagreed          <= 1'b0;
             finished           <= 1'b0;
+            invalid            <= 1'b0;
             edge_one_upper     <= '0;
             edge_one_lower     <= '0;
             edge_zero_upper    <= '0;
@@ -94,6 +99,7 @@ module margin_scan (
                     IDLE: begin
                         if (start) begin
                             finished        <= 1'b0;
+                            invalid         <= 1'b0;
                             edge_one_upper  <= '0;
                             edge_one_lower  <= '0;
                             edge_zero_upper <= '0;
@@ -120,6 +126,8 @@ module margin_scan (
                     COUNT: begin
                         if (word_disagrees)
                             disagreed <= 1'b1;
+                        if (!locked)
+                            invalid <= 1'b1;
                         if (timer == last_cycle) begin
                             timer <= '0;
                             state <= DECIDE;
@@ -140,6 +148,8 @@ module margin_scan (
                             mon_code <= mon_zero;
                             if (edge_index == 2'd3) begin
                                 finished <= 1'b1;
+                                if (at_bound && &not_found[2:0])
+                                    invalid <= 1'b1;
                                 state    <= IDLE;
                             end else begin
                                 edge_index <= edge_index + 2'd1;

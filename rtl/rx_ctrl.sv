@@ -65,7 +65,7 @@ module rx_ctrl (
     logic [6:0]  value_mon;
     logic [4:0]  offset_fail, offset_retry;
 
-    logic        scan_start, scan_abort, scan_busy, scan_finished;
+    logic        scan_start, scan_abort, scan_busy, scan_finished, scan_invalid;
     logic [6:0]  scan_code;
     logic        scan_h1sign;
     logic [6:0]  edge_one_upper, edge_one_lower, edge_zero_upper, edge_zero_lower;
@@ -149,6 +149,7 @@ module rx_ctrl (
         .term_timeout       (term_timeout),
         .offset_timeout     (offset_timeout),
         .scan_timeout       (scan_timeout),
+        .scan_invalid       (scan_invalid),
         .trip_a             (trip_a),
         .trip_b             (trip_b),
         .edge_one_upper     (edge_one_upper),
@@ -261,8 +262,10 @@ module rx_ctrl (
         .word_mon       (word_mon),
         .mon_zero       (reg_mon_zero),
         .samples_div8   (scan_samples_div8),
+        .locked         (prbs_lock),
         .busy           (scan_busy),
         .finished       (scan_finished),
+        .invalid        (scan_invalid),
         .mon_code       (scan_code),
         .h1sign         (scan_h1sign),
         .edge_one_upper (edge_one_upper),

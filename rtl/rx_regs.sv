@@ -43,6 +43,7 @@ module rx_regs (
     input  logic        term_timeout,
     input  logic        offset_timeout,
     input  logic        scan_timeout,
+    input  logic        scan_invalid,
     input  logic [5:0]  trip_a,
     input  logic [5:0]  trip_b,
     input  logic [6:0]  edge_one_upper,
@@ -203,7 +204,7 @@ module rx_regs (
         case (addr)
             ADDR_CTRL:            rdata = {13'd0, power_down, 2'b00};
             ADDR_STATUS:          rdata = {recal_runs, 1'b0, prbs_lock, scan_done, scan_busy, trained, state_code};
-            ADDR_FLAGS:           rdata = {2'b00, offset_retry, scan_timeout, offset_timeout, term_timeout, offset_fail, term_fail};
+            ADDR_FLAGS:           rdata = {scan_invalid, 1'b0, offset_retry, scan_timeout, offset_timeout, term_timeout, offset_fail, term_fail};
             ADDR_TRIPS:           rdata = {2'b00, trip_b, 2'b00, trip_a};
             ADDR_TERM:            rdata = {11'd0, term};
             ADDR_BOOST:           rdata = {13'd0, boost};

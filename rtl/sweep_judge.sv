@@ -1,8 +1,11 @@
 // Judges one slicer's ones counts as its code is swept up from 0, without storing
-// them. The first crossing of half picks the neighbour nearer half, and is accepted
-// when the count three codes below is at least 15/16 of the samples and three codes
-// above at most 1/16, with the range ends standing in. The code nearest half and
-// flat all-0 or all-1 sweeps are kept for the fallbacks, three cycles after step.
+// them. The first crossing of half picks the neighbour nearer half, the lower on a
+// tie, and is accepted when the count three codes below is at least 15/16 of the
+// samples and three codes above at most 1/16, with the range ends standing in. When
+// the code after the crossing reads above half again, a one-code reversal of the trim
+// table, the pick moves to that code or the one before it by the same rule. The code
+// nearest half and flat all-0 or all-1 sweeps are kept for the fallbacks, three cycles
+// after step.
 module sweep_judge #(
     parameter int WIDTH = 7
 ) (
@@ -44,8 +47,9 @@ module sweep_judge #(
     logic [15:0]      best_distance;
     logic             found, high_ok, low_done, low_ok;
     logic [WIDTH-1:0] low_code;
+    logic             just_crossed;
 
-    logic             crossing, pick_lower;
+    logic             crossing, reversal, take, pick_lower;
     logic [WIDTH-1:0] pick, pick_target;
     logic [WIDTH:0]   code_plus2, code_plus3;
 
@@ -111,6 +115,12 @@ module sweep_judge #(
 
     // a crossing between code - 1 and code takes the side nearer half, the lower on a tie
     assign crossing    = measured && !found && code_2 != '0 && previous_above && !above_2;
+
+    // A trim table can step back at a carry, so the code after a crossing may read above
+    // half again. The zero then lies between that code and the one before, and we pick
+    // again from those two.
+    assign reversal    = measured && just_crossed && above_2;
+    assign take        = crossing || reversal;
     assign pick_lower  = previous_distance <= distance_2;
     assign pick        = pick_lower ? code_below_2 : code_2;
     assign pick_target = pick_lower ? target_below_2 : target_here_2;
@@ -130,6 +140,7 @@ module sweep_judge #(
             low_code          <= '0;
             low_done          <= 1'b0;
             low_ok            <= 1'b0;
+            just_crossed      <= 1'b0;
         end else if (begin_sweep) begin
             high_history      <= '0;
             previous_above    <= 1'b0;
@@ -144,8 +155,10 @@ module sweep_judge #(
             low_code          <= '0;
             low_done          <= 1'b0;
             low_ok            <= 1'b0;
+            just_crossed      <= 1'b0;
         end else if (measured) begin
             previous_above    <= above_2;
+            just_crossed      <= crossing;
             previous_distance <= distance_2;
             all_zero          <= all_zero && empty_2;
             all_one           <= all_one && full_2;
@@ -161,15 +174,13 @@ module sweep_judge #(
                 best          <= code_2;
             end
 
-            if (crossing) begin
+            if (take) begin
                 found    <= 1'b1;
                 chosen   <= pick;
                 high_ok  <= pick_lower ? high_history[3] : high_history[2];
                 low_code <= pick_target;
-                if (pick_target == code_2) begin
-                    low_done <= 1'b1;
-                    low_ok   <= low_2;
-                end
+                low_done <= pick_target == code_2;
+                low_ok   <= pick_target == code_2 && low_2;
             end else if (found && !low_done && code_2 == low_code) begin
                 low_done <= 1'b1;
                 low_ok   <= low_2;

@@ -1,5 +1,6 @@
 """What the model's own figures say the logic should find, to judge the registers against."""
 import math
+from statistics import NormalDist
 
 import numpy as np
 
@@ -50,6 +51,65 @@ def trim_crossings(side):
         pins = Pins(tap=0, trims=dict.fromkeys(SLICERS, code))
         points.append(side.switching_points(pins))
     return {name: crossing([point[name] for point in points]) for name in ("ep", "en", "op", "on")}
+
+
+def nearest_trims(side):
+    """Trim code of each data slicer whose switching point lies nearest zero at tap 0.
+
+    Unlike trim_crossings this looks at every code, so a table that steps back somewhere
+    is judged by its best code, not by its first crossing.
+    """
+    points = [side.switching_points(Pins(tap=0, trims=dict.fromkeys(SLICERS, code))) for code in range(32)]
+    return {name: int(np.argmin([abs(point[name]) for point in points])) for name in ("ep", "en", "op", "on")}
+
+
+def nearest_monitor(side, h1sign=1, trim=16):
+    """Monitor code whose switching point lies nearest zero at tap 0."""
+    return int(np.argmin(np.abs(monitor_points(side, 0, h1sign, trim))))
+
+
+def points_mv(side, trims, mon_code):
+    """Each slicer's switching point in mV at tap 0, with the given data trims, the monitor's trim at 16."""
+    pins = Pins(tap=0, mon_code=mon_code, trims={**trims, "mon": 16})
+    return {name: point * 1e3 for name, point in side.switching_points(pins).items()}
+
+
+def stepped_back(table, code, step_v):
+    """A trim table in which code lies step_v below code - 1, every higher code moved with it."""
+    table = np.array(table, dtype=float)
+    if table.ndim != 1 or not 0 < code < table.size or not np.all(np.isfinite(table)):
+        raise ValueError(f"no code {code} with a code below it in a finite table of {table.size}")
+    if not step_v > 0:
+        raise ValueError(f"a step back must be positive, got {step_v}")
+    table[code:] += table[code - 1] - step_v - table[code]
+    return table
+
+
+def tie_shares(table, sigma_v, band_v, samples, offsets=2001):
+    """How often a sweep's crossing reads all ones and then none, over offsets spread across a rising table.
+
+    Each code's decisions are taken as independent, a one at a switching point p coming with the
+    chance Q((p - band) / sigma) after a one and Q((p + band) / sigma) after a zero. Returns the share
+    of offsets at which the two codes about the crossing read all ones and none, and the share at
+    which they do so while the lower code lies farther from zero, which a lower-on-tie rule loses.
+    """
+    table = np.asarray(table, dtype=float)
+    if table.ndim != 1 or table.size < 2 or not np.all(np.isfinite(table)) or table[-1] <= table[0]:
+        raise ValueError("a rising finite table of two codes or more is needed")
+    if not sigma_v > 0 or not band_v >= 0 or not int(samples) >= 1:
+        raise ValueError("the noise must be positive, the band not negative and the samples one or more")
+    tail = NormalDist().cdf
+    tied = lost = 0.0
+    grid = np.linspace(-table[-1], -table[0], offsets + 2)[1:-1]
+    for offset in grid:
+        points = table + offset
+        upper = int(np.argmax(points > 0))
+        lower = upper - 1
+        chance = ((1 - tail((points[lower] - band_v) / sigma_v)) ** samples
+                  * tail((points[upper] + band_v) / sigma_v) ** samples)
+        tied += chance
+        lost += chance if -points[lower] > points[upper] else 0.0
+    return tied / grid.size, lost / grid.size
 
 
 def monitor_zero(side, h1sign=1, trim=16):

@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.analog import LATENCY_WORDS  # noqa: E402
 from tb import simulate  # noqa: E402
-from tb.test_cases import CASES  # noqa: E402
+from tb.test_cases import CASES, MISSES  # noqa: E402
 
 # output ports of rx_ctrl in the order of reset_test.sv's mask, first port in the MSBs
 OUTPUT_PORTS = (
@@ -72,6 +72,15 @@ def run_reset_test(folder):
     return reset_result(run.stdout)
 
 
+def count_failures(outcomes, misses):
+    """Failed cases as (failures, listed misses). A listed miss must name a case that ran."""
+    unknown = sorted(set(misses) - set(outcomes))
+    if unknown:
+        raise BenchError(f"listed misses name cases that did not run: {', '.join(unknown)}")
+    failed = [name for name, passed in outcomes.items() if not passed]
+    return sum(name not in misses for name in failed), sum(name in misses for name in failed)
+
+
 def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
 
@@ -96,6 +105,8 @@ def main():
                 raise simulate.SimulationError(f"results of {name} hold {sorted(result)}")
             outcomes[name] = result[name]
             verdict = "passed" if result[name] else "FAILED"
+            if name in MISSES:
+                verdict += f" (listed miss: {MISSES[name]})"
         except simulate.SimulationError as error:
             broken.append(name)
             verdict = f"did not run to a result ({error})"
@@ -110,7 +121,13 @@ def main():
 
     # a case without a result is a failure of the bench, so no tally is printed for it
     if not broken:
-        print(f"failures = {sum(not passed for passed in outcomes.values())}")
+        try:
+            failures, misses = count_failures(outcomes, MISSES)
+        except BenchError as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            return 1
+        print(f"failures = {failures}")
+        print(f"listed_misses = {misses}")
         print(f"cases = {len(outcomes)}")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")

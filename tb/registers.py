@@ -41,6 +41,7 @@ FLAG_BITS = {
     "term_fail": 0, "ep_fail": 1, "en_fail": 2, "op_fail": 3, "on_fail": 4, "mon_fail": 5,
     "term_timeout": 6, "offset_timeout": 7, "scan_timeout": 8,
     "ep_retry": 9, "en_retry": 10, "op_retry": 11, "on_retry": 12, "mon_retry": 13,
+    "scan_invalid": 15,
 }
 
 
@@ -63,8 +64,9 @@ def status(value):
 
 def flags(value):
     value = _word(value)
-    if value >> 14:
-        raise ValueError(f"FLAGS bits 15:14 are unused and read 1 ({value:#06x})")
+    unused = 0xFFFF & ~sum(1 << bit for bit in FLAG_BITS.values())
+    if value & unused:
+        raise ValueError(f"FLAGS bits {value & unused:#06x} are unused and read 1 ({value:#06x})")
     return {name: bool(value >> bit & 1) for name, bit in FLAG_BITS.items()}
 
 

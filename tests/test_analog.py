@@ -138,6 +138,28 @@ def test_slicer_offset_moves_the_trim_crossing():
     assert side.words(SETTLED, calibration(force_sel=3, trims=trims), 64)[0][:, 1::2].sum() == 0
 
 
+def test_trim_table_override_moves_only_its_slicer():
+    # the test table is 2.5 mV a code with code 16 at 0, and O+ gets it 10 mV higher
+    table = 0.0025 * (np.arange(32) - 16) + 0.010
+    side = AnalogSide(block_figures(), seed=1, trim_v=dict(op=table))
+    points = side.switching_points(Pins(trims=dict(ep=12, en=12, op=12, on=12, mon=12)))
+    assert points["op"] == pytest.approx(0.0)
+    assert points["ep"] == points["en"] == points["on"] == pytest.approx(-0.010)
+    assert points["mon"] == pytest.approx(-0.010)
+
+
+def test_trim_table_that_steps_back_gives_ones_again():
+    table = 0.0025 * (np.arange(32) - 16)
+    table[17] = -0.001
+    side = AnalogSide(block_figures(), seed=1, noise=False, trim_v=dict(op=table))
+    settle(side, calibration())
+    ones = {}
+    for code in (15, 17, 18):
+        trims = dict(ep=16, en=16, op=code, on=16, mon=16)
+        ones[code] = int(side.words(SETTLED, calibration(force_sel=3, trims=trims), 16)[0][:, 1::2].sum())
+    assert ones == {15: 64, 17: 64, 18: 0}
+
+
 @pytest.mark.parametrize("code, h1sign, tap, ones", [
     (84, 1, 0, 0),      # +50 mV
     (44, 1, 0, 256),    # -50 mV
@@ -250,6 +272,12 @@ def test_choose_codes_of_the_side():
     dict(rpin_ohm=-1.0),
     dict(vcm_tau_s=0.0),
     dict(cursors=[]),
+    dict(trim_v=dict(op=[0.0] * 31)),
+    dict(trim_v=dict(xp=[0.0] * 32)),
+    dict(trim_v=dict(op=[math.nan] + [0.0] * 31)),
+    dict(trim_v=dict(op=[True] * 32)),
+    dict(trim_v=dict(op="0" * 32)),
+    dict(trim_v=dict(op=[[0.0]] * 32)),
 ])
 def test_bad_overrides_raise(overrides):
     with pytest.raises(ValueError):

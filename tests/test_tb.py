@@ -1,11 +1,16 @@
 import math
+from statistics import NormalDist
 
+import numpy as np
 import pytest
 
 from tb import registers as reg
 from tb.driver import PIN_WIDTH, decode_pins, encode_pins
-from tb.expect import crossing, edge_agrees, in_window
-from tb.logic_bench import OUTPUT_BITS, BenchError, reset_result
+from model.analog import AnalogSide
+from tb.expect import (crossing, edge_agrees, in_window, nearest_monitor, nearest_trims, stepped_back, tie_shares,
+                       trim_crossings)
+from tb.logic_bench import OUTPUT_BITS, BenchError, count_failures, reset_result
+from test_link import block_figures
 from tb.simulate import SimulationError, tally
 
 
@@ -32,6 +37,7 @@ def test_flags_fields():
     assert not any(reg.flags(0).values())
     with pytest.raises(ValueError):
         reg.flags(1 << 14)
+    assert [name for name, set_ in reg.flags(1 << 15 | 1 << 8).items() if set_] == ["scan_timeout", "scan_invalid"]
 
 
 def test_trips_in_both_orders():
@@ -111,6 +117,15 @@ def test_tally_fails_on_missing_empty_or_garbled(tmp_path):
         tally(skipped)
 
 
+def test_listed_misses_are_counted_apart():
+    outcomes = {"bring_up_tt": True, "pin_open": False, "distinct_offsets_tt": False, "trips_6_then_11": False}
+    assert count_failures(outcomes, {}) == (3, 0)
+    assert count_failures(outcomes, {"distinct_offsets_tt": "tie"}) == (2, 1)
+    assert count_failures(outcomes, {"bring_up_tt": "tie", "pin_open": "tie"}) == (2, 1)
+    with pytest.raises(BenchError):
+        count_failures(outcomes, {"distinct_offsets_ff": "tie"})
+
+
 # the reset test's result line
 
 def line(mask, count, checked=OUTPUT_BITS, samples=801):
@@ -173,3 +188,70 @@ def test_edge_agrees_with_found_and_missing_edges():
     lower = (14, 0, True)
     assert edge_agrees(0, True, lower) and edge_agrees(5, False, lower)
     assert not edge_agrees(127, True, lower) and not edge_agrees(20, False, lower)
+
+
+# the code nearest zero on the model
+
+def test_nearest_trims_either_side_of_a_code():
+    # 2.5 mV a code with code 16 at 0: +4 mV is nearest code 14 (-1 mV), -4 mV code 18 (+1 mV)
+    side = AnalogSide(block_figures(), seed=1, slicer_offset_v=dict(en=0.004, op=-0.004))
+    assert nearest_trims(side) == dict(ep=16, en=14, op=18, on=16)
+
+
+def test_nearest_trim_on_a_table_that_steps_back():
+    # code 16 steps 1 mV below code 15; with +3.3 mV, codes 14 to 17 sit at -1.7, +0.8, -0.2 and +2.3 mV
+    table = stepped_back(0.0025 * (np.arange(32) - 16), 16, 0.001)
+    side = AnalogSide(block_figures(), seed=1, slicer_offset_v=dict(ep=0.0033), trim_v=dict(ep=table))
+    assert nearest_trims(side)["ep"] == 16
+    assert trim_crossings(side)["ep"] == pytest.approx(14 + 1.7 / 2.5)
+
+
+def test_nearest_monitor_either_side_of_a_code():
+    assert nearest_monitor(AnalogSide(block_figures(), seed=1, slicer_offset_v=dict(mon=0.003))) == 63
+    assert nearest_monitor(AnalogSide(block_figures(), seed=1, slicer_offset_v=dict(mon=-0.003))) == 65
+
+
+def test_stepped_back_table():
+    table = stepped_back(0.0025 * (np.arange(32) - 16), 16, 0.001)
+    assert table[14:18] * 1e3 == pytest.approx([-5.0, -2.5, -3.5, -1.0])
+    assert np.diff(table)[16:] * 1e3 == pytest.approx([2.5] * 15)
+    for code, step in ((0, 0.001), (32, 0.001), (16, 0.0), (16, -0.001)):
+        with pytest.raises(ValueError):
+            stepped_back(np.zeros(32), code, step)
+    with pytest.raises(ValueError):
+        stepped_back([0.0, math.nan, 1.0], 1, 0.001)
+
+
+# how often a crossing ties
+
+RAMP = 0.0025 * np.arange(32)
+
+
+def test_ties_without_noise_are_every_crossing():
+    tied, lost = tie_shares(RAMP, 1e-9, 0.0, 64)
+    assert tied == pytest.approx(1.0) and lost == pytest.approx(0.5, abs=0.01)
+
+
+def test_ties_of_one_sample_against_the_step():
+    # one sample, noise half a step: the zero a share f up the step ties with Q(-f s / sigma) Q(-(1 - f) s / sigma)
+    shares = np.linspace(0, 1, 4001)
+    cdf = NormalDist().cdf
+    expected = np.mean([cdf(2 * share) * cdf(2 * (1 - share)) for share in shares])
+    tied, lost = tie_shares(RAMP, 0.00125, 0.0, 1, offsets=4001)
+    assert tied == pytest.approx(expected, rel=0.01) and lost == pytest.approx(tied / 2, rel=0.01)
+
+
+def test_ties_fall_with_samples_and_rise_with_the_band():
+    few, many = tie_shares(RAMP, 0.00025, 0.0, 64)[0], tie_shares(RAMP, 0.00025, 0.0, 4096)[0]
+    assert 0.2 < many < few < 0.8
+    assert tie_shares(RAMP, 0.00025, 0.0002, 64)[0] > few
+    assert tie_shares(RAMP, 0.005, 0.0, 64)[0] < 0.01
+
+
+@pytest.mark.parametrize("table, sigma, band, samples", [
+    (RAMP[::-1], 0.001, 0.0, 64), ([0.0], 0.001, 0.0, 64), ([0.0, math.nan, 1.0], 0.001, 0.0, 64),
+    (RAMP, 0.0, 0.0, 64), (RAMP, 0.001, -0.001, 64), (RAMP, 0.001, 0.0, 0),
+])
+def test_ties_reject_bad_input(table, sigma, band, samples):
+    with pytest.raises(ValueError):
+        tie_shares(table, sigma, band, samples)
