@@ -24,6 +24,10 @@ Five slicers hang on the CTLE output. Each is a StrongARM with an input pair and
 
 `rx_ctrl` runs on `clk_core`, which is `clk_word` divided by two. After reset the host programs what it needs and writes START. The sequencer then runs the termination calibration (two sweeps of the replica code with eight comparator decisions a code, the second with `cmp_swap` set, loading the floor of the mean of the two trips), powers the replica and reference down, waits for the centre tap to settle, and runs offset calibration with `cal` set and the tap at 0. Each data slicer pair (E+ with O+, then E− with O−, through `force_sel`) is trimmed by counting ones at every code, and the monitor's zero is found by stepping its DAC code. In mission the PRBS7 checker runs on the 16-bit words, the host can start the margin scan, and the termination is tracked by one LSB at most every interval. The register map and its rules are in [registers.md](registers.md).
 
+Offset calibration judges each sweep from its counts alone, as they arrive. It takes the first code at which a slicer's count of ones falls through half and loads whichever of that code and the one below has the count nearer half. With the line isolated the slicers see only the CTLE's own noise, 0.25 to 0.35 mV rms against trim steps of about 3 to 4 mV, so at most crossings one code reads all ones and the next none. We load the lower code then, and it can be the farther one by up to a whole step. No measurement the lane can make splits such a tie. More samples only reach further into the noise's tails, and a third of the crossings at tt still tie at the largest sample count. The tap DAC is no finer ruler, because its step is larger than a trim step and it moves E+ and O+ only up and E− and O− only down, so the point on the far side of a crossing can't be measured at all (see the failure notes on the crossing tie and on the trim table that steps back, with their numbers).
+
+Mismatch samples showed trim tables that step back by 1.5 to 2.5 mV at the carry from code 15 to 16. With the zero inside such a step back the counts read all ones, none, all ones, none over four codes, and the nearest code is one of the middle two. So when the code after a crossing reads above half again, the judge picks again between that code and the one before it, and the pick stays within one code of the nearest without a retry.
+
 ## Link model
 
 The model in `model/` is built from block runs at the corner (`benches/blocks.py`): the replica's resistance at every code, the reference, the comparator, the centre tap's time constant, the front end's response from the far end's sources to the CTLE output at every boost code, the CTLE's large-signal limit, the tap and monitor DAC tables, and the slicer's switching point at every trim code with its hysteresis and resolving limit. It turns the front response into a pulse, runs PRBS7 bit by bit through the CTLE's compression and the loop-unrolled DFE on the five slicers, and adds 2 mV rms of input noise (scaled to the slicers by the CTLE's peak gain) and 10 ps rms of sampling jitter from fixed seeds. With `cal` set the pads are isolated, so the slicers see only the CTLE's own output noise from a `.noise` run. The model picks the boost code with the widest DFE-conditioned eye and the tap code nearest its h1.

@@ -35,6 +35,7 @@ The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg
 | | | [11] OP_RETRY | 0 | RO | O+ likewise |
 | | | [12] ON_RETRY | 0 | RO | O− likewise |
 | | | [13] MON_RETRY | 0 | RO | the monitor sweep was run a second time |
+| | | [15] SCAN_INVALID | 0 | RO | the last margin scan counted while PRBS_LOCK was 0, or found none of its four edges. Cleared when a scan starts |
 | 0x03 | TRIPS | [5:0] TRIP_A | 0 | RO | trip code of pass A (`cmp_swap` low), 0 to 32 |
 | | | [13:8] TRIP_B | 0 | RO | trip code of pass B (`cmp_swap` high), 0 to 32 |
 | 0x04 | TERM | [4:0] | 16 | RW | termination code (`term_code`) |
@@ -58,7 +59,7 @@ The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg
 | 0x16 | EDGE_ZERO_LOWER | [6:0] CODE, [15] NOT_FOUND | 0 | RO | previous bit 0 (`h1sign` 0), data 0, stepping down |
 | 0x17 | PRBS_ERRORS | [15:0] | 0 | RO, clear on write | PRBS7 errors of every word, locked or not, saturating at 65535. Any write clears it |
 
-W1 fields act on a written 1 and read 0. FLAGS, TRIPS and RECAL_RUNS are cleared when a bring-up starts, except SCAN_TIMEOUT, which belongs to the scan.
+W1 fields act on a written 1 and read 0. FLAGS, TRIPS and RECAL_RUNS are cleared when a bring-up starts, except SCAN_TIMEOUT and SCAN_INVALID, which belong to the scan.
 
 ## Who drives the code pins
 
@@ -103,11 +104,17 @@ A recalibration run must not sweep the legs, which carry data. It counts flipped
 
 Offset calibration runs three sweeps with `cal` high and the tap at 0. E+ and O+ are swept together with `force_sel` = 11 (even bits of `word` from E+, odd bits from O+), then E− and O− with `force_sel` = 10, then the monitor's `mon_code` 0 to 127 with its trim at 16 (all eight `word_mon` bits). After every code change 32 cycles are discarded before OFFSET_SAMPLES / 8 cycles of ones are counted, eight samples a cycle for each slicer.
 
-A slicer's count n falls with the code. With N samples a code, the sweep accepts the code next to the first crossing (n ≥ N/2 at code k and n < N/2 at k + 1) whose count is nearer N/2, the lower one on a tie, provided the count three codes below it is at least 15N/16 and the count three codes above it is at most N/16. Code 0 or the top code stands in where the range ends sooner. A slicer whose count is 0 at every code is loaded with code 0, one whose count is N at every code with the top code, and both set its FAIL bit without a retry. Any other rejected shape sets RETRY and sweeps that pair again (or the monitor again). A slicer that fails its second sweep is loaded with the code whose count was nearest N/2 and keeps its FAIL bit. MON_ZERO and MON_CODE both take the monitor's code.
+A slicer's count n falls with the code. With N samples a code, the sweep accepts the code next to the first crossing (n ≥ N/2 at code k and n < N/2 at k + 1) whose count is nearer N/2, the lower one on a tie, provided the count three codes below it is at least 15N/16 and the count three codes above it is at most N/16. Code 0 or the top code stands in where the range ends sooner. When code k + 2 reads n ≥ N/2 again, as where a trim table steps back at a carry, the sweep picks again from k + 1 and k + 2 by the same rule and checks the counts three codes either side of the new pick. For example counts of N, 0, N and 0 at codes 14 to 17 load 15, and N, 0, N − 3 and 0 load 16.
+
+A slicer whose count is 0 at every code is loaded with code 0, one whose count is N at every code with the top code, and both set its FAIL bit without a retry. Any other rejected shape sets RETRY and sweeps that pair again (or the monitor again). A slicer that fails its second sweep is loaded with the code whose count was nearest N/2 and keeps its FAIL bit. MON_ZERO and MON_CODE both take the monitor's code.
+
+With `cal` set the noise at the slicers is about a tenth of a trim step, so the two codes of most crossings read N and 0. Such a tie says nothing about which code lies nearer zero, and the lower one can leave up to a whole trim step where the nearer leaves at most half of one.
 
 ## Margin scan
 
 The scan finds four edges in the order ONE_UPPER, ONE_LOWER, ZERO_UPPER, ZERO_LOWER, each starting at MON_ZERO. It compares `word_mon[i]` with `word[2i]` only on samples whose data bit and previous bit match the edge's class. The previous bit of `word[2i]` is `word[2i−1]`, and for `word[0]` it is `word[15]` of the word before. After every write of `mon_code` or `h1sign` 32 cycles are discarded, then SCAN_SAMPLES / 8 cycles are compared. The edge is the first code with any disagreement. An edge at code 0 or 127, or a search that reaches either without a disagreement, reads as that code with NOT_FOUND set.
+
+The scan compares the monitor with the data, so its edges mean nothing when the data is wrong. SCAN_INVALID is set when the scan counts in any cycle with PRBS_LOCK at 0 (all-zero data, for example, reads edges 127, 0, 127 and 15) and when all four edges end with NOT_FOUND set, as with an eye wider than the monitor's reach. The host should then discard the edges.
 
 ## PRBS7 checker
 
