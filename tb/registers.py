@@ -44,6 +44,7 @@ FLAG_BITS = {
     "term_timeout": 6, "offset_timeout": 7, "scan_timeout": 8,
     "ep_retry": 9, "en_retry": 10, "op_retry": 11, "on_retry": 12, "mon_retry": 13,
     "recal_stuck": 14,
+    "scan_invalid": 15,
 }
 
 
@@ -66,8 +67,9 @@ def status(value):
 
 def flags(value):
     value = _word(value)
-    if value >> 15:
-        raise ValueError(f"FLAGS bit 15 is unused and reads 1 ({value:#06x})")
+    unused = 0xFFFF & ~sum(1 << bit for bit in FLAG_BITS.values())
+    if value & unused:
+        raise ValueError(f"FLAGS bits {value & unused:#06x} are unused and read 1 ({value:#06x})")
     return {name: bool(value >> bit & 1) for name, bit in FLAG_BITS.items()}
 
 
