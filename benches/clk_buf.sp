@@ -1,5 +1,9 @@
 clk_buf testbench: skew, duty, edges and supply current into the real clock loads
 
+* one slicer's clock pin: clk_pin_cap_ff of the slicer bench at ff, the largest of tt, ss
+* and ff (24.1, 23.9, 24.6 fF): charge drawn through its clk pin on a rising edge, over VDD
+.param slicer_clk = 24.6f
+
 Vdd vdd 0 {vdd}
 Vdd_buf vdd_buf 0 {vdd}
 
@@ -12,9 +16,9 @@ Rckin180 ckin180_src ckin180 50
 Xdut ckin0 ckin180 ck0 ck180 vdd_buf 0 clk_buf
 
 * ck0 tree: three slicers, dfe_sel, three deser, clk_div and the route
-c_slicer_even_p ck0 0 15f
-c_slicer_even_n ck0 0 15f
-c_slicer_mon ck0 0 15f
+c_slicer_even_p ck0 0 {slicer_clk}
+c_slicer_even_n ck0 0 {slicer_clk}
+c_slicer_mon ck0 0 {slicer_clk}
 Xdfe 0 0 0 0 0 0 0 ck0 ck180 de do dm vdd 0 dfe_sel
 Xdeser_even 0 ck0 clk_word even0 even1 even2 even3 vdd 0 deser
 Xdeser_odd 0 ck0 clk_word odd0 odd1 odd2 odd3 vdd 0 deser
@@ -23,8 +27,8 @@ Xdiv ck0 0 ck500 clk_word vdd 0 clk_div
 cw_ck0 ck0 0 50f
 
 * ck180 tree: two slicers, dfe_sel and the route
-c_slicer_odd_p ck180 0 15f
-c_slicer_odd_n ck180 0 15f
+c_slicer_odd_p ck180 0 {slicer_clk}
+c_slicer_odd_n ck180 0 {slicer_clk}
 cw_ck180 ck180 0 50f
 
 * loads of the loads

@@ -3,6 +3,10 @@ dfe_loop testbench: four data slicers and the monitor on real clock trees into d
 .param shift=0 tdata=0.2n h1=0.0484 cm=1.2 cal=0
 .param tep=0.0484 ten=-0.0484 top=0.0484 ton=-0.0484
 
+* one slicer's clock pin: clk_pin_cap_ff of the slicer bench at ff, the largest of tt, ss
+* and ff (24.1, 23.9, 24.6 fF): charge drawn through its clk pin on a rising edge, over VDD
+.param slicer_clk = 24.6f
+
 Vdd vdd 0 {vdd}
 
 * bench clocks, 0 to vdd with 50 ps edges behind 50 ohm
@@ -21,15 +25,17 @@ Xclk_slicers ckin0s ckin180s ck0s ck180s vdd 0 clk_buf
 Xclk_dfe ckin0 ckin180 ck0 ck180 vdd 0 clk_buf
 
 * clock loads: route as in the lane, then the gates that hang on the other tree
-* (dfe_sel about 25 fF a phase, three deser and clk_div about 40 fF, a slicer about 35 fF)
+* (dfe_sel about 25 fF a phase, three deser and clk_div about 40 fF, three slicers on ck0
+* and two on ck180)
 cw_ck0s ck0s 0 50f
 cw_ck180s ck180s 0 50f
 cload_ck0s ck0s 0 65f
 cload_ck180s ck180s 0 25f
 cw_ck0 ck0 0 50f
 cw_ck180 ck180 0 50f
-cload_ck0 ck0 0 145f
-cload_ck180 ck180 0 70f
+cload_ck0 ck0 0 40f
+cslicers_ck0 ck0 0 {3*slicer_clk}
+cslicers_ck180 ck180 0 {2*slicer_clk}
 
 * CTLE output, one level a bit, centred on the slicers' sampling edges
 * 200 ohm per side stands for the CTLE's output; the levels hold for 450 ps with 50 ps edges.

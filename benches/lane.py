@@ -235,6 +235,25 @@ def monitor_check(words, monitor):
 
 
 TRAIN_SEED = 1
+OFFSET_STREAM = 0x0FF5
+
+# Untrimmed offset of one slicer, sigma in mV, from the slicer_offset bench (sigma of untrimmed_mv
+# over the 200 samples a corner of make slicer-mismatch). 8.0 mV is provisional at every corner
+# until that run has finished.
+SLICER_OFFSET_SIGMA_MV = {
+    "tt": 8.0,
+    "ss": 8.0,
+    "ff": 8.0,
+}
+
+
+def drawn_offsets(corner_name, seed=TRAIN_SEED):
+    """Seeded offsets (V) of the five slicers, drawn from the untrimmed spread at the corner."""
+    if corner_name not in SLICER_OFFSET_SIGMA_MV:
+        raise BenchError(f"no slicer offset spread for corner {corner_name}")
+    sigma = SLICER_OFFSET_SIGMA_MV[corner_name] * 1e-3
+    draws = np.random.default_rng([int(seed), OFFSET_STREAM]).standard_normal(len(SLICERS))
+    return {name: float(sigma * draw) for name, draw in zip(SLICERS, draws)}
 
 
 def codes_of(training):
@@ -243,14 +262,15 @@ def codes_of(training):
                 trims=dict(training["trims"]), mon_zero=training["mon_zero"])
 
 
-def train_on_model(corner):
+def train_on_model(corner, slicer_offsets=None):
     """Block runs at the corner, then the real logic trained on the link model under cocotb."""
     from benches import blocks
 
     params = blocks.measure(corner)
     (corner.folder / "blocks.json").write_text(json.dumps(params, indent=1))
     from tb import train as training_runner
-    training = training_runner.train(params, corner.folder / "training", seed=TRAIN_SEED)
+    training = training_runner.train(params, corner.folder / "training", seed=TRAIN_SEED,
+                                     slicer_offset_v=slicer_offsets)
     (corner.folder / "training.json").write_text(json.dumps(training, indent=1, default=float))
     return params, training
 
@@ -280,11 +300,14 @@ def scan_figures(params, training):
 
 
 def run_model(corner):
-    params, training = train_on_model(corner)
+    # each slicer with its own offset, so the offset calibration loads real trims
+    offsets = drawn_offsets(corner.name)
+    params, training = train_on_model(corner, offsets)
     from model import link
     scan = scan_figures(params, training)
     estimate = link.ber_margin(params, codes_of(training), seed=TRAIN_SEED)
     figures = dict(margin_mv=scan.pop("scan_margin_mv"))
+    figures.update({f"slicer_offset_{name}_mv": value * 1e3 for name, value in offsets.items()})
     figures.update(scan)
     figures.update(ber_margin_mv=estimate["margin_v"] * 1e3,
                    ber_noise_rms_mv=estimate["noise_rms_v"] * 1e3,
@@ -320,7 +343,8 @@ def main(mode):
     lane_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - lane_started
     time = data["time"]
 
-    # sampling margin at the slicer input, DFE-conditioned by the tap DAC's own h1
+    # sampling margin at the slicer input, DFE-conditioned by the tap DAC's own h1 and against
+    # zero thresholds, and the channel's own h1 from the same samples
     diff = data["v(xlane.outp)"] - data["v(xlane.outn)"]
     instants = np.sort(np.concatenate([rising(time, data["v(xlane.ck0)"], corner.vdd / 2),
                                        rising(time, data["v(xlane.ck180)"], corner.vdd / 2)]))
@@ -330,10 +354,15 @@ def main(mode):
     if len(index) < 127 or np.any(np.diff(index) != 1):
         raise BenchError("the lane's sampling instants do not follow the bits one to one")
     settled = instants[0]
-    h1_lane = float(np.mean(measure.sample(time, data["v(xlane.thp)"] - data["v(xlane.thn)"],
-                                           instants)))
-    margin, upper, lower = measure.dfe_margin(measure.sample(time, diff, instants), sent[index], h1_lane)
+    tap_h1 = float(np.mean(measure.sample(time, data["v(xlane.thp)"] - data["v(xlane.thn)"], instants)))
+    values, carried = measure.sample(time, diff, instants), sent[index]
+    margin, upper, lower = measure.dfe_margin(values, carried, tap_h1)
+    zero_margin = measure.dfe_margin(values, carried, 0.0)[0]
+    channel_h1 = measure.channel_h1(values, carried)
     placement = float(np.mean(instants - centre - index * UI))
+
+    # the model's pulse h1 at the same phase, at the termination code its front response was taken at
+    model_h1 = float(link.Link(params).periodic_levels(codes["boost"], np.array([cursor + placement]))[1][0])
 
     # the model on the same codes, bits and phase, noise and jitter off
     model_margin, model_upper, model_lower = link.sampling_margin(params, codes, sent, index,
@@ -357,14 +386,24 @@ def main(mode):
     power = {net: -float(np.mean(data[f"i(v_{net})"][window])) * corner.vdd for net in COUNTED + UNCOUNTED}
     counted = sum(power[net] for net in COUNTED)
 
+    # skew and duty of the lane's own ck0 and ck180 over the same window; the sources put
+    # exactly one UI between the phases
+    ck0, ck180 = data["v(xlane.ck0)"][window], data["v(xlane.ck180)"][window]
+    skew = measure.clock_skew(time[window], ck0, ck180, corner.vdd / 2, UI)[0]
+    duty0 = measure.worst_duty(time[window], ck0, corner.vdd / 2)
+    duty180 = measure.worst_duty(time[window], ck180, corner.vdd / 2)
+
     total_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - started
     figures = dict(errors=errors, bits=compared,
                    energy_pj_per_bit=measure.energy_pj_per_bit(counted, 1 / UI),
                    sampling_margin_mv=margin * 1e3, upper_margin_mv=upper * 1e3, lower_margin_mv=lower * 1e3,
-                   h1_mv=h1_lane * 1e3, model_margin_mv=model_margin * 1e3,
+                   zero_threshold_margin_mv=zero_margin * 1e3, channel_h1_mv=channel_h1 * 1e3,
+                   model_pulse_h1_mv=model_h1 * 1e3, tap_dac_h1_mv=tap_h1 * 1e3,
+                   model_margin_mv=model_margin * 1e3,
                    model_upper_margin_mv=model_upper * 1e3, model_lower_margin_mv=model_lower * 1e3,
                    margin_agreement_pct=agreement, clock_insertion_ps=insertion * 1e12,
                    clock_offset_ps=placement * 1e12, best_offset_ps=(best_phase - UI / 2) * 1e12,
+                   clock_skew_ps=skew * 1e12, clock_duty_ck0_pct=duty0, clock_duty_ck180_pct=duty180,
                    best_margin_mv=best_margin * 1e3,
                    monitor_mismatches=mismatches, monitor_compared=monitor_compared,
                    lane_cpu_s=lane_cpu, bench_cpu_s=total_cpu, lane_on_klu=int(solver == "klu"))

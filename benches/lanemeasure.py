@@ -1,4 +1,4 @@
-"""Measurements of the lane bench: PRBS7, waveform reading and sampling, alignment, DFE eye margin."""
+"""Measurements of the lane bench: PRBS7, waveform reading and sampling, alignment, DFE eye margin, clocks."""
 
 import math
 from pathlib import Path
@@ -128,6 +128,97 @@ def dfe_margin(values, bits, h1):
     upper = float(np.min(level[ones] - threshold[ones]))
     lower = float(np.min(threshold[zeros] - level[zeros]))
     return min(upper, lower), upper, lower
+
+
+def channel_h1(values, bits):
+    """First post-cursor of sampled values, from the level after a 1 against the level after a 0.
+
+    Within each class of the present bit, half the difference of the mean value after a 1 and
+    after a 0, then the mean of the two classes. Taking the difference inside a class keeps the
+    main cursor out of it, however unevenly the pattern pairs a bit with the one before. Bit 0
+    only serves as the first bit's predecessor.
+    """
+    values = np.asarray(values, dtype=float)
+    bits = _check_bits(bits, "bits")
+    if values.shape != bits.shape:
+        raise ValueError("values and bits differ in length")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("non-finite value")
+    previous, current, level = bits[:-1], bits[1:], values[1:]
+    halves = []
+    for present in (0, 1):
+        after_one = level[(current == present) & (previous == 1)]
+        after_zero = level[(current == present) & (previous == 0)]
+        if after_one.size == 0 or after_zero.size == 0:
+            raise ValueError(f"no bit {present} after a 1 or after a 0")
+        halves.append((after_one.mean() - after_zero.mean()) / 2)
+    return float(np.mean(halves))
+
+
+def crossings(time, wave, level, rising=True):
+    """Times at which wave crosses level upward (or downward), linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    wave = np.asarray(wave, dtype=float)
+    if time.ndim != 1 or time.shape != wave.shape or time.size < 2:
+        raise ValueError("time and wave must be equal 1-D arrays of two points or more")
+    if np.any(np.diff(time) <= 0):
+        raise ValueError("time must rise from point to point")
+    if not (np.all(np.isfinite(wave)) and math.isfinite(level)):
+        raise ValueError("non-finite value in wave or level")
+    above = wave >= level if rising else wave <= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (level - wave[index]) / (wave[index + 1] - wave[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def clock_skew(time, ck0, ck180, level, spacing):
+    """Worst skew of ck180 against ck0 over a record, as the clock buffer's bench defines it.
+
+    Every rising and every falling edge of ck0 is paired with the edge of ck180 in the same
+    direction nearest spacing later, spacing being what the sources put between the phases.
+    The skew of a pair is its interval less spacing. Returns the largest magnitude, with every
+    rising and falling skew. A ck0 edge whose partner could lie past the record is left out.
+    """
+    if not (math.isfinite(spacing) and spacing > 0):
+        raise ValueError("spacing must be positive")
+    time = np.asarray(time, dtype=float)
+    skews = {}
+    for rising in (True, False):
+        first = crossings(time, ck0, level, rising)
+        second = crossings(time, ck180, level, rising)
+        first = first[first + 1.5 * spacing <= time[-1]]
+        if first.size == 0:
+            raise ValueError("no ck0 edge with room for its ck180 partner in the record")
+        found = []
+        for edge in first:
+            partner = second[np.abs(second - edge - spacing) < spacing / 2]
+            if partner.size != 1:
+                raise ValueError(f"{partner.size} ck180 edges pair with the ck0 edge at {edge:.4g} s")
+            found.append(partner[0] - edge - spacing)
+        skews["rise" if rising else "fall"] = np.array(found)
+    worst = float(max(np.max(np.abs(values)) for values in skews.values()))
+    return worst, skews["rise"], skews["fall"]
+
+
+def duty_cycles(time, wave, level):
+    """Duty cycle in % of every whole period in the record: high time over rising edge to rising edge."""
+    up = crossings(time, wave, level, True)
+    down = crossings(time, wave, level, False)
+    if up.size < 2:
+        raise ValueError("fewer than two rising edges in the record")
+    duties = []
+    for start, end in zip(up[:-1], up[1:]):
+        fall = down[(down > start) & (down < end)]
+        if fall.size != 1:
+            raise ValueError(f"{fall.size} falling edges between rising edges at {start:.4g} and {end:.4g} s")
+        duties.append(100 * (fall[0] - start) / (end - start))
+    return np.array(duties)
+
+
+def worst_duty(time, wave, level):
+    """The duty cycle in % farthest from 50 % over the record's whole periods."""
+    duties = duty_cycles(time, wave, level)
+    return float(duties[np.argmax(np.abs(duties - 50))])
 
 
 def energy_pj_per_bit(power_w, bit_rate):

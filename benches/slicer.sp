@@ -38,7 +38,8 @@ vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 vt3 t3 0 {vdd*(floor(code/8)-2*floor(code/16))}
 vt4 t4 0 {vdd*(floor(code/16)-2*floor(code/32))}
 
-xdut inp inn thp thn clk t0 t1 t2 t3 t4 ib q qb vsl 0 slicer
+xdut inp inn thp thn clkpin t0 t1 t2 t3 t4 ib q qb vsl 0 slicer
+vclkpin clk clkpin 0
 
 * dfe_sel input and the route to it
 cdfe_q q 0 5f
@@ -48,7 +49,7 @@ cw_qb qb 0 10f
 
 .control
 set num_threads=1
-save v(q) v(clk) v(vdd) i(vsl) i(vip)
+save v(q) v(clk) v(vdd) i(vsl) i(vip) i(vclkpin)
 
 * The transients take a 4 ps step ceiling in place of the 2 ps print step. That nearly halves
 * the run time and moves the switching points by one bisection step at most, clock to q by
@@ -124,6 +125,7 @@ let overdrive = vector(2)
 let overdrive[0] = 0.01
 let overdrive[1] = 0.001
 let tcq = vector(2)
+let clock_charge = vector(2)
 alterparam cmi = 1.2
 alterparam vth = 0
 alterparam code = 16
@@ -152,6 +154,22 @@ while k < 2
   meas tran q6 when v(q)=$&mid rise=1 td=$&edge6
   meas tran q7 when v(q)=$&mid fall=1 td=$&edge7
   meas tran isl avg i(vsl) from=4n to=8n
+
+  * clock pin charge over each rising edge, from the settled low phase to mid high phase
+  let from4 = edge4 - 200e-12
+  let to4 = edge4 + 350e-12
+  let from5 = edge5 - 200e-12
+  let to5 = edge5 + 350e-12
+  let from6 = edge6 - 200e-12
+  let to6 = edge6 + 350e-12
+  let from7 = edge7 - 200e-12
+  let to7 = edge7 + 350e-12
+  meas tran qck4 integ i(vclkpin) from=$&from4 to=$&to4
+  meas tran qck5 integ i(vclkpin) from=$&from5 to=$&to5
+  meas tran qck6 integ i(vclkpin) from=$&from6 to=$&to6
+  meas tran qck7 integ i(vclkpin) from=$&from7 to=$&to7
+  let edge_charge = (qck4 + qck5 + qck6 + qck7)/4/half
+  set edge_charge = "$&edge_charge"
   let worst = q4 - edge4
   if (q5 - edge5) gt worst
     let worst = q5 - edge5
@@ -166,6 +184,7 @@ while k < 2
   set supply = "$&isl"
   destroy all
   let tcq[k] = $worst
+  let clock_charge[k] = $edge_charge
   if k eq 0
     let supply = -$supply
   end
@@ -211,6 +230,7 @@ let tcq10 = tcq[0]*1e12
 let tcq1 = tcq[1]*1e12
 let supply_ua = supply*1e6
 let cin_ff = cin*1e15
+let clk_pin_cap_ff = mean(clock_charge)*1e15
 echo "offset_mv = $&offset"
 echo "hysteresis_mv = $&hysteresis"
 echo "threshold_gain_cm110 = $&gain110"
@@ -223,6 +243,7 @@ echo "tcq_10mv_ps = $&tcq10"
 echo "tcq_1mv_ps = $&tcq1"
 echo "supply_ua = $&supply_ua"
 echo "cin_inp_ff = $&cin_ff"
+echo "clk_pin_cap_ff = $&clk_pin_cap_ff"
 echo "unbracketed_searches = $&unbracketed"
 .endc
 .end

@@ -2,6 +2,10 @@ slicer_offset testbench: one mismatch sample of a slicer, its trim searched for 
 
 .param cm=1.2
 
+* one slicer's clock pin: clk_pin_cap_ff of the slicer bench at ff, the largest of tt, ss
+* and ff (24.1, 23.9, 24.6 fF): charge drawn through its clk pin on a rising edge, over VDD
+.param slicer_clk = 24.6f
+
 Vdd vdd 0 {vdd}
 
 * bias from the real mirror, 100 uA in
@@ -16,12 +20,14 @@ Rckin0 ckin0_src ckin0 50
 Rckin180 ckin180_src ckin180 50
 Xclk ckin0 ckin180 ck0 ck180 vdd 0 clk_buf
 
-* rest of the clock loads, as pin charge measured at tt
-c_slicers_ck0 ck0 0 33f
+* rest of the clock loads, as pin charge; the other four slicers, E- and the monitor on ck0
+c_slicer_en_ck0 ck0 0 {slicer_clk}
+c_slicer_mon_ck0 ck0 0 {slicer_clk}
 c_dfe_sel_ck0 ck0 0 26f
 c_deser_clk_div_ck0 ck0 0 17f
 cw_ck0 ck0 0 50f
-c_slicers_ck180 ck180 0 33f
+c_slicer_op_ck180 ck180 0 {slicer_clk}
+c_slicer_on_ck180 ck180 0 {slicer_clk}
 c_dfe_sel_ck180 ck180 0 29f
 cw_ck180 ck180 0 50f
 

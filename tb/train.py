@@ -8,7 +8,7 @@ from tb import simulate
 from tb.training import INPUT, OUTPUT
 
 
-def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None):
+def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None, slicer_offset_v=None):
     """Bring the lane up on the model under cocotb and scan its margin; returns every code and figure.
 
     The run is reset, termination calibration, the centre-tap settle wait, offset calibration,
@@ -38,6 +38,8 @@ def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None):
     config = {"params": params, "seed": int(seed), "noise": bool(noise), "jitter": bool(jitter)}
     if cmp_offset_v is not None:
         config["cmp_offset_v"] = float(cmp_offset_v)
+    if slicer_offset_v is not None:
+        config["slicer_offset_v"] = {name: float(value) for name, value in slicer_offset_v.items()}
     (run / INPUT).write_text(json.dumps(config))
     runner = simulate.build(folder / "build", LATENCY_WORDS)
     results = simulate.run(runner, run, "tb.training", "training", {"RX_TRAIN_FOLDER": str(run)}, seed=seed)

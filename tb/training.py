@@ -36,6 +36,8 @@ async def training(dut):
     overrides = {}
     if config.get("cmp_offset_v") is not None:
         overrides["cmp_offset_v"] = config["cmp_offset_v"]
+    if config.get("slicer_offset_v") is not None:
+        overrides["slicer_offset_v"] = config["slicer_offset_v"]
     side = AnalogSide(config["params"], seed=config["seed"], noise=config["noise"], jitter=config["jitter"],
                       **overrides)
     lane = LaneDriver(dut, side)

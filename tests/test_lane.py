@@ -127,3 +127,22 @@ def test_ck180_rises_where_ck0_falls(delay):
     # two breakpoints a few fs apart stop the KLU transient
     assert abs(start180 - (start0 + edge0 + width0)) < 1e-18
     assert start180 - start0 == pytest.approx(lane.UI, abs=1e-18)
+
+
+def test_drawn_offsets_are_seeded_and_scaled(monkeypatch):
+    first = lane.drawn_offsets("ss")
+    assert first == lane.drawn_offsets("ss")
+    assert sorted(first) == sorted(lane.SLICERS)
+    assert len(set(first.values())) == 5
+    monkeypatch.setitem(lane.SLICER_OFFSET_SIGMA_MV, "ss", 16.0)
+    doubled = lane.drawn_offsets("ss")
+    monkeypatch.setitem(lane.SLICER_OFFSET_SIGMA_MV, "ss", 8.0)
+    unit = np.random.default_rng([lane.TRAIN_SEED, lane.OFFSET_STREAM]).standard_normal(5)
+    assert [lane.drawn_offsets("ss")[name] for name in lane.SLICERS] == pytest.approx(8e-3 * unit, abs=1e-15)
+    assert [doubled[name] for name in lane.SLICERS] == pytest.approx(16e-3 * unit, abs=1e-15)
+    assert lane.drawn_offsets("ss", seed=2) != first
+
+
+def test_drawn_offsets_need_the_corner_in_the_table():
+    with pytest.raises(lane.BenchError):
+        lane.drawn_offsets("nocorner")

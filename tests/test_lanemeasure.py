@@ -1,8 +1,8 @@
 import numpy as np
 import pytest
 
-from lanemeasure import (agreement_pct, align, dfe_margin, energy_pj_per_bit, eye_centre, prbs7, read_wrdata,
-                         sample)
+from lanemeasure import (agreement_pct, align, channel_h1, clock_skew, crossings, dfe_margin, duty_cycles,
+                         energy_pj_per_bit, eye_centre, prbs7, read_wrdata, sample, worst_duty)
 
 
 # prbs7
@@ -216,3 +216,151 @@ def test_agreement_refuses_a_closed_or_garbled_eye():
         agreement_pct(0.1, -0.05)
     with pytest.raises(ValueError):
         agreement_pct(float("nan"), 0.3)
+
+
+# channel_h1
+
+# mostly a 1 after a 1, so a bit and the one before agree far more often than they differ
+UNEVEN = np.array([1, 1, 1, 1, 1, 0, 1, 1, 1, 1, 0, 0, 1, 1, 1, 1, 1, 1, 0, 1, 0, 0, 0, 1, 1, 1])
+
+
+def two_cursors(bits, h0, h1, offset=0.0):
+    symbols = 2.0 * np.asarray(bits) - 1
+    return h0 * symbols + h1 * np.concatenate(([0.0], symbols[:-1])) + offset
+
+
+def test_channel_h1_known_post_cursor_on_an_uneven_pattern():
+    values = two_cursors(UNEVEN, 0.1, 0.012, offset=0.004)
+    assert channel_h1(values, UNEVEN) == pytest.approx(0.012, abs=1e-12)
+    # the plain after-1 against after-0 difference carries a share of h0 on this pattern
+    previous = UNEVEN[:-1] == 1
+    plain = (values[1:][previous].mean() - values[1:][~previous].mean()) / 2
+    assert abs(plain - 0.012) > 0.02
+
+
+def test_channel_h1_sign_and_scale():
+    assert channel_h1(two_cursors(UNEVEN, 0.1, -0.012), UNEVEN) == pytest.approx(-0.012, abs=1e-12)
+    assert channel_h1(two_cursors(UNEVEN, 0.1, 0.024), UNEVEN) == pytest.approx(0.024, abs=1e-12)
+    assert channel_h1(two_cursors(UNEVEN, 0.1, 0.0), UNEVEN) == pytest.approx(0.0, abs=1e-12)
+
+
+def test_channel_h1_on_prbs7():
+    bits = prbs7(254)
+    assert channel_h1(two_cursors(bits, 0.3, 0.005), bits) == pytest.approx(0.005, abs=1e-12)
+
+
+@pytest.mark.parametrize("values, bits", [
+    ([0.1, 0.2, 0.3, 0.4], [1, 1, 0, 1, 0]),
+    ([0.1, 0.2, 0.3, 0.4, 0.5], [1, 1, 1, 0, 0]),
+    ([0.1, 0.2, 0.3, 0.4, 0.5], [0, 1, 1, 0, 1]),
+    ([0.1, 0.2, np.nan, 0.4, 0.5, 0.6], [1, 0, 0, 1, 1, 0]),
+    ([0.1, 0.2, 0.3, 0.4, 0.5, 0.6], [1, 0, 2, 1, 1, 0]),
+    ([], []),
+])
+def test_channel_h1_missing_class_or_garbled(values, bits):
+    with pytest.raises(ValueError):
+        channel_h1(np.array(values, dtype=float), np.array(bits))
+
+
+# clocks
+
+STEP = 5e-12
+EDGE = 40e-12
+
+
+def clock(rises, falls, stop, low=0.0, high=1.8):
+    """A clock of linear 40 ps edges centred on the given mid-level crossings, sampled every 5 ps to stop."""
+    points = [(0.0, low)]
+    for rise, fall in zip(rises, falls):
+        points += [(rise - EDGE / 2, low), (rise + EDGE / 2, high), (fall - EDGE / 2, high), (fall + EDGE / 2, low)]
+    corners = np.array(points)
+    time = np.arange(0.0, stop, STEP)
+    return time, np.interp(time, corners[:, 0], corners[:, 1])
+
+
+def clock_pair(skew_rise, skew_fall, high0=500e-12, periods=6):
+    # the record ends inside the last period, as a window cut from a running clock does
+    start = 1e-9 + np.arange(periods) * 1e-9
+    stop = start[-1] + 0.9e-9
+    time, ck0 = clock(start, start + high0, stop)
+    _, ck180 = clock(start + 500e-12 + skew_rise, start + 1e-9 + skew_fall, stop)
+    return time, ck0, ck180
+
+
+def test_crossings_both_ways():
+    time, wave = clock([1.0123e-9], [1.5077e-9], 3e-9)
+    assert crossings(time, wave, 0.9) == pytest.approx([1.0123e-9], abs=1e-15)
+    assert crossings(time, wave, 0.9, rising=False) == pytest.approx([1.5077e-9], abs=1e-15)
+    assert crossings(time, wave, 2.0).size == 0
+
+
+@pytest.mark.parametrize("rise, fall", [(3e-12, -7e-12), (-7e-12, 3e-12)])
+def test_clock_skew_takes_the_worse_edge(rise, fall):
+    time, ck0, ck180 = clock_pair(rise, fall)
+    worst, rises, falls = clock_skew(time, ck0, ck180, 0.9, 500e-12)
+    assert worst == pytest.approx(7e-12, abs=1e-15)
+    assert np.allclose(rises, rise, atol=1e-15) and np.allclose(falls, fall, atol=1e-15)
+    assert rises.size >= 5 and falls.size >= 5
+
+
+def test_clock_skew_sign_follows_the_late_phase():
+    time, ck0, ck180 = clock_pair(4e-12, 4e-12)
+    _, rises, _ = clock_skew(time, ck0, ck180, 0.9, 500e-12)
+    assert np.allclose(rises, 4e-12, atol=1e-15)
+    # the same pair read the other way round: ck0 now lags its partner
+    _, rises, _ = clock_skew(time, ck180, ck0, 0.9, 500e-12)
+    assert np.allclose(rises, -4e-12, atol=1e-15)
+
+
+def test_clock_skew_one_worse_period():
+    time, ck0, ck180 = clock_pair(2e-12, 2e-12)
+    late = (time > 3.3e-9) & (time < 3.8e-9)
+    shifted = np.interp(time - 6e-12, time, ck180)
+    ck180 = np.where(late, shifted, ck180)
+    assert clock_skew(time, ck0, ck180, 0.9, 500e-12)[0] == pytest.approx(8e-12, abs=1e-15)
+
+
+def test_clock_skew_missing_or_garbled():
+    time, ck0, ck180 = clock_pair(0.0, 0.0)
+    with pytest.raises(ValueError):
+        clock_skew(time, ck0, np.zeros_like(ck180), 0.9, 500e-12)
+    with pytest.raises(ValueError):
+        clock_skew(time, ck0, np.where(time > 4e-9, np.nan, ck180), 0.9, 500e-12)
+    with pytest.raises(ValueError):
+        clock_skew(time[:20], ck0[:20], ck180[:20], 0.9, 500e-12)
+    with pytest.raises(ValueError):
+        clock_skew(time, ck0, ck180, 0.9, 0.0)
+
+
+def test_duty_cycles_known_high_time():
+    time, ck0, _ = clock_pair(0.0, 0.0, high0=510e-12)
+    assert np.allclose(duty_cycles(time, ck0, 0.9), 51.0, atol=1e-9)
+
+
+@pytest.mark.parametrize("highs, worst", [((490e-12, 515e-12), 51.5), ((515e-12, 490e-12), 51.5),
+                                          ((485e-12, 510e-12), 48.5), ((510e-12, 485e-12), 48.5)])
+def test_worst_duty_is_farthest_from_half(highs, worst):
+    start = 1e-9 + np.arange(4) * 1e-9
+    falls = start + np.array([500e-12, highs[0], highs[1], 500e-12])
+    time, wave = clock(start, falls, 6e-9)
+    assert worst_duty(time, wave, 0.9) == pytest.approx(worst, abs=1e-9)
+
+
+def test_duty_runt_pulse_is_the_worst():
+    start = 1e-9 + np.arange(4) * 1e-9
+    rises = np.sort(np.append(start, 2.6e-9))
+    falls = np.sort(np.append(start + 500e-12, 2.7e-9))
+    time, wave = clock(rises, falls, 5e-9)
+    # periods of 50, 83.3, 25 and 50 %
+    assert worst_duty(time, wave, 0.9) == pytest.approx(100 * 0.5 / 0.6, abs=1e-9)
+
+
+def test_duty_missing_or_garbled():
+    time, wave = clock([1e-9], [1.5e-9], 3e-9)
+    with pytest.raises(ValueError):
+        duty_cycles(time, wave, 0.9)
+    time, ck0, _ = clock_pair(0.0, 0.0)
+    with pytest.raises(ValueError):
+        duty_cycles(time[::-1], ck0, 0.9)
+    with pytest.raises(ValueError):
+        worst_duty(time, np.where(time > 3e-9, np.inf, ck0), 0.9)

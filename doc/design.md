@@ -32,11 +32,27 @@ The logic bench (`tb/`) runs the real RTL in Icarus under cocotb with the model 
 
 ## The model and lane benches
 
-`benches/lane.py` runs through `signoff` at each corner. In mode `model` it makes the block runs, trains the logic on the model (termination and offset calibration, then the model's boost and tap written through the registers, PRBS7 lock and the margin scan), and prints the scanned margin read back through the registers and the 1e-12 estimate. Mode `lane` does the same and then runs the whole lane on transistors with every code the logic loaded: the termination, boost and tap codes, the five trims and the monitor's zero.
+`benches/lane.py` runs through `signoff` at each corner. In mode `model` it makes the block runs, trains the logic on the model (termination and offset calibration, then the model's boost and tap written through the registers, PRBS7 lock and the margin scan), and prints the scanned margin read back through the registers and the 1e-12 estimate. Each of the five slicers on the model's side gets its own offset, drawn with a fixed seed from a normal spread whose sigma is the untrimmed offset of the `slicer_offset` bench at that corner (`SLICER_OFFSET_SIGMA_MV`, one line a corner). The offset calibration therefore loads real trims, and the scanned margin is a margin after trim. The bench prints the drawn offsets beside the trims the logic loaded.
+
+Mode `lane` does the same training without drawn offsets and then runs the whole lane on transistors with every code the logic loaded: the termination, boost and tap codes, the five trims and the monitor's zero. The transistor slicers carry no mismatch, so their offsets are nominal and the model they are trained on must match them.
 
 1. A short run of the whole lane measures the clock buffers' insertion delay, and the bench clocks are placed so that the slicers sample at the model's eye centre.
 2. The whole lane runs with PRBS7 from the far end: two PWL legs of ±0.4 V behind 50 Ω with 40 ps edges, through the channel and 100 nF board capacitors. The far end idles at its mid level until 2 ns, so the operating point charges the board capacitors to their mean. After 16 bits of settling, the words are read on the rising `clk_word` and aligned with PRBS7. The CTLE output is sampled at every slicer clock edge for the DFE-conditioned margin, with the tap DAC's own h1 as the threshold, and the supplies of the counted blocks give the energy.
 3. The model computes the same margin on the same codes, bits and sampling phase with its noise and jitter off, and the bench prints the difference as a share of the transistors' margin.
+
+The same samples give the channel's own first post-cursor and the margin the eye would have with no DFE. The tap DAC's output at its code is a different figure, and the bench keeps it under its own name.
+
+| Figure | What it is |
+|---|---|
+| `channel_h1_mv` | half the difference of the mean sample after a 1 and after a 0, taken within each class of the present bit and averaged over the two classes, so that PRBS7's unequal pairing of a bit with the one before adds no share of the main cursor |
+| `model_pulse_h1_mv` | the model's pulse h1 at the same boost and sampling phase, under the CTLE's limit |
+| `tap_dac_h1_mv` | v(thp) − v(thn) at the sampling instants, the tap DAC's output at its code |
+| `sampling_margin_mv` | margin against ±`tap_dac_h1_mv` by the bit before |
+| `zero_threshold_margin_mv` | margin of the same samples against zero thresholds |
+| `clock_skew_ps` | the lane's own ck180 edges against ck0's one UI earlier, less that UI, worst rising or falling edge |
+| `clock_duty_ck0_pct`, `clock_duty_ck180_pct` | high time over period at VDD/2, the period farthest from 50 % |
+
+Skew and duty are read as `benches/clk_buf.sp` reads them, over the settled window, from the saved `v(xlane.ck0)` and `v(xlane.ck180)`. The bench's sources put exactly one UI between the phases, so no source waveform is needed. The lane's step and its 5 ps linearised record are fine enough for these figures. The clock buffer's bench deck, run with the lane's settings (gear, 20 ps maximum step, linearised at 5 ps), reads the skew 0.45 ps above a 0.1 ps run and every duty cycle within 0.07 %.
 
 The whole-lane transient runs with gear integration at a 20 ps maximum step on the KLU solver, which takes about two thirds of the sparse solver's CPU time with the same bits and margin. The clock sources' delays are written in full, so that ck180 rises exactly where ck0 falls. With delays rounded to four digits the two breakpoints sat 20 to 30 fs apart at ss and ff, and the femtosecond steps between them stopped KLU (see `doc/failures/lane-klu-timestep.md`). Should KLU still stop on a too small step, the bench runs the lane again on the sparse solver and says so in `lane_on_klu`. Gear at 20 ps reads the margin 3 to 5% below a 5 ps run, which we accept.
 
