@@ -237,13 +237,12 @@ def monitor_check(words, monitor):
 TRAIN_SEED = 1
 OFFSET_STREAM = 0x0FF5
 
-# Untrimmed offset of one slicer, sigma in mV, from the slicer_offset bench (sigma of untrimmed_mv
-# over the 200 samples a corner of make slicer-mismatch). 8.0 mV is provisional at every corner
-# until that run has finished.
+# Untrimmed offset of one slicer, sigma in mV, from the slicer_offset bench: sigma of untrimmed_mv
+# over the 200 samples a corner of make slicer-mismatch (doc/sweeps.md)
 SLICER_OFFSET_SIGMA_MV = {
-    "tt": 8.0,
-    "ss": 8.0,
-    "ff": 8.0,
+    "tt": 10.9,
+    "ss": 10.9,
+    "ff": 10.7,
 }
 
 

@@ -37,7 +37,7 @@ def main():
     figure, axes = plt.subplots(figsize=(6.4, 4.0), dpi=100)
     for start in starts:
         axes.plot(span * 1e12, np.interp(start + span, time, diff), color="tab:blue", lw=0.5, alpha=0.4)
-    h1 = figures["h1_mv"]
+    h1 = figures["tap_dac_h1_mv"]
     for level in (h1, -h1):
         axes.axhline(level, color="tab:red", lw=0.8, ls="--")
     axes.axvline(0, color="black", lw=0.8)
@@ -45,7 +45,7 @@ def main():
     axes.set_ylabel("CTLE output, differential (mV)")
     axes.set_title(f"Eye at the slicer input, {summary['corner']}, boost {figures['boost_code']}, "
                    f"margin {figures['sampling_margin_mv']:.0f} mV", fontsize=10)
-    figure.text(0.01, 0.01, "benches/lane.py through signoff, plotted by doc/plot_eye.py; dashed: the DFE thresholds ±h1",
+    figure.text(0.01, 0.01, "benches/lane.py through signoff, plotted by doc/plot_eye.py; dashed: the tap DAC's thresholds ±h1",
                 fontsize=7)
     figure.tight_layout(rect=(0, 0.03, 1, 1))
     figure.savefig(args.output)
