@@ -54,7 +54,7 @@ First review of the plan
      - The poly moves 3.5% from 25 to 85 °C after one calibration, with the replica off.
      - serious in use
      - Periodic recalibration in mission (100 ms default), at most one LSB a run.
-     - Logic bench case ``recalibration_drift`` (short interval, drifting replica, at most one LSB a run, data error-free). ``make drift`` (the ``term_legs`` bench on the drawn legs at tt, −20 °C and 105 °C): balanced at code 14 (100.36 Ω) cold, the same code reads 107.28 Ω hot, and the hot balance is code 19, so five recalibration runs bring it back. The calibration itself was not run at the two temperatures.
+     - Logic bench case ``recalibration_drift`` (short interval, drifting replica, at most one LSB a run, data error-free), and the eight cases ``recalibration_plus_15mv_drift_up_tt`` to ``recalibration_minus_15mv_drift_down_ss`` (±15 mV of comparator offset, 12 runs of 0.58 % drift up and down at tt and ss, final code within one LSB of a full calibration). ``make drift`` (the ``term_legs`` bench on the drawn legs at tt, −20 °C and 105 °C): balanced at code 14 (100.36 Ω) cold, the same code reads 107.28 Ω hot, and the hot balance is code 19. At one LSB a run that takes at least five recalibration runs (0.5 s at the default interval). This held only once the mission run was rebuilt (E1): before that a comparator offset stopped the code short of balance. The calibration itself was not run at the two temperatures.
    * - R9
      - The self-synchronising PRBS7 checker locks on all-zero data.
      - minor
@@ -279,3 +279,63 @@ The leg keeps its branches and its switches at the centre tap, but every switch 
      - ``term_legs`` prints the largest and smallest step.
 
 Cases that held: the trim reaches 50 Ω with 2 to 3 codes spare at ss and 5 to 6 at ff; the leg's resistance moves by at most 0.7 % over ±200 mV of swing; an off drain sees at most 0.1 V of forward bias from the signal; at start-up with the centre tap ramping, the bit-4 drain is up to 0.46 V forward against the p-well for about 10 µs (8.5 µA, and the kit has no model of the parasitic npn, so its current was not simulated); the replica with its enable low draws 0.47 to 0.67 µA at ff and 105 °C; the p-well to deep n-well capacitance puts about 0.6 pF from the centre tap to the supply. The reviewer also found that ``m=`` on a res_high_po instance divides its resistance but not its parasitic capacitance; no cell of the lane uses ``m`` on a resistor.
+
+Review of the built lane
+------------------------
+
+This review was held on the landed lane by reading its netlists, RTL, model and benches, re-running the whole CI in a clean clone and running held-out cases in scratch copies. Each finding is listed with the case, row or run that now covers it. E5 and E6 are mended by the CTLE's resize and the DACs' common-mode servo, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Case, row or run that covers it
+   * - E1
+     - A mission run summed the flipped decisions of both swap states at one code, so any code within the comparator's offset of balance read 8 of 16 and was held. With +15 mV and the replica drifting 0.5 % a run the code stopped at 19 where a full calibration loads 22 (tt), and at 25 against 22 at ss (95.6 Ω).
+     - serious
+     - A mission run searches each pass's trip on its own, one code at a time from the present code and at most four codes either way, with the full sweep's settle and majority, and steps one LSB toward ``(trip_a + trip_b) >> 1``.
+     - Logic bench cases ``recalibration_plus_15mv_drift_up_tt``, ``_down_tt``, ``recalibration_minus_15mv_drift_up_tt``, ``_down_tt`` and the same four at ss (final code within one LSB of a full calibration after 12 runs), and ``recalibration_far_from_balance``. With the old mission run the cases stop at 19 against 21 (tt) and 26 against 23 (ss).
+   * - E2
+     - SETTLE reset to 1343 units (11.0 ms), the typical corner's settling. ``rx_vcm`` settles in 12.8 ms at ss from discharged capacitors, and a cold start at ss began offset calibration 18 mV off and set every fail flag.
+     - serious
+     - SETTLE resets to 1900 units (15.56 ms), 22 % over the ``rx_vcm`` bench's 12.75 ms at ss from discharged capacitors.
+     - Logic bench case ``cold_start_ss`` (reset values only, the model's own settling at ss): offset calibration starts 3.7 mV from the target, no flag. With 1343 the case starts 18.2 mV off and sets every fail flag.
+   * - E3
+     - The model's five slicers shared one offset, so every trim landed on 16, the reset value, and a dropped trim load passed every case. With distinct offsets a tie between two codes loaded the lower one.
+     - serious
+     - The model bench draws each slicer's offset from the ``slicer_offset`` bench's untrimmed spread at its corner (10.9, 10.9 and 10.7 mV rms over 200 samples). A tie cannot be broken from the counts: with the line isolated the slicers see 0.25 to 0.35 mV rms against trim steps of 2.9 to 4.0 mV, so one code reads all ones and the next none, and the tap DAC's step (4.3 to 5.4 mV) is coarser than a trim step. The lower code is still loaded on a tie.
+     - Logic bench cases ``distinct_offsets_tt``, ``_ss`` and ``_ff`` (every trim and MON_ZERO against the code nearest zero); the tt and ss cases are listed misses, each a tie loaded one code from the nearest. ``tb/ties.py`` prints the share of offsets that tie at each corner. The model bench at ss loads trims 15, 17, 14 and 17 with the monitor's zero at 62.
+   * - E4
+     - The lane's ``h1_mv`` was the tap DAC's output at code 0, printed as the first post-cursor, and the tap was 0 at every corner.
+     - serious
+     - The lane bench prints the channel's h1 from its waveform (``channel_h1_mv``), the model's pulse h1 at the same boost (``model_pulse_h1_mv``), the DAC's own figure (``tap_dac_h1_mv``) and the margin at zero thresholds beside the DFE-conditioned one. Proving the DFE on a channel that needs it waits for the long-reach mode.
+     - ``lane`` bench figures at every corner (at tt: channel −6.49 mV, model −2.89 mV, DAC 0.07 mV). Not covered yet: the DFE on the long-reach channel.
+   * - E5
+     - The tap and monitor DACs sit at 1.019 V against the CTLE's 1.158 V at ss, so a slicer switches at 91.6 mV for a 106 mV threshold.
+     - serious
+     - Servo the DACs' common mode to the CTLE's reference and measure the threshold at the slicer over the whole range.
+     - Not covered yet.
+   * - E6
+     - A 255 Ω shunt across the CTLE's 415 Ω loads gives −4 to −11 dB at DC, and the eye at the slicers is 99 mV at ss.
+     - serious
+     - Resize the CTLE: about half the current and a lighter shunt (B1).
+     - Not covered yet.
+   * - E7
+     - A comparator that dies in mission held the code with no flag, and a scan on stuck data completed with no fail flag.
+     - minor
+     - FLAGS bit 14 (RECAL_STUCK): a mission run whose synchronised ``cmp_q`` reads the same in every decision of both passes holds the code and sets it. FLAGS bit 15 (SCAN_INVALID): a scan that counts while PRBS7 is out of lock, or ends with all four edges not found.
+     - Logic bench cases ``recalibration_comparator_stuck_high``, ``recalibration_comparator_stuck_low``, ``scan_on_stuck_data``, ``scan_beyond_reach`` and ``scan_invalid_cleared``.
+   * - E8
+     - Skew and duty were read only on ``clk_buf``'s bench, whose slicer loads (15 fF) differed from those of the offset and loop benches (33 fF for two, about 35 fF).
+     - minor
+     - Skew and duty are read from the lane's own ``ck0`` and ``ck180``. Every clock bench loads each slicer with 24.6 fF, the slicer bench's clock-pin charge over VDD at ff (24.1, 23.9 and 24.6 fF at tt, ss and ff).
+     - Rows ``lane_clock_skew``, ``lane_clock_duty_ck0`` and ``lane_clock_duty_ck180`` at every corner (at tt: 6.99 ps, 49.74 % and 49.70 %).
+   * - E9
+     - Some mismatch samples step back at mid-code (−2.5 mV from code 15 to 16 at ff). With the zero inside the step back, the calibration loaded a code two away from the best without a retry.
+     - minor
+     - The sweep judge watches the code after a crossing and, if it reads above half again, picks again between that code and the one before.
+     - Logic bench cases ``trim_step_back_ff`` and ``trim_step_back_ss`` (no retry, within one code of the best), and ``tests/test_sweep_judge.py``.

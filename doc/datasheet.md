@@ -146,9 +146,9 @@ After the logic's calibration on the model, with the comparator's offset set to 
 
 At ss with ±15 mV one pass finds no flip and takes 32, and the mean still loads 29 (review finding R1).
 
-One calibration does not hold over temperature. At tt with the legs balanced at −20 °C (code 14, 100.36 Ω), the same code reads 107.28 Ω at 105 °C, where the balance code is 19 (`make drift`, the `term_legs` bench on the drawn legs). The logic's periodic recalibration moves the code by at most one step a run, so five runs bring it back (review finding R8).
+One calibration does not hold over temperature. At tt with the legs balanced at −20 °C (code 14, 100.36 Ω), the same code reads 107.28 Ω at 105 °C, where the balance code is 19 (`make drift`, the `term_legs` bench on the drawn legs). The logic's periodic recalibration moves the code by at most one step a run toward the mean of its two passes' trips, so at least five runs (0.5 s at the default interval) bring it back, with the comparator's offset cancelled as in the full calibration (review findings R8 and E1).
 
-The logic's SETTLE register resets to 11 ms. The rx_vcm bench at ss gives 12.8 ms from fully discharged capacitors, so a cold start at ss needs the register written to at least 1560 (12.8 ms in units of 8.192 µs) before START.
+The logic's SETTLE register resets to 1900 units of 8.192 µs (15.56 ms), 22 % over the rx_vcm bench's 12.75 ms at ss from fully discharged capacitors, so a cold start at any corner needs no host write before START (logic bench case `cold_start_ss`).
 
 ## CTLE
 

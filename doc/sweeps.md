@@ -28,7 +28,7 @@ The drawn legs at tt, balanced at −20 °C and read at 105 °C with the same co
 | −20 °C | 14 | 100.36 Ω | 100.36 Ω |
 | 105 °C | 19 | 99.28 Ω | 107.28 Ω |
 
-One calibration does not hold over the temperature range (107.28 Ω is outside 100 Ω ± 5 %). The logic's periodic recalibration steps the code by at most one a run, so five runs bring it back (review finding R8). The calibration itself was not run at the two temperatures.
+One calibration does not hold over the temperature range (107.28 Ω is outside 100 Ω ± 5 %). The logic's periodic recalibration steps the code by at most one a run toward the mean of its two passes' trips, so it needs at least five runs (0.5 s at the default interval) to come back. The logic bench's drift cases show the tracking ending within one code of a full calibration with ±15 mV of comparator offset (review findings R8 and E1). The calibration itself was not run at the two temperatures.
 
 ## Bathtub (`make bathtub`)
 
@@ -36,4 +36,12 @@ The model at ss on the codes the logic trained (30, 2 and 0), with 2 mV rms of i
 
 ## Slicer mismatch, 200 samples a corner (`make slicer-mismatch`)
 
-Not run to the end. A first run at tt was stopped after about 10 samples, because the slicer's trim bias and sinks were then changed to restore its range at ss, 1.71 V and −20 °C, which made those samples stale. The changed cell has been run with the 20 samples a corner that CI holds (worst residual 2.5, 3.5 and 1.8 mV at tt, ss and ff in its design runs); the 200-sample run waits for a session with the cores to spare (about 90 CPU minutes a corner).
+The `slicer_offset` bench (one data slicer and its trim DAC under the kit's mismatch, the trim searched in each sample) with 200 fixed-seed samples a corner, run on the slicer cell of commit 2a28804 with the bench's clock load as it was then (33 fF for two slicers). Its clock load has since become 24.6 fF a slicer; the 20-sample row in CI runs on the new load.
+
+| Corner | Worst residual after trim (row: at most 12 mV) | Untrimmed offset, range and sigma | Trim codes loaded |
+|---|---|---|---|
+| tt | 4.5 mV (sample 85) | −28.5 to +28.5 mV, σ 10.9 mV | 7 to 22 |
+| ss | 4.5 mV (sample 65) | −30.0 to +29.5 mV, σ 10.9 mV | 8 to 20 |
+| ff | 4.33 mV (sample 85) | −26.5 to +27.5 mV, σ 10.7 mV | 5 to 24 |
+
+Every one of the 600 samples meets the residual row. The untrimmed sigma is above the plan's block budget of 10 mV at every corner (the 20-sample runs had read about 8 mV), although the ±40 mV trim range still covers every sample with 10 mV to spare. The model bench draws its five slicers' offsets from these sigmas. The run took 217 CPU minutes for the three corners.
