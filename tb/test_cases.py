@@ -635,6 +635,7 @@ async def recalibration_dead_comparator(dut, level):
     check(not others, f"no other flag set ({others})")
     check(all(abs(code - held) <= TRACK_REACH for _, code in pin), f"the leg code pin stays within {TRACK_REACH} of {held}")
     check_pin_steps(check, pin)
+    check.done()
 
 
 # offset calibration judged against the code nearest zero, and scans that cannot be judged
