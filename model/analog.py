@@ -37,6 +37,7 @@ class Pins:
     trims: dict = field(default_factory=lambda: dict(ep=16, en=16, op=16, on=16, mon=16))
     mon_code: int = 64
     h1sign: int = 1
+    mon_range: int = 0
 
 
 def recur(if_one, if_zero, start):
@@ -209,12 +210,13 @@ class AnalogSide:
 
     def switching_points(self, pins):
         """Each slicer's switching point at the slicer input: its threshold, trim and offset."""
-        key = (pins.tap, pins.mon_code, bool(pins.h1sign), tuple(pins.trims[name] for name in SLICERS))
+        key = (pins.tap, pins.mon_code, bool(pins.h1sign), pins.mon_range,
+               tuple(pins.trims[name] for name in SLICERS))
         if key not in self._points:
             figures = self.figures
             h1 = figures.tap_h1_v[check_code(pins.tap, 32, "tap")]
             monitor = figures.monitor_threshold(check_code(pins.mon_code, 128, "mon_code"), pins.tap,
-                                                1 if pins.h1sign else 0)
+                                                1 if pins.h1sign else 0, pins.mon_range)
             threshold = dict(ep=h1, en=-h1, op=h1, on=-h1, mon=monitor)
             self._points[key] = {
                 name: float(threshold[name] + self.trim_v[name][check_code(pins.trims[name], 32, f"trim of {name}")]
@@ -284,7 +286,7 @@ class AnalogSide:
             return data, monitor
 
         key = (pins.en, pins.cal, pins.cal_en, pins.cmp_swap, pins.force_sel, pins.term, pins.boost, pins.tap,
-               tuple(pins.trims[name] for name in SLICERS), pins.mon_code, pins.h1sign)
+               tuple(pins.trims[name] for name in SLICERS), pins.mon_code, pins.h1sign, pins.mon_range)
         ahead = self._ahead
         if ahead is None or ahead[0] != key or len(ahead[1]) < count:
             ahead = self._ahead = (key, *self._decided_words(time_s, pins, max(count, LOOKAHEAD_WORDS)))

@@ -8,6 +8,9 @@ import numpy as np
 BOOST_CODES = 8
 CODES_5BIT = 32
 MONITOR_CODES = 128
+MONITOR_RANGES = (0, 1)
+THRESHOLD_X2 = "mon_dac.threshold_x2_v"
+H1_SCALE_X2 = "mon_dac.h1_scale_x2"
 
 
 class FigureError(ValueError):
@@ -80,6 +83,8 @@ class Figures:
     noise_rms_v: float
     jitter_rms_s: float
     cal_noise_rms_v: float = None
+    monitor_threshold_x2_v: np.ndarray = None
+    monitor_h1_scale_x2: tuple = None
 
     @classmethod
     def read(cls, params):
@@ -110,6 +115,16 @@ class Figures:
         if resolve < 0:
             raise FigureError("slicer.resolve_v must not be negative")
 
+        # the monitor's x2 range, which older block files lack
+        monitor = _entry(params, "mon_dac")
+        present = [path for path in (THRESHOLD_X2, H1_SCALE_X2) if path.split(".")[1] in monitor]
+        threshold_x2 = scale_x2 = None
+        if len(present) == 1:
+            raise FigureError(f"block figures have {present[0]} without its x2 partner")
+        if present:
+            threshold_x2 = _table(params, THRESHOLD_X2, MONITOR_CODES)
+            scale_x2 = tuple(float(value) for value in _table(params, H1_SCALE_X2, 2, positive=True))
+
         return cls(
             corner=corner,
             vdd=_number(params, "vdd", positive=True),
@@ -136,6 +151,8 @@ class Figures:
             jitter_rms_s=_number(params, "noise.jitter_rms_s", positive=True),
             cal_noise_rms_v=(_number(params, "ctle.cal_noise_rms_v", positive=True)
                              if "cal_noise_rms_v" in params["ctle"] else None),
+            monitor_threshold_x2_v=threshold_x2,
+            monitor_h1_scale_x2=scale_x2,
         )
 
     def cal_noise(self):
@@ -145,9 +162,21 @@ class Figures:
             raise FigureError("block figures have no ctle.cal_noise_rms_v, the slicers' noise with cal set")
         return self.cal_noise_rms_v
 
-    def monitor_threshold(self, code, tap, h1sign):
-        """v(thp) - v(thn) of the monitor at its DAC code, with the tap's h1 added or taken off."""
+    def monitor_tables(self, mon_range):
+        """(threshold at every code with tap 0, h1 copy's scale) of the monitor in one range."""
+        if (isinstance(mon_range, bool) or not isinstance(mon_range, (int, np.integer))
+                or mon_range not in MONITOR_RANGES):
+            raise ValueError(f"monitor range must be 0 (x1) or 1 (x2), got {mon_range!r}")
+        if mon_range == 0:
+            return self.monitor_threshold_v, self.monitor_h1_scale
+        if self.monitor_threshold_x2_v is None:
+            raise FigureError(f"block figures have no {THRESHOLD_X2}, so the monitor's x2 range cannot be modelled")
+        return self.monitor_threshold_x2_v, self.monitor_h1_scale_x2
+
+    def monitor_threshold(self, code, tap, h1sign, mon_range=0):
+        """v(thp) - v(thn) of the monitor at its DAC code and range, with the tap's h1 added or taken off."""
+        threshold, scale = self.monitor_tables(mon_range)
         h1 = self.tap_h1_v[tap]
         if h1sign:
-            return self.monitor_threshold_v[code] + self.monitor_h1_scale[0] * h1
-        return self.monitor_threshold_v[code] - self.monitor_h1_scale[1] * h1
+            return threshold[code] + scale[0] * h1
+        return threshold[code] - scale[1] * h1

@@ -327,12 +327,19 @@ def scan_margin(params, training):
     -h1 (previous bit 0). Each side is the distance from that threshold to the monitor's threshold
     at the edge code, upper sides above and lower sides below. An edge flagged not found reads as
     its bound and is listed in not_found.
+
+    The edges are codes of the range the scan ran in, training["mon_range"] (0 for x1, 1 for x2),
+    and are read against that range's table and zero (mon_zero at x1, mon_zero_x2 at x2).
     """
     figures = Figures.read(params)
     try:
         scan = training["scan"]
         edges, flags = scan["edges"], scan["not_found"]
-        zero = check_code(training["mon_zero"], 128, "mon_zero")
+        mon_range = training["mon_range"]
+        if not isinstance(mon_range, int) or isinstance(mon_range, bool) or mon_range not in (0, 1):
+            raise ValueError(f"mon_range must be 0 or 1, got {mon_range!r}")
+        zero_key = "mon_zero_x2" if mon_range else "mon_zero"
+        zero = check_code(training[zero_key], 128, zero_key)
         tap = check_code(training["tap"], 32, "tap")
     except (KeyError, TypeError) as missing:
         raise ValueError(f"training result lacks {missing}") from None
@@ -343,13 +350,13 @@ def scan_margin(params, training):
         if not isinstance(flags[side], bool):
             raise ValueError(f"not_found flag of {side} must be true or false")
         sign = 1 if side.startswith("one") else 0
-        threshold = figures.monitor_threshold(zero, tap, sign)
-        edge = figures.monitor_threshold(check_code(edges[side], 128, side), tap, sign)
+        threshold = figures.monitor_threshold(zero, tap, sign, mon_range)
+        edge = figures.monitor_threshold(check_code(edges[side], 128, side), tap, sign, mon_range)
         sides[side] = float(edge - threshold if side.endswith("upper") else threshold - edge)
         if flags[side]:
             not_found.append(side)
     worst = min(sides, key=sides.get)
-    return dict(margin_v=sides[worst], worst=worst, sides=sides, not_found=not_found)
+    return dict(margin_v=sides[worst], worst=worst, sides=sides, not_found=not_found, mon_range=mon_range)
 
 
 class _NoisyPrbs:

@@ -5,7 +5,9 @@
 // previous bit of word[0] is word[15] of the word before, so no word boundary is
 // mislabelled. A host write to a code register restarts the present code's count.
 // A scan that counts while the PRBS7 checker is out of lock, or that finds none of
-// its four edges, ends marked invalid.
+// its four edges, ends marked invalid. The scan starts in the monitor's x1 range, and
+// the first edge that runs to the end of it starts the whole scan again in the x2
+// range from the x2 zero, unless the host has forced the range.
 module margin_scan (
     input  logic        clk,
     input  logic        rst_n,
@@ -15,6 +17,9 @@ module margin_scan (
     input  logic [15:0] word,
     input  logic [7:0]  word_mon,
     input  logic [6:0]  mon_zero,
+    input  logic [6:0]  mon_zero_x2,
+    input  logic        force_range,
+    input  logic        forced_x2,
     input  logic [12:0] samples_div8,
     input  logic        locked,
     output logic        busy,
@@ -22,6 +27,7 @@ module margin_scan (
     output logic        invalid,
     output logic [6:0]  mon_code,
     output logic        h1sign,
+    output logic        range_x2,
     output logic [6:0]  edge_one_upper,
     output logic [6:0]  edge_one_lower,
     output logic [6:0]  edge_zero_upper,
@@ -44,6 +50,9 @@ module margin_scan (
     logic        stepping_up;
     logic        class_previous;
     logic        at_bound;
+    logic        fixed_range;
+    logic        widen;
+    logic [6:0]  zero;
     logic [15:0] bits;
     logic [7:0]  sample_disagrees;
 
@@ -52,6 +61,8 @@ module margin_scan (
     assign class_previous = !edge_index[1];
     assign h1sign         = class_previous;
     assign at_bound       = stepping_up ? (mon_code == 7'd127) : (mon_code == 7'd0);
+    assign widen          = at_bound && !range_x2 && !fixed_range;
+    assign zero           = range_x2 ? mon_zero_x2 : mon_zero;
 
     // disagreements in this word on the scanned class; bits[2i] is the bit before word[2i]
     assign bits = {word[14:0], previous_word_last};
@@ -85,6 +96,8 @@ module margin_scan (
             edge_zero_upper    <= '0;
             edge_zero_lower    <= '0;
             not_found          <= '0;
+            range_x2           <= 1'b0;
+            fixed_range        <= 1'b0;
         end else begin
             previous_word_last <= word[15];
 
@@ -106,7 +119,9 @@ module margin_scan (
                             edge_zero_lower <= '0;
                             not_found       <= '0;
                             edge_index      <= '0;
-                            mon_code        <= mon_zero;
+                            range_x2        <= force_range && forced_x2;
+                            fixed_range     <= force_range;
+                            mon_code        <= (force_range && forced_x2) ? mon_zero_x2 : mon_zero;
                             timer           <= '0;
                             state           <= DISCARD;
                         end
@@ -136,8 +151,19 @@ module margin_scan (
                         end
                     end
 
+                    // an edge off the end of the x1 range sends the scan back to the first edge at x2
                     DECIDE: begin
-                        if (disagreed || at_bound) begin
+                        if (widen) begin
+                            range_x2        <= 1'b1;
+                            edge_one_upper  <= '0;
+                            edge_one_lower  <= '0;
+                            edge_zero_upper <= '0;
+                            edge_zero_lower <= '0;
+                            not_found       <= '0;
+                            edge_index      <= '0;
+                            mon_code        <= mon_zero_x2;
+                            state           <= DISCARD;
+                        end else if (disagreed || at_bound) begin
                             case (edge_index)
                                 2'd0:    edge_one_upper  <= mon_code;
                                 2'd1:    edge_one_lower  <= mon_code;
@@ -145,7 +171,7 @@ module margin_scan (
                                 default: edge_zero_lower <= mon_code;
                             endcase
                             not_found[edge_index] <= at_bound;
-                            mon_code <= mon_zero;
+                            mon_code <= zero;
                             if (edge_index == 2'd3) begin
                                 finished <= 1'b1;
                                 if (at_bound && &not_found[2:0])

@@ -1,7 +1,7 @@
 // Offset calibration with the CTLE isolated and the tap at 0. E+ with O+ are swept
 // under force_sel 11, then E- with O- under force_sel 10, then the monitor's DAC
-// code 0 to 127, and each code's ones are counted after a discard and handed to
-// two sweep judges. A slicer rejected for any shape other than a flat one is swept
+// code 0 to 127 in its x1 range and again in its x2 range, and each code's ones are
+// counted after a discard and handed to two sweep judges. A slicer rejected for any shape other than a flat one is swept
 // once more, and after a second rejection it takes the code nearest half.
 module offset_cal (
     input  logic        clk,
@@ -22,11 +22,12 @@ module offset_cal (
     output logic        load_op,
     output logic        load_on,
     output logic        load_mon,
+    output logic        load_mon_x2,
     output logic [4:0]  value_even,
     output logic [4:0]  value_odd,
     output logic [6:0]  value_mon,
-    output logic [4:0]  fail,
-    output logic [4:0]  retry
+    output logic [5:0]  fail,
+    output logic [5:0]  retry
 );
 
     localparam int DISCARD_CYCLES = 32;
@@ -34,6 +35,7 @@ module offset_cal (
     localparam logic [1:0] GROUP_PLUS  = 2'd0;
     localparam logic [1:0] GROUP_MINUS = 2'd1;
     localparam logic [1:0] GROUP_MON   = 2'd2;
+    localparam logic [1:0] GROUP_MON_X2 = 2'd3;
 
     typedef enum logic [2:0] {
         IDLE, DISCARD, COUNT, STEP, JUDGE, VERDICT, RESULT, FINISH
@@ -63,7 +65,8 @@ module offset_cal (
     logic        fail_a, fail_b;
 
     assign cycles    = (samples_div8 == 13'd0) ? 13'd1 : samples_div8;
-    assign last_code = (group == GROUP_MON) ? 7'd127 : 7'd31;
+    // group[1] marks the two monitor sweeps
+    assign last_code = group[1] ? 7'd127 : 7'd31;
 
     // samples per code, at least one word, registered off the host's value
     always_ff @(posedge clk or negedge rst_n) begin
@@ -90,7 +93,7 @@ module offset_cal (
             ones_a <= '0;
             ones_b <= '0;
         end else begin
-            ones_a <= (group == GROUP_MON) ? ones_mon : ones_even;
+            ones_a <= group[1] ? ones_mon : ones_even;
             ones_b <= ones_odd;
         end
     end
@@ -116,7 +119,7 @@ module offset_cal (
         .clk        (clk),
         .rst_n      (rst_n),
         .begin_sweep(begin_sweep),
-        .step       (state == STEP && group != GROUP_MON),
+        .step       (state == STEP && !group[1]),
         .code       (sweep_code[4:0]),
         .last_code  (5'd31),
         .count      (count_b),
@@ -242,17 +245,19 @@ module offset_cal (
                         case (group)
                             GROUP_PLUS:  fail[0] <= fail_a;
                             GROUP_MINUS: fail[1] <= fail_a;
-                            default:     fail[4] <= fail_a;
+                            GROUP_MON:   fail[4] <= fail_a;
+                            default:     fail[5] <= fail_a;
                         endcase
                         if (retry_a) begin
                             case (group)
                                 GROUP_PLUS:  retry[0] <= 1'b1;
                                 GROUP_MINUS: retry[1] <= 1'b1;
-                                default:     retry[4] <= 1'b1;
+                                GROUP_MON:   retry[4] <= 1'b1;
+                                default:     retry[5] <= 1'b1;
                             endcase
                         end
                     end
-                    if (pending_b && group != GROUP_MON) begin
+                    if (pending_b && !group[1]) begin
                         if (group == GROUP_PLUS)
                             fail[2] <= fail_b;
                         else
@@ -266,14 +271,14 @@ module offset_cal (
                     end
 
                     pending_a  <= pending_a && retry_a;
-                    pending_b  <= pending_b && retry_b && group != GROUP_MON;
+                    pending_b  <= pending_b && retry_b && !group[1];
                     sweep_code <= '0;
                     timer      <= '0;
 
-                    if ((pending_a && retry_a) || (pending_b && retry_b && group != GROUP_MON)) begin
+                    if ((pending_a && retry_a) || (pending_b && retry_b && !group[1])) begin
                         attempt <= 1'b1;
                         state   <= DISCARD;
-                    end else if (group == GROUP_MON) begin
+                    end else if (group == GROUP_MON_X2) begin
                         state <= FINISH;
                     end else begin
                         group     <= group + 2'd1;
@@ -296,11 +301,12 @@ module offset_cal (
 
     // loads at the end of each sweep, for the lanes that are settled
     always_comb begin
-        load_ep  = 1'b0;
-        load_en  = 1'b0;
-        load_op  = 1'b0;
-        load_on  = 1'b0;
-        load_mon = 1'b0;
+        load_ep     = 1'b0;
+        load_en     = 1'b0;
+        load_op     = 1'b0;
+        load_on     = 1'b0;
+        load_mon    = 1'b0;
+        load_mon_x2 = 1'b0;
         if (state == RESULT) begin
             case (group)
                 GROUP_PLUS: begin
@@ -311,7 +317,8 @@ module offset_cal (
                     load_en = pending_a && !retry_a;
                     load_on = pending_b && !retry_b;
                 end
-                default: load_mon = pending_a && !retry_a;
+                GROUP_MON:   load_mon    = pending_a && !retry_a;
+                default:     load_mon_x2 = pending_a && !retry_a;
             endcase
         end
     end

@@ -28,6 +28,7 @@ module rx_ctrl (
     output logic [4:0]  trim_mon,
     output logic [6:0]  mon_code,
     output logic        h1sign,
+    output logic        mon_range,
     output logic [15:0] word,
     output logic [7:0]  word_mon
 );
@@ -39,8 +40,8 @@ module rx_ctrl (
     // register values
     logic [4:0]  reg_term, reg_tap, reg_trim_ep, reg_trim_en, reg_trim_op, reg_trim_on, reg_trim_mon;
     logic [2:0]  reg_boost;
-    logic [6:0]  reg_mon_code, reg_mon_zero;
-    logic        reg_h1sign;
+    logic [6:0]  reg_mon_code, reg_mon_zero, reg_mon_zero_x2;
+    logic        reg_h1sign, reg_mon_range, scan_force;
     logic [15:0] settle_units, recal_units;
     logic [12:0] offset_samples_div8, scan_samples_div8;
 
@@ -60,14 +61,14 @@ module rx_ctrl (
     logic        offset_start, offset_abort, offset_busy, offset_done;
     logic [1:0]  offset_group, offset_force;
     logic [6:0]  offset_code;
-    logic        load_ep, load_en, load_op, load_on, load_mon;
+    logic        load_ep, load_en, load_op, load_on, load_mon, load_mon_x2;
     logic [4:0]  value_even, value_odd;
     logic [6:0]  value_mon;
-    logic [4:0]  offset_fail, offset_retry;
+    logic [5:0]  offset_fail, offset_retry;
 
     logic        scan_start, scan_abort, scan_busy, scan_finished, scan_invalid;
     logic [6:0]  scan_code;
-    logic        scan_h1sign;
+    logic        scan_h1sign, scan_x2;
     logic [6:0]  edge_one_upper, edge_one_lower, edge_zero_upper, edge_zero_lower;
     logic [3:0]  edge_not_found;
 
@@ -134,6 +135,7 @@ module rx_ctrl (
         .load_op            (load_op),
         .load_on            (load_on),
         .load_mon           (load_mon),
+        .load_mon_x2        (load_mon_x2),
         .value_even         (value_even),
         .value_odd          (value_odd),
         .value_mon          (value_mon),
@@ -151,6 +153,7 @@ module rx_ctrl (
         .scan_timeout       (scan_timeout),
         .recal_stuck        (recal_stuck),
         .scan_invalid       (scan_invalid),
+        .scan_x2            (scan_x2),
         .trip_a             (trip_a),
         .trip_b             (trip_b),
         .edge_one_upper     (edge_one_upper),
@@ -170,6 +173,9 @@ module rx_ctrl (
         .mon_code           (reg_mon_code),
         .h1sign             (reg_h1sign),
         .mon_zero           (reg_mon_zero),
+        .mon_zero_x2        (reg_mon_zero_x2),
+        .mon_range          (reg_mon_range),
+        .scan_force         (scan_force),
         .settle_units       (settle_units),
         .recal_units        (recal_units),
         .offset_samples_div8(offset_samples_div8),
@@ -247,6 +253,7 @@ module rx_ctrl (
         .load_op     (load_op),
         .load_on     (load_on),
         .load_mon    (load_mon),
+        .load_mon_x2 (load_mon_x2),
         .value_even  (value_even),
         .value_odd   (value_odd),
         .value_mon   (value_mon),
@@ -263,6 +270,9 @@ module rx_ctrl (
         .word           (word),
         .word_mon       (word_mon),
         .mon_zero       (reg_mon_zero),
+        .mon_zero_x2    (reg_mon_zero_x2),
+        .force_range    (scan_force),
+        .forced_x2      (reg_mon_range),
         .samples_div8   (scan_samples_div8),
         .locked         (prbs_lock),
         .busy           (scan_busy),
@@ -270,6 +280,7 @@ module rx_ctrl (
         .invalid        (scan_invalid),
         .mon_code       (scan_code),
         .h1sign         (scan_h1sign),
+        .range_x2       (scan_x2),
         .edge_one_upper (edge_one_upper),
         .edge_one_lower (edge_one_lower),
         .edge_zero_upper(edge_zero_upper),
@@ -305,6 +316,7 @@ module rx_ctrl (
             trim_mon  <= 5'd16;
             mon_code  <= 7'd64;
             h1sign    <= 1'b1;
+            mon_range <= 1'b0;
         end else begin
             en        <= seq_en;
             cal       <= seq_cal;
@@ -320,14 +332,19 @@ module rx_ctrl (
             trim_op  <= (offset_busy && offset_group == 2'd0) ? offset_code[4:0] : reg_trim_op;
             trim_en  <= (offset_busy && offset_group == 2'd1) ? offset_code[4:0] : reg_trim_en;
             trim_on  <= (offset_busy && offset_group == 2'd1) ? offset_code[4:0] : reg_trim_on;
-            trim_mon <= (offset_busy && offset_group == 2'd2) ? 5'd16 : reg_trim_mon;
+            trim_mon <= (offset_busy && offset_group[1]) ? 5'd16 : reg_trim_mon;
 
-            if (scan_busy)
-                mon_code <= scan_code;
-            else if (offset_busy && offset_group == 2'd2)
-                mon_code <= offset_code;
-            else
-                mon_code <= reg_mon_code;
+            // offset groups 2 and 3 sweep the monitor at x1 and at x2
+            if (scan_busy) begin
+                mon_code  <= scan_code;
+                mon_range <= scan_x2;
+            end else if (offset_busy && offset_group[1]) begin
+                mon_code  <= offset_code;
+                mon_range <= offset_group[0];
+            end else begin
+                mon_code  <= reg_mon_code;
+                mon_range <= reg_mon_range;
+            end
             h1sign <= scan_busy ? scan_h1sign : reg_h1sign;
         end
     end

@@ -26,6 +26,7 @@ module rx_regs (
     input  logic        load_op,
     input  logic        load_on,
     input  logic        load_mon,
+    input  logic        load_mon_x2,
     input  logic [4:0]  value_even,
     input  logic [4:0]  value_odd,
     input  logic [6:0]  value_mon,
@@ -38,13 +39,14 @@ module rx_regs (
     input  logic        prbs_lock,
     input  logic [7:0]  recal_runs,
     input  logic        term_fail,
-    input  logic [4:0]  offset_fail,
-    input  logic [4:0]  offset_retry,
+    input  logic [5:0]  offset_fail,
+    input  logic [5:0]  offset_retry,
     input  logic        term_timeout,
     input  logic        offset_timeout,
     input  logic        scan_timeout,
     input  logic        recal_stuck,
     input  logic        scan_invalid,
+    input  logic        scan_x2,
     input  logic [5:0]  trip_a,
     input  logic [5:0]  trip_b,
     input  logic [6:0]  edge_one_upper,
@@ -66,6 +68,9 @@ module rx_regs (
     output logic [6:0]  mon_code,
     output logic        h1sign,
     output logic [6:0]  mon_zero,
+    output logic [6:0]  mon_zero_x2,
+    output logic        mon_range,
+    output logic        scan_force,
     output logic [15:0] settle_units,
     output logic [15:0] recal_units,
     output logic [12:0] offset_samples_div8,
@@ -96,6 +101,8 @@ module rx_regs (
     localparam logic [4:0] ADDR_EDGE_ZERO_UPPER = 5'h15;
     localparam logic [4:0] ADDR_EDGE_ZERO_LOWER = 5'h16;
     localparam logic [4:0] ADDR_PRBS_ERRORS     = 5'h17;
+    localparam logic [4:0] ADDR_MON_RANGE       = 5'h18;
+    localparam logic [4:0] ADDR_MON_ZERO_X2     = 5'h19;
 
     // 15.56 ms and 100.0 ms at 125 MHz, in units of 1024 cycles. SETTLE covers the
     // rx_vcm bench at ss from discharged board capacitors (12.75 ms) with 22 % to spare.
@@ -130,6 +137,8 @@ module rx_regs (
             recal_units         <= RECAL_RESET;
             offset_samples_div8 <= 13'd32;
             scan_samples_div8   <= 13'd32;
+            mon_range           <= 1'b0;
+            scan_force          <= 1'b0;
         end else if (we) begin
             case (addr)
                 ADDR_CTRL:           power_down          <= wdata[2];
@@ -141,6 +150,10 @@ module rx_regs (
                 ADDR_RECAL:          recal_units         <= wdata;
                 ADDR_OFFSET_SAMPLES: offset_samples_div8 <= wdata[15:3];
                 ADDR_SCAN_SAMPLES:   scan_samples_div8   <= wdata[15:3];
+                ADDR_MON_RANGE: begin
+                    mon_range  <= wdata[0];
+                    scan_force <= wdata[1];
+                end
                 default: ;
             endcase
         end
@@ -154,8 +167,9 @@ module rx_regs (
             trim_en  <= 5'd16;
             trim_op  <= 5'd16;
             trim_on  <= 5'd16;
-            mon_code <= 7'd64;
-            mon_zero <= 7'd64;
+            mon_code    <= 7'd64;
+            mon_zero    <= 7'd64;
+            mon_zero_x2 <= 7'd64;
         end else begin
             if (term_load)
                 term <= term_value;
@@ -191,11 +205,21 @@ module rx_regs (
                 mon_zero <= value_mon;
             else if (we && addr == ADDR_MON_ZERO)
                 mon_zero <= wdata[6:0];
+
+            if (load_mon_x2)
+                mon_zero_x2 <= value_mon;
+            else if (we && addr == ADDR_MON_ZERO_X2)
+                mon_zero_x2 <= wdata[6:0];
         end
     end
 
     // read port
     logic [15:0] one_upper_word, one_lower_word, zero_upper_word, zero_lower_word;
+    logic [15:0] flags_word, range_word;
+
+    assign flags_word = {scan_invalid, recal_stuck, offset_retry[4:0], scan_timeout, offset_timeout, term_timeout,
+                         offset_fail[4:0], term_fail};
+    assign range_word = {6'd0, offset_retry[5], offset_fail[5], 3'd0, scan_x2, 2'b00, scan_force, mon_range};
 
     assign one_upper_word  = {edge_not_found[0], 8'd0, edge_one_upper};
     assign one_lower_word  = {edge_not_found[1], 8'd0, edge_one_lower};
@@ -206,7 +230,7 @@ module rx_regs (
         case (addr)
             ADDR_CTRL:            rdata = {13'd0, power_down, 2'b00};
             ADDR_STATUS:          rdata = {recal_runs, 1'b0, prbs_lock, scan_done, scan_busy, trained, state_code};
-            ADDR_FLAGS:           rdata = {scan_invalid, recal_stuck, offset_retry, scan_timeout, offset_timeout, term_timeout, offset_fail, term_fail};
+            ADDR_FLAGS:           rdata = flags_word;
             ADDR_TRIPS:           rdata = {2'b00, trip_b, 2'b00, trip_a};
             ADDR_TERM:            rdata = {11'd0, term};
             ADDR_BOOST:           rdata = {13'd0, boost};
@@ -228,6 +252,8 @@ module rx_regs (
             ADDR_EDGE_ZERO_UPPER: rdata = zero_upper_word;
             ADDR_EDGE_ZERO_LOWER: rdata = zero_lower_word;
             ADDR_PRBS_ERRORS:     rdata = prbs_errors;
+            ADDR_MON_RANGE:       rdata = range_word;
+            ADDR_MON_ZERO_X2:     rdata = {9'd0, mon_zero_x2};
             default:              rdata = 16'd0;
         endcase
     end

@@ -23,13 +23,13 @@ class Settings:
 
     def bring_up_cycles(self):
         """Core cycles a bring-up may take: the termination time-out, the reference and settle waits and
-        every offset sweep run twice, with 10% room."""
-        offset = 2 * (32 + 32 + 128) * (32 + self.offset_samples // 8)
+        every offset sweep run twice, the monitor's in both ranges, with 10% room."""
+        offset = 2 * (32 + 32 + 128 + 128) * (32 + self.offset_samples // 8)
         return int(1.1 * (65536 + 1024 * self.settle_units + offset + 4096))
 
     def scan_cycles(self):
-        """Core cycles a scan may take: all 128 codes for each of the four edges, with 10% room."""
-        return int(1.1 * 4 * 128 * (32 + self.scan_samples // 8))
+        """Core cycles a scan may take: all 128 codes for each of the four edges in both ranges, with 10% room."""
+        return int(1.1 * 2 * 4 * 128 * (32 + self.scan_samples // 8))
 
 
 async def program(lane, settings):
@@ -71,8 +71,10 @@ async def codes(lane):
     result = {"term": await lane.read(reg.TERM), "boost": await lane.read(reg.BOOST),
               "tap": await lane.read(reg.TAP),
               "trims": {name: await lane.read(reg.TRIM[name]) for name in SLICERS},
-              "mon_zero": await lane.read(reg.MON_ZERO), "mon_code": await lane.read(reg.MON_CODE)}
+              "mon_zero": await lane.read(reg.MON_ZERO), "mon_code": await lane.read(reg.MON_CODE),
+              "mon_zero_x2": await lane.read(reg.MON_ZERO_X2)}
     result["flags"] = reg.flags(await lane.read(reg.FLAGS))
+    result["range"] = reg.mon_range(await lane.read(reg.MON_RANGE))
     result["trips"] = reg.trips(await lane.read(reg.TRIPS))
     return result
 
@@ -95,9 +97,11 @@ async def scan(lane, settings):
 
 
 async def edges(lane):
+    """The four edges, and the range (0 for x1, 1 for x2) whose codes they are."""
     result = {"edges": {}, "not_found": {}}
     for name, address in reg.EDGES.items():
         code, missing = reg.edge(await lane.read(address))
         result["edges"][name] = code
         result["not_found"][name] = missing
+    result["range"] = reg.mon_range(await lane.read(reg.MON_RANGE))["scan_range"]
     return result

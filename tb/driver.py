@@ -13,7 +13,7 @@ PIN_FIELDS = (
     ("en", 1), ("cal", 1), ("cal_en", 1), ("cmp_swap", 1), ("force_sel", 2),
     ("term", 5), ("boost", 3), ("tap", 5),
     ("trim_ep", 5), ("trim_en", 5), ("trim_op", 5), ("trim_on", 5), ("trim_mon", 5),
-    ("mon_code", 7), ("h1sign", 1),
+    ("mon_code", 7), ("h1sign", 1), ("mon_range", 1),
 )
 PIN_WIDTH = sum(width for _, width in PIN_FIELDS)
 SLICERS = ("ep", "en", "op", "on", "mon")
@@ -52,7 +52,7 @@ def pins_from_fields(fields):
     return Pins(en=fields["en"], cal=fields["cal"], cal_en=fields["cal_en"], cmp_swap=fields["cmp_swap"],
                 force_sel=fields["force_sel"], term=fields["term"], boost=fields["boost"], tap=fields["tap"],
                 trims={name: fields["trim_" + name] for name in SLICERS},
-                mon_code=fields["mon_code"], h1sign=fields["h1sign"])
+                mon_code=fields["mon_code"], h1sign=fields["h1sign"], mon_range=fields["mon_range"])
 
 
 def now_s():

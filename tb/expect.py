@@ -1,14 +1,38 @@
 """What the model's own figures say the logic should find, to judge the registers against."""
+import copy
 import math
 from statistics import NormalDist
 
 import numpy as np
 
 from model.analog import Pins
+from model.figures import H1_SCALE_X2, THRESHOLD_X2
 from model.link import PRBS7_PERIOD, prbs7
 
 SLICERS = ("ep", "en", "op", "on", "mon")
 EDGE_SIDES = ("one_upper", "one_lower", "zero_upper", "zero_lower")
+MONITOR_ZERO_CODE = 64
+
+
+def with_x2_range(params):
+    """Block figures with a stand-in for the monitor's x2 range where the file has none.
+
+    Block files from before the range pin hold only the x1 table. The stand-in is that table
+    doubled about the DAC's zero code, with the h1 copy's scale as at x1. Only the cases use it,
+    so the model itself still refuses x2 on such a file.
+    """
+    monitor = params["mon_dac"]
+    keys = [path.split(".")[1] for path in (THRESHOLD_X2, H1_SCALE_X2)]
+    if all(key in monitor for key in keys):
+        return params
+    if any(key in monitor for key in keys):
+        raise ValueError("block figures hold one of the x2 range's two tables")
+    table = np.asarray(monitor["threshold_v"], dtype=float)
+    zero = table[MONITOR_ZERO_CODE]
+    params = copy.deepcopy(params)
+    params["mon_dac"][keys[0]] = (zero + 2 * (table - zero)).tolist()
+    params["mon_dac"][keys[1]] = list(monitor["h1_scale"])
+    return params
 
 
 def crossing(values, level=0.0):
@@ -78,9 +102,9 @@ def nearest_trims(side):
     return {name: int(np.argmin([abs(point[name]) for point in points])) for name in ("ep", "en", "op", "on")}
 
 
-def nearest_monitor(side, h1sign=1, trim=16):
+def nearest_monitor(side, h1sign=1, trim=16, mon_range=0):
     """Monitor code whose switching point lies nearest zero at tap 0."""
-    return int(np.argmin(np.abs(monitor_points(side, 0, h1sign, trim))))
+    return int(np.argmin(np.abs(monitor_points(side, 0, h1sign, trim, mon_range))))
 
 
 def points_mv(side, trims, mon_code):
@@ -127,12 +151,9 @@ def tie_shares(table, sigma_v, band_v, samples, offsets=2001):
     return tied / grid.size, lost / grid.size
 
 
-def monitor_zero(side, h1sign=1, trim=16):
+def monitor_zero(side, h1sign=1, trim=16, mon_range=0):
     """Fractional monitor code at which the monitor's switching point passes zero, at tap 0."""
-    points = [side.switching_points(Pins(tap=0, mon_code=code, h1sign=h1sign,
-                                         trims=dict(ep=16, en=16, op=16, on=16, mon=trim)))["mon"]
-              for code in range(128)]
-    return crossing(points)
+    return crossing(monitor_points(side, 0, h1sign, trim, mon_range))
 
 
 def class_levels(side, boost, term, instants_s=None):
@@ -154,13 +175,13 @@ def class_levels(side, boost, term, instants_s=None):
     return {(p, c): levels[:, (previous == p) & (bits == c)].ravel() for p in (0, 1) for c in (0, 1)}
 
 
-def monitor_points(side, tap, h1sign, trim=16):
-    return np.array([side.switching_points(Pins(tap=tap, mon_code=code, h1sign=h1sign,
+def monitor_points(side, tap, h1sign, trim=16, mon_range=0):
+    return np.array([side.switching_points(Pins(tap=tap, mon_code=code, h1sign=h1sign, mon_range=mon_range,
                                                 trims=dict(ep=16, en=16, op=16, on=16, mon=trim)))["mon"]
                      for code in range(128)])
 
 
-def scan_edges(side, boost, tap, term, zero, slack_codes=3):
+def scan_edges(side, boost, tap, term, zero, slack_codes=3, mon_range=0):
     """Window of monitor codes in which each scan edge must fall, from the model's eye.
 
     The outer end is the edge of the noise-free eye at the model's sampling instant plus
@@ -169,6 +190,7 @@ def scan_edges(side, boost, tap, term, zero, slack_codes=3):
     of the slicer's noise and its hysteresis band. Returns {side: (inner, outer, beyond)}, inner and
     outer as codes in scan order, where beyond says that the noise-free edge lies past the
     monitor's range, so the outer end is the bound and the scan must flag the edge as not found.
+    Codes and zero are those of the monitor range mon_range.
     """
     link = side.link
     figures = side.figures
@@ -182,7 +204,7 @@ def scan_edges(side, boost, tap, term, zero, slack_codes=3):
     for name in EDGE_SIDES:
         previous = 1 if name.startswith("one") else 0
         upper = name.endswith("upper")
-        points = monitor_points(side, tap, previous)
+        points = monitor_points(side, tap, previous, mon_range=mon_range)
         step = abs(points[-1] - points[0]) / 127
         inward = math.ceil((4 * noise + band) / step)
 

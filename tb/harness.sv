@@ -13,7 +13,7 @@ module harness #(parameter int LATENCY = 3);
 
   wire clk_core;
   wire [15:0] reg_rdata;
-  wire en, cal, cal_en, cmp_swap, cmp_clk, h1sign;
+  wire en, cal, cal_en, cmp_swap, cmp_clk, h1sign, mon_range;
   wire [1:0] force_sel;
   wire [4:0] term_code, tap, trim_ep, trim_en, trim_op, trim_on, trim_mon;
   wire [2:0] boost;
@@ -29,9 +29,9 @@ module harness #(parameter int LATENCY = 3);
   end
 
   // field order must match PIN_FIELDS in driver.py, last field in the LSBs
-  localparam int PIN_WIDTH = 52;
+  localparam int PIN_WIDTH = 53;
   wire [PIN_WIDTH-1:0] pins = {en, cal, cal_en, cmp_swap, force_sel, term_code, boost, tap,
-                               trim_ep, trim_en, trim_op, trim_on, trim_mon, mon_code, h1sign};
+                               trim_ep, trim_en, trim_op, trim_on, trim_mon, mon_code, h1sign, mon_range};
 
   // The driver writes LATENCY words into feed, {mon, data} each, slot 0 first, and refills it when
   // hungry toggles. pins_history is updated before hungry, so the driver sees this edge's pins too.

@@ -19,8 +19,8 @@ from tb.test_cases import CASES, MISSES  # noqa: E402
 OUTPUT_PORTS = (
     ("clk_core", 1), ("reg_rdata", 16), ("en", 1), ("cal", 1), ("cal_en", 1), ("cmp_swap", 1), ("cmp_clk", 1),
     ("force_sel", 2), ("term_code", 5), ("boost", 3), ("tap", 5), ("trim_ep", 5), ("trim_en", 5),
-    ("trim_op", 5), ("trim_on", 5), ("trim_mon", 5), ("mon_code", 7), ("h1sign", 1), ("word", 16),
-    ("word_mon", 8),
+    ("trim_op", 5), ("trim_on", 5), ("trim_mon", 5), ("mon_code", 7), ("h1sign", 1), ("mon_range", 1),
+    ("word", 16), ("word_mon", 8),
 )
 OUTPUT_BITS = sum(width for _, width in OUTPUT_PORTS)
 MIN_SAMPLES = 400

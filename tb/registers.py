@@ -17,10 +17,17 @@ OFFSET_SAMPLES = 0x11
 SCAN_SAMPLES = 0x12
 EDGES = {"one_upper": 0x13, "one_lower": 0x14, "zero_upper": 0x15, "zero_lower": 0x16}
 PRBS_ERRORS = 0x17
+MON_RANGE = 0x18
+MON_ZERO_X2 = 0x19
 
 START = 1 << 0
 SCAN = 1 << 1
 POWER_DOWN = 1 << 2
+
+# MON_RANGE fields the host writes
+RANGE_X2 = 1 << 0
+SCAN_FORCE = 1 << 1
+RANGE_BITS = {"range": 0, "scan_force": 1, "scan_range": 4, "mon_x2_fail": 8, "mon_x2_retry": 9}
 
 STATES = {0: "idle", 1: "termination", 2: "settle", 3: "offset", 4: "mission", 5: "recalibration",
           6: "power-down"}
@@ -35,7 +42,7 @@ RESET_VALUES = {
     CTRL: 0, STATUS: 0, FLAGS: 0, TRIPS: 0, TERM: 16, BOOST: 0, TAP: 0,
     TRIM["ep"]: 16, TRIM["en"]: 16, TRIM["op"]: 16, TRIM["on"]: 16, TRIM["mon"]: 16,
     MON_CODE: 64, H1SIGN: 1, MON_ZERO: 64, SETTLE: 1900, RECAL: 12207,
-    OFFSET_SAMPLES: 256, SCAN_SAMPLES: 256, PRBS_ERRORS: 0,
+    OFFSET_SAMPLES: 256, SCAN_SAMPLES: 256, PRBS_ERRORS: 0, MON_RANGE: 0, MON_ZERO_X2: 64,
     **{address: 0 for address in EDGES.values()},
 }
 
@@ -87,3 +94,13 @@ def edge(value):
     if value & 0x7F80:
         raise ValueError(f"EDGE {value:#06x} has unused bits set")
     return value & 0x7F, bool(value >> 15)
+
+
+def mon_range(value):
+    """MON_RANGE fields; scan_range is the range of the last scan's edges (0 for x1, 1 for x2)."""
+    value = _word(value)
+    unused = 0xFFFF & ~sum(1 << bit for bit in RANGE_BITS.values())
+    if value & unused:
+        raise ValueError(f"MON_RANGE bits {value & unused:#06x} are unused and read 1 ({value:#06x})")
+    fields = {name: value >> bit & 1 for name, bit in RANGE_BITS.items()}
+    return {name: field if name in ("range", "scan_range") else bool(field) for name, field in fields.items()}

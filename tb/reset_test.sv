@@ -14,7 +14,7 @@ module reset_test;
 
   wire clk_core;
   wire [15:0] reg_rdata;
-  wire en, cal, cal_en, cmp_swap, cmp_clk, h1sign;
+  wire en, cal, cal_en, cmp_swap, cmp_clk, h1sign, mon_range;
   wire [1:0] force_sel;
   wire [4:0] term_code, tap, trim_ep, trim_en, trim_op, trim_on, trim_mon;
   wire [2:0] boost;
@@ -25,10 +25,10 @@ module reset_test;
   rx_ctrl dut (.*);
 
   // port order here is the order the bench script decodes the mask in, first port in the MSBs
-  wire [93:0] outputs = {clk_core, reg_rdata, en, cal, cal_en, cmp_swap, cmp_clk, force_sel,
+  wire [94:0] outputs = {clk_core, reg_rdata, en, cal, cal_en, cmp_swap, cmp_clk, force_sel,
                          term_code, boost, tap, trim_ep, trim_en, trim_op, trim_on, trim_mon,
-                         mon_code, h1sign, word, word_mon};
-  logic [93:0] unknown = '0;
+                         mon_code, h1sign, mon_range, word, word_mon};
+  logic [94:0] unknown = '0;
   int samples = 0;
 
   always #2000 clk_word = ~clk_word;

@@ -35,7 +35,7 @@ def blocks(corner):
     path = BLOCKS_DIR / f"blocks_{corner}.json"
     if not path.is_file():
         raise FileNotFoundError(f"no block figures for {corner} at {path}")
-    return json.loads(path.read_text())
+    return expect.with_x2_range(json.loads(path.read_text()))
 
 
 class Checks:
@@ -85,12 +85,29 @@ def check_trims(check, side, found, skip=()):
     zero = expect.monitor_zero(side)
     check(zero is not None and abs(found["mon_zero"] - zero) <= 1,
           f"MON_ZERO {found['mon_zero']} within one code of the model's zero {zero}")
+    zero = expect.monitor_zero(side, mon_range=1)
+    check(zero is not None and abs(found["mon_zero_x2"] - zero) <= 1,
+          f"MON_ZERO_X2 {found['mon_zero_x2']} within one code of the model's x2 zero {zero}")
+    check(not found["range"]["mon_x2_fail"] and not found["range"]["mon_x2_retry"],
+          f"MON_X2_FAIL and MON_X2_RETRY clear ({found['range']})")
 
 
-def check_scan(check, side, found, result):
-    windows = expect.scan_edges(side, found["boost"], found["tap"], found["term"], found["mon_zero"])
-    check.log.info("codes %s, scan %s, windows %s", {key: found[key] for key in ("term", "boost", "tap", "mon_zero")},
-                   result, windows)
+def check_scan(check, side, found, result, forced=False):
+    """Edges against the model's windows in the range the scan reports. Unless the host forced the
+    range, the scan must have stayed at x1 where every x1 window lies inside the range, and gone to
+    x2 where one lies beyond it."""
+    mon_range = result["range"]
+    zero = found["mon_zero_x2"] if mon_range else found["mon_zero"]
+    windows = expect.scan_edges(side, found["boost"], found["tap"], found["term"], zero, mon_range=mon_range)
+    check.log.info("codes %s, scan %s, windows %s",
+                   {key: found[key] for key in ("term", "boost", "tap", "mon_zero", "mon_zero_x2")}, result, windows)
+    if not forced:
+        narrow = windows if mon_range == 0 else expect.scan_edges(side, found["boost"], found["tap"], found["term"],
+                                                                  found["mon_zero"])
+        if any(window[2] for window in narrow.values()):
+            check(mon_range == 1, "the scan went on to x2, since an edge lies beyond the x1 range")
+        elif all(0 < window[1] < 127 for window in narrow.values()):
+            check(mon_range == 0, "the scan stayed at x1, since every edge lies inside the x1 range")
     for name, window in windows.items():
         code, missing = result["edges"][name], result["not_found"][name]
         where = f"model's window {window[:2]}{', eye edge beyond the monitor range' if window[2] else ''}"
@@ -736,18 +753,20 @@ async def scan_on_stuck_data(dut):
 
 @case
 async def scan_beyond_reach(dut):
-    """An eye of 300 mV a side before the CTLE's limit: PRBS7 locks, and no edge lies in the monitor's reach."""
+    """An eye of 400 mV a side before the CTLE's limit: PRBS7 locks, and no edge lies in the monitor's
+    reach, not even in its x2 range."""
     check = Checks(dut)
-    lane, side = await open_lane(dut, "tt", seed=161, cursors=[0.3])
+    lane, side = await open_lane(dut, "tt", seed=161, cursors=[0.4])
     settings = settings_for(side, offset_samples=64, scan_samples=64, tap=0, boost=0)
     await bring_up(lane, settings)
     found = await codes(lane)
-    windows = expect.scan_edges(side, found["boost"], found["tap"], found["term"], found["mon_zero"])
-    check(all(window[2] for window in windows.values()), f"every edge lies beyond the monitor's range ({windows})")
+    windows = expect.scan_edges(side, found["boost"], found["tap"], found["term"], found["mon_zero_x2"], mon_range=1)
+    check(all(window[2] for window in windows.values()), f"every edge lies beyond the monitor's x2 range ({windows})")
     link = await prbs(lane, PRBS_CYCLES)
     check(link["lock"] and link["errors"] == 0, f"PRBS7 locked with no error ({link})")
     result = await scan(lane, settings)
     found = await codes(lane)
+    check(result["range"] == 1, f"the scan ended in the x2 range ({result})")
     check(all(result["not_found"].values()), f"no edge found ({result})")
     check((await status(lane))["prbs_lock"], "PRBS_LOCK still set after the scan")
     check(found["flags"]["scan_invalid"], "SCAN_INVALID set")
@@ -821,4 +840,98 @@ async def scan_invalid_cleared(dut):
     found = await codes(lane)
     check(not found["flags"]["scan_invalid"], "SCAN_INVALID cleared by a scan in lock")
     check_scan(check, side, found, result)
+    check.done()
+
+
+# the monitor's x2 range
+
+WIDE_EYE_V = 0.25
+
+# The monitor's offset puts its x1 and x2 zeros on different codes, so a scan started from the
+# wrong one misses its window.
+MONITOR_OFFSET = {"mon": 20e-3}
+
+
+def scan_ranges(lane, first):
+    """Every mon_range the pins took from trace entry first on."""
+    return {fields["mon_range"] for _, fields in lane.trace_fields()[first:]}
+
+
+@case
+async def scan_wide_eye_x2(dut):
+    """An eye of 250 mV a side, past the x1 range's 160 mV. The scan runs off the end of the x1 range,
+    starts again at x2 and finds every edge there. Forced to x1, it runs off the end and stays there."""
+    check = Checks(dut)
+    lane, side = await open_lane(dut, "tt", seed=181, cursors=[WIDE_EYE_V], slicer_offset_v=MONITOR_OFFSET)
+    settings = settings_for(side, offset_samples=64, scan_samples=64, tap=0, boost=0)
+    await bring_up(lane, settings)
+    found = await codes(lane)
+    check_trims(check, side, found)
+    check(abs(found["mon_zero"] - found["mon_zero_x2"]) >= 3,
+          f"MON_ZERO {found['mon_zero']} and MON_ZERO_X2 {found['mon_zero_x2']} three codes apart or more")
+    narrow = expect.scan_edges(side, found["boost"], found["tap"], found["term"], found["mon_zero"])
+    check(all(window[2] for window in narrow.values()), f"every edge lies beyond the x1 range ({narrow})")
+
+    first = len(lane.trace)
+    result = await scan(lane, settings)
+    found = await codes(lane)
+    check(result["range"] == 1, f"the scan reports x2 codes ({result})")
+    check(scan_ranges(lane, first) == {0, 1}, "the monitor ran at x1 and then at x2")
+    check_scan(check, side, found, result)
+    check(not found["flags"]["scan_invalid"], "SCAN_INVALID clear")
+
+    await lane.write(reg.MON_RANGE, reg.SCAN_FORCE)
+    first = len(lane.trace)
+    result = await scan(lane, settings)
+    found = await codes(lane)
+    check(result["range"] == 0 and all(result["not_found"].values()),
+          f"forced to x1, every edge runs off the x1 range ({result})")
+    check(scan_ranges(lane, first) == {0}, "forced to x1, the monitor never went to x2")
+    check(found["flags"]["scan_invalid"], "SCAN_INVALID set")
+    check.done()
+
+
+@case
+async def scan_normal_eye_x1(dut):
+    """The eye at tt with the model's codes stays inside the x1 range, so the scan never leaves x1."""
+    check = Checks(dut)
+    lane, side = await open_lane(dut, "tt", seed=191)
+    settings = settings_for(side, offset_samples=64, scan_samples=64)
+    await bring_up(lane, settings)
+    found = await codes(lane)
+    check_trims(check, side, found)
+    first = len(lane.trace)
+    result = await scan(lane, settings)
+    found = await codes(lane)
+    check(result["range"] == 0, f"the scan reports x1 codes ({result})")
+    check(scan_ranges(lane, first) == {0}, "the monitor stayed at x1")
+    check_scan(check, side, found, result)
+    check.done()
+
+
+@case
+async def scan_forced_x2(dut):
+    """The host forces x2 on the eye at tt, which x1 reaches: the scan starts from MON_ZERO_X2 and reads
+    every edge in x2 codes, and the pin follows MON_RANGE once the scan ends."""
+    check = Checks(dut)
+    lane, side = await open_lane(dut, "tt", seed=201, slicer_offset_v=MONITOR_OFFSET)
+    settings = settings_for(side, offset_samples=64, scan_samples=64)
+    await bring_up(lane, settings)
+    found = await codes(lane)
+    check_trims(check, side, found)
+    check(abs(found["mon_zero"] - found["mon_zero_x2"]) >= 3,
+          f"MON_ZERO {found['mon_zero']} and MON_ZERO_X2 {found['mon_zero_x2']} three codes apart or more")
+    await lane.write(reg.MON_RANGE, reg.SCAN_FORCE | reg.RANGE_X2)
+    first = len(lane.trace)
+    result = await scan(lane, settings)
+    found = await codes(lane)
+    check(result["range"] == 1, f"the scan reports x2 codes ({result})")
+    check(scan_ranges(lane, first) == {1}, "the monitor ran at x2 only")
+    check(not any(result["not_found"].values()), f"every edge found ({result})")
+    check_scan(check, side, found, result, forced=True)
+    await lane.cycles(8)
+    check(lane.pins_now()["mon_range"] == 1, "mon_range follows MON_RANGE after the scan")
+    await lane.write(reg.MON_RANGE, 0)
+    await lane.cycles(8)
+    check(lane.pins_now()["mon_range"] == 0, "mon_range follows MON_RANGE back to x1")
     check.done()

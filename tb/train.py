@@ -13,10 +13,12 @@ def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None, sl
 
     The run is reset, termination calibration, the centre-tap settle wait, offset calibration,
     mission with the CTLE boost and DFE tap from AnalogSide.choose_codes() written before START,
-    PRBS7 lock, and the margin scan. The result holds term, boost, tap, trims, mon_zero, scan
-    (edges and not_found), flags (FLAGS decoded), trips, prbs (lock and errors over 1024 core
-    cycles) and trace, one row [time_s, term, trim_ep, trim_en, trim_op, trim_on, mon_code] at
-    every change of those pins.
+    PRBS7 lock, and the margin scan. The result holds term, boost, tap, trims, mon_zero and
+    mon_zero_x2 (the monitor's zero in its x1 and x2 ranges), mon_range (the range the scan's edges
+    are codes of, 0 for x1 and 1 for x2), scan (edges and not_found), flags (FLAGS decoded),
+    range_flags (the x2 zero search's mon_x2_fail and mon_x2_retry), trips, prbs (lock and errors
+    over 1024 core cycles) and trace, one row [time_s, term, trim_ep, trim_en, trim_op, trim_on,
+    mon_code, mon_range] at every change of those pins.
 
     The lane bench starts with its board capacitors already charged, as the transistor deck does,
     so SETTLE is written from its reset value of 15.56 ms (the rx_vcm bench at ss, settling from

@@ -25,7 +25,8 @@ def trace_rows(trace):
     rows = []
     for time, value in trace:
         pins = decode_pins(value)
-        rows.append([time, pins["term"], *(pins["trim_" + name] for name in SLICERS[:4]), pins["mon_code"]])
+        rows.append([time, pins["term"], *(pins["trim_" + name] for name in SLICERS[:4]), pins["mon_code"],
+                     pins["mon_range"]])
     return rows
 
 
@@ -62,6 +63,7 @@ async def training(dut):
     found = await codes(lane)
     link = await prbs(lane, PRBS_CYCLES)
     result = await scan(lane, settings)
+    mon_range = result.pop("range")
     flags = found["flags"]
     timeouts = [name for name in ("term_timeout", "offset_timeout", "scan_timeout") if flags[name]]
     if timeouts:
@@ -69,7 +71,9 @@ async def training(dut):
 
     answer = {
         "term": found["term"], "boost": found["boost"], "tap": found["tap"], "trims": found["trims"],
-        "mon_zero": found["mon_zero"], "scan": result, "flags": flags, "trips": found["trips"],
+        "mon_zero": found["mon_zero"], "mon_zero_x2": found["mon_zero_x2"], "mon_range": mon_range,
+        "scan": result, "flags": flags, "trips": found["trips"],
+        "range_flags": {key: found["range"][key] for key in ("mon_x2_fail", "mon_x2_retry")},
         "prbs": link, "settle_units": settings.settle_units, "trace": trace_rows(lane.trace),
     }
     (folder / OUTPUT).write_text(json.dumps(answer, indent=1))

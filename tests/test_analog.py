@@ -7,7 +7,7 @@ import pytest
 from model.analog import LATENCY_WORDS, AnalogSide, Pins, recur
 from model.figures import FigureError
 from model.link import prbs7
-from test_link import block_figures
+from test_link import block_figures, x2_figures
 
 WORD = 4e-9
 SETTLED = 20e-6  # 20 time constants of the test figures' centre tap
@@ -322,3 +322,32 @@ def test_bad_pins_raise():
         side.words(SETTLED, mission(tap=32), 1)
     with pytest.raises(ValueError):
         side.words(SETTLED, mission(mon_code=128), 1)
+
+
+def x2_side(**options):
+    return AnalogSide(x2_figures(), seed=1, noise=False, jitter=False, cursors=[0.1], **options)
+
+
+def test_monitor_follows_the_range_pin():
+    # data at +-100 mV; code 94 is +75 mV at x1 and +150 mV at x2
+    side = x2_side()
+    settle(side, mission())
+    data, monitor = side.words(SETTLED, mission(mon_code=94, tap=0), 64)
+    assert monitor.sum() == data[:, 0::2].sum() > 0
+    assert side.words(SETTLED, mission(mon_code=94, tap=0, mon_range=1), 64)[1].sum() == 0
+    assert side.words(SETTLED, mission(mon_code=34, tap=0, mon_range=1), 64)[1].sum() == 64 * 4
+
+
+def test_monitor_range_x2_fails_without_its_table():
+    side = AnalogSide(block_figures(), seed=1, noise=False, jitter=False, cursors=[0.1])
+    settle(side, mission())
+    with pytest.raises(FigureError):
+        side.words(SETTLED, mission(mon_code=94, mon_range=1), 8)
+
+
+@pytest.mark.parametrize("mon_range", [2, -1, 0.5])
+def test_monitor_refuses_a_wrong_range(mon_range):
+    side = x2_side()
+    settle(side, mission())
+    with pytest.raises(ValueError):
+        side.words(SETTLED, mission(mon_code=94, mon_range=mon_range), 8)

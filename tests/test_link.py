@@ -165,10 +165,19 @@ def test_ber_margin_extrapolates_the_noise():
     assert result["bits"] == 127 * link.BER_PERIODS
 
 
-def training(edges, not_found=None, zero=64, tap=10):
+def training(edges, not_found=None, zero=64, tap=10, mon_range=0, zero_x2=None):
     flags = {side: False for side in link.SCAN_SIDES}
     flags.update(not_found or {})
-    return {"mon_zero": zero, "tap": tap, "scan": {"edges": edges, "not_found": flags}}
+    result = {"mon_zero": zero, "tap": tap, "mon_range": mon_range, "scan": {"edges": edges, "not_found": flags}}
+    if zero_x2 is not None:
+        result["mon_zero_x2"] = zero_x2
+    return result
+
+
+def x2_figures(scale_x2=(1.5, 0.5)):
+    """Test figures with a x2 range whose steps are 5 mV, and an h1 copy unequal on the two signs."""
+    return block_figures(mon_dac__threshold_x2_v=list(0.005 * (np.arange(128) - 64)),
+                         mon_dac__h1_scale_x2=list(scale_x2))
 
 
 def test_scan_margin_in_volts():
@@ -196,6 +205,10 @@ def test_scan_margin_reports_edges_not_found():
 
 @pytest.mark.parametrize("damage", [
     lambda t: t.pop("mon_zero"),
+    lambda t: t.pop("mon_range"),
+    lambda t: t.update(mon_range=2),
+    lambda t: t.update(mon_range=True),
+    lambda t: t.update(mon_range=1),
     lambda t: t["scan"]["edges"].pop("one_lower"),
     lambda t: t["scan"]["not_found"].update(zero_upper="no"),
     lambda t: t["scan"]["edges"].update(one_upper=128),
@@ -205,6 +218,64 @@ def test_scan_margin_refuses_a_garbled_result(damage):
     damage(result)
     with pytest.raises(ValueError):
         link.scan_margin(block_figures(), result)
+
+
+def test_monitor_threshold_x2_is_twice_x1():
+    figures = Figures.read(x2_figures())
+    for code in (0, 40, 64, 90, 127):
+        assert figures.monitor_threshold(code, 0, 1, 1) == pytest.approx(2 * figures.monitor_threshold(code, 0, 1, 0))
+    assert figures.monitor_threshold(90, 0, 1, 1) == pytest.approx(0.13)
+    assert figures.monitor_threshold(90, 0, 1) == pytest.approx(0.065)
+
+
+def test_monitor_threshold_x2_takes_its_own_h1_scale_by_sign():
+    figures = Figures.read(x2_figures())
+    assert figures.monitor_threshold(64, 10, 1, 1) == pytest.approx(1.5 * 0.05)
+    assert figures.monitor_threshold(64, 10, 0, 1) == pytest.approx(-0.5 * 0.05)
+    assert figures.monitor_threshold(64, 10, 1, 0) == pytest.approx(0.05)
+
+
+def test_monitor_threshold_x2_fails_without_its_table():
+    figures = Figures.read(block_figures())
+    assert figures.monitor_threshold(70, 0, 1, 0) == pytest.approx(0.015)
+    with pytest.raises(FigureError):
+        figures.monitor_threshold(70, 0, 1, 1)
+
+
+@pytest.mark.parametrize("mon_range", [2, -1, True, 1.0, "1", None])
+def test_monitor_threshold_refuses_a_wrong_range(mon_range):
+    with pytest.raises(ValueError):
+        Figures.read(x2_figures()).monitor_threshold(70, 0, 1, mon_range)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda m: m.pop("h1_scale_x2"),
+    lambda m: m.pop("threshold_x2_v"),
+    lambda m: m.update(threshold_x2_v=[0.0] * 127),
+    lambda m: m.update(h1_scale_x2=[1.0, -1.0]),
+])
+def test_figures_refuse_a_broken_x2_range(damage):
+    params = x2_figures()
+    damage(params["mon_dac"])
+    with pytest.raises(FigureError):
+        Figures.read(params)
+
+
+def test_scan_margin_at_x2_uses_the_x2_table_and_zero():
+    # x2 steps 5 mV; upper sides at +30 and +20 codes, lower at -24 and -28 from the x2 zero at 66
+    edges = dict(one_upper=96, one_lower=42, zero_upper=86, zero_lower=38)
+    result = link.scan_margin(x2_figures(), training(edges, zero=60, mon_range=1, zero_x2=66))
+    assert result["sides"] == pytest.approx(dict(one_upper=0.15, one_lower=0.12, zero_upper=0.1, zero_lower=0.14))
+    assert result["margin_v"] == pytest.approx(0.1) and result["worst"] == "zero_upper"
+    assert result["mon_range"] == 1
+    at_x1 = link.scan_margin(x2_figures(), training(edges, zero=66, zero_x2=60))
+    assert at_x1["margin_v"] == pytest.approx(0.05) and at_x1["mon_range"] == 0
+
+
+def test_scan_margin_at_x2_fails_without_the_x2_table():
+    edges = dict(one_upper=96, one_lower=42, zero_upper=86, zero_lower=38)
+    with pytest.raises(FigureError):
+        link.scan_margin(block_figures(), training(edges, mon_range=1, zero_x2=66))
 
 
 @pytest.mark.parametrize("damage", [

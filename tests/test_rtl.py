@@ -21,7 +21,8 @@ PORTS = {
     "cmp_clk": ("output", 1), "force_sel": ("output", 2), "term_code": ("output", 5),
     "boost": ("output", 3), "tap": ("output", 5), "trim_ep": ("output", 5), "trim_en": ("output", 5),
     "trim_op": ("output", 5), "trim_on": ("output", 5), "trim_mon": ("output", 5),
-    "mon_code": ("output", 7), "h1sign": ("output", 1), "word": ("output", 16), "word_mon": ("output", 8),
+    "mon_code": ("output", 7), "h1sign": ("output", 1), "mon_range": ("output", 1), "word": ("output", 16),
+    "word_mon": ("output", 8),
 }
 
 

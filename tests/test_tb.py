@@ -9,7 +9,7 @@ from model.analog import AnalogSide
 from tb.driver import PIN_WIDTH, decode_pins, encode_pins
 from model.analog import AnalogSide
 from tb.expect import (crossing, edge_agrees, full_calibration, in_window, nearest_monitor, nearest_trims,
-                       stepped_back, tie_shares, trim_crossings)
+                       stepped_back, tie_shares, trim_crossings, with_x2_range)
 from tb.logic_bench import OUTPUT_BITS, BenchError, count_failures, reset_result
 from test_link import block_figures
 from tb.simulate import SimulationError, tally
@@ -61,14 +61,15 @@ def test_edge_code_and_flag():
 
 def test_pins_round_trip_and_field_order():
     fields = dict(en=1, cal=0, cal_en=1, cmp_swap=0, force_sel=2, term=27, boost=5, tap=9, trim_ep=1,
-                  trim_en=2, trim_op=30, trim_on=31, trim_mon=16, mon_code=100, h1sign=0)
+                  trim_en=2, trim_op=30, trim_on=31, trim_mon=16, mon_code=100, h1sign=0, mon_range=1)
     value = encode_pins(**fields)
     assert decode_pins(value) == fields
-    # en is the MSB and h1sign the LSB, as in the harness's concatenation
+    # en is the MSB and mon_range the LSB, as in the harness's concatenation
     assert encode_pins(en=1) == 1 << (PIN_WIDTH - 1)
-    assert encode_pins(h1sign=1) == 1
+    assert encode_pins(mon_range=1) == 1
+    assert encode_pins(h1sign=1) == 2
     assert decode_pins(encode_pins(mon_code=1) )["mon_code"] == 1
-    assert encode_pins(mon_code=1) == 2
+    assert encode_pins(mon_code=1) == 4
 
 
 def test_pins_reject_garbled():
@@ -278,3 +279,29 @@ def test_ties_fall_with_samples_and_rise_with_the_band():
 def test_ties_reject_bad_input(table, sigma, band, samples):
     with pytest.raises(ValueError):
         tie_shares(table, sigma, band, samples)
+
+
+def test_mon_range_fields():
+    assert reg.mon_range(0x0013) == dict(range=1, scan_force=True, scan_range=1, mon_x2_fail=False,
+                                         mon_x2_retry=False)
+    assert reg.mon_range(0x0300) == dict(range=0, scan_force=False, scan_range=0, mon_x2_fail=True,
+                                         mon_x2_retry=True)
+    assert reg.mon_range(0x0010)["scan_range"] == 1 and reg.mon_range(0x0001)["scan_range"] == 0
+    for unused in (0x0004, 0x0020, 0x0400, 0x8000):
+        with pytest.raises(ValueError):
+            reg.mon_range(unused)
+
+
+def test_x2_stand_in_doubles_the_x1_table_about_the_zero_code():
+    table = list(0.0025 * (np.arange(128) - 60))
+    params = {"mon_dac": {"threshold_v": table, "h1_scale": [0.9, 1.1]}}
+    wide = with_x2_range(params)
+    x2 = np.array(wide["mon_dac"]["threshold_x2_v"])
+    assert x2[64] == pytest.approx(table[64])
+    assert x2[0] == pytest.approx(table[64] + 2 * (table[0] - table[64]))
+    assert x2[127] - x2[126] == pytest.approx(0.005)
+    assert wide["mon_dac"]["h1_scale_x2"] == [0.9, 1.1]
+    assert "threshold_x2_v" not in params["mon_dac"]
+    assert with_x2_range(wide) is wide
+    with pytest.raises(ValueError):
+        with_x2_range({"mon_dac": {"threshold_v": table, "h1_scale": [1, 1], "h1_scale_x2": [1, 1]}})

@@ -22,7 +22,9 @@ Five slicers hang on the CTLE output. Each is a StrongARM with an input pair and
 
 ## Control logic
 
-`rx_ctrl` runs on `clk_core`, which is `clk_word` divided by two. After reset the host programs what it needs and writes START. The sequencer then runs the termination calibration (two sweeps of the replica code with eight comparator decisions a code, the second with `cmp_swap` set, loading the floor of the mean of the two trips), powers the replica and reference down, waits for the centre tap to settle, and runs offset calibration with `cal` set and the tap at 0. Each data slicer pair (E+ with O+, then E− with O−, through `force_sel`) is trimmed by counting ones at every code, and the monitor's zero is found by stepping its DAC code. In mission the PRBS7 checker runs on the 16-bit words and the host can start the margin scan.
+`rx_ctrl` runs on `clk_core`, which is `clk_word` divided by two. After reset the host programs what it needs and writes START. The sequencer then runs the termination calibration (two sweeps of the replica code with eight comparator decisions a code, the second with `cmp_swap` set, loading the floor of the mean of the two trips), powers the replica and reference down, waits for the centre tap to settle, and runs offset calibration with `cal` set and the tap at 0. Each data slicer pair (E+ with O+, then E− with O−, through `force_sel`) is trimmed by counting ones at every code, and the monitor's zero is found by stepping its DAC code, once in each of its two ranges. In mission the PRBS7 checker runs on the 16-bit words and the host can start the margin scan.
+
+The scan walks the monitor's threshold out from its zero until it disagrees with the data, once for each of the four classes of previous and present bit. It starts in the monitor's ×1 range (about ±160 mV), and the first edge that runs to the end of that range sends the whole scan back to its first edge in the ×2 range (about ±320 mV), from the zero found at ×2. The four edges are then all ×2 codes, and SCAN_RANGE says so. The host can also force either range. The range logic is one flop for the scan's range, one for the forced flag and a 2:1 mux on the starting code, all registered, because the routed logic has only 0.1 to 0.2 ns of setup slack at ss.
 
 The termination is recalibrated in mission every RECAL interval, because the poly moves with the die's temperature. A run must not sweep the legs, which carry data, so it searches each pass's trip from the present code one code at a time, no further than four codes either way, and then moves the code by one LSB toward the mean of the two trips. Each pass is measured on its own, so the comparator's offset cancels as in the full sweep, and the code follows a drifting replica to within one LSB of what a full calibration would load. A run whose comparator output never changes, although `cmp_swap` exchanges its inputs between the passes, holds the code and sets RECAL_STUCK. The register map and its rules are in [registers.md](registers.md).
 
@@ -33,6 +35,8 @@ Mismatch samples showed trim tables that step back by 1.5 to 2.5 mV at the carry
 ## Link model
 
 The model in `model/` is built from block runs at the corner (`benches/blocks.py`): the replica's resistance at every code, the reference, the comparator, the centre tap's time constant, the front end's response from the far end's sources to the CTLE output at every boost code, the CTLE's large-signal limit, the tap and monitor DAC tables, and the slicer's switching point at every trim code with its hysteresis and resolving limit. It turns the front response into a pulse, runs PRBS7 bit by bit through the CTLE's compression and the loop-unrolled DFE on the five slicers, and adds 2 mV rms of input noise (scaled to the slicers by the CTLE's peak gain) and 10 ps rms of sampling jitter from fixed seeds. With `cal` set the pads are isolated, so the slicers see only the CTLE's own output noise from a `.noise` run. The model picks the boost code with the widest DFE-conditioned eye and the tap code nearest its h1.
+
+The monitor follows the `mon_range` pin. At ×1 its threshold is the monitor DAC's table (`mon_dac.threshold_v`, `mon_dac.h1_scale`), and at ×2 the ×2 tables from the same block run (`mon_dac.threshold_x2_v`, `mon_dac.h1_scale_x2`). A block file without the ×2 tables can still be read, but any use of the ×2 range on it stops with an error. The scanned margin reads the edges against the table and zero of the range the scan reports. The logic bench's cases stand in for missing ×2 tables with the ×1 table doubled about code 64 and the ×1 h1 scale, until the block runs give the real ones.
 
 The logic bench (`tb/`) runs the real RTL in Icarus under cocotb with the model as its analog side. The model answers the comparator and gives the deserialisers' words three words after the pins that made them, as the transistors do.
 

@@ -1,6 +1,6 @@
 # rx_ctrl registers
 
-The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg_wdata` and `reg_we` on a rising `clk_core`. A read is combinational, so `reg_rdata` shows the register at `reg_addr` after the last rising edge. Unused bits and the addresses 0x18 to 0x1F read as 0, and writes to read-only fields are ignored.
+The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg_wdata` and `reg_we` on a rising `clk_core`. A read is combinational, so `reg_rdata` shows the register at `reg_addr` after the last rising edge. Unused bits and the addresses 0x1A to 0x1F read as 0, and writes to read-only fields are ignored.
 
 ## Clocks and resets
 
@@ -50,7 +50,7 @@ The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg
 | 0x0C | MON_CODE | [6:0] | 64 | RW | monitor DAC code |
 | 0x0D | H1SIGN | [0] | 1 | RW | monitor threshold at +h1 (1) or −h1 (0) |
 | 0x0E | MON_ZERO | [6:0] | 64 | RW | monitor code that reads zero at tap 0, where the scan starts |
-| 0x0F | SETTLE | [15:0] | 1343 | RW | centre-tap settle wait in units of 1024 `clk_core` cycles (8.192 µs). 1900 is 15.56 ms. The `rx_vcm` bench at ss settles from discharged board capacitors to within 10 mV in 12.75 ms, and the reset value leaves 22 % over that. 0 skips the wait |
+| 0x0F | SETTLE | [15:0] | 1900 | RW | centre-tap settle wait in units of 1024 `clk_core` cycles (8.192 µs). 1900 is 15.56 ms. The `rx_vcm` bench at ss settles from discharged board capacitors to within 10 mV in 12.75 ms, and the reset value leaves 22 % over that. 0 skips the wait |
 | 0x10 | RECAL | [15:0] | 12207 | RW | mission recalibration interval in units of 1024 `clk_core` cycles. 12207 is 100.0 ms. 0 turns recalibration off |
 | 0x11 | OFFSET_SAMPLES | [15:3] | 256 | RW | samples per code in offset calibration. Bits [2:0] read as 0, and a value below 8 acts as 8 |
 | 0x12 | SCAN_SAMPLES | [15:3] | 256 | RW | monitor samples per code in the margin scan, with the same rule |
@@ -59,8 +59,14 @@ The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg
 | 0x15 | EDGE_ZERO_UPPER | [6:0] CODE, [15] NOT_FOUND | 0 | RO | previous bit 0 (`h1sign` 0), data 1, stepping up |
 | 0x16 | EDGE_ZERO_LOWER | [6:0] CODE, [15] NOT_FOUND | 0 | RO | previous bit 0 (`h1sign` 0), data 0, stepping down |
 | 0x17 | PRBS_ERRORS | [15:0] | 0 | RO, clear on write | PRBS7 errors of every word, locked or not, saturating at 65535. Any write clears it |
+| 0x18 | MON_RANGE | [0] RANGE | 0 | RW | monitor range on `mon_range` when no loop drives it, 0 for ×1 and 1 for ×2. Also the scan's range when SCAN_FORCE is 1 |
+| | | [1] SCAN_FORCE | 0 | RW | 1 runs the scan in RANGE only, 0 lets it choose |
+| | | [4] SCAN_RANGE | 0 | RO | range whose codes the four EDGE registers hold. Set when a scan starts |
+| | | [8] MON_X2_FAIL | 0 | RO | monitor zero search at ×2 failed in its last attempt |
+| | | [9] MON_X2_RETRY | 0 | RO | the monitor sweep at ×2 was run a second time |
+| 0x19 | MON_ZERO_X2 | [6:0] | 64 | RW | monitor code that reads zero at tap 0 in the ×2 range, where a scan at ×2 starts |
 
-W1 fields act on a written 1 and read 0. FLAGS, TRIPS and RECAL_RUNS are cleared when a bring-up starts, except SCAN_TIMEOUT and SCAN_INVALID, which belong to the scan.
+W1 fields act on a written 1 and read 0. FLAGS, TRIPS, RECAL_RUNS, MON_X2_FAIL and MON_X2_RETRY are cleared when a bring-up starts, except SCAN_TIMEOUT and SCAN_INVALID, which belong to the scan.
 
 ## Who drives the code pins
 
@@ -71,8 +77,9 @@ Every code register can be written by the host at any time, and the loops load t
 | `term_code` | termination calibration or a recalibration run, which then loads TERM | TERM |
 | `trim_ep`, `trim_op` | offset calibration with `force_sel` = 11, which then loads TRIM_EP and TRIM_OP | the registers |
 | `trim_en`, `trim_on` | offset calibration with `force_sel` = 10, which then loads TRIM_EN and TRIM_ON | the registers |
-| `trim_mon` | 16 during the monitor zero search | TRIM_MON |
-| `mon_code` | the monitor zero search, which then loads MON_ZERO and MON_CODE, or the margin scan | MON_CODE |
+| `trim_mon` | 16 during both monitor zero searches | TRIM_MON |
+| `mon_code` | the monitor zero search at ×1, which then loads MON_ZERO and MON_CODE, the search at ×2, which loads MON_ZERO_X2, or the margin scan | MON_CODE |
+| `mon_range` | 0 and then 1 during the monitor zero searches, or the scan's range | MON_RANGE.RANGE |
 | `h1sign` | the margin scan | H1SIGN |
 | `tap` | 0 during offset calibration | TAP |
 | `boost` | | BOOST |
@@ -80,7 +87,7 @@ Every code register can be written by the host at any time, and the loops load t
 
 A recalibration run reads TERM when it starts and loads at most one step from that value, so a host override of TERM in mission is tracked from there. Set RECAL to 0 to hold a written TERM. Every pin comes from a flop, one `clk_core` cycle after the value behind it.
 
-The margin scan restarts the count of its present code, after the discard time, whenever the host writes TERM, BOOST, TAP, a trim, MON_CODE or H1SIGN while it runs. Writes to MON_CODE and H1SIGN reach the pins only after the scan ends.
+The margin scan restarts the count of its present code, after the discard time, whenever the host writes TERM, BOOST, TAP, a trim, MON_CODE or H1SIGN while it runs. Writes to MON_CODE, H1SIGN and MON_RANGE reach the pins only after the scan ends, and a scan takes SCAN_FORCE and RANGE when it starts.
 
 ## Sequence and time-outs
 
@@ -92,6 +99,8 @@ After reset the lane is idle with `en` low and waits for START, so the host can 
 | recalibration run, reference wait included | 65536 | TERM_TIMEOUT, TERM kept, back to mission |
 | offset calibration | 16777216 | OFFSET_TIMEOUT, trims loaded so far kept, sequence goes on |
 | margin scan | 16777216 | SCAN_TIMEOUT, edges found so far kept |
+
+At the largest sample count (65528) offset calibration with every sweep run twice takes 5.3 million cycles, and a scan that searches all 128 codes for every edge in both ranges takes 8.4 million, so neither time-out ends a working run.
 
 ## Termination calibration
 
@@ -111,11 +120,13 @@ TRIP_A and TRIP_B keep the trips of the bring-up's full sweep. A mission run's t
 
 ## Offset calibration
 
-Offset calibration runs three sweeps with `cal` high and the tap at 0. E+ and O+ are swept together with `force_sel` = 11 (even bits of `word` from E+, odd bits from O+), then E− and O− with `force_sel` = 10, then the monitor's `mon_code` 0 to 127 with its trim at 16 (all eight `word_mon` bits). After every code change 32 cycles are discarded before OFFSET_SAMPLES / 8 cycles of ones are counted, eight samples a cycle for each slicer.
+Offset calibration runs four sweeps with `cal` high and the tap at 0. E+ and O+ are swept together with `force_sel` = 11 (even bits of `word` from E+, odd bits from O+), then E− and O− with `force_sel` = 10, then the monitor's `mon_code` 0 to 127 with its trim at 16 (all eight `word_mon` bits), first with `mon_range` low and then again with it high. After every code change 32 cycles are discarded before OFFSET_SAMPLES / 8 cycles of ones are counted, eight samples a cycle for each slicer.
 
 A slicer's count n falls with the code. With N samples a code, the sweep accepts the code next to the first crossing (n ≥ N/2 at code k and n < N/2 at k + 1) whose count is nearer N/2, the lower one on a tie, provided the count three codes below it is at least 15N/16 and the count three codes above it is at most N/16. Code 0 or the top code stands in where the range ends sooner. When code k + 2 reads n ≥ N/2 again, as where a trim table steps back at a carry, the sweep picks again from k + 1 and k + 2 by the same rule and checks the counts three codes either side of the new pick. For example counts of N, 0, N and 0 at codes 14 to 17 load 15, and N, 0, N − 3 and 0 load 16.
 
-A slicer whose count is 0 at every code is loaded with code 0, one whose count is N at every code with the top code, and both set its FAIL bit without a retry. Any other rejected shape sets RETRY and sweeps that pair again (or the monitor again). A slicer that fails its second sweep is loaded with the code whose count was nearest N/2 and keeps its FAIL bit. MON_ZERO and MON_CODE both take the monitor's code.
+A slicer whose count is 0 at every code is loaded with code 0, one whose count is N at every code with the top code, and both set its FAIL bit without a retry. Any other rejected shape sets RETRY and sweeps that pair again (or the monitor again). A slicer that fails its second sweep is loaded with the code whose count was nearest N/2 and keeps its FAIL bit. MON_ZERO and MON_CODE both take the monitor's code at ×1, and MON_ZERO_X2 takes its code at ×2, with MON_X2_FAIL and MON_X2_RETRY in place of MON_FAIL and MON_RETRY.
+
+The ×2 zero is searched for with the line isolated, as the ×1 zero is, rather than derived from MON_ZERO. The monitor's own offset takes half as many codes at ×2, and the ×2 DAC's zero need not fall on the ×1 zero code, so no fixed rule maps one onto the other. A monitor offset of 20 mV, for example, moves the zero by about 8 codes at ×1 and 4 at ×2.
 
 With `cal` set the noise at the slicers is about a tenth of a trim step, so the two codes of most crossings read N and 0. Such a tie says nothing about which code lies nearer zero, and the lower one can leave up to a whole trim step where the nearer leaves at most half of one.
 
@@ -123,7 +134,13 @@ With `cal` set the noise at the slicers is about a tenth of a trim step, so the 
 
 The scan finds four edges in the order ONE_UPPER, ONE_LOWER, ZERO_UPPER, ZERO_LOWER, each starting at MON_ZERO. It compares `word_mon[i]` with `word[2i]` only on samples whose data bit and previous bit match the edge's class. The previous bit of `word[2i]` is `word[2i−1]`, and for `word[0]` it is `word[15]` of the word before. After every write of `mon_code` or `h1sign` 32 cycles are discarded, then SCAN_SAMPLES / 8 cycles are compared. The edge is the first code with any disagreement. An edge at code 0 or 127, or a search that reaches either without a disagreement, reads as that code with NOT_FOUND set.
 
-The scan compares the monitor with the data, so its edges mean nothing when the data is wrong. SCAN_INVALID is set when the scan counts in any cycle with PRBS_LOCK at 0 (all-zero data, for example, reads edges 127, 0, 127 and 15) and when all four edges end with NOT_FOUND set, as with an eye wider than the monitor's reach. The host should then discard the edges.
+The monitor has two ranges. At ×1 it spans about ±160 mV in 2.52 mV steps, and at ×2 about ±320 mV in 5.04 mV steps. The block figures give each range's threshold table and the scale of its ±h1 copy at each corner. The scan starts at ×1 from MON_ZERO. When an edge reaches code 0 or 127 there, the scan drops the edges it has and starts again from ONE_UPPER at ×2, from MON_ZERO_X2, with SCAN_RANGE set. All four edges of a scan are therefore codes of the one range SCAN_RANGE names, and an edge at 0 or 127 with NOT_FOUND set means the eye reaches past ×2 as well. For example, with MON_ZERO_X2 at 64, an eye of 250 mV a side reads ONE_UPPER near 114 and ONE_LOWER near 14 with SCAN_RANGE 1, while an eye of 100 mV a side stays at ×1.
+
+We restart the whole scan rather than only the edge that ran out, so that the host can take differences of codes, such as between the previous-bit-1 and previous-bit-0 eyes, without converting each edge from its own range. A scan that switches costs at most three extra searches at ×1, and the finer ×1 steps are kept for every eye they reach.
+
+With SCAN_FORCE set the scan runs in RANGE only and never switches, so at ×1 an edge past the range reads NOT_FOUND as before, and at ×2 a narrow eye is read in the coarser steps.
+
+The scan compares the monitor with the data, so its edges mean nothing when the data is wrong. SCAN_INVALID is set when the scan counts in any cycle with PRBS_LOCK at 0 (all-zero data, for example, reads edges 127, 0, 127 and 15) and when all four edges end with NOT_FOUND set, as with an eye wider than the monitor's reach at ×2 or at a forced ×1. The host should then discard the edges.
 
 ## PRBS7 checker
 
