@@ -822,8 +822,10 @@ async def cold_start_ss(dut):
     check_term(check, side, found)
     check_trims(check, side, found)
     check(not any(found["flags"].values()), f"no flag set ({found['flags']})")
+    check.done()
 
 
+@case
 async def scan_invalid_cleared(dut):
     """A scan on data broken by the tap at 31 sets SCAN_INVALID, and the next scan on good data clears it."""
     check = Checks(dut)
