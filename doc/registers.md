@@ -140,7 +140,7 @@ We restart the whole scan rather than only the edge that ran out, so that the ho
 
 With SCAN_FORCE set the scan runs in RANGE only and never switches, so at ×1 an edge past the range reads NOT_FOUND as before, and at ×2 a narrow eye is read in the coarser steps.
 
-The scan compares the monitor with the data, so its edges mean nothing when the data is wrong. SCAN_INVALID is set when the scan counts in any cycle with PRBS_LOCK at 0 (all-zero data, for example, reads edges 127, 0, 127 and 15) and when all four edges end with NOT_FOUND set, as with an eye wider than the monitor's reach at ×2 or at a forced ×1. The host should then discard the edges.
+The scan compares the monitor with the data, so its edges mean nothing when the data is wrong. SCAN_INVALID is set when the scan counts in any cycle with PRBS_LOCK at 0 (all-zero data, for example, runs off the ×1 range at its first edge and reads edges 127, 0, 127 and 39 at ×2) and when all four edges end with NOT_FOUND set, as with an eye wider than the monitor's reach at ×2 or at a forced ×1. The host should then discard the edges.
 
 ## PRBS7 checker
 
