@@ -51,6 +51,7 @@ module margin_scan (
     logic        class_previous;
     logic        at_bound;
     logic        fixed_range;
+    logic        active;
     logic        widen;
     logic [6:0]  zero;
     logic [15:0] bits;
@@ -98,11 +99,13 @@ module margin_scan (
             not_found          <= '0;
             range_x2           <= 1'b0;
             fixed_range        <= 1'b0;
+            active             <= 1'b0;
         end else begin
             previous_word_last <= word[15];
 
             if (abort) begin
-                state <= IDLE;
+                state  <= IDLE;
+                active <= 1'b0;
             end else if (restart && state != IDLE) begin
                 timer     <= '0;
                 disagreed <= 1'b0;
@@ -124,6 +127,7 @@ module margin_scan (
                             mon_code        <= (force_range && forced_x2) ? mon_zero_x2 : mon_zero;
                             timer           <= '0;
                             state           <= DISCARD;
+                            active          <= 1'b1;
                         end
                     end
 
@@ -177,6 +181,7 @@ module margin_scan (
                                 if (at_bound && &not_found[2:0])
                                     invalid <= 1'b1;
                                 state    <= IDLE;
+                                active   <= 1'b0;
                             end else begin
                                 edge_index <= edge_index + 2'd1;
                                 state      <= DISCARD;
@@ -187,12 +192,17 @@ module margin_scan (
                         end
                     end
 
-                    default: state <= IDLE;
+                    default: begin
+                        state  <= IDLE;
+                        active <= 1'b0;
+                    end
                 endcase
             end
         end
     end
 
-    assign busy = state != IDLE;
+    // busy comes from its own flop, set and cleared with the moves into and out of IDLE,
+    // because the read port and the code pins take it with little of the period left
+    assign busy = active;
 
 endmodule
