@@ -18,6 +18,11 @@ vb0 boost0 0 {vdd*bit0}
 vb1 boost1 0 {vdd*bit1}
 vb2 boost2 0 {vdd*bit2}
 
+* boost code the link model chose at each corner in the model bench, told apart by the supply
+.param chosen_tt=2 chosen_ss=2 chosen_ff=3
+.param chosen_code = {vdd < 1.75 ? chosen_ss : (vdd > 1.85 ? chosen_ff : chosen_tt)}
+vchosen chosen 0 {chosen_code}
+
 * far end behind 50 ohm, pads and termination legs
 vtxp txp vcm dc 0 ac 0.5
 vtxn txn vcm dc 0 ac -0.5
@@ -32,7 +37,10 @@ rleg_n padn vcm 50
 vsense_p padp inp 0
 vsense_n padn inn 0
 
-xdut inp inn vcm cal outp outn boost0 boost1 boost2 ib en vdd 0 ctle
+xdut inp inn vcm cal outp outn boost0 boost1 boost2 ib en cmref vdd 0 ctle
+
+* the common-mode reference feeds two DAC servo inputs
+ccmref cmref 0 10f
 
 * 100 fF to ground on each side of a like drive, a check on the capacitance arithmetic
 vref_p refp 0 dc 0 ac 0.25
@@ -59,8 +67,10 @@ foreach code 0 1 2 3 4 5 6 7
   op
   let supply_ma = -i(vdd) * 1e3
   let out_cm_v = (v(outp) + v(outn)) / 2
-  echo "supply_ma_$code = $&supply_ma"
-  echo "out_cm_v_$code = $&out_cm_v"
+  echo "supply_ma_boost$code = $&supply_ma"
+  echo "out_cm_v_boost$code = $&out_cm_v"
+  let chosen_code = v(chosen)
+  set chosen = "$&chosen_code"
   ac dec 100 1e6 2e10
   let gain = db((v(outp) - v(outn)) / (v(padp) - v(padn)))
   meas ac dc_db find gain at=1e6
@@ -83,18 +93,21 @@ foreach code 0 1 2 3 4 5 6 7
   let peaking = g1g_db - dc_db
   let bw_ghz = bw_hz / 1e9
   let peak_ghz = fbest / 1e9
-  echo "dc_gain_db_$code = $&dc_db"
-  echo "gain_1ghz_db_$code = $&g1g_db"
-  echo "peaking_db_$code = $&peaking"
-  echo "peak_ghz_$code = $&peak_ghz"
-  echo "peak_gain_db_$code = $&best"
-  echo "bw_3db_ghz_$code = $&bw_ghz"
+  echo "dc_gain_db_boost$code = $&dc_db"
+  echo "gain_1ghz_db_boost$code = $&g1g_db"
+  echo "peaking_db_boost$code = $&peaking"
+  echo "peak_ghz_boost$code = $&peak_ghz"
+  echo "peak_gain_db_boost$code = $&best"
+  echo "bw_3db_ghz_boost$code = $&bw_ghz"
+  if $code = $chosen
+    echo "peak_ghz_chosen = $&peak_ghz"
+  end
 
   * differential input capacitance per pad, from the imaginary part of the sensed admittance
   let yin = (i(vsense_p) - i(vsense_n)) / (v(padp) - v(padn))
   let cin = imag(yin) / (2 * pi * frequency) * 1e15
   meas ac cin_fF find cin at=1e9
-  echo "cin_1ghz_ff_$code = $&cin_fF"
+  echo "cin_1ghz_ff_boost$code = $&cin_fF"
   if $code = 0
     let yref = (i(vsense_rp) - i(vsense_rn)) / (v(refp) - v(refn))
     let cref_ff = imag(yref) / (2 * pi * frequency) * 1e15

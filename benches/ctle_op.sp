@@ -24,7 +24,10 @@ rleg_n padn vcm 50
 cpad_p padp 0 200f
 cpad_n padn 0 200f
 
-xdut padp padn vcm cal outp outn boost0 boost1 boost2 ib en vdd_dut 0 ctle
+xdut padp padn vcm cal outp outn boost0 boost1 boost2 ib en cmref vdd_dut 0 ctle
+
+* the common-mode reference feeds two DAC servo inputs
+ccmref cmref 0 10f
 
 cslicers_p outp 0 100f
 cslicers_n outn 0 100f
@@ -47,7 +50,7 @@ let pair_mv = min(min(pair_p, pair_n), pair_r) * 1e3
 let tail_ma = @m.xdut.xtailp.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let source_v = v(xdut.sp)
 let out_cm_v = (v(outp) + v(outn)) / 2
-let target_v = v(xdut.vref)
+let target_v = v(cmref)
 let tail_gate_v = v(xdut.nb)
 let supply_ma = -i(vdd) * 1e3
 echo "headroom_mv = $&headroom_mv"

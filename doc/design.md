@@ -8,7 +8,23 @@ The switches sit in one deep n-well whose p-well is the centre tap, so their bod
 
 The legs are drawn by `layout/rx_term.py` (klayout.db) as two mirrored halves, 158.8 × 39.2 µm in all: the resistor columns on top with the pad spine on metal 4 over their heads, one shared switch tub below them with each branch's fingers under its own resistors, and the gate resistors and code buses at the bottom. `make layout` draws the GDS, runs Magic's extraction and netgen's match, and merges each switch's parallel fingers into one transistor (`layout/merge_fingers.py`), because Magic gives every finger as its own device and the 1264 of them slowed every bench that holds the termination by two to three times. The lane and the crossed corners simulate that merged netlist, and `signoff/rx_term.toml` signs off the block on Magic's own.
 
-The CTLE takes the pads through series transmission gates (about 150 Ω), which open when `cal` is set while the gates are tied to the centre tap. It is one source-degenerated lvt pair with a split tail, 415 Ω poly loads, and switched degeneration resistors and MIM capacitors under the 3-bit boost code. Its tails are held by a replica loop rather than a plain mirror. A 1/16 copy of one half (a pair finger, three tail fingers and sixteen load units in series) is servoed to 0.68·VDD by a small amplifier that drives the tail gates, so the load drop, and with it the output common mode, follows the poly at every corner. The `ib` input only biases that amplifier. The tails are short (L = 0.25 µm) and wide, which keeps every pair and tail device at least 58 mV above its Vdsat even at ss with low poly. It draws 2.9 mA at tt, and its output sits at 1.22 V (1.16 V at ss, 1.28 V at ff). Two poly legs across the outputs (255 Ω in all) shunt the differential load down to about a quarter of a load resistor. This keeps the eye at the slicers near 100 mV a side, inside the monitor's reach of about 135 mV either way at ff, where it was over 300 mV without the shunt. The shunt carries no common-mode current, so the bias and the replica loop are as they were, and since it is the loads' own poly the gain holds over the corners (the DC slope at boost code 4 is 0.39 at tt, ss and ff). At tt the response runs from −4 dB at DC and 1 dB at 1 GHz (code 0) to −11 dB and 3.4 dB (code 7), and with the output pole pushed out the peak sits between 1.9 and 1.3 GHz.
+The CTLE takes the pads through series transmission gates (about 150 Ω), which open when `cal` is set while the gates are tied to the centre tap. It is one source-degenerated lvt pair (48 µm) with a split tail, 840 Ω poly loads, and switched degeneration resistors (320 + 160·k Ω) and MIM capacitors (0.6 + 0.1·k pF) under the 3-bit boost code k. Its tails are held by a replica loop rather than a plain mirror. A 1/8 copy of one half (a pair finger, three tail fingers and eight load units in series) is servoed to 0.68·VDD by a small amplifier that drives the tail gates, so the load drop, and with it the output common mode, follows the poly at every corner. The `ib` input only biases that amplifier, and the tail gates (1.4 pF) compensate the loop with 76 to 80° of phase margin.
+
+Since the loop holds the load drop at 0.32·VDD, the gain does not depend on the current. Half the current into twice the load, with every device at the same current density, gives the same gm·R and the same headroom. The cell is sized that way at 0.68 mA a side, and a 1.2 kΩ poly shunt across the outputs trims the differential load to about 700 Ω and moves the output pole out, which puts the peak near Nyquist at ss. The shunt carries no common-mode current, so the bias and the replica loop don't see it. In the lane at tt the CTLE takes 2.69 mW, which is 1.34 of the lane's 4.61 pJ/bit. The 0.68·VDD reference leaves the cell as `cmref`, to which the tap and monitor DACs servo their output common mode. It comes from a poly divider with about 26 kΩ behind it, so only gates may hang on it, and it rises to VDD while `en` is low.
+
+| Figure | tt | ss | ff |
+|---|---|---|---|
+| Supply current | 1.51 mA | 1.23 mA | 1.87 mA |
+| Output common mode | 1.221 V | 1.158 V | 1.284 V |
+| Least Vds − Vdsat of the pair and tail devices | 152 mV | 84 mV | 239 mV |
+| DC gain, code 0 to 7 | +0.5 to −6.6 dB | +0.2 to −6.4 dB | +0.6 to −6.8 dB |
+| Gain at 1 GHz, code 0 to 7 | 5.1 to 7.3 dB | 5.1 to 6.5 dB | 4.1 to 6.7 dB |
+| Peak, code 0 to 7 | 1.70 to 1.20 GHz | 1.15 to 0.81 GHz | 2.46 to 1.74 GHz |
+| Boost the model chooses | 2 | 2 | 3 |
+| Peak at that code | 1.52 GHz | 1.02 GHz | 2.05 GHz |
+| Noise-free eye at the slicers, model | 173 mV | 177 mV | 151 mV |
+
+Only ss holds the 0.8 to 1.3 GHz peak row. At a fixed code the peak moves by about two from ss to ff, mostly with the pair's gm, which sets the degeneration pole, and no sizing of this cell that we tried brings ff under 1.3 GHz without taking ss under 0.8 GHz (see the failure note on the CTLE peak over the corners). The headroom at ss and −20 °C, outside sign-off, is 63 mV.
 
 Five slicers hang on the CTLE output. Each is a StrongARM with an input pair and a threshold pair of equal size, each on its own clocked tail, so the threshold v(thp) − v(thn) is referred one to one to the input over the whole common-mode range. A 5-bit current DAC steers charge between the integrating nodes for trim (about 3 to 5 mV a code, ±42 mV or more at every corner and at ss, 1.71 V and −20 °C), and an SR latch holds the decision through the reset phase. The trim cascodes take their gate from an nfet diode on a triode foot, so the summing nodes follow the nfet threshold and the sinks stay out of triode when cold, and the sink units are short (1 by 1 µm) so that the charge they take in triode every cycle is back by the next edge. The reset pfets are sized so that both latch nodes are back within a fraction of a mV of the rail by the next rising clock at ss, which keeps the hysteresis at 0.22 mV or less. E+ and E− fire on `ck0`, O+ and O− on `ck180`, and the monitor on `ck0`. The tap DAC gives h1 to E+ and O+ straight and to E− and O− swapped. The monitor DAC adds ±h1 from a copy of the tap DAC's cells to its own 7-bit threshold.
 
