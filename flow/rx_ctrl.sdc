@@ -40,7 +40,7 @@ set_output_delay -clock clk_core -min 0.0 $host_outputs
 
 # static code pins to the analog blocks
 set code_outputs [get_ports {en cal cal_en cmp_swap cmp_clk force_sel[*] term_code[*] boost[*]
-    tap[*] trim_ep[*] trim_en[*] trim_op[*] trim_on[*] trim_mon[*] mon_code[*] h1sign}]
+    tap[*] trim_ep[*] trim_en[*] trim_op[*] trim_on[*] trim_mon[*] mon_code[*] h1sign mon_range}]
 set_output_delay -clock clk_core -max 4.0 $code_outputs
 set_output_delay -clock clk_core -min 0.0 $code_outputs
 
