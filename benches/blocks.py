@@ -185,46 +185,239 @@ def slicer_loads():
     return lines
 
 
-def dacs(corner):
-    """Tap DAC h1 at every code, monitor threshold at every code with tap 0, and the monitor's h1 copy at tap 31."""
-    pins = dict(en=1, h1sign=1, **code_pins("tap", 0, 5), **code_pins("mon", MON_ZERO, 7))
+def ctle_reference(corner):
+    """The CTLE's common-mode reference and output common mode in mission, inputs at the centre tap."""
+    pins = dict(en=1, cal=0, **code_pins("boost", CTLE_BOOST, 3))
+    circuit = [
+        f"v_vdd_ctle vdd_ctle 0 {corner.vdd}",
+        f"v_vdd_dac vdd_dac 0 {corner.vdd}",
+        "vss vss 0 0",
+        *bias_lines(corner),
+        *[f"rload_{node} {node} vss 1g" for node in ("ib_tap", "ib_mon", "ib_sl0", "ib_sl1", "ib_sl2", "ib_sl3",
+                                                      "ib_sl4")],
+        f"v_vcm vcm 0 {corner.vdd / 2}",
+        "xctle vcm vcm vcm cal outp outn boost0 boost1 boost2 ib_ctle en cmref vdd_ctle vss ctle",
+        "cw_outp outp vss 15f", "cw_outn outn vss 15f", "cw_cmref cmref vss 10f",
+        *pin_sources(corner, pins),
+    ]
+    (reference, common), = op_sweep(corner, "ctle_reference", circuit, [{}], ["v(cmref)", "(v(outp) + v(outn)) / 2"],
+                                    options=[NOOPITER])
+    return float(reference), float(common)
+
+
+def dacs(corner, reference):
+    """v(thp) - v(thn) of the tap DAC at every code, of the monitor DAC at every code with tap 0 in
+    both ranges, and the monitor's h1 copy at tap 31 in both ranges. The DACs' servos take the CTLE's
+    reference as a source, since their gates draw no current from it."""
+    pins = dict(en=1, h1sign=1, mon_range=0, **code_pins("tap", 0, 5), **code_pins("mon", MON_ZERO, 7))
     circuit = [
         f"v_vdd_dac vdd_dac 0 {corner.vdd}",
         "vss vss 0 0",
         *bias_lines(corner),
-        "xtap tap0 tap1 tap2 tap3 tap4 ib_tap thp thn vdd_dac vss tap_dac",
-        "xmondac mon0 mon1 mon2 mon3 mon4 mon5 mon6 tap0 tap1 tap2 tap3 tap4 h1sign ib_mon mthp mthn "
-        "vdd_dac vss mon_dac",
+        f"v_cmref cmref 0 {reference}",
+        "xtap tap0 tap1 tap2 tap3 tap4 ib_tap cmref thp thn vdd_dac vss tap_dac",
+        "xmondac mon0 mon1 mon2 mon3 mon4 mon5 mon6 tap0 tap1 tap2 tap3 tap4 h1sign mon_range ib_mon cmref "
+        "mthp mthn vdd_dac vss mon_dac",
         "cw_thp thp vss 30f", "cw_thn thn vss 30f", "cw_mthp mthp vss 20f", "cw_mthn mthn vss 20f",
         # The slicers' threshold gates draw no DC current and cost a second an operating point,
-        # so the DACs see their route here and the slicers only in the front and lane runs.
+        # so the DACs see their route here and the slicers only in the threshold, front and lane runs.
         *[f"rload_{node} {node} vss 1g" for node in ("ib_ctle", "ib_sl0", "ib_sl1", "ib_sl2", "ib_sl3", "ib_sl4")],
         *pin_sources(corner, pins),
     ]
     rows = []
     for code in range(CODES):
         rows.append(pin_levels(corner, code_pins("tap", code, 5)))
-    for code in range(MON_CODES):
-        rows.append(pin_levels(corner, dict(**code_pins("tap", 0, 5), **code_pins("mon", code, 7))))
-    for sign in (1, 0):
-        rows.append(pin_levels(corner, dict(h1sign=sign, **code_pins("tap", CODES - 1, 5),
-                                            **code_pins("mon", MON_ZERO, 7))))
+    for scale in (0, 1):
+        for code in range(MON_CODES):
+            rows.append(pin_levels(corner, dict(mon_range=scale, **code_pins("tap", 0, 5), **code_pins("mon", code, 7))))
+    for scale in (0, 1):
+        for sign in (1, 0):
+            rows.append(pin_levels(corner, dict(h1sign=sign, mon_range=scale, **code_pins("tap", CODES - 1, 5),
+                                                **code_pins("mon", MON_ZERO, 7))))
     table = op_sweep(corner, "dacs", circuit, rows, ["v(thp) - v(thn)", "v(mthp) - v(mthn)", "(v(thp) + v(thn)) / 2"],
                      options=[NOOPITER])
     h1 = table[:CODES, 0]
     threshold = table[CODES:CODES + MON_CODES, 1]
-    plus, minus = table[CODES + MON_CODES:, 1]
+    threshold_x2 = table[CODES + MON_CODES:CODES + 2 * MON_CODES, 1]
+    plus, minus, plus_x2, minus_x2 = table[CODES + 2 * MON_CODES:, 1]
     full = h1[CODES - 1]
     if not full > 0:
         raise BenchError(f"tap DAC gives {full * 1e3:.2f} mV at code 31")
     scale = [(plus - threshold[MON_ZERO]) / full, (threshold[MON_ZERO] - minus) / full]
-    return dict(h1=h1, threshold=threshold, scale=scale, common_mode=float(table[0, 2]))
+    scale_x2 = [(plus_x2 - threshold_x2[MON_ZERO]) / full, (threshold_x2[MON_ZERO] - minus_x2) / full]
+    return dict(h1=h1, threshold=threshold, threshold_x2=threshold_x2, scale=scale, scale_x2=scale_x2,
+                common_mode=float(table[0, 2]))
+
+
+# thresholds at the slicer input
+
+SKIP_V = 0.008              # DAC values under this are left out of the fit and the errors
+TAP_ANCHORS = [2, 16, 31]
+MONITOR_ANCHORS = [0, 48, 80, 127]
+THRESHOLD_FLOOR = 0.2e-3    # the search's least step, the dither across the slicer's memory
+THRESHOLD_AVERAGE = (8.4e-9, 15.4e-9)
+
+
+def slicer_zero(values, points, skip=SKIP_V):
+    """Intercept of the least-squares quadratic through switching points against DAC values, over
+    the values at skip or more: the slicer's own offset, which the model applies separately. A
+    straight line would put the curvature of a one-sided range into the intercept."""
+    values = np.asarray(values, dtype=float)
+    points = np.asarray(points, dtype=float)
+    if values.ndim != 1 or values.shape != points.shape or not (np.all(np.isfinite(values))
+                                                                 and np.all(np.isfinite(points))):
+        raise BenchError("one finite switching point is needed for each DAC value")
+    used = np.abs(values) >= skip
+    distinct = np.unique(values[used]).size
+    if distinct < 2:
+        raise BenchError(f"fewer than two distinct DAC values at {skip * 1e3:g} mV or more")
+    coefficients = np.polyfit(values[used], points[used], min(2, distinct - 1))
+    if not coefficients[-2] > 0:
+        raise BenchError(f"switching points fall with the DAC value (slope {coefficients[-2]:.3f})")
+    return float(coefficients[-1])
+
+
+def threshold_ratios(values, points, skip=SKIP_V):
+    """Switching point over the DAC's value at each code, with the slicer's own offset taken off.
+    Codes under skip come back as NaN."""
+    values = np.asarray(values, dtype=float)
+    zero = slicer_zero(values, points, skip)
+    ratios = np.full(values.shape, np.nan)
+    used = np.abs(values) >= skip
+    ratios[used] = (np.asarray(points, dtype=float)[used] - zero) / values[used]
+    return ratios, zero
+
+
+def threshold_table(values, anchor_values, anchor_ratios):
+    """Threshold at the slicer for every DAC value, the ratio interpolated between the anchors'
+    values and held beyond them."""
+    values = np.asarray(values, dtype=float)
+    anchor_values = np.asarray(anchor_values, dtype=float)
+    anchor_ratios = np.asarray(anchor_ratios, dtype=float)
+    if anchor_values.ndim != 1 or anchor_values.shape != anchor_ratios.shape or anchor_values.size < 1:
+        raise BenchError("one ratio is needed for each anchor")
+    if not (np.all(np.isfinite(anchor_values)) and np.all(np.isfinite(anchor_ratios)) and np.all(np.isfinite(values))):
+        raise BenchError("threshold anchors or DAC values are not finite")
+    if np.any(anchor_ratios <= 0):
+        raise BenchError("a threshold ratio is not positive")
+    order = np.argsort(anchor_values)
+    ratio = np.interp(values, anchor_values[order], anchor_ratios[order])
+    return ratio * values
+
+
+def threshold_searches(corner, reference, common_mode, cases):
+    """Switching points of E+ on the tap DAC and of the monitor slicer on the monitor DAC, searched
+    in the circuit as the threshold bench does. cases are (tap code, monitor code, monitor range).
+    Returns each case's DAC values and switching points at the slicer pins."""
+    lines = [
+        f"v_vdd vdd 0 {corner.vdd}",
+        "vss vss 0 0",
+        *[f"iib{name} vdd {name} 20u" for name in ("ibt", "ibm", "ibs0", "ibs1", "ibs2", "ibs3", "ibs4")],
+        f"v_cmref cmref 0 {reference}",
+        f"v_ccm ccm 0 {common_mode}",
+        *[f"v_{pin} {pin} 0 0" for pin in [*(f"tap{k}" for k in range(5)), *(f"mon{k}" for k in range(7)), "range"]],
+        "v_zero zero 0 0",
+        f"v_sign h1sign 0 {corner.vdd}",
+        "xtap tap0 tap1 tap2 tap3 tap4 ibt cmref thp thn vdd vss tap_dac",
+        "xmon mon0 mon1 mon2 mon3 mon4 mon5 mon6 zero zero zero zero zero h1sign range ibm cmref mthp mthn vdd vss "
+        "mon_dac",
+        "cw_thp thp vss 30f", "cw_thn thn vss 30f", "cw_mthp mthp vss 20f", "cw_mthn mthn vss 20f",
+        f"vck0 cks0 0 pulse(0 {corner.vdd} 0.45n 50p 50p 450p 1n)",
+        f"vck180 cks180 0 pulse(0 {corner.vdd} 0.95n 50p 50p 450p 1n)",
+        "rck0 cks0 ck0 50", "rck180 cks180 ck180 50",
+        f"vtrim4 trimhi 0 {corner.vdd}",
+        "vgate gate 0 pulse(0 1 1n 20p 20p 300p 1n)",
+        "vx0t x0t 0 0", "vdxt dxt 0 1m", "vx0m x0m 0 0", "vdxm dxm 0 1m", "vgt gt 0 5m", "vgm gm 0 5m",
+    ]
+    for group, decision in (("t", "qep"), ("m", "qmon")):
+        lines += [
+            f"bacc{group} 0 acc{group} i = 3.125e-3*v(gate)*max(v(dx{group})*exp(-max(time-1e-9, 0)*0.693147e9), "
+            f"{THRESHOLD_FLOOR})*(v({decision}) > 0.5*v(vdd) ? -1 : 1)",
+            f"cacc{group} acc{group} 0 1p", f"racc{group} acc{group} 0 1t",
+            f"xrlp{group} ccm inp{group} 0 sky130_fd_pr__res_high_po w=5.73 l=6.18",
+            f"xrln{group} ccm inn{group} 0 sky130_fd_pr__res_high_po w=5.73 l=6.18",
+            f"xrsh{group}1 inp{group} inn{group} 0 sky130_fd_pr__res_high_po w=5.73 l=7.71",
+            f"xrsh{group}2 inp{group} inn{group} 0 sky130_fd_pr__res_high_po w=5.73 l=7.71",
+            f"cdp{group} inp{group} 0 200f", f"cdn{group} inn{group} 0 200f",
+            f"cw_inp{group} inp{group} 0 15f", f"cw_inn{group} inn{group} 0 15f",
+            f"bi{group} inn{group} inp{group} i = v(g{group})*(v(x0{group}) + v(acc{group}))",
+        ]
+    lines += [
+        "xsep inpt innt thp thn ck0 0 0 0 0 trimhi ibs0 qep qbep vdd vss slicer",
+        "xsen inpt innt thn thp ck0 0 0 0 0 trimhi ibs1 qen qben vdd vss slicer",
+        "xsop inpt innt thp thn ck180 0 0 0 0 trimhi ibs2 qop qbop vdd vss slicer",
+        "xson inpt innt thn thp ck180 0 0 0 0 trimhi ibs3 qon qbon vdd vss slicer",
+        "xsmon inpm innm mthp mthn ck0 0 0 0 0 trimhi ibs4 qmon qbmon vdd vss slicer",
+        *[f"cw_{q} {q} 0 8f" for q in ("qep", "qen", "qop", "qon", "qmon")],
+        ".options noopiter klu method=gear",
+        ".control",
+        "set num_threads=1",
+        "save v(thp) v(thn) v(mthp) v(mthn) v(inpt) v(innt) v(inpm) v(innm) v(acct) v(accm) v(qep) v(qmon)",
+        *[f"let {name} = 0" for name in ("dt", "dm", "offt", "offm", "gaint", "gainm", "et", "em")],
+    ]
+    start, stop = THRESHOLD_AVERAGE
+    for index, (tap, monitor, scale) in enumerate(cases):
+        levels = {f"v_tap{k}": corner.level(bit) for k, bit in enumerate(bits_of(tap, 5))}
+        levels.update({f"v_mon{k}": corner.level(bit) for k, bit in enumerate(bits_of(monitor, 7))})
+        levels["v_range"] = corner.level(scale)
+        lines += [f"alter {source} dc = {value}" for source, value in levels.items()]
+        lines += [
+            "alter vx0t dc = 0", "alter vx0m dc = 0", "alter vgt dc = 0.005", "alter vgm dc = 0.005",
+            "op",
+            "let const.dt = v(thp) - v(thn)", "let const.dm = v(mthp) - v(mthn)",
+            "let const.offt = v(inpt) - v(innt)", "let const.offm = v(inpm) - v(innm)",
+            "setplot const",
+            "alter vx0t dc = $&dt", "alter vx0m dc = $&dm",
+            "op",
+            "let const.gaint = 0.005*const.dt/(v(inpt) - v(innt) - const.offt)",
+            "let const.gainm = 0.005*const.dm/(v(inpm) - v(innm) - const.offm)",
+            "setplot const",
+            "let wt = 0.06*abs(dt) + 0.004", "let wm = 0.06*abs(dm) + 0.004",
+            "alter vgt dc = $&gaint", "alter vgm dc = $&gainm", "alter vdxt dc = $&wt", "alter vdxm dc = $&wm",
+            f"tran 5p {stop:.4g} 0 10p",
+            f"meas tran mt avg v(acct) from={start:.4g} to={stop:.4g}",
+            f"meas tran mm avg v(accm) from={start:.4g} to={stop:.4g}",
+            "let const.et = mt", "let const.em = mm",
+            "setplot const",
+            "let swt = offt + dt + et", "let swm = offm + dm + em",
+            f"echo \"thresholds {index} $&dt $&swt $&wt $&et $&dm $&swm $&wm $&em\"",
+        ]
+    lines.append(".endc")
+    text = ngspice(corner.deck("thresholds", "\n".join(lines)))
+    table = parse_rows(text, "thresholds", len(cases), 8)
+    # the search reaches 1.78 times its first step either way
+    if np.any(np.abs(table[:, 3]) > 1.7 * table[:, 2]) or np.any(np.abs(table[:, 7]) > 1.7 * table[:, 6]):
+        raise BenchError("threshold search: a switching point lies outside its bracket")
+    return table[:, [0, 1]], table[:, [4, 5]]
+
+
+def thresholds(corner, dac_result, reference, common_mode):
+    """Tap and monitor thresholds at the slicer, in both monitor ranges, from searches at a few
+    anchor codes and the DACs' values at every code."""
+    monitor_cases = [(code, scale) for scale in (0, 1) for code in MONITOR_ANCHORS]
+    count = max(len(TAP_ANCHORS), len(monitor_cases))
+    cases = [(TAP_ANCHORS[k % len(TAP_ANCHORS)], *monitor_cases[k % len(monitor_cases)]) for k in range(count)]
+    tap_pairs, monitor_pairs = threshold_searches(corner, reference, common_mode, cases)
+    tap_values, tap_points = tap_pairs[:len(TAP_ANCHORS)].T
+    tap_ratios, tap_zero = threshold_ratios(tap_values, tap_points)
+    used = np.isfinite(tap_ratios)
+    result = dict(h1=threshold_table(dac_result["h1"], tap_values[used], tap_ratios[used]),
+                  tap_ratio=[float(ratio) if np.isfinite(ratio) else None for ratio in tap_ratios], tap_zero=tap_zero)
+    for scale, key in ((0, "threshold"), (1, "threshold_x2")):
+        chosen = [index for index, (_, rng) in enumerate(monitor_cases) if rng == scale]
+        values, points = monitor_pairs[chosen].T
+        ratios, zero = threshold_ratios(values, points)
+        used = np.isfinite(ratios)
+        result[key] = threshold_table(dac_result[key], values[used], ratios[used])
+        result[f"{key}_ratio"] = [float(ratio) if np.isfinite(ratio) else None for ratio in ratios]
+        result[f"{key}_zero"] = zero
+    return result
 
 
 # front end: channel, board capacitors, pads, termination and CTLE into the slicers
 
 FRONT_PORTS = ("rxp rxn rcal iref term0 term1 term2 term3 term4 boost0 boost1 boost2 "
-               "tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign "
+               "tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign mon_range "
                "cal en cal_en cmp_swap cmp_clk cmp_q outp outn thp thn mthp mthn "
                "ib_sl0 ib_sl1 ib_sl2 ib_sl3 ib_sl4 vdd_pad vdd_term vdd_ctle vdd_dac vss")
 
@@ -239,7 +432,7 @@ def channel(corner):
 
 
 def front_pins(term, boost):
-    pins = dict(en=1, cal=0, cal_en=0, cmp_swap=0, cmp_clk=0, h1sign=1, ck0=0, ck180=0)
+    pins = dict(en=1, cal=0, cal_en=0, cmp_swap=0, cmp_clk=0, h1sign=1, mon_range=0, ck0=0, ck180=0)
     pins.update(code_pins("term", term, 5))
     pins.update(code_pins("boost", boost, 3))
     pins.update(code_pins("tap", 0, 5))
@@ -594,8 +787,8 @@ def ctle_transfer(corner, term):
         "xpadn rxn vdd_pad vss rx_pad",
         "xterm rxp rxn vcm term0 term1 term2 term3 term4 vdd_term vss rx_term",
         "xvcm vcm en vdd_term vss rx_vcm",
-        "xctle rxp rxn vcm cal outp outn boost0 boost1 boost2 ib_ctle en vdd_ctle vss ctle",
-        "cw_outp outp vss 15f", "cw_outn outn vss 15f",
+        "xctle rxp rxn vcm cal outp outn boost0 boost1 boost2 ib_ctle en cmref vdd_ctle vss ctle",
+        "cw_outp outp vss 15f", "cw_outn outn vss 15f", "cw_cmref cmref vss 10f",
         # a floating source behind 50 ohm a side, so the legs set its common mode
         "vdrive drivep driven dc 0",
         "rdrivep drivep rxp 50",
@@ -941,7 +1134,9 @@ def measure(corner):
     channel_path = channel(corner)
     termination_result = termination(corner)
     balance = termination_result["balance"]
-    dac_result = dacs(corner)
+    reference, ctle_common = ctle_reference(corner)
+    dac_result = dacs(corner, reference)
+    at_slicer = thresholds(corner, dac_result, reference, ctle_common)
     front = front_response(corner, balance, channel_path)
     ctle = ctle_transfer(corner, balance)
     ctle_noise = cal_noise(corner, balance)
@@ -977,8 +1172,9 @@ def measure(corner):
         "vcm": {"target_v": termination_result["vcm"], "tau_s": tau},
         "front": front,
         "ctle": {"limit_v": ctle["limit"], "cal_noise_rms_v": ctle_noise},
-        "tap_dac": {"h1_v": dac_result["h1"].tolist()},
-        "mon_dac": {"threshold_v": dac_result["threshold"].tolist(), "h1_scale": dac_result["scale"]},
+        "tap_dac": {"h1_v": at_slicer["h1"].tolist()},
+        "mon_dac": {"threshold_v": at_slicer["threshold"].tolist(), "h1_scale": dac_result["scale"],
+                    "threshold_x2_v": at_slicer["threshold_x2"].tolist(), "h1_scale_x2": dac_result["scale_x2"]},
         "slicer": {"offset_v": offset, "trim_v": trim.tolist(),
                    "hysteresis_v": float(points[0] - points[1]), "resolve_v": resolve},
         "noise": dict(NOISE),
@@ -987,7 +1183,13 @@ def measure(corner):
             "vcm_source_ohm": termination_result["vcm_source_ohm"],
             "comparator_switch_v": [comparator_result["switch_low"], comparator_result["switch_high"]],
             "ctle_gain": ctle["gain"], "ctle_fit_rms_v": ctle["fit_rms"], "ctle_output_cm_v": common_mode,
-            "threshold_cm_v": threshold_level, "trim_resolution_v": trims["resolution"],
+            "threshold_cm_v": threshold_level, "cmref_v": reference,
+            "tap_dac_v": dac_result["h1"].tolist(), "mon_dac_v": dac_result["threshold"].tolist(),
+            "mon_dac_x2_v": dac_result["threshold_x2"].tolist(),
+            "threshold_ratio": {"tap": at_slicer["tap_ratio"], "monitor": at_slicer["threshold_ratio"],
+                                "monitor_x2": at_slicer["threshold_x2_ratio"]},
+            "threshold_anchors": {"tap": TAP_ANCHORS, "monitor": MONITOR_ANCHORS},
+            "trim_resolution_v": trims["resolution"],
             "centre_resolution_v": trims["centre_resolution"], "slicer_search_runs": trims["runs"],
             "slicer_after0_v": float(points[0]), "slicer_after1_v": float(points[1]),
             "overdrive_v": OVERDRIVES,

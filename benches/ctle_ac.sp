@@ -32,7 +32,7 @@ rleg_n padn vcm 50
 vsense_p padp inp 0
 vsense_n padn inn 0
 
-xdut inp inn vcm cal outp outn boost0 boost1 boost2 ib en vdd 0 ctle
+xdut inp inn vcm cal outp outn boost0 boost1 boost2 ib en cmref vdd 0 ctle
 
 * 100 fF to ground on each side of a like drive, a check on the capacitance arithmetic
 vref_p refp 0 dc 0 ac 0.25

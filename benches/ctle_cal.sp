@@ -65,7 +65,7 @@ cpad_n padn 0 200f
 rleg_p padp vcm 50
 rleg_n padn vcm 50
 
-xdut padp padn vcm cal outp outn boost0 boost1 boost2 ib en vdd 0 ctle
+xdut padp padn vcm cal outp outn boost0 boost1 boost2 ib en cmref vdd 0 ctle
 
 cslicers_p outp 0 100f
 cslicers_n outn 0 100f

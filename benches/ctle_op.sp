@@ -24,7 +24,7 @@ rleg_n padn vcm 50
 cpad_p padp 0 200f
 cpad_n padn 0 200f
 
-xdut padp padn vcm cal outp outn boost0 boost1 boost2 ib en vdd_dut 0 ctle
+xdut padp padn vcm cal outp outn boost0 boost1 boost2 ib en cmref vdd_dut 0 ctle
 
 cslicers_p outp 0 100f
 cslicers_n outn 0 100f

@@ -73,7 +73,7 @@ LANE_PORTS = ("rxp rxn rcal ckin0 ckin180 iref term0 term1 term2 term3 term4 boo
               "trep0 trep1 trep2 trep3 trep4 tren0 tren1 tren2 tren3 tren4 "
               "trop0 trop1 trop2 trop3 trop4 tron0 tron1 tron2 tron3 tron4 "
               "trmon0 trmon1 trmon2 trmon3 trmon4 "
-              "tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign "
+              "tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign mon_range "
               "force0 force1 cal en cal_en cmp_swap cmp_clk rst "
               "data0 data1 data2 data3 data4 data5 data6 data7 mbit0 mbit1 mbit2 mbit3 clk_word cmp_q "
               "vdd_pad vdd_term vdd_ctle vdd_slicer vdd_dac vdd_dfe vdd_deser vdd_clk vss")
@@ -93,7 +93,7 @@ def mission_pins(codes):
         pins[f"tap{k}"] = bit
     for k, bit in enumerate(bits_of(codes.get("mon_zero", MONITOR_MID), 7)):
         pins[f"mon{k}"] = bit
-    pins.update(h1sign=1, cal=0, en=1, cal_en=0, cmp_swap=0, cmp_clk=0)
+    pins.update(h1sign=1, mon_range=codes.get("mon_range", 0), cal=0, en=1, cal_en=0, cmp_swap=0, cmp_clk=0)
     return pins
 
 
@@ -258,7 +258,7 @@ def drawn_offsets(corner_name, seed=TRAIN_SEED):
 def codes_of(training):
     """Every code the logic loaded, as the lane's pins take them."""
     return dict(term=training["term"], boost=training["boost"], tap=training["tap"],
-                trims=dict(training["trims"]), mon_zero=training["mon_zero"])
+                trims=dict(training["trims"]), mon_zero=training["mon_zero"], mon_range=training.get("mon_range", 0))
 
 
 def train_on_model(corner, slicer_offsets=None):

@@ -1,4 +1,4 @@
-tap_dac bench: transfer, linearity, settling and kickback from four slicers
+tap_dac bench: transfer, linearity, common mode, settling and kickback from four slicers
 vsup vdd 0 {vdd}
 vmdac vdd vdd_dac 0
 iib vdd ib 20u
@@ -16,17 +16,28 @@ rb2 b2 code2 1k
 rb3 b3 code3 1k
 rb4 b4 code4 1k
 
-xdut code0 code1 code2 code3 code4 ib thp thn vdd_dac 0 tap_dac
+* CTLE in mission for the common-mode reference, inputs at the centre tap's VDD/2
+iibc vdd ibc 20u
+vvcm vcm 0 {vdd/2}
+vcal cal 0 0
+ven en 0 {vdd}
+vboost2 boost2 0 {vdd}
+xctle vcm vcm vcm cal ctp ctn 0 0 boost2 ibc en cmref vdd 0 ctle
+cw_ctp ctp 0 15f
+cw_ctn ctn 0 15f
+cw_cmref cmref 0 10f
+
+xdut code0 code1 code2 code3 code4 ib cmref thp thn vdd_dac 0 tap_dac
 cw_thp thp 0 30f
 cw_thn thn 0 30f
 
-* slicer clocks and data, 1.2 V common mode, decisions toggling every bit
+* slicer clocks and data at 0.68 VDD, decisions toggling every bit
 vck0 cks0 0 pulse(0 {vdd} 0.45n 50p 50p 450p 1n)
 vck180 cks180 0 pulse(0 {vdd} 0.95n 50p 50p 450p 1n)
 rck0 cks0 ck0 50
 rck180 cks180 ck180 50
-vip ip 0 pulse(1.325 1.075 0.2n 50p 50p 0.95n 2n)
-vin in 0 pulse(1.075 1.325 0.2n 50p 50p 0.95n 2n)
+vip ip 0 pulse({0.68*vdd+0.125} {0.68*vdd-0.125} 0.2n 50p 50p 0.95n 2n)
+vin in 0 pulse({0.68*vdd-0.125} {0.68*vdd+0.125} 0.2n 50p 50p 0.95n 2n)
 rip ip inp 200
 rin in inn 200
 vtrim4 trimhi 0 {vdd}
@@ -55,6 +66,7 @@ setplot const
 let supply = op1.vsupply
 let diff = vector(32)*0
 let cm = vector(32)*0
+let ctlecm = 0
 let isup = 0
 let code = 0
 while code < 32
@@ -71,6 +83,7 @@ while code < 32
   op
   let const.diff[const.code] = v(thp) - v(thn)
   let const.cm[const.code] = (v(thp) + v(thn))/2
+  let const.ctlecm = (v(ctp) + v(ctn))/2
   let const.isup = i(vmdac)
   let const.code = const.code + 1
 end
@@ -87,6 +100,8 @@ let code31_mv = diff[31]*1e3
 let cm_code0_mv = cm[0]*1e3
 let cm_code31_mv = cm[31]*1e3
 let isup_ua = isup*1e6
+let cm_err_max_mv = (vecmax(cm) - ctlecm)*1e3
+let cm_err_min_mv = (vecmin(cm) - ctlecm)*1e3
 echo "step_mv = $&step_mv"
 echo "code0_mv = $&code0_mv"
 echo "code16_mv = $&code16_mv"
@@ -96,6 +111,8 @@ echo "cm_code31_mv = $&cm_code31_mv"
 echo "inl_lsb = $&inl"
 echo "dnl_lsb = $&dnl"
 echo "isup_ua = $&isup_ua"
+echo "cm_err_max_mv = $&cm_err_max_mv"
+echo "cm_err_min_mv = $&cm_err_min_mv"
 
 * step from code 0 to 31 at 20 ns with the slicers clocking
 alter vb0 dc = 0

@@ -1,6 +1,6 @@
 * ctle: one-stage source-degenerated CTLE with split tail and 3-bit boost
 
-.subckt ctle inp inn vcm cal outp outn boost0 boost1 boost2 ib en vdd vss
+.subckt ctle inp inn vcm cal outp outn boost0 boost1 boost2 ib en vref vdd vss
 
 * control inverters
 xcali calb cal vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

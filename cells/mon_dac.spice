@@ -1,8 +1,13 @@
 * monitor threshold DAC, 7-bit code plus a signed copy of the tap DAC
-.subckt mon_dac code0 code1 code2 code3 code4 code5 code6 tap0 tap1 tap2 tap3 tap4 h1sign ib thp thn vdd vss
+.subckt mon_dac code0 code1 code2 code3 code4 code5 code6 tap0 tap1 tap2 tap3 tap4 h1sign range ib cmref thp thn vdd vss
 
 * bias diode, as in tap_dac (unit = ib/16)
-Xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=16
+* range high switches out half of it, which doubles every unit and so the code and h1 steps together
+Xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=8
+Xdiodex dx ib vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 nf=8
+Xrange ib rangeb dx vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ 10 uA at a few mV, far under the diode's own drop
+Xrip rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26 nf=1
+Xrin rangeb range vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
 
 * h1 copy sinks, the same units as tap_dac
 Xh0 h0 ib vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
@@ -93,8 +98,19 @@ Xrap top midp vss sky130_fd_pr__res_high_po w=2 l=4.82
 Xrbp midp thp vss sky130_fd_pr__res_high_po w=2 l=4.33
 Xran top midn vss sky130_fd_pr__res_high_po w=2 l=4.82
 Xrbn midn thn vss sky130_fd_pr__res_high_po w=2 l=4.33
-* common-mode drop for 1.2 V, carrying all 190 units
-Xrtop vdd top vss sky130_fd_pr__res_high_po w=2 l=9.99
+* common-mode servo, as in tap_dac
+* Rtop carries about 45 % of the 190 units at x1 and the feed the rest. At x2 the arms drop twice
+* as much and the feed runs near triode with about 400 uA at ss, hence its width.
+Xrtop vdd top vss sky130_fd_pr__res_high_po w=2 l=24 $ 4k
+Xfeed top og vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=414.5 ps=414.5 nf=20
+Xsensep thp cms vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 250k a side, 0.75 % off the differential gain as in tap_dac
+Xsensen thn cms vss sky130_fd_pr__res_high_po w=0.35 l=270
+Xotail otail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=4 $ four units
+Xosense om cms otail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+Xoref og cmref otail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
+Xomd om om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xomo og om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xcomp og top sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Miller, splits the gate and top poles
 
 * bypass against slicer kickback, the cross cap mainly for the differential part
 Xcp thp vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
@@ -103,6 +119,12 @@ Xcd thp thn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire
 cw_top top vss 5f
+cw_cms cms vss 3f
+cw_og og vss 5f
+cw_om om vss 2f
+cw_otail otail vss 2f
+cw_dx dx vss 2f
+cw_rangeb rangeb vss 2f
 cw_midp midp vss 3f
 cw_midn midn vss 3f
 cw_ha ha vss 3f

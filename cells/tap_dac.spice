@@ -1,5 +1,5 @@
 * h1 threshold DAC, binary current steered between two poly arms
-.subckt tap_dac code0 code1 code2 code3 code4 ib thp thn vdd vss
+.subckt tap_dac code0 code1 code2 code3 code4 ib cmref thp thn vdd vss
 
 * bias diode, 16 units so one unit carries ib/16 (1.25 uA)
 Xdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=32 l=2 ad=9.28 as=9.28 pd=64.58 ps=64.58 nf=16
@@ -45,8 +45,20 @@ Xrap top midp vss sky130_fd_pr__res_high_po w=2 l=4.82
 Xrbp midp thp vss sky130_fd_pr__res_high_po w=2 l=4.33
 Xran top midn vss sky130_fd_pr__res_high_po w=2 l=4.82
 Xrbn midn thn vss sky130_fd_pr__res_high_po w=2 l=4.33
-* common-mode drop, sized for 1.2 V at the outputs
-Xrtop vdd top vss sky130_fd_pr__res_high_po w=1 l=19.13
+* common-mode servo
+* Rtop carries about half the current and the servo's pfet the rest, so the outputs' common mode
+* follows cmref at every corner. Rtop also keeps the top node's impedance finite, which leaves the
+* loop with one slow pole at the feed's gate.
+Xrtop vdd top vss sky130_fd_pr__res_high_po w=1 l=42.6 $ 14k, about 36 uA of the 77.5 uA at tt
+Xfeed top og vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=0.5 ad=11.6 as=11.6 pd=82.9 ps=82.9 nf=4 $ the rest, in saturation at every corner
+Xsensep thp cms vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 250k a side, 0.75 % off the differential gain
+Xsensen thn cms vss sky130_fd_pr__res_high_po w=0.35 l=270
+Xotail otail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=4 $ four units, 5 uA
+Xosense om cms otail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ long for a low offset
+Xoref og cmref otail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1 $ gate only, no current from cmref
+Xomd om om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xomo og om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
+Xcomp og top sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Miller, splits the gate and top poles
 
 * bypass against slicer kickback, the cross cap mainly for the differential part
 Xcp thp vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
@@ -55,6 +67,10 @@ Xcd thp thn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 
 * wire
 cw_top top vss 5f
+cw_cms cms vss 3f
+cw_og og vss 3f
+cw_om om vss 2f
+cw_otail otail vss 2f
 cw_midp midp vss 2f
 cw_midn midn vss 2f
 cw_ib ib vss 5f

@@ -3,7 +3,7 @@
 * pads to slicer inputs
 .subckt rx_front rxp rxn rcal iref
 + term0 term1 term2 term3 term4 boost0 boost1 boost2
-+ tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign
++ tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign mon_range
 + cal en cal_en cmp_swap cmp_clk cmp_q
 + outp outn thp thn mthp mthn ib_sl0 ib_sl1 ib_sl2 ib_sl3 ib_sl4
 + vdd_pad vdd_term vdd_ctle vdd_dac vss
@@ -36,13 +36,16 @@ cw_ib_sl3 ib_sl3 vss 5f
 cw_ib_sl4 ib_sl4 vss 5f
 
 * CTLE, its route to the five slicers
-xctle rxp rxn vcm cal outp outn boost0 boost1 boost2 ib_ctle en vdd_ctle vss ctle
+xctle rxp rxn vcm cal outp outn boost0 boost1 boost2 ib_ctle en cmref vdd_ctle vss ctle
 cw_outp outp vss 15f
 cw_outn outn vss 15f
+cw_cmref cmref vss 10f
 
 * threshold DACs
-xtap tap0 tap1 tap2 tap3 tap4 ib_tap thp thn vdd_dac vss tap_dac
-xmondac mon0 mon1 mon2 mon3 mon4 mon5 mon6 tap0 tap1 tap2 tap3 tap4 h1sign ib_mon mthp mthn vdd_dac vss mon_dac
+* both servo their output common mode to the CTLE's reference
+xtap tap0 tap1 tap2 tap3 tap4 ib_tap cmref thp thn vdd_dac vss tap_dac
+xmondac mon0 mon1 mon2 mon3 mon4 mon5 mon6 tap0 tap1 tap2 tap3 tap4 h1sign mon_range ib_mon cmref mthp mthn
++ vdd_dac vss mon_dac
 cw_thp thp vss 30f
 cw_thn thn vss 30f
 cw_mthp mthp vss 20f
@@ -55,13 +58,13 @@ cw_mthn mthn vss 20f
 + trep0 trep1 trep2 trep3 trep4 tren0 tren1 tren2 tren3 tren4
 + trop0 trop1 trop2 trop3 trop4 tron0 tron1 tron2 tron3 tron4
 + trmon0 trmon1 trmon2 trmon3 trmon4
-+ tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign
++ tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign mon_range
 + force0 force1 cal en cal_en cmp_swap cmp_clk rst
 + data0 data1 data2 data3 data4 data5 data6 data7 mbit0 mbit1 mbit2 mbit3 clk_word cmp_q
 + vdd_pad vdd_term vdd_ctle vdd_slicer vdd_dac vdd_dfe vdd_deser vdd_clk vss
 
 xfront rxp rxn rcal iref term0 term1 term2 term3 term4 boost0 boost1 boost2
-+ tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign
++ tap0 tap1 tap2 tap3 tap4 mon0 mon1 mon2 mon3 mon4 mon5 mon6 h1sign mon_range
 + cal en cal_en cmp_swap cmp_clk cmp_q
 + outp outn thp thn mthp mthn ib_sl0 ib_sl1 ib_sl2 ib_sl3 ib_sl4
 + vdd_pad vdd_term vdd_ctle vdd_dac vss rx_front

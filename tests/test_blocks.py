@@ -245,3 +245,75 @@ def test_cases_in_tree(corner):
     params = json.loads(path.read_text())
     write_cases.check(params, corner)
     assert params["generated_by"].startswith("benches/write_cases.py")
+
+
+# thresholds at the slicer
+
+def test_slicer_zero_known_answer():
+    values = np.array([-0.2, -0.1, 0.001, 0.1, 0.2])
+    points = 0.002 + 1.05 * values
+    assert blocks.slicer_zero(values, points) == pytest.approx(0.002, abs=1e-9)
+
+
+def test_slicer_zero_leaves_out_small_values():
+    values = np.array([0.0004, 0.02, 0.1, 0.17])
+    points = -0.001 + values
+    points[0] = 0.05
+    assert blocks.slicer_zero(values, points) == pytest.approx(-0.001, abs=1e-9)
+
+
+@pytest.mark.parametrize("values, points", [
+    ([0.02, 0.1], [0.02]),
+    ([0.001, 0.002, 0.1], [0.0, 0.0, 0.1]),
+    ([0.02, np.nan, 0.1], [0.02, 0.05, 0.1]),
+    ([0.02, 0.1, 0.17], [0.17, 0.1, 0.02]),
+])
+def test_slicer_zero_refuses(values, points):
+    with pytest.raises(BenchError):
+        blocks.slicer_zero(values, points)
+
+
+def test_threshold_ratios_known_answer():
+    values = np.array([0.0005, 0.02, 0.1, 0.17])
+    points = np.array([0.0, 0.02 * 1.02, 0.1 * 1.02, 0.17 * 1.02]) - 0.001
+    ratios, zero = blocks.threshold_ratios(values, points)
+    assert np.isnan(ratios[0])
+    assert ratios[1:] == pytest.approx([1.02, 1.02, 1.02], abs=1e-9)
+    assert zero == pytest.approx(-0.001, abs=1e-9)
+
+
+def test_threshold_ratios_sign_and_curvature():
+    # a slicer that needs more at both ends reads above one on both sides of zero
+    values = np.array([-0.3, -0.1, 0.1, 0.3])
+    points = values * (1 + 0.2 * values ** 2)
+    ratios, zero = blocks.threshold_ratios(values, points)
+    assert zero == pytest.approx(0.0, abs=1e-9)
+    assert ratios == pytest.approx([1.018, 1.002, 1.002, 1.018], abs=1e-9)
+
+
+def test_threshold_table_interpolates_and_holds():
+    table = blocks.threshold_table([-0.2, 0.0, 0.05, 0.1, 0.3], [0.1, -0.2], [1.04, 1.0])
+    assert table == pytest.approx([-0.2, 0.0, 0.05 * (1 + 0.04 * 0.25 / 0.3), 0.1 * 1.04, 0.3 * 1.04], abs=1e-12)
+
+
+def test_threshold_table_anchor_order_free():
+    first = blocks.threshold_table([0.03, 0.12], [0.02, 0.15], [1.01, 1.05])
+    second = blocks.threshold_table([0.03, 0.12], [0.15, 0.02], [1.05, 1.01])
+    assert first == pytest.approx(second)
+
+
+@pytest.mark.parametrize("anchors, ratios", [
+    ([0.1, 0.2], [1.0]),
+    ([], []),
+    ([0.1, 0.2], [1.0, -1.0]),
+    ([0.1, np.inf], [1.0, 1.0]),
+])
+def test_threshold_table_refuses(anchors, ratios):
+    with pytest.raises(BenchError):
+        blocks.threshold_table([0.05], anchors, ratios)
+
+
+def test_slicer_zero_one_sided_curvature():
+    values = np.linspace(0.01, 0.17, 12)
+    points = -0.001 + values + 0.5 * values ** 2
+    assert blocks.slicer_zero(values, points) == pytest.approx(-0.001, abs=1e-9)

@@ -12,10 +12,10 @@ Every leaf block is one subcircuit in `cells/NAME.spice`, with its ports in exac
 | term_replica | vdd mid code0 code1 code2 code3 code4 en vss |
 | cal_ref | vref en vdd vss |
 | cal_cmp | inp inn swap clk q vdd vss |
-| ctle | inp inn vcm cal outp outn boost0 boost1 boost2 ib en vdd vss |
+| ctle | inp inn vcm cal outp outn boost0 boost1 boost2 ib en cmref vdd vss |
 | slicer | inp inn thp thn clk trim0 trim1 trim2 trim3 trim4 ib q qb vdd vss |
-| tap_dac | code0 code1 code2 code3 code4 ib thp thn vdd vss |
-| mon_dac | code0 code1 code2 code3 code4 code5 code6 tap0 tap1 tap2 tap3 tap4 h1sign ib thp thn vdd vss |
+| tap_dac | code0 code1 code2 code3 code4 ib cmref thp thn vdd vss |
+| mon_dac | code0 code1 code2 code3 code4 code5 code6 tap0 tap1 tap2 tap3 tap4 h1sign range ib cmref thp thn vdd vss |
 | dfe_sel | ep en op on mp force0 force1 ck0 ck180 de do dm vdd vss |
 | clk_div | ck0 rst ck500 clk_word vdd vss |
 | deser | d ck clk_word q0 q1 q2 q3 vdd vss |
@@ -33,9 +33,11 @@ Every leaf block is one subcircuit in `cells/NAME.spice`, with its ports in exac
 | cal_cmp `q` | 1 when v(inp) > v(inn) with `swap` low, inverted with `swap` high; held by its SR latch between clocks |
 | `cal` | 1 isolates the CTLE gates from the pads and ties them to `vcm` (offset calibration) |
 | CTLE `outp/outn` | common mode 1.1 to 1.35 V, loaded by five slicers and the wire to them |
-| `thp/thn` | static threshold voltages near the CTLE output common mode (1.2 V nominal); a slicer decides 1 when v(inp) − v(inn) > v(thp) − v(thn), so the difference is referred one to one to the slicer input |
+| `cmref` | the CTLE's 0.68·VDD common-mode target, its internal poly divider brought out; the DACs' servos take it on gates only and draw no DC current from it |
+| `thp/thn` | static threshold voltages whose common mode each DAC servos to `cmref`, within 8 mV of the CTLE's output common mode at every corner, code and range; a slicer decides 1 when v(inp) − v(inn) > v(thp) − v(thn), referred to its input within a few % (the `threshold` bench measures the ratio at every corner) |
 | `tap_dac` | v(thp) − v(thn) = code × 4.84 mV, from 0 to 150 mV |
-| `mon_dac` | v(thp) − v(thn) = (code − 64) × 2.52 mV + h1 when `h1sign` is 1, − h1 when it is 0, with h1 the tap DAC's value for `tap[4:0]` |
+| `mon_dac` | v(thp) − v(thn) = (code − 64) × 2.52 mV + h1 when `h1sign` is 1, − h1 when it is 0, with h1 the tap DAC's value for `tap[4:0]`; with `range` high every unit doubles, so the step is 5.04 mV and the h1 copy is 2·h1 |
+| `range` (lane port `mon_range`) | static register output, 0 in mission unless the training chooses the monitor's x2 range |
 | slicer `trim` | code 16 adds no offset; each code away from 16 moves the slicer's own threshold by one trim LSB (about 3 to 5 mV, ±42 mV or more over the range at every corner; the steps are not uniform, so the logic measures each code rather than assuming one step) |
 | slicer `q/qb` | StrongARM evaluates while `clk` is high and resets while it is low; the SR latch holds `q` and `qb` across the reset, so they change only shortly after a rising `clk` |
 | `force1 force0` | `force1` = 0 selects by the previous decision; `force1` = 1 pins both lanes to the + slicers (`force0` = 1) or the − slicers (`force0` = 0) |
@@ -46,6 +48,20 @@ Every leaf block is one subcircuit in `cells/NAME.spice`, with its ports in exac
 | `ckin0 ckin180` | the bench's clocks, 0 to VDD with 50 ps edges behind 50 Ω |
 
 The even slicers E+ and E− and the monitor fire on `ck0`, the odd slicers O+ and O− on `ck180`. E+ and O+ take `thp/thn` from the tap DAC straight, E− and O− swapped. A decision of 1 before the current bit selects the + slicer.
+
+## Thresholds in the block figures
+
+The model takes every threshold as the switching point at the slicer input, not as v(thp) − v(thn). `benches/blocks.py` searches the switching points of E+ on the tap DAC at codes 2, 16 and 31 and of the monitor slicer on its DAC at codes 0, 48, 80 and 127 in each range, takes the slicer's own offset off (the intercept of a quadratic fit, since the model adds each slicer's offset separately), and scales the DACs' values at every code by the ratio interpolated between those codes.
+
+| Key | Contents |
+|---|---|
+| `tap_dac.h1_v` | E+ threshold at the slicer for tap codes 0 to 31 (volts) |
+| `mon_dac.threshold_v` | monitor threshold at the slicer at x1, codes 0 to 127, tap 0 |
+| `mon_dac.h1_scale` | the monitor's +h1 and −h1 copy over the tap DAC's value at code 31, at x1 |
+| `mon_dac.threshold_x2_v` | monitor threshold at the slicer at x2, codes 0 to 127, tap 0 |
+| `mon_dac.h1_scale_x2` | the same two copies at x2, about 2 |
+| `details.tap_dac_v`, `details.mon_dac_v`, `details.mon_dac_x2_v` | the DACs' own v(thp) − v(thn) at every code |
+| `details.threshold_ratio` | switching point over DAC value at the searched codes, `null` under 8 mV |
 
 ## Data word
 

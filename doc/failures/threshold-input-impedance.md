@@ -1,0 +1,7 @@
+# threshold bench: slicer inputs driven too stiffly or too softly
+
+The first bench drove the slicer inputs from ideal sources through 400 Ω and 15 fF. The monitor then needed 8 % more than its DAC value at 187 mV at ss, 13 % at 370 mV. With ideal sources straight on the inputs the ratio was 1.006. The difference is kickback: the input pair's gates are kicked through their source impedance, while the threshold pair's gates sit on the DAC's 1.6 pF bypass capacitors.
+
+The CTLE's outputs have 0.09 to 0.13 pF across them from 0.5 to 2.5 GHz (an AC run at ss, tt and ff), besides their load and shunt poly. Driving the slicers from the CTLE itself gave a ratio of 1.025 at 187 mV at ss, but the CTLE cannot reach the x2 range (286 mV at most at ss) and the transient ran ten times longer. The bench now drives each group of slicers through the CTLE's own load and shunt poly from its output common mode, with 0.2 pF a side, which gives 1.023 at the same point.
+
+A straight line through the tap's switching points, all on one side of zero, put the curvature into its intercept (−1.70 against −1.06 mV from a quadratic) and read the small codes 6 % high at ss. The slicer's own offset is now the intercept of a quadratic fit.
