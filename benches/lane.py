@@ -256,9 +256,12 @@ def drawn_offsets(corner_name, seed=TRAIN_SEED):
 
 
 def codes_of(training):
-    """Every code the logic loaded, as the lane's pins take them."""
+    """Every code the logic loaded, as the lane's pins take them, with the monitor held at its zero in
+    the range the scan ended in."""
+    mon_range = int(training.get("mon_range", 0))
+    zero = training["mon_zero_x2"] if mon_range else training["mon_zero"]
     return dict(term=training["term"], boost=training["boost"], tap=training["tap"],
-                trims=dict(training["trims"]), mon_zero=training["mon_zero"], mon_range=training.get("mon_range", 0))
+                trims=dict(training["trims"]), mon_zero=zero, mon_range=mon_range)
 
 
 def train_on_model(corner, slicer_offsets=None):
