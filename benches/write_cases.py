@@ -17,6 +17,8 @@ LENGTHS = {
     ("tap_dac", "h1_v"): 32,
     ("mon_dac", "threshold_v"): 128,
     ("mon_dac", "h1_scale"): 2,
+    ("mon_dac", "threshold_x2_v"): 128,
+    ("mon_dac", "h1_scale_x2"): 2,
     ("slicer", "trim_v"): 32,
 }
 SCALARS = [("reference", "vref_v"), ("comparator", "offset_v"), ("vcm", "target_v"), ("vcm", "tau_s"),
