@@ -12,6 +12,23 @@ The CTLE takes the pads through series transmission gates (about 150 Ω), which 
 
 Five slicers hang on the CTLE output. Each is a StrongARM with an input pair and a threshold pair of equal size, each on its own clocked tail, so the threshold v(thp) − v(thn) is referred one to one to the input over the whole common-mode range. A 5-bit current DAC steers charge between the integrating nodes for trim (about 3 to 5 mV a code, ±42 mV or more at every corner and at ss, 1.71 V and −20 °C), and an SR latch holds the decision through the reset phase. The trim cascodes take their gate from an nfet diode on a triode foot, so the summing nodes follow the nfet threshold and the sinks stay out of triode when cold, and the sink units are short (1 by 1 µm) so that the charge they take in triode every cycle is back by the next edge. The reset pfets are sized so that both latch nodes are back within a fraction of a mV of the rail by the next rising clock at ss, which keeps the hysteresis at 0.22 mV or less. E+ and E− fire on `ck0`, O+ and O− on `ck180`, and the monitor on `ck0`. The tap DAC gives h1 to E+ and O+ straight and to E− and O− swapped. The monitor DAC adds ±h1 from a copy of the tap DAC's cells to its own 7-bit threshold.
 
+## Threshold DACs
+
+The tap DAC and the monitor DAC steer binary-weighted nfet current units (`ib`/16, 1.25 µA) between two poly arms that hang from a common node `top`. The tap DAC's 31 code units and 31 fixed units put code 0 at zero and keep the arms' total current constant, so h1 = code × 4.84 mV. The monitor DAC pulls its 7-bit code at the arms' middle taps and a copy of the tap DAC's units at their ends, through a sign swap, so its threshold is (code − 64) × 2.52 mV ± h1.
+
+Both DACs servo the common mode of their outputs to `cmref`, the CTLE's own 0.68·VDD target. A pair of 250 kΩ poly resistors reads the outputs' common mode, a five-transistor amplifier compares it with `cmref` on a gate, and its output drives an lvt pfet from the supply into `top`. A fixed poly resistor from the supply carries about half of the current at x1, which keeps the top node's impedance finite. The amplifier's capacitor runs from the pfet's gate to `top` (Miller), so the gate and the top node with its 1.6 pF bypass capacitors make two well separated poles. The sense resistors take 0.75 % off the differential step, the same in both DACs, so the monitor's h1 copy still matches the tap DAC. The outputs sit 1.8 to 7.8 mV above the CTLE's output common mode (ff to ss), which is 4 to 5 mV under its own target.
+
+With `range` high, the monitor DAC switches out half of its bias diode. Every unit doubles, so the code step becomes 5.04 mV (±320 mV) and the h1 copy doubles with it. The arms then drop twice as much, and the servo's pfet (200 µm) carries about 400 µA at 0.2 V at ss.
+
+| Figure at ss / tt / ff | tap_dac | mon_dac x1 | mon_dac x2 |
+|---|---|---|---|
+| step (mV) | 5.58 / 4.80 / 4.12 | 2.93 / 2.51 / 2.14 | 5.80 / 4.96 / 4.22 |
+| common mode against the CTLE's, over the codes (mV) | 6.96 / 4.04 / 1.76 | 7.6 to 7.8 / 4.5 to 4.8 / 2.2 to 2.3, both ranges | |
+| h1 copy against the tap DAC at code 31, + and − (%) | | +0.09, −0.27 / −0.28, −0.34 / −0.72, −0.40 | −0.92, −1.21 / −1.37, −1.42 / −1.95, −1.70 (against 2·h1) |
+| worst switching point against v(thp) − v(thn) (%) | +1.80 / +2.01 / +1.98 | +3.40 / +1.37 / +0.89 | +5.95 / +3.36 / +1.63 |
+
+The slicer sees a threshold as the switching point at its input, which is not exactly v(thp) − v(thn). The CTLE drives the input pair's gates through its loads and shunt, while the threshold pair's gates sit on the DACs' bypass capacitors, so the kickback takes more off the input side and the switching point grows a little faster than the DAC's value, most at the ends of the monitor's range. The `threshold` bench measures it at every corner: E+ on the tap DAC with the other three data slicers as load at every tap code, and the monitor slicer on its DAC at every eighth code and code 127 in both ranges, with each group's inputs behind the CTLE's own load and shunt poly at the CTLE's output common mode. A successive approximation in the circuit finds each switching point in one transient and then dithers across the slicer's short memory of its last decisions. The block runs of the model measure the same way at a few codes and give the model thresholds at the slicer (see the interfaces). The tap DAC holds 1 ± 3 % at every corner, but the monitor reads up to 6 % wide at the ends of its x2 range at ss and 3.4 % near its zero at x1, so those rows stay open until the slicer's input and threshold pairs see the same source.
+
 ## DFE selection and retiming
 
 `dfe_sel` merges each mux into a clocked AOI22 latch. The even latch is transparent while its clock is high and selects E+ when the last odd decision was 1, and the odd latch does the same from the even one. The decision latches run on `ck0` and `ck180` delayed by two matched inverters (about 170 ps at ss), so a slicer that resolves late on a small input is still taken in its own cycle. At ss the loop keeps 87 ps of slack with bits 1 mV past a slicer's switching point (`dfe_loop` bench). Each decision latch is the master of its first retiming flip-flop, whose slave stays on the undelayed clock, so the even and monitor paths take a slave on `ck180` and a flip-flop on `ck0`, and the odd path a slave on `ck0`. `de`, `do` and `dm` then leave on the same `ck0` edge, and `dm` belongs to the same bit as `de`.
