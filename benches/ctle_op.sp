@@ -47,7 +47,7 @@ let pair_mv = min(min(pair_p, pair_n), pair_r) * 1e3
 let tail_ma = @m.xdut.xtailp.msky130_fd_pr__nfet_01v8_lvt[id] * 1e3
 let source_v = v(xdut.sp)
 let out_cm_v = (v(outp) + v(outn)) / 2
-let target_v = v(xdut.vref)
+let target_v = v(cmref)
 let tail_gate_v = v(xdut.nb)
 let supply_ma = -i(vdd) * 1e3
 echo "headroom_mv = $&headroom_mv"
