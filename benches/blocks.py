@@ -334,11 +334,10 @@ def threshold_searches(corner, reference, common_mode, cases):
             f"bacc{group} 0 acc{group} i = 3.125e-3*v(gate)*max(v(dx{group})*exp(-max(time-1e-9, 0)*0.693147e9), "
             f"{THRESHOLD_FLOOR})*(v({decision}) > 0.5*v(vdd) ? -1 : 1)",
             f"cacc{group} acc{group} 0 1p", f"racc{group} acc{group} 0 1t",
-            f"xrlp{group} ccm inp{group} 0 sky130_fd_pr__res_high_po w=5.73 l=6.18",
-            f"xrln{group} ccm inn{group} 0 sky130_fd_pr__res_high_po w=5.73 l=6.18",
-            f"xrsh{group}1 inp{group} inn{group} 0 sky130_fd_pr__res_high_po w=5.73 l=7.71",
-            f"xrsh{group}2 inp{group} inn{group} 0 sky130_fd_pr__res_high_po w=5.73 l=7.71",
-            f"cdp{group} inp{group} 0 200f", f"cdn{group} inn{group} 0 200f",
+            f"xrlp{group} ccm inp{group} 0 sky130_fd_pr__res_high_po w=2.85 l=6.18",
+            f"xrln{group} ccm inn{group} 0 sky130_fd_pr__res_high_po w=2.85 l=6.18",
+            f"xrsh{group} inp{group} inn{group} 0 sky130_fd_pr__res_high_po w=2.85 l=8.9",
+            f"cdp{group} inp{group} 0 100f", f"cdn{group} inn{group} 0 100f",
             f"cw_inp{group} inp{group} 0 15f", f"cw_inn{group} inn{group} 0 15f",
             f"bi{group} inn{group} inp{group} i = v(g{group})*(v(x0{group}) + v(acc{group}))",
         ]
