@@ -283,7 +283,7 @@ Cases that held: the trim reaches 50 Ω with 2 to 3 codes spare at ss and 5 to 6
 Review of the built lane
 ------------------------
 
-This review was held on the landed lane by reading its netlists, RTL, model and benches, re-running the whole CI in a clean clone and running held-out cases in scratch copies. Each finding is listed with the case, row or run that now covers it. E5 and E6 are mended by the CTLE's resize and the DACs' common-mode servo, which are not built yet.
+This review was held on the landed lane by reading its netlists, RTL, model and benches, re-running the whole CI in a clean clone and running held-out cases in scratch copies. Each finding is listed with the case, row or run that now covers it. E5 and E6 are mended by the CTLE's resize, the DACs' common-mode servo and the monitor's ×2 range.
 
 .. list-table::
    :header-rows: 1
@@ -317,13 +317,13 @@ This review was held on the landed lane by reading its netlists, RTL, model and 
    * - E5
      - The tap and monitor DACs sit at 1.019 V against the CTLE's 1.158 V at ss, so a slicer switches at 91.6 mV for a 106 mV threshold.
      - serious
-     - Servo the DACs' common mode to the CTLE's reference and measure the threshold at the slicer over the whole range.
-     - Not covered yet.
+     - Both DACs servo their output common mode to the CTLE's 0.68·VDD reference (``cmref``), read on gates only. A slicer-and-DAC bench measures the switching point at the slicer against the code over the whole range, and the model's block runs measure their thresholds the same way.
+     - Rows ``tap_dac_common_mode``, ``monitor_dac_common_mode`` (and their ``_low`` rows), ``tap_threshold_at_slicer``, ``monitor_threshold_at_slicer`` and ``threshold_searches`` at every corner. The monitor's row is still missed at ss and tt in the ×2 range and stands on ``signoff/pending``.
    * - E6
      - A 255 Ω shunt across the CTLE's 415 Ω loads gives −4 to −11 dB at DC, and the eye at the slicers is 99 mV at ss.
      - serious
-     - Resize the CTLE: about half the current and a lighter shunt (B1).
-     - Not covered yet.
+     - The CTLE runs at about half the current with 840 Ω loads, a 1.2 kΩ shunt and its degeneration rescaled (B1). The monitor DAC gains a ×2 range under a register bit, so the scan reaches the larger eye.
+     - Rows ``energy_resized`` (tt), ``sampling_margin_slow`` (ss), ``scan_edges_found`` and ``ctle_peak`` at every corner. ``ctle_peak`` is missed at tt and ff and stands on ``signoff/pending``.
    * - E7
      - A comparator that dies in mission held the code with no flag, and a scan on stuck data completed with no fail flag.
      - minor
