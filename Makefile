@@ -2,10 +2,6 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
-# Benches queue in the order of their rows, and the flow's rows come after the 60 slicer mismatch
-# samples. Slots beyond the cores let the flow, the longest single bench, start before those
-# samples have all run.
-SIGNOFF_JOBS ?= 14
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
 .PHONY: all setup channel layout drift crossed-lane slicer-mismatch bathtub lane cases flow unit signoff test plots clean
@@ -75,7 +71,7 @@ signoff: channel layout
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \
-		( signoff run -j $(SIGNOFF_JOBS) $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
+		( signoff run $$config > build/logs/$$name.log 2>&1; echo $$? > build/logs/$$name.rc ) & \
 	done; wait
 	@status=0; for config in $(CONFIGS); do \
 		name=$$(basename $$config .toml); \

@@ -35,7 +35,7 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 
-export NUM_CORES = 4
+export NUM_CORES = 2
 
 # worst paths at each corner for run.py
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_slack.tcl
