@@ -12,7 +12,7 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on the commit that added the flow, the planted faults and the slicer's new trim bias). The test command took 35 minutes 2 seconds of wall time, over the 30 minutes aimed at: the flow bench takes about 18 minutes beside the lane's benches, and the three planted faults of `signoff/lane.toml` rerun their rows for another 3 minutes at the end. It ran 313 unit tests. `signoff/rx_term.toml` and `signoff/crossed.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN with 53 of 54 spec items passed and all three of its faults caught; the one open item is `term_added_capacitance`, out of reach after three recorded attempts. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
+From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on the commit that proves the calibration paths). The test command took 38 minutes 31 seconds of wall time, over the 30 minutes aimed at: the flow bench starts about ten minutes in, behind the lane, termination and slicer mismatch runs, and takes about 20 minutes beside them, and the four planted faults rerun their rows for about 4 minutes at the end. It ran 379 unit tests. `signoff/rx_term.toml` and `signoff/crossed.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN with every spec item passed but `term_added_capacitance`, out of reach after three recorded attempts (each attempt's record is in `doc/attempts/`), and all three of its faults caught. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -22,22 +22,29 @@ From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configur
 | Differential return loss, 50 MHz to 1 GHz, after calibration, at comparator offsets of −15, 0 and +15 mV | ≥ 18 dB | 20.00 dB | 21.76 dB | 19.22 dB | extracted termination, schematic pads and CTLE, termination bench (worst at 1 GHz) |
 | Differential DC termination after calibration, same three offsets | 95 to 105 Ω | 99.35 Ω | 97.81 to 99.08 Ω | 100.33 Ω | extracted termination, termination bench |
 | Drawn legs: Rdiff at the code nearest 100 Ω (`leg_balance`) | 98 to 102 Ω | 99.36 Ω | 100.64 Ω | 100.27 Ω | extracted, `signoff/rx_term.toml` |
-| Residual slicer offset after trim, worst of 20 mismatch samples | ≤ 12 mV | 2.5 mV | 3.5 mV | 1.8 mV | schematic, kit mismatch |
-| Scanned vertical margin through the registers, worse side | ≥ 40 mV (ss) | | 102.3 mV | | model, all four edges found |
+| Residual slicer offset after trim, worst of 20 mismatch samples | ≤ 12 mV | 2.75 mV | 4.33 mV | 2.0 mV | schematic, kit mismatch |
+| Scanned vertical margin through the registers, worse side, after offset trim | ≥ 40 mV (ss) | | 102.2 mV | | model, slicer offsets drawn from the 200-sample spread, all four edges found |
 | Sampling margin at the slicer input, DFE-conditioned, noise-free | | 96.8 mV | 99.0 mV | 82.8 mV | schematic, extracted termination |
+| The same samples against zero thresholds | | 96.8 mV | 99.4 mV | 82.6 mV | schematic, extracted termination |
 | The model's margin on the same codes, bits and phase | | 100.3 mV | 103.0 mV | 88.4 mV | model |
 | Model against transistors on the sampling margin | ≤ 20% | 3.6% | 4.0% | 6.7% | model and transistors |
-| Margin left at 1e-12 (stretch), 2 mV rms input noise, 10 ps rms jitter | ≥ 0 (ss) | | 86.6 mV | | model estimate, 254,000 bits |
+| Channel h1 at the slicer input, from the lane's waveform | | −6.49 mV | −0.22 mV | −10.92 mV | schematic, extracted termination |
+| The model's pulse h1 at the same boost and phase | | −2.89 mV | +1.02 mV | −5.44 mV | model |
+| The tap DAC's own output at the loaded code (not the channel's h1) | | 0.07 mV | 0.41 mV | −0.24 mV | schematic |
+| Clock skew, ck0 against ck180, on the lane's own tree | ≤ 10 ps | 6.99 ps | 8.40 ps | 6.92 ps | schematic, extracted termination |
+| Duty of ck0 and ck180 on the lane's own tree | 48 to 52 % | 49.74, 49.70 % | 50.26, 50.27 % | 49.10, 48.99 % | schematic, extracted termination |
+| Margin left at 1e-12 (stretch), 2 mV rms input noise, 10 ps rms jitter | ≥ 0 (ss) | | 86.7 mV | | model estimate, 254,000 bits |
 | Monitor bits against their data bits (previous bit 1) | 0 | 0 of 38 | 0 of 38 | 0 of 38 | schematic, extracted termination |
 | Codes the logic loaded: termination, boost, tap | | 16, 2, 0 | 30, 2, 0 | 5, 3, 0 | logic on the model |
-| Slicer trims the logic loaded: E+, E−, O+, O−, monitor | | 16 each | 16 each | 16 each | logic on the model |
-| CPU time of the whole-lane transient, all on KLU | aim 360 s | 448 s | 390 s | 503 s | the benches side by side on 8 cores |
+| Slicer trims the logic loaded in the lane bench (nominal slicers): E+, E−, O+, O−, monitor | | 16 each | 16 each | 16 each | logic on the model |
+| Slicer trims the logic loaded in the model bench (offsets +4.6, −7.0, +7.8, −8.9, +7.3 mV drawn): E+, E−, O+, O−, monitor zero | | | 15, 17, 14, 17, 62 | | logic on the model |
+| CPU time of the whole-lane transient, all on KLU | aim 360 s | 409 s | 354 s | 451 s | the benches side by side on 8 cores |
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Logic bench on the model: failed cases, cases run | 0 failed, ≥ 5 cases | 0 of 18 failed | RTL in Icarus, cocotb, model |
+| Logic bench on the model: failed cases, cases run | 0 failed, ≥ 5 cases | 0 of 38 failed; 2 listed misses (`distinct_offsets_tt` and `_ss`, a tie between two trim codes that no count can break) | RTL in Icarus, cocotb, model |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus |
-| Flow: routing and DRC violations; setup and hold slack slow; setup and hold slack fast; derate | 0; ≥ 0 ns; ≥ 0 ns; ≥ 5 % | 0; +0.02 and +0.26 ns; +1.35 and +0.10 ns; 5 % | routed logic, stock OpenROAD flow, `flow` bench |
+| Flow: routing and DRC violations; setup and hold slack slow; setup and hold slack fast; derate | 0; ≥ 0 ns; ≥ 0 ns; ≥ 5 % | 0; +0.25 and +0.28 ns; +1.33 and +0.07 ns; 5 % | routed logic, stock OpenROAD flow, `flow` bench |
 | Block rows of the project at tt, ss and ff | | every one met but `term_added_capacitance` (out of reach, 208 / 95 / 292 fF against 30 fF) | schematic, extracted termination |
 | Drawn termination: DRC (KLayout and Magic), LVS, layout fault | 0, match, caught | 0 and 0, match, caught | `signoff/rx_term.toml` |
 | Crossed corners (ss cold, ff hot), `signoff/crossed.toml` | | 4 of 4 rows met (replica ratio 0.41 %, off current 568 nA, slicer trim −49.3 and +46.7 mV) | schematic, extracted termination |
@@ -45,7 +52,7 @@ From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configur
 
 The PRBS, return-loss and DC-termination rows are met on the drawn and extracted termination. The legs add 208, 95 and 292 fF to each input at tt, ss and ff against the plan's 30 fF (`term_added_capacitance`), because every switched-off branch leaves its switch's drain behind its resistor; the resistor bodies alone give 59 to 77 fF. After three recorded attempts (a regulated switch gate that the design review turned down, gate resistors on the switches, and switches in a deep n-well with their body at the centre tap) the row stays open as out of reach, and the return loss it protects keeps 1.2 dB of room at ff (`doc/failures/rx_term-off-branch-capacitance.md`, `doc/design_review.rst`). Magic gives every switch finger as its own transistor, so `make layout` merges each switch's fingers into one device before the lane simulates the extraction (`doc/failures/rx_term-layout-bench-time.md`). The three comparator offsets loaded the same termination code at tt and ff; at ss the zero-offset run loaded code 30 and the two offset runs code 29. 
 
-The model bench runs at ss only, where the margin row lies. Its scan finds all four edges there (104.7 and 105.1 mV on the previous-bit-1 class, 104.7 and 102.3 mV on the previous-bit-0 class), because a poly shunt across the CTLE's outputs keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach (see `doc/failures/margin-scan-reach.md`). With that shunt the CTLE's peak sits near or above 1 GHz, the first post-cursor the lane bench reads at the slicers is under 0.5 mV at every corner, and the model sets the tap to 0. The lane's whole-transient CPU depends on what else runs beside it; it missed the 360 s aim in this run (448 s at tt, with the flow running beside it) and met it in the run before (344 s). At the crossed corners every row is now met: the replica's ratio cold (0.41 %) and its off current hot (568 nA) with the deep n-well switches and high-Vt enable gates, and the slicer's trim range at ss and −20 °C (−49.3 and +46.7 mV) with an nfet-referenced cascode bias and short trim sinks, at 1.7 % more slicer supply at tt and 8.6 % at ss (`doc/failures/slicer-crossed-trim-range.md`, `doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
+The model bench runs at ss only, where the margin row lies. It gives each of the five slicers an offset drawn with a fixed seed from the slicer_offset bench's 200-sample spread at the corner (10.9 mV rms at ss, `make slicer-mismatch`), so the logic's offset calibration loads real trims and the scanned margin is a margin after trim. Its scan finds all four edges (105.1 and 107.6 mV on the previous-bit-1 class, 102.2 and 104.7 mV on the previous-bit-0 class), because a poly shunt across the CTLE's outputs keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach (see `doc/failures/margin-scan-reach.md`). The transistor lane's slicers are nominal, so the lane bench trains on nominal offsets and loads trim 16 everywhere. The lane bench reads the channel's first post-cursor from its own waveform at the slicer input, as half the difference of the mean levels after a 1 and after a 0 within each class of the present bit. With this CTLE the channel is over-equalised at tt and ff (−6.5 and −10.9 mV) and flat at ss, against −2.9, +1.0 and −5.4 mV from the model's pulse, and the model keeps the tap at 0, so the DFE decides nothing on this channel and the margin at zero thresholds is within 0.5 mV of the DFE-conditioned one. The tap DAC's own output is printed apart as `tap_dac_h1_mv`. The lane's whole-transient CPU depends on what else runs beside it; it missed the 360 s aim at tt in this run (409 s). At the crossed corners every row is now met: the replica's ratio cold (0.41 %) and its off current hot (568 nA) with the deep n-well switches and high-Vt enable gates, and the slicer's trim range at ss and −20 °C (−49.3 and +46.7 mV) with an nfet-referenced cascode bias and short trim sinks, at 1.7 % more slicer supply at tt and 8.6 % at ss (`doc/failures/slicer-crossed-trim-range.md`, `doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
 
 Block figures at every corner are in [the datasheet](doc/datasheet.md), the logic's registers in [registers.md](doc/registers.md), and the design in [design.md](doc/design.md).
 
@@ -63,7 +70,7 @@ Eye at the slicer input at tt, from the lane bench's tt run in the `make test` a
 
 ![Training trace](doc/figures/training_ss.png)
 
-Training at ss in the same run: the termination calibration's two passes, the offset calibration of E+ with O+ and of E− with O−, the monitor's zero search and the margin scan, drawn by `doc/plot_training.py` from `build/signoff/lane/spec/lane/ss/training.json`. The 13 ms of centre-tap settling between the first two are cut out.
+Training at ss in the model bench of the same run, with the slicers' offsets drawn from their mismatch spread: the termination calibration's two passes, the offset calibration of E+ with O+ and of E− with O− (trims 15, 17, 14 and 17), the monitor's zero search and the margin scan, drawn by `doc/plot_training.py` from `build/signoff/lane/spec/model/ss`. The 12.9 ms of centre-tap settling between the first two are cut out.
 
 ![Margin scan at ss](doc/figures/scan_ss.png)
 

@@ -4,21 +4,21 @@ Every figure here is from a simulation in ngspice. The termination legs (`rx_ter
 
 ## Specification rows
 
-Every row of the specification at each corner, from the clean-clone run of `make test` on the commit that added the flow, the planted faults and the slicer's new trim bias (bb54ab6). The source says whether the figure comes from the model, from transistor schematics, or from the extracted layout of the termination.
+Every row of the specification at each corner, from the clean-clone run of `make test` on the commit that proves the calibration paths (09ab591). The source says whether the figure comes from the model, from transistor schematics, or from the extracted layout of the termination.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 2 Gb/s through pads and channel | 0 | 0 | 0 | 0 | schematics with the extracted termination, lane bench |
 | Bits compared after settling | ≥ 127 | 152 | 152 | 152 | same |
 | Differential return loss, 50 MHz to 1 GHz, after calibration | ≥ 18 dB | 20.00 dB | 21.76 dB | 19.22 dB | extracted termination, schematic pads and CTLE input, termination bench |
-| Differential DC termination after calibration | 95 to 105 Ω | 99.35 Ω | 97.81 Ω | 100.33 Ω | extracted termination, termination bench |
-| Residual slicer offset after trim, worst of 20 samples | ≤ 12 mV | 2.5 mV | 3.5 mV | 1.8 mV | schematic with the kit's mismatch, slicer_offset bench |
+| Differential DC termination after calibration | 95 to 105 Ω | 99.35 Ω | 97.81 to 99.08 Ω | 100.33 Ω | extracted termination, termination bench |
+| Residual slicer offset after trim, worst of 20 samples | ≤ 12 mV | 2.75 mV | 4.33 mV | 2.0 mV | schematic with the kit's mismatch, slicer_offset bench |
 | Energy per bit in mission mode | ≤ 20 pJ at tt | 5.84 pJ | 4.97 pJ | 6.95 pJ | schematics with the extracted termination, lane bench |
-| Scanned vertical margin, worse side | ≥ 40 mV at ss | | 102.3 mV | | model, model bench |
+| Scanned vertical margin, worse side, after offset trim | ≥ 40 mV at ss | | 102.2 mV | | model, model bench, slicer offsets drawn from the 200-sample spread |
 | Model against transistors on the sampling margin | ≤ 20 % | 3.6 % | 4.0 % | 6.7 % | model and transistors, lane bench |
 | Margin left at an estimated 1e-12 (stretch) | ≥ 0 at ss | | 86.7 mV | | model estimate, 2 mV rms and 10 ps rms, 254,000 bits |
-| Logic bench: failed cases, cases run; unknown outputs after reset | 0, ≥ 5; 0 | 0 of 18; 0 | | | RTL in Icarus around the model |
-| Flow: violations, setup and hold slack at the slow and fast corners, derate | 0, ≥ 0 ns, 5 % | 0; +0.02 and +0.26 ns slow; +1.35 and +0.10 ns fast; 5 % | | | routed logic, `flow` bench (once, with its own slow and fast Liberty) |
+| Logic bench: failed cases, cases run; unknown outputs after reset | 0, ≥ 5; 0 | 0 of 38 (2 listed misses); 0 | | | RTL in Icarus around the model |
+| Flow: violations, setup and hold slack at the slow and fast corners, derate | 0, ≥ 0 ns, 5 % | 0; +0.25 and +0.28 ns slow; +1.33 and +0.07 ns fast; 5 % | | | routed logic, `flow` bench (once, with its own slow and fast Liberty) |
 | Drawn legs: Rdiff at the code nearest 100 Ω | 98 to 102 Ω | 99.36 Ω | 100.64 Ω | 100.27 Ω | extracted layout, `signoff/rx_term.toml` |
 | Legs' added input capacitance at the balance code | ≤ 30 fF | 208.2 fF | 95.0 fF | 291.5 fF | extracted layout; out of reach after three attempts |
 
@@ -32,7 +32,7 @@ Every row of the specification at each corner, from the clean-clone run of `make
 | Bias | 100 µA into `iref` from the bench | |
 | Area | termination legs 6221 µm² drawn (158.8 × 39.2 µm); the other blocks are estimated below | `signoff run signoff/rx_term.toml` |
 
-The lane's own figures at every corner (errors, bits compared, energy per bit, sampling margin, the model's agreement, the codes the logic loaded and CPU time) are in the README's table of results. The control logic synthesises in Yosys to 4896 sky130hd cells (923 flip-flops, no latches); it is not placed or routed yet.
+The lane's own figures at every corner (errors, bits compared, energy per bit, sampling margin, the model's agreement, the codes the logic loaded and CPU time) are in the README's table of results. The control logic is routed by the kit's stock OpenROAD flow; its area and cell count are under Area.
 
 ### Eyes
 
@@ -64,7 +64,7 @@ Only the termination legs are drawn. For every other block the table gives its d
 | clk_buf | 1 | 62 µm² | |
 | bias | 1 | 974 µm² | |
 
-The lane's blocks hold 28,900 µm² of devices in all. The control logic is routed by the kit's stock OpenROAD flow (`flow` bench): 135,299 µm² of core in a 142,076 µm² die, 7,286 standard-cell instances of which 1,781 are tap cells (5,079 cells after synthesis), in the `flow` bench of the same `make test`. The slack at each corner is read with that corner's Liberty alone on the routed design, its SDC and its extracted parasitics, because a generated clock's latency mixes the corners when both are loaded in one session (`doc/failures/flow-corner-mixed-latency.md`).
+The lane's blocks hold 28,900 µm² of devices in all. The control logic is routed by the kit's stock OpenROAD flow (`flow` bench): 139,360 µm² of core in a 146,291 µm² die, with 7,545 standard-cell instances including tap cells, in the `flow` bench of the same `make test`. The slack at each corner is read with that corner's Liberty alone on the routed design, its SDC and its extracted parasitics, because a generated clock's latency mixes the corners when both are loaded in one session (`doc/failures/flow-corner-mixed-latency.md`).
 
 ### Energy by block
 
@@ -184,44 +184,46 @@ The poly shunt across the outputs sets the differential load to about a quarter 
 | Threshold gain at 1.1, 1.2, 1.35 V common mode | 1.030, 1.002, 1.002 | 1.052, 1.000, 0.995 | 1.008, 0.999, 1.008 | slicer |
 | Supply current toggling at 1 GHz | 308 µA | 302 µA | 323 µA | slicer |
 | Input capacitance | 11.8 fF | 11.5 fF | 12.0 fF | slicer |
-| Untrimmed offset over 20 mismatch samples | −23.5 to +13.5 mV | −24.5 to +11.5 mV | −21.5 to +14.5 mV | slicer_offset |
-| Trim codes found | 13 to 21 | 14 to 20 | 12 to 24 | slicer_offset |
-| Residual offset after trim, worst of 20 samples | 2.5 mV | 3.5 mV | 1.8 mV | slicer_offset |
+| Untrimmed offset over 20 mismatch samples | −25.5 to +13.5 mV | −25.5 to +11.5 mV | −22.5 to +14.5 mV | slicer_offset |
+| Trim codes found | 14 to 21 | 14 to 20 | 13 to 22 | slicer_offset |
+| Residual offset after trim, worst of 20 samples | 2.75 mV | 4.33 mV | 2.0 mV | slicer_offset |
+| Untrimmed sigma and worst residual over 200 samples (`make slicer-mismatch`) | 10.9 mV, 4.5 mV | 10.9 mV, 4.5 mV | 10.7 mV, 4.33 mV | slicer_offset |
 | Tap DAC step, code 31 | 4.84 mV, 150.0 mV | 5.61 mV, 174.4 mV | 4.16 mV, 128.6 mV | tap_dac |
 | Tap DAC INL, DNL | 0.015, 0.029 LSB | 0.072, 0.119 LSB | 0.055, 0.080 LSB | tap_dac |
 | Monitor DAC step, range at tap 0 | 2.52 mV, −161 to +159 mV | 2.94 mV, −188 to +186 mV | 2.16 mV, −138 to +136 mV | mon_dac |
 | Monitor h1 copy against the tap DAC at tap 31, + and − | −0.30%, −0.35% | −0.08%, −0.44% | −0.56%, −0.24% | mon_dac |
 | Bias outputs into a diode load | 19.75 µA | 19.73 µA | 19.85 µA | bias |
 
-The trim steps are not uniform (from about 1 to 6 mV a code, and not monotonic by about 1 mV near code 16 at ff in some samples), so the logic measures the count at every code rather than assuming one step. The slicer_offset bench holds one sample's devices through its search, changes only the trim sources, and fails the run unless code 16 measured again at the end gives the same switching point within 0.5 mV. It read the same value in all 60 samples.
+The trim steps are not uniform (from about 1 to 6 mV a code, and not monotonic by 1.5 to 2.5 mV near code 16 in some samples at ss and ff), so the logic measures the count at every code rather than assuming one step, and picks again between the two codes around a step back (logic bench cases `trim_step_back_ff` and `trim_step_back_ss`). The 200-sample run's untrimmed sigma is above the plan's 10 mV block budget at every corner, while the ±40 mV trim range still covers every sample; the model bench draws its five slicers' offsets from these sigmas (`doc/sweeps.md`). The slicer_offset bench holds one sample's devices through its search, changes only the trim sources, and fails the run unless code 16 measured again at the end gives the same switching point within 0.5 mV. It read the same value in all 60 samples.
 
 ## DFE loop and half-cycle stages
 
 | Item | tt | ss | ff | Bench |
 |---|---|---|---|---|
 | Wrong selections, bits 1 and 2 mV past each slicer's switching point | 0 | 0 | 0 | dfe_loop |
-| Loop slack at about 1 mV of overdrive | 275 ps | 87.5 ps | 350 ps | dfe_loop |
-| Slicer clock to q in place at about 1 mV | 252 ps | 400 ps | 192 ps | dfe_loop |
+| Loop slack at about 1 mV of overdrive | 275 ps | 137.5 ps | 337.5 ps | dfe_loop |
+| Slicer clock to q in place at about 1 mV | 240 ps | 324 ps | 188 ps | dfe_loop |
 | Latest slicer output dfe_sel takes after ck0 | 453 ps | 390 ps | 468 ps | dfe_sel |
 | ck180 flip-flop into ck0 flip-flop | 218 ps | 283 ps | 167 ps | half_cycle |
 | Deserialiser shift to load | 264 ps | 362 ps | 193 ps | half_cycle |
 | Falling ck0 through clk_div to the load | 182 ps | 216 ps | 141 ps | half_cycle |
 | Falling ck0 to rising clk_word at the deserialisers | 281 ps | 352 ps | 222 ps | half_cycle |
 
-Each half-cycle stage must fit in 400 ps at ss.
+Each half-cycle stage must fit in 400 ps at ss. Every clock bench loads each slicer with 24.6 fF, the slicer bench's clock-pin charge over VDD at ff (24.1, 23.9 and 24.6 fF at tt, ss and ff), and the lane reads skew and duty on its own tree.
 
 ## Clocking and deserialiser
 
 | Item | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Clock buffer skew | 5.6 ps | 6.4 ps | 5.2 ps | clk_buf |
-| Duty of ck0 and ck180 | 50.1%, 50.0% | 50.3%, 50.3% | 49.5%, 49.3% | clk_buf |
-| Clock buffer insertion delay, current | 234 ps, 779 µA | 292 ps, 746 µA | 194 ps, 819 µA | clk_buf |
+| Clock buffer skew, bench and lane | 6.3, 7.0 ps | 7.1, 8.4 ps | 5.7, 6.9 ps | clk_buf, lane |
+| Duty of ck0 and ck180, bench | 50.1%, 50.0% | 50.4%, 50.4% | 49.4%, 49.2% | clk_buf |
+| Duty of ck0 and ck180 on the lane's own tree | 49.7%, 49.7% | 50.3%, 50.3% | 49.1%, 49.0% | lane |
+| Clock buffer insertion delay, current | 243 ps, 867 µA | 301 ps, 830 µA | 201 ps, 912 µA | clk_buf |
 | Deserialiser output setup and hold around the rising clk_word | 1.58, 2.31 ns | 1.46, 2.41 ns | 1.66, 2.25 ns | deser |
 
 ## Registers
 
-The host port runs on `clk_core` (125 MHz). The fields, resets and access of each register are in [registers.md](registers.md).
+The host port runs on `clk_core` (125 MHz). The fields, resets and access of each register are in [registers.md](registers.md). FLAGS bit 14 (RECAL_STUCK) reports a mission recalibration whose comparator never changed its decision, and bit 15 (SCAN_INVALID) a scan that ran out of PRBS7 lock or found none of its edges. SETTLE resets to 1900 units (15.56 ms), the ss settling of `rx_vcm` with 22 % to spare.
 
 | Address | Register | Address | Register |
 |---|---|---|---|
