@@ -102,7 +102,8 @@ def read_zdd(path, frequency):
 # calibration on the model
 
 def calibrate(corner, params):
-    """The logic's bring-up on the model at each comparator offset; returns what each run found."""
+    """The logic's bring-up on the model at each comparator offset, to the end of termination
+    calibration; returns what each run found."""
     from tb import train as training_runner
 
     own = float(params["comparator"]["offset_v"])
@@ -111,7 +112,7 @@ def calibrate(corner, params):
         label = offset_label(offset_mv)
         # the override adds to the comparator offset of the block runs, so the total is offset_mv
         training = training_runner.train(params, corner.folder / f"training_{label}", seed=TRAIN_SEED,
-                                         cmp_offset_v=offset_mv * 1e-3 - own)
+                                         cmp_offset_v=offset_mv * 1e-3 - own, until="settle")
         found[offset_mv] = dict(term=int(training["term"]), boost=int(training["boost"]),
                                 trips=dict(training["trips"]), term_fail=bool(training["flags"]["term_fail"]))
     return found

@@ -8,7 +8,7 @@ from tb import simulate
 from tb.training import INPUT, OUTPUT
 
 
-def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None, slicer_offset_v=None):
+def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None, slicer_offset_v=None, until=None):
     """Bring the lane up on the model under cocotb and scan its margin; returns every code and figure.
 
     The run is reset, termination calibration, the centre-tap settle wait, offset calibration,
@@ -28,9 +28,15 @@ def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None, sl
     cmp_offset_v, when given, is added to the comparator offset of the block figures on the model's
     analog side (AnalogSide's cmp_offset_v). None leaves the model's comparator as measured.
 
+    until="settle" ends the run once termination calibration has ended (the logic in its settle
+    wait or later) and returns only term, boost, tap, flags, trips, settle_units and trace: the
+    codes a termination bench needs, without offset calibration, PRBS and the scan.
+
     A failed build or simulation, a run that does not reach mission or finish its scan, and any
     time-out flag raise SimulationError. Calibration fail flags are returned in flags, not raised.
     """
+    if until not in (None, "settle"):
+        raise ValueError(f"until must be None or 'settle', not {until!r}")
     folder = Path(folder)
     run = folder / "run"
     if run.exists():
@@ -39,6 +45,8 @@ def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None, sl
     config = {"params": params, "seed": int(seed), "noise": bool(noise), "jitter": bool(jitter)}
     if cmp_offset_v is not None:
         config["cmp_offset_v"] = float(cmp_offset_v)
+    if until is not None:
+        config["until"] = until
     if slicer_offset_v is not None:
         config["slicer_offset_v"] = {name: float(value) for name, value in slicer_offset_v.items()}
     (run / INPUT).write_text(json.dumps(config))

@@ -53,6 +53,16 @@ async def training(dut):
     # the settle wait reads no data, so the feed is held for most of it
     state = await wait_for(lane, lambda s: s["state"] in (2, 3, reg.MISSION), settings.bring_up_cycles(),
                            "centre-tap settle wait")
+    if config.get("until") == "settle":
+        # termination calibration has ended: its codes, trips and flags are final until recalibration
+        found = await codes(lane)
+        if found["flags"]["term_timeout"]:
+            raise BringUpError("the logic timed out: term_timeout")
+        answer = {"until": "settle", "term": found["term"], "boost": found["boost"], "tap": found["tap"],
+                  "flags": found["flags"], "trips": found["trips"], "settle_units": settings.settle_units,
+                  "trace": trace_rows(lane.trace)}
+        (folder / OUTPUT).write_text(json.dumps(answer, indent=1))
+        return
     wait = settings.settle_units * 1024 - 512
     if state["state"] == 2 and wait > 0:
         await lane.hold(2 * wait)

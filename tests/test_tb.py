@@ -278,3 +278,10 @@ def test_ties_fall_with_samples_and_rise_with_the_band():
 def test_ties_reject_bad_input(table, sigma, band, samples):
     with pytest.raises(ValueError):
         tie_shares(table, sigma, band, samples)
+
+
+def test_train_refuses_an_unknown_end(tmp_path):
+    from tb import train
+    with pytest.raises(ValueError, match="until"):
+        train.train({}, tmp_path / "run", until="scan")
+    assert not (tmp_path / "run").exists()
