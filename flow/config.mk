@@ -35,7 +35,9 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.05
 export TNS_END_PERCENT = 100
 
-export NUM_CORES = 2
+# Four threads: detailed routing is the flow's longest step and scales with them. Beside the
+# other benches it took 19 minutes where two threads took 28, for 5 % more CPU time.
+export NUM_CORES = 4
 
 # worst paths at each corner for run.py
 export POST_FINAL_REPORT_TCL = $(FLOW_DIR)/final_slack.tcl

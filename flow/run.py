@@ -22,7 +22,7 @@ class FlowError(Exception):
 def run_flow(*targets):
     flow_home = os.environ.get("FLOW_HOME", "/opt/orfs/flow")
     command = ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={WORK}",
-               "NUM_CORES=2", *targets]
+               "NUM_CORES=4", *targets]
     print(" ".join(command), flush=True)
     if subprocess.run(command).returncode != 0:
         raise FlowError(f"make {' '.join(targets)} failed")
