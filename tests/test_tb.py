@@ -305,3 +305,10 @@ def test_x2_stand_in_doubles_the_x1_table_about_the_zero_code():
     assert with_x2_range(wide) is wide
     with pytest.raises(ValueError):
         with_x2_range({"mon_dac": {"threshold_v": table, "h1_scale": [1, 1], "h1_scale_x2": [1, 1]}})
+
+
+def test_train_refuses_an_unknown_end(tmp_path):
+    from tb import train
+    with pytest.raises(ValueError, match="until"):
+        train.train({}, tmp_path / "run", until="scan")
+    assert not (tmp_path / "run").exists()
