@@ -31,12 +31,14 @@ c_slicer_on_ck180 ck180 0 {slicer_clk}
 c_dfe_sel_ck180 ck180 0 29f
 cw_ck180 ck180 0 50f
 
-* input pair behind the CTLE's 415 ohm loads and their route
-* The staircase on these sources is written by alter before every transient.
+* input pair behind the CTLE's output resistance and its route
+* 350 ohm a side is the CTLE's differential output resistance (840 ohm loads in parallel with
+* half the 1.2 kohm shunt). A real shunt here would divide the staircase, which is written by
+* alter before every transient.
 Vinp inp_src 0 pwl(0 {cm} 1n {cm})
 Vinn inn_src 0 pwl(0 {cm} 1n {cm})
-Rinp inp_src inp 415
-Rinn inn_src inn 415
+Rinp inp_src inp 350
+Rinn inn_src inn 350
 cw_inp inp 0 15f
 cw_inn inn 0 15f
 
