@@ -339,3 +339,67 @@ This review was held on the landed lane by reading its netlists, RTL, model and 
      - minor
      - The sweep judge watches the code after a crossing and, if it reads above half again, picks again between that code and the one before.
      - Logic bench cases ``trim_step_back_ff`` and ``trim_step_back_ss`` (no retry, within one code of the best), and ``tests/test_sweep_judge.py``.
+
+Review of the constant-gm CTLE
+------------------------------
+
+A second attempt at the ``ctle_peak`` row departed from the resized CTLE of B1. The pair's tail gate came from a constant-gm loop that holds gm against 1/R of a piece of the load poly, the replica loop trimmed only the common mode through an nfet sink on each output, the degeneration capacitors were nfet gate capacitors in place of MIM, the input switches were lvt nfets alone in a deep n-well with the p-well at the centre tap, and the loads, degeneration and shunt were 1.6 times larger (1.29 kΩ loads, 2.0 kΩ shunt, 1.11 mA at tt). On the ``ctle_ac`` bench it put the chosen codes' peaks at 0.833, 1.049 and 1.232 GHz at ss, tt and ff, with every CTLE row met. One reviewer new to it was given only the specification and the changed plan, and ran single-device and small-circuit ngspice decks of their own, with their own pair sizes where the plan gave none, and with the MOS and poly corners paired separately.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 50 10 36
+
+   * - #
+     - Case and what was run
+     - Verdict
+     - What the design must show
+   * - C1
+     - gm loop operating point over nine MOS and poly corner pairs: gm·R_load 6.8 to 7.8.
+     - holds
+     - 
+   * - C2
+     - Mismatch in the gm loop: a 5 mV branch offset moves the pair current 6.7 % at ss, and 30 fixed seeds at tt gave gm·R_load from 4.8 to 8.9, which moves the degeneration pole by −27 to +22 % at code 7.
+     - fails
+     - The peak within 0.8 to 1.3 GHz over mismatch of the whole loop.
+   * - C3
+     - At ss, 105 °C and 1.71 V the pair fills 92 to 97 % of the load current. With slow MOS and low poly 15 of 30 seeds left the sinks at zero, and a 55 mV supply droop empties them at nominal, so the common mode falls to 1.06 V.
+     - fails
+     - Sink current left at ss with low poly, 3σ mismatch and a supply step.
+   * - C4
+     - Start-up: one crossing from nb = 0 to 1.5 V, but at −20 °C the error at nb = 0 is only 10 to 11 mV, within 2σ of C2's offsets.
+     - open
+     - ``en`` rising over mismatch seeds at cold, or a start-up path.
+   * - C5
+     - Stability of both loops, argued only: the sink gates add about 0.5 pF to the common-mode loop's node, and its loop gain moves about 17 times from ss to ff.
+     - open
+     - Phase margin and settling of both loops at every corner.
+   * - C6
+     - Tail headroom, argued: the source nodes follow the gates, so long runs take a source to 0 to 0.1 V and the tail into triode.
+     - open
+     - A large-signal transient at ss with about 800 mVppd.
+   * - C7
+     - Gate-oxide degeneration capacitor: 1.35 to 1.40 pF over the corners, ±2 % over the source node's swing, about 21 % of it to the substrate.
+     - holds
+     - 
+   * - C8
+     - The nfet-only series switch with its body at the centre tap reads 115, 270 and 2370 Ω at 0.7, 0.9 and 1.1 V at ss, so on positive input peaks the gate pole falls to about 0.5 GHz.
+     - fails
+     - Under about 200 Ω over the input swing at ss.
+   * - C9
+     - Switch off with the pad below the centre tap: at most 15 nA at 0.4 V below, 17 µA at 0.6 V below (ff). Power sequencing with vdd under the centre tap not run.
+     - holds
+     - 
+   * - C10
+     - Return loss from the switch and an assumed pair: about 150 fF a pad with Miller, about 24 dB at 1 GHz on the reviewer's pad budget.
+     - holds
+     - 
+   * - C11
+     - The plan stated no common-mode window for the slicers or start-up time against which to check the output common mode.
+     - open
+     - The window and the time-out named in the plan.
+   * - C12
+     - Fixing gm·R leaves the RC time constants scaling with the poly (1.13 to 1.54 kΩ over the poly extremes), so the peak still moves about 1.36 times over the corners before C2.
+     - open
+     - The peak at all four MOS and poly pairings.
+
+The plan does not hold, so the resized CTLE of B1 stays in the lane and ``ctle_peak`` stays on ``signoff/pending`` with this attempt recorded in ``doc/attempts/``.
