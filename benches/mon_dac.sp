@@ -227,16 +227,44 @@ alter vt3 dc = 0
 alter vt4 dc = 0
 alter vsign dc = supply
 tran 10p 150n
+linearize v(thp) v(thn) v(xdut.corep) v(xdut.coren)
 let out = v(thp) - v(thn)
+let core = v(xdut.corep) - v(xdut.coren)
 let common = (v(thp) + v(thn))/2
 let window = time gt 120n
-let final = mean(out[length(out)-200, length(out)-1])
-let outside = abs(out - final) gt 0.5*const.step
-let settle_ns = (vecmax(time*outside) - 20n)*1e9
-let kick_mv = (vecmax(out - 1e3*(1 - window)) - vecmin(out + 1e3*(1 - window)))*1e3
+let kick_peak_mv = (vecmax(out - 1e3*(1 - window)) - vecmin(out + 1e3*(1 - window)))*1e3
 let kick_cm_mv = (vecmax(common - 1e3*(1 - window)) - vecmin(common + 1e3*(1 - window)))*1e3
-echo "settle_ns = $&settle_ns"
-echo "kick_mv = $&kick_mv"
+
+* The pins carry each kick as the CTLE's outputs do, and the input side sees the same, so settling
+* is read on the core, which sets the DAC's value. Core and pins are sampled 10 ps before every
+* clock edge, where a decision starts.
+let samples = 299
+let level = vector(samples)*0
+let pin = vector(samples)*0
+let at = vector(samples)*0
+let k = 0
+while k < samples
+  let index = 44 + 50*k
+  let level[k] = core[index]
+  let pin[k] = out[index]
+  let at[k] = time[index]
+  let k = k + 1
+end
+let last = at[samples - 1]
+if abs(last - 149.44n) lt 1p
+  let final = mean(level[samples - 20, samples - 1])
+  let outside = abs(level - final) gt 0.5*const.step
+  let settle_ns = (vecmax(at*outside) - 20n)*1e9
+  let late = at gt 120n
+  let kick_mv = (vecmax(level - 1e3*(1 - late)) - vecmin(level + 1e3*(1 - late)))*1e3
+  let kick_pin_mv = (vecmax(pin - 1e3*(1 - late)) - vecmin(pin + 1e3*(1 - late)))*1e3
+  echo "settle_ns = $&settle_ns"
+  echo "kick_mv = $&kick_mv"
+  echo "kick_pin_mv = $&kick_pin_mv"
+else
+  echo "sample grid does not end at 149.44 ns"
+end
+echo "kick_peak_mv = $&kick_peak_mv"
 echo "kick_cm_mv = $&kick_cm_mv"
 .endc
 .end

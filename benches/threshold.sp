@@ -72,9 +72,10 @@ racct acct 0 1t
 raccm accm 0 1t
 
 * Each group of slicers sees the CTLE's output as its own 840 ohm loads and 1.2 kohm shunt poly from
-* the CTLE's output common mode, with 0.1 pF a side for the drain and Miller capacitance. An AC run
-* of the CTLE before its pair was halved gave 0.09 to 0.13 pF across the outputs from 0.5 to 2.5 GHz,
-* and 0.2 pF a side was used then; the 0.1 pF follows the pair's width and was not measured again.
+* the CTLE's output common mode, with 65 fF a side for the drain and Miller capacitance. An AC run of
+* the resized CTLE at the middle boost code, less its load and shunt poly, gave 57 to 67 fF a side at
+* 3 GHz, where the kick lies, at ss, tt and ff, differential and common mode alike. The differential
+* part rises at lower frequencies (83 to 117 fF at 1 GHz), so a plain capacitor fits only near the kick.
 * A transient with the CTLE itself as the source gave the same switching points but ran ten times
 * longer. The test level is a differential current across the pins, its gain set from an operating
 * point so that the level in volts is the level at the pins.
@@ -85,10 +86,10 @@ xrsht inpt innt 0 sky130_fd_pr__res_high_po w=2.85 l=8.9
 xrlpm ccm inpm 0 sky130_fd_pr__res_high_po w=2.85 l=6.18
 xrlnm ccm innm 0 sky130_fd_pr__res_high_po w=2.85 l=6.18
 xrshm inpm innm 0 sky130_fd_pr__res_high_po w=2.85 l=8.9
-cdpt inpt 0 100f
-cdnt innt 0 100f
-cdpm inpm 0 100f
-cdnm innm 0 100f
+cdpt inpt 0 65f
+cdnt innt 0 65f
+cdpm inpm 0 65f
+cdnm innm 0 65f
 vgt gt 0 5m
 vgm gm 0 5m
 bit innt inpt i = v(gt)*(v(x0t) + v(acct))

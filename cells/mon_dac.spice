@@ -69,12 +69,12 @@ Xv4a ha tap4 h4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.
 Xv4b hb tapb4 h4 vss sky130_fd_pr__nfet_01v8 w=6.72 l=0.15 ad=1.95 as=1.95 pd=14.02 ps=14.02 nf=1
 Xvfa ha vdd hf vss sky130_fd_pr__nfet_01v8 w=13.02 l=0.15 ad=3.78 as=3.78 pd=26.62 ps=26.62 nf=1
 
-* sign swap, h1sign high sends ha to thn (+h1)
+* sign swap, h1sign high sends ha to coren (+h1)
 * each switch can carry all 62 h1 units
-Xxan thn h1sign ha vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 nf=2
-Xxbp thp h1sign hb vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 nf=2
-Xxap thp h1signb ha vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 nf=2
-Xxbn thn h1signb hb vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 nf=2
+Xxan coren h1sign ha vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 nf=2
+Xxbp corep h1sign hb vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 nf=2
+Xxap corep h1signb ha vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 nf=2
+Xxbn coren h1signb hb vss sky130_fd_pr__nfet_01v8 w=26 l=0.15 ad=7.54 as=7.54 pd=52.58 ps=52.58 nf=2
 
 * code steering into the arm taps, code bit high pulls midn
 Xw0n midn code0 s0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 nf=1
@@ -95,16 +95,16 @@ Xwfp midp vdd sf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 
 * arms as in tap_dac. The code pulls at the taps, so Ra/(Ra+Rb) = 0.52 sets its step against h1's.
 Xrap top midp vss sky130_fd_pr__res_high_po w=2 l=4.82
-Xrbp midp thp vss sky130_fd_pr__res_high_po w=2 l=4.33
+Xrbp midp corep vss sky130_fd_pr__res_high_po w=2 l=4.33
 Xran top midn vss sky130_fd_pr__res_high_po w=2 l=4.82
-Xrbn midn thn vss sky130_fd_pr__res_high_po w=2 l=4.33
+Xrbn midn coren vss sky130_fd_pr__res_high_po w=2 l=4.33
 * common-mode servo, as in tap_dac
 * Rtop carries about 45 % of the 190 units at x1 and the feed the rest. At x2 the arms drop twice
 * as much and the feed runs near triode with about 400 uA at ss, hence its width.
 Xrtop vdd top vss sky130_fd_pr__res_high_po w=2 l=24 $ 4k
 Xfeed top og vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=0.5 ad=58 as=58 pd=414.5 ps=414.5 nf=20
-Xsensep thp cms vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 250k a side, 0.75 % off the differential gain as in tap_dac
-Xsensen thn cms vss sky130_fd_pr__res_high_po w=0.35 l=270
+Xsensep corep cms vss sky130_fd_pr__res_high_po w=0.35 l=270 $ 250k a side, 0.75 % off the differential gain as in tap_dac
+Xsensen coren cms vss sky130_fd_pr__res_high_po w=0.35 l=270
 Xotail otail ib vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 nf=4 $ four units
 Xosense om cms otail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
 Xoref og cmref otail vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 nf=1
@@ -112,14 +112,30 @@ Xomd om om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 p
 Xomo og om vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 nf=1
 Xcomp og top sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ Miller, splits the gate and top poles
 
-* bypass against slicer kickback, the cross cap mainly for the differential part
-Xcp thp vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-Xcn thn vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-Xcd thp thn sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* core bypass, the cross cap mainly for the differential part
+Xcp corep vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+Xcn coren vss sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+Xcd corep coren sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* output network, a copy of the CTLE's load and shunt
+* The slicer's input pair is kicked through the CTLE's loads and shunt, so the threshold pair gets the
+* same source from the quiet core. With the pair straight on the bypass the switching point ran up to
+* 12 % past the DAC's value at ss. No DC flows here, so the step and common mode are the core's.
+Xrop corep thp vss sky130_fd_pr__res_high_po w=2.85 l=6.18 $ the CTLE's 840 ohm load
+Xron coren thn vss sky130_fd_pr__res_high_po w=2.85 l=6.18
+Xrsp thp shp vss sky130_fd_pr__res_high_po w=2.85 l=3.81 $ half of the CTLE's 1.2k shunt
+Xrsn shn thn vss sky130_fd_pr__res_high_po w=2.85 l=3.81
+* The block charges through the arms, so it sets the settling. 4 pF copied the shunt a little
+* better but took the tap 106 ns to settle at ss.
+Xcsh shp shn sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ 1 pF keeps DC off the shunt, 160 ohm at 1 GHz against its 1.2k
+Xcop thp vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2 $ 38 fF, which with the route and poly gives the input side's kick (set on the threshold bench at ss)
+Xcon thn vss sky130_fd_pr__cap_mim_m3_1 w=4.2 l=4.2
 
 * wire
 cw_top top vss 5f
 cw_cms cms vss 3f
+cw_shp shp vss 2f
+cw_shn shn vss 2f
 cw_og og vss 5f
 cw_om om vss 2f
 cw_otail otail vss 2f

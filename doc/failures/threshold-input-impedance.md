@@ -7,3 +7,5 @@ The CTLE's outputs have 0.09 to 0.13 pF across them from 0.5 to 2.5 GHz (an AC r
 A straight line through the tap's switching points, all on one side of zero, put the curvature into its intercept (−1.70 against −1.06 mV from a quadratic) and read the small codes 6 % high at ss. The slicer's own offset is now the intercept of a quadratic fit.
 
 What is left is the slicer's own. With the DACs' common mode within 8 mV of the CTLE's, the monitor's switching point still runs ahead of its DAC value by up to 5.9 % at the ends of the x2 range at ss (3.4 % at tt, 1.6 % at ff) and by 3.4 % at ±24 mV at x1 at ss. The tap DAC stays within 2.0 % at every corner. Equal source impedance on the two pairs, or a smaller bypass on the DACs with the kickback it lets through, is the next step, and it lies in the slicer and DAC loads rather than in the servo.
+
+After the CTLE was resized (840 Ω loads) the same bench read 7.1 % for the tap and 11.6 % for the monitor at x2 at ss. The bench's 100 fF a side for the CTLE's own output capacitance was also high. An AC run of the resized CTLE gives 57 to 67 fF a side at 3 GHz once its load and shunt poly are taken off, and the bench now uses 65 fF. The fix is on the DAC side. Each DAC's outputs now leave its bypassed core through a copy of the CTLE's load and shunt poly, with the shunt's DC blocked by a MIM capacitor, so the threshold pair is kicked through the same source as the input pair. The monitor then reads within 1.7 % in both ranges at every corner, and the tap within 1.1 % at tt and ff. The tap has a second switching point near its top codes at ss (see the attempt record for threshold_at_slicer).

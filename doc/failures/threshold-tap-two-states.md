@@ -1,0 +1,7 @@
+# threshold bench: E+ on the tap DAC has two switching points near the top codes at ss
+
+With the DACs' outputs behind a copy of the CTLE's loads and shunt, the `threshold` bench at ss reads E+ between 2.3 and 3.3 mV under the tap DAC's value at most codes, but only 0.65 to 0.69 mV under it at the top few codes (30 and 31 with the 1 pF shunt block as built, 27 to 31 with 4 pF). The quadratic fit bends through those codes, its intercept moves by about 1 mV, and code 2 then reads 7.5 % low (10.3 % with 4 pF), so `tap_threshold_at_slicer` fails at ss. The monitor's searches show the same kind of step of about 1.5 mV between neighbouring codes in both ranges, which its fit absorbs.
+
+Both values are exact repeats. Tap code 31 read 172.864 mV with output capacitors of 38, 53 and 61 fF, with shunt blocks of 1 and 4 pF, and with the core's cross capacitor four times larger, and only the set of codes that took that state changed. So the band does not come from charge held on the DAC's core. The search probably lands at one edge or the other of a band of about 2.5 mV depending on its path, which its first step (6 % of the value plus 4 mV) sets, and its 0.2 mV dither over seven cycles can't cross a band that wide. This was not checked with another first step.
+
+This is not fixed. The next step is to find where the memory sits (the slicer's own recovery at ss, or the search's reading of `qep`), and then either remove it or dither across the whole band.
