@@ -15,4 +15,4 @@ Each DAC now keeps its arms, steering and bypass capacitors on an inner core and
 | monitor x1, after | −1.28 | −1.00 | −0.34 |
 | monitor x2, after | 1.68 | −1.33 | −0.80 |
 
-The monitor's row now holds at every corner, and so does `threshold_searches` (0 at each). The tap's row holds at tt and ff but not at ss. There E+ reads 2.3 to 3.1 mV under the DAC's value up to code 29 and 0.65 mV under it at codes 30 and 31, which bends the fit and puts code 2 at −7.5 %. The two values repeat exactly over every change tried, including four times the core's cross capacitor, so they are two edges of a memory band of about 2.5 mV rather than a kickback mismatch (`doc/failures/threshold-tap-two-states.md`). The tap row stays open at ss until that band is found and removed, or the search dithers across it.
+The monitor's row now holds at every corner, and so does `threshold_searches` (0 at each). The tap's row holds at tt and ff but not at ss. There E+ reads 2.3 to 3.1 mV under the DAC's value up to code 29 and 0.65 mV under it at codes 30 and 31, which bends the fit and puts code 2 at −7.5 %. The two values repeat exactly over every change to the network tried, including four times the core's cross capacitor, and half the search's first step kept the same codes in each state, so they are two states of the slicers at the top codes rather than a kickback mismatch or a search artefact (`doc/failures/threshold-tap-two-states.md`). Their cause is not found, and the tap row stays open at ss.
