@@ -318,7 +318,7 @@ This review was held on the landed lane by reading its netlists, RTL, model and 
      - The tap and monitor DACs sit at 1.019 V against the CTLE's 1.158 V at ss, so a slicer switches at 91.6 mV for a 106 mV threshold.
      - serious
      - Both DACs servo their output common mode to the CTLE's 0.68·VDD reference (``cmref``), read on gates only. A slicer-and-DAC bench measures the switching point at the slicer against the code over the whole range, and the model's block runs measure their thresholds the same way.
-     - Rows ``tap_dac_common_mode``, ``monitor_dac_common_mode`` (and their ``_low`` rows), ``tap_threshold_at_slicer``, ``monitor_threshold_at_slicer`` and ``threshold_searches`` at every corner. The monitor's row is still missed at ss and tt in the ×2 range and stands on ``signoff/pending``.
+     - Rows ``tap_dac_common_mode``, ``monitor_dac_common_mode`` (and their ``_low`` rows), ``tap_threshold_at_slicer``, ``monitor_threshold_at_slicer`` and ``threshold_searches`` at every corner. With the DACs behind a copy of the CTLE's output network the monitor's row holds in both ranges at every corner. The tap's row is missed at ss (−7.53 %, a second switching point at codes 30 and 31) and stands on ``signoff/pending``.
    * - E6
      - A 255 Ω shunt across the CTLE's 415 Ω loads gives −4 to −11 dB at DC, and the eye at the slicers is 99 mV at ss.
      - serious
