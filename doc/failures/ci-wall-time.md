@@ -1,0 +1,9 @@
+# CI over 30 minutes
+
+`make test` on a clean clone took 38 min 31 s on 8 cores. Signoff queues the benches in the order the specification's rows first name them, so the flow, whose rows come after the lane's, the termination's and the slicer mismatch's, started about 9 minutes in behind 60 mismatch samples and then took about 25 minutes beside the other benches. The planted faults rerun their rows for about 4 minutes after that. The flow and the faults are the critical path, and the total CPU time (195 minutes) would fill 8 cores for 24 minutes even with perfect packing.
+
+Three changes were tried.
+
+1. Signoff with 14 slots and the flow on 4 threads. The flow started after 6 minutes in place of 10, but CI took 40 min 42 s, and the termination bench at ff ran past its time-out with 14 benches on 8 cores. Both were reverted.
+2. Antenna repair before detailed routing with a 30 % ratio margin (a `PRE_DETAIL_ROUTE_TCL` hook), to spare the two detailed routes that follow the post-route antenna repair. It put 4 jumpers on 3 nets, but the detailed routes still crossed the limit on other nets, so both extra routes ran and nothing was saved. Not kept.
+3. The termination bench's calibration runs end at the settle wait that follows termination calibration (178 CPU seconds at tt against 324, the same codes and figures), and the flow runs on 4 threads with the default slots. Beside the other benches the flow took 19 minutes on 4 threads against 28 on 2, for 5 % more CPU time and the same routed result.
