@@ -28,6 +28,10 @@ AC_POINTS = 400
 # every time. We skip the plain Newton attempt before it, which gives the same results faster.
 NOOPITER = ".options noopiter"
 
+# The DAC servos' operating points converge in fewer iterations when gmin steps down by 1.5
+# at a time than by the default 10.
+GMIN_FACTOR = 1.5
+
 # noise figures are the specification's, not measured here
 NOISE = {"input_rms_v": 0.002, "jitter_rms_s": 10e-12}
 
@@ -235,7 +239,7 @@ def dacs(corner, reference):
             rows.append(pin_levels(corner, dict(h1sign=sign, mon_range=scale, **code_pins("tap", CODES - 1, 5),
                                                 **code_pins("mon", MON_ZERO, 7))))
     table = op_sweep(corner, "dacs", circuit, rows, ["v(thp) - v(thn)", "v(mthp) - v(mthn)", "(v(thp) + v(thn)) / 2"],
-                     options=[NOOPITER])
+                     options=[NOOPITER, f".options gminfactor={GMIN_FACTOR}"])
     h1 = table[:CODES, 0]
     threshold = table[CODES:CODES + MON_CODES, 1]
     threshold_x2 = table[CODES + MON_CODES:CODES + 2 * MON_CODES, 1]
@@ -256,6 +260,8 @@ TAP_ANCHORS = [2, 16, 31]
 MONITOR_ANCHORS = [0, 48, 80, 127]
 THRESHOLD_FLOOR = 0.2e-3    # the search's least step, the dither across the slicer's memory
 THRESHOLD_AVERAGE = (8.4e-9, 15.4e-9)
+THRESHOLD_MAX_STEP = 10e-12
+THRESHOLD_PROBE = 0.005     # A/V of the probe that measures the input network's gain
 
 
 def slicer_zero(values, points, skip=SKIP_V):
@@ -327,7 +333,7 @@ def threshold_searches(corner, reference, common_mode, cases):
         "rck0 cks0 ck0 50", "rck180 cks180 ck180 50",
         f"vtrim4 trimhi 0 {corner.vdd}",
         "vgate gate 0 pulse(0 1 1n 20p 20p 300p 1n)",
-        "vx0t x0t 0 0", "vdxt dxt 0 1m", "vx0m x0m 0 0", "vdxm dxm 0 1m", "vgt gt 0 5m", "vgm gm 0 5m",
+        "vdxt dxt 0 1m", "vdxm dxm 0 1m",
     ]
     for group, decision in (("t", "qep"), ("m", "qmon")):
         lines += [
@@ -339,7 +345,11 @@ def threshold_searches(corner, reference, common_mode, cases):
             f"xrsh{group} inp{group} inn{group} 0 sky130_fd_pr__res_high_po w=2.85 l=8.9",
             f"cdp{group} inp{group} 0 100f", f"cdn{group} inn{group} 0 100f",
             f"cw_inp{group} inp{group} 0 15f", f"cw_inn{group} inn{group} 0 15f",
-            f"bi{group} inn{group} inp{group} i = v(g{group})*(v(x0{group}) + v(acc{group}))",
+            # The search level is gain x (start + accumulator), driven as a fixed current and a
+            # transconductance. A behavioural source that multiplied the two node voltages needed
+            # about 15 Newton iterations a time point.
+            f"ix{group} inn{group} inp{group} dc 0",
+            f"g{group} inn{group} inp{group} acc{group} 0 {THRESHOLD_PROBE}",
         ]
     lines += [
         "xsep inpt innt thp thn ck0 0 0 0 0 trimhi ibs0 qep qbep vdd vss slicer",
@@ -348,10 +358,10 @@ def threshold_searches(corner, reference, common_mode, cases):
         "xson inpt innt thn thp ck180 0 0 0 0 trimhi ibs3 qon qbon vdd vss slicer",
         "xsmon inpm innm mthp mthn ck0 0 0 0 0 trimhi ibs4 qmon qbmon vdd vss slicer",
         *[f"cw_{q} {q} 0 8f" for q in ("qep", "qen", "qop", "qon", "qmon")],
-        ".options noopiter klu method=gear",
+        f".options noopiter klu method=gear gminfactor={GMIN_FACTOR}",
         ".control",
         "set num_threads=1",
-        "save v(thp) v(thn) v(mthp) v(mthn) v(inpt) v(innt) v(inpm) v(innm) v(acct) v(accm) v(qep) v(qmon)",
+        "save v(thp) v(thn) v(mthp) v(mthn) v(inpt) v(innt) v(inpm) v(innm) v(acct) v(accm)",
         *[f"let {name} = 0" for name in ("dt", "dm", "offt", "offm", "gaint", "gainm", "et", "em")],
     ]
     start, stop = THRESHOLD_AVERAGE
@@ -361,25 +371,36 @@ def threshold_searches(corner, reference, common_mode, cases):
         levels["v_range"] = corner.level(scale)
         lines += [f"alter {source} dc = {value}" for source, value in levels.items()]
         lines += [
-            "alter vx0t dc = 0", "alter vx0m dc = 0", "alter vgt dc = 0.005", "alter vgm dc = 0.005",
+            "alter ixt dc = 0", "alter ixm dc = 0",
             "op",
             "let const.dt = v(thp) - v(thn)", "let const.dm = v(mthp) - v(mthn)",
             "let const.offt = v(inpt) - v(innt)", "let const.offm = v(inpm) - v(innm)",
             "setplot const",
-            "alter vx0t dc = $&dt", "alter vx0m dc = $&dm",
-            "op",
-            "let const.gaint = 0.005*const.dt/(v(inpt) - v(innt) - const.offt)",
-            "let const.gainm = 0.005*const.dm/(v(inpm) - v(innm) - const.offm)",
-            "setplot const",
+        ]
+        # The input networks are linear and the slicer gates draw no current, so the probe's gain
+        # is the same for every case and is measured once.
+        if index == 0:
+            lines += [
+                f"let ixt = {THRESHOLD_PROBE}*dt", f"let ixm = {THRESHOLD_PROBE}*dm",
+                "alter ixt dc = $&ixt", "alter ixm dc = $&ixm",
+                "op",
+                f"let const.gaint = {THRESHOLD_PROBE}*const.dt/(v(inpt) - v(innt) - const.offt)",
+                f"let const.gainm = {THRESHOLD_PROBE}*const.dm/(v(inpm) - v(innm) - const.offm)",
+                "setplot const",
+                "alter gt gain = $&gaint", "alter gm gain = $&gainm",
+            ]
+        lines += [
+            "let ixt = gaint*dt", "let ixm = gainm*dm",
             "let wt = 0.06*abs(dt) + 0.004", "let wm = 0.06*abs(dm) + 0.004",
-            "alter vgt dc = $&gaint", "alter vgm dc = $&gainm", "alter vdxt dc = $&wt", "alter vdxm dc = $&wm",
-            f"tran 5p {stop:.4g} 0 10p",
+            "alter ixt dc = $&ixt", "alter ixm dc = $&ixm", "alter vdxt dc = $&wt", "alter vdxm dc = $&wm",
+            f"tran 5p {stop:.4g} 0 {THRESHOLD_MAX_STEP:.3g}",
             f"meas tran mt avg v(acct) from={start:.4g} to={stop:.4g}",
             f"meas tran mm avg v(accm) from={start:.4g} to={stop:.4g}",
             "let const.et = mt", "let const.em = mm",
             "setplot const",
             "let swt = offt + dt + et", "let swm = offm + dm + em",
             f"echo \"thresholds {index} $&dt $&swt $&wt $&et $&dm $&swm $&wm $&em\"",
+            "destroy all",
         ]
     lines.append(".endc")
     text = ngspice(corner.deck("thresholds", "\n".join(lines)))
