@@ -32,6 +32,10 @@ NOOPITER = ".options noopiter"
 # at a time than by the default 10.
 GMIN_FACTOR = 1.5
 
+DAC_HOLD = 1e-6         # each code is held this long in the DAC sweep and read at the end
+DAC_EDGE = 1e-9
+DAC_SETTLED = 2e-6      # most a DAC output may still move over the last quarter of a hold
+
 # noise figures are the specification's, not measured here
 NOISE = {"input_rms_v": 0.002, "jitter_rms_s": 10e-12}
 
@@ -209,11 +213,71 @@ def ctle_reference(corner):
     return float(reference), float(common)
 
 
+def hold_values(time, columns, count, hold, settled=DAC_SETTLED):
+    """Each column's value at the end of each of count holds of the given length, from a transient
+    that starts the first at 0. Every value must have moved less than settled over the last quarter
+    of its hold."""
+    time = np.asarray(time, dtype=float)
+    columns = np.asarray(columns, dtype=float)
+    if time.ndim != 1 or columns.ndim != 2 or columns.shape[0] != time.size or time.size < 2:
+        raise BenchError("held sweep: one row of values is needed at every time point")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(columns))) or np.any(np.diff(time) <= 0):
+        raise BenchError("held sweep: times must be finite and rising, and values finite")
+    ends = hold * np.arange(1, count + 1)
+    if time[0] > 0 or time[-1] < ends[-1] * (1 - 1e-9):
+        raise BenchError(f"held sweep: the run covers {time[0]:.3g} to {time[-1]:.3g} s, not {count} holds")
+    values = np.column_stack([np.interp(ends, time, column) for column in columns.T])
+    earlier = np.column_stack([np.interp(ends - hold / 4, time, column) for column in columns.T])
+    drift = np.abs(values - earlier)
+    if np.any(drift > settled):
+        row, column = np.unravel_index(np.argmax(drift), drift.shape)
+        raise BenchError(f"held sweep: row {row} probe {column} still moves {drift[row, column] * 1e6:.1f} uV "
+                         f"at the end of its hold")
+    return values
+
+
+def held_sweep(corner, name, circuit, pins, saved, probes, options=()):
+    """Rows of pin bits (pins maps each pin to its bit in every row), each held for DAC_HOLD in one
+    transient behind a driver's 100 ohm, and the probes at the end of every hold.
+
+    The DACs' servos leave Newton unable to go from one operating point to the next, so a DC sweep
+    falls back to gmin stepping at every point. The transient carries the solution from code to code.
+    """
+    count = len(next(iter(pins.values())))
+    lines = list(circuit)
+    for pin, bits in pins.items():
+        if len(bits) != count:
+            raise BenchError(f"held sweep: pin {pin} has {len(bits)} rows, not {count}")
+        points = [(0.0, corner.level(bits[0]))]
+        for row in range(1, count):
+            moment = row * DAC_HOLD
+            points += [(moment, corner.level(bits[row - 1])), (moment + DAC_EDGE, corner.level(bits[row]))]
+        lines += [f"v_{pin} {pin}_drv 0 {pwl(points)}", f"r_{pin} {pin}_drv {pin} 100"]
+    results = corner.folder / f"{name}.txt"
+    lines += [
+        *options,
+        ".options method=gear",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(f"v({node})" for node in saved),
+        f"tran {DAC_HOLD / 20:.4g} {count * DAC_HOLD:.6g} 0 {DAC_HOLD / 5:.4g}",
+        *[f"let probe{k} = {probe}" for k, probe in enumerate(probes)],
+        "set wr_singlescale",
+        f"wrdata {results} " + " ".join(f"probe{k}" for k in range(len(probes))),
+        ".endc",
+    ]
+    ngspice(corner.deck(name, "\n".join(lines)))
+    try:
+        table = read_table(results, 1 + len(probes))
+    except ValueError:
+        raise BenchError(f"{results.name} is not a table of numbers") from None
+    return hold_values(table[:, 0], table[:, 1:], count, DAC_HOLD)
+
+
 def dacs(corner, reference):
     """v(thp) - v(thn) of the tap DAC at every code, of the monitor DAC at every code with tap 0 in
     both ranges, and the monitor's h1 copy at tap 31 in both ranges. The DACs' servos take the CTLE's
     reference as a source, since their gates draw no current from it."""
-    pins = dict(en=1, h1sign=1, mon_range=0, **code_pins("tap", 0, 5), **code_pins("mon", MON_ZERO, 7))
     circuit = [
         f"v_vdd_dac vdd_dac 0 {corner.vdd}",
         "vss vss 0 0",
@@ -226,20 +290,22 @@ def dacs(corner, reference):
         # The slicers' threshold gates draw no DC current and cost a second an operating point,
         # so the DACs see their route here and the slicers only in the threshold, front and lane runs.
         *[f"rload_{node} {node} vss 1g" for node in ("ib_ctle", "ib_sl0", "ib_sl1", "ib_sl2", "ib_sl3", "ib_sl4")],
-        *pin_sources(corner, pins),
+        *pin_sources(corner, dict(en=1)),
     ]
     rows = []
     for code in range(CODES):
-        rows.append(pin_levels(corner, code_pins("tap", code, 5)))
+        rows.append(dict(h1sign=1, mon_range=0, **code_pins("tap", code, 5), **code_pins("mon", MON_ZERO, 7)))
     for scale in (0, 1):
         for code in range(MON_CODES):
-            rows.append(pin_levels(corner, dict(mon_range=scale, **code_pins("tap", 0, 5), **code_pins("mon", code, 7))))
+            rows.append(dict(h1sign=1, mon_range=scale, **code_pins("tap", 0, 5), **code_pins("mon", code, 7)))
     for scale in (0, 1):
         for sign in (1, 0):
-            rows.append(pin_levels(corner, dict(h1sign=sign, mon_range=scale, **code_pins("tap", CODES - 1, 5),
-                                                **code_pins("mon", MON_ZERO, 7))))
-    table = op_sweep(corner, "dacs", circuit, rows, ["v(thp) - v(thn)", "v(mthp) - v(mthn)", "(v(thp) + v(thn)) / 2"],
-                     options=[NOOPITER, f".options gminfactor={GMIN_FACTOR}"])
+            rows.append(dict(h1sign=sign, mon_range=scale, **code_pins("tap", CODES - 1, 5),
+                             **code_pins("mon", MON_ZERO, 7)))
+    pins = {pin: [row[pin] for row in rows] for pin in rows[0]}
+    table = held_sweep(corner, "dacs", circuit, pins, ["thp", "thn", "mthp", "mthn"],
+                       ["v(thp) - v(thn)", "v(mthp) - v(mthn)", "(v(thp) + v(thn)) / 2"],
+                       options=[NOOPITER, f".options gminfactor={GMIN_FACTOR}"])
     h1 = table[:CODES, 0]
     threshold = table[CODES:CODES + MON_CODES, 1]
     threshold_x2 = table[CODES + MON_CODES:CODES + 2 * MON_CODES, 1]

@@ -187,7 +187,8 @@ def block_dict(corner="tt"):
         "front": {"frequency_hz": frequency, "boost": {str(code): {"re": [0.5] * 16, "im": [0.0] * 16}
                                                         for code in range(8)}, "term_code": 15},
         "ctle": {"limit_v": 0.6}, "tap_dac": {"h1_v": [0.0] * 32},
-        "mon_dac": {"threshold_v": [0.0] * 128, "h1_scale": [1.0, 1.0]},
+        "mon_dac": {"threshold_v": [0.0] * 128, "h1_scale": [1.0, 1.0], "threshold_x2_v": [0.0] * 128,
+                    "h1_scale_x2": [2.0, 2.0]},
         "slicer": {"offset_v": 0.0, "trim_v": [0.0] * 32, "hysteresis_v": 0.001, "resolve_v": 0.002},
         "noise": {"input_rms_v": 0.002, "jitter_rms_s": 1e-11},
     }
@@ -317,3 +318,49 @@ def test_slicer_zero_one_sided_curvature():
     values = np.linspace(0.01, 0.17, 12)
     points = -0.001 + values + 0.5 * values ** 2
     assert blocks.slicer_zero(values, points) == pytest.approx(-0.001, abs=1e-9)
+
+
+# values at the end of each hold of a held sweep
+
+def settling(levels, hold, tau, points=400):
+    """First-order settling onto each level in turn, one hold each, from 0 V."""
+    time = np.linspace(0.0, hold * len(levels), points * len(levels) + 1)
+    wave = np.zeros_like(time)
+    start = 0.0
+    for row, level in enumerate(levels):
+        inside = (time > row * hold) & (time <= (row + 1) * hold)
+        wave[inside] = level + (start - level) * np.exp(-(time[inside] - row * hold) / tau)
+        start = level + (start - level) * np.exp(-hold / tau)
+    return time, wave
+
+
+def test_hold_values_read_each_row_in_order():
+    levels = [0.1, -0.2, 0.35]
+    time, wave = settling(levels, 1e-6, 20e-9)
+    values = blocks.hold_values(time, np.column_stack([wave, 2 * wave]), 3, 1e-6)
+    assert values[:, 0] == pytest.approx(levels, abs=1e-9)
+    assert values[:, 1] == pytest.approx([0.2, -0.4, 0.7], abs=1e-9)
+
+
+def test_hold_values_refuse_a_row_still_settling():
+    # the largest step, and so the largest drift late in its hold, is the second row's
+    time, wave = settling([0.1, -0.2, -0.15], 1e-6, 150e-9)
+    with pytest.raises(BenchError, match="row 1"):
+        blocks.hold_values(time, wave[:, None], 3, 1e-6)
+
+
+@pytest.mark.parametrize("change", ["short", "nan", "backwards", "shape"])
+def test_hold_values_refuse_a_garbled_run(change):
+    time, wave = settling([0.1, -0.2, 0.35], 1e-6, 20e-9)
+    columns = wave[:, None]
+    if change == "short":
+        time, columns = time[:-300], columns[:-300]
+    elif change == "nan":
+        columns = columns.copy()
+        columns[500, 0] = np.nan
+    elif change == "backwards":
+        time = time[::-1]
+    else:
+        columns = columns[:-1]
+    with pytest.raises(BenchError):
+        blocks.hold_values(time, columns, 3, 1e-6)
