@@ -413,7 +413,7 @@ def threshold_searches(corner, reference, common_mode, cases):
             f"cw_inp{group} inp{group} 0 15f", f"cw_inn{group} inn{group} 0 15f",
             # The search level is gain x (start + accumulator), driven as a fixed current and a
             # transconductance. A behavioural source that multiplied the two node voltages needed
-            # about 15 Newton iterations a time point.
+            # 20 to 30 Newton iterations a time point.
             f"ix{group} inn{group} inp{group} dc 0",
             f"g{group} inn{group} inp{group} acc{group} 0 {THRESHOLD_PROBE}",
         ]
