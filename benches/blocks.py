@@ -28,6 +28,14 @@ AC_POINTS = 400
 # every time. We skip the plain Newton attempt before it, which gives the same results faster.
 NOOPITER = ".options noopiter"
 
+# The DAC servos' operating points converge in fewer iterations when gmin steps down by 1.5
+# at a time than by the default 10.
+GMIN_FACTOR = 1.5
+
+DAC_HOLD = 1e-6         # each code is held this long in the DAC sweep and read at the end
+DAC_EDGE = 1e-9
+DAC_SETTLED = 2e-6      # most a DAC output may still move over the last quarter of a hold
+
 # noise figures are the specification's, not measured here
 NOISE = {"input_rms_v": 0.002, "jitter_rms_s": 10e-12}
 
@@ -205,11 +213,71 @@ def ctle_reference(corner):
     return float(reference), float(common)
 
 
+def hold_values(time, columns, count, hold, settled=DAC_SETTLED):
+    """Each column's value at the end of each of count holds of the given length, from a transient
+    that starts the first at 0. Every value must have moved less than settled over the last quarter
+    of its hold."""
+    time = np.asarray(time, dtype=float)
+    columns = np.asarray(columns, dtype=float)
+    if time.ndim != 1 or columns.ndim != 2 or columns.shape[0] != time.size or time.size < 2:
+        raise BenchError("held sweep: one row of values is needed at every time point")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(columns))) or np.any(np.diff(time) <= 0):
+        raise BenchError("held sweep: times must be finite and rising, and values finite")
+    ends = hold * np.arange(1, count + 1)
+    if time[0] > 0 or time[-1] < ends[-1] * (1 - 1e-9):
+        raise BenchError(f"held sweep: the run covers {time[0]:.3g} to {time[-1]:.3g} s, not {count} holds")
+    values = np.column_stack([np.interp(ends, time, column) for column in columns.T])
+    earlier = np.column_stack([np.interp(ends - hold / 4, time, column) for column in columns.T])
+    drift = np.abs(values - earlier)
+    if np.any(drift > settled):
+        row, column = np.unravel_index(np.argmax(drift), drift.shape)
+        raise BenchError(f"held sweep: row {row} probe {column} still moves {drift[row, column] * 1e6:.1f} uV "
+                         f"at the end of its hold")
+    return values
+
+
+def held_sweep(corner, name, circuit, pins, saved, probes, options=()):
+    """Rows of pin bits (pins maps each pin to its bit in every row), each held for DAC_HOLD in one
+    transient behind a driver's 100 ohm, and the probes at the end of every hold.
+
+    The DACs' servos leave Newton unable to go from one operating point to the next, so a DC sweep
+    falls back to gmin stepping at every point. The transient carries the solution from code to code.
+    """
+    count = len(next(iter(pins.values())))
+    lines = list(circuit)
+    for pin, bits in pins.items():
+        if len(bits) != count:
+            raise BenchError(f"held sweep: pin {pin} has {len(bits)} rows, not {count}")
+        points = [(0.0, corner.level(bits[0]))]
+        for row in range(1, count):
+            moment = row * DAC_HOLD
+            points += [(moment, corner.level(bits[row - 1])), (moment + DAC_EDGE, corner.level(bits[row]))]
+        lines += [f"v_{pin} {pin}_drv 0 {pwl(points)}", f"r_{pin} {pin}_drv {pin} 100"]
+    results = corner.folder / f"{name}.txt"
+    lines += [
+        *options,
+        ".options method=gear",
+        ".control",
+        "set num_threads=1",
+        "save " + " ".join(f"v({node})" for node in saved),
+        f"tran {DAC_HOLD / 20:.4g} {count * DAC_HOLD:.6g} 0 {DAC_HOLD / 5:.4g}",
+        *[f"let probe{k} = {probe}" for k, probe in enumerate(probes)],
+        "set wr_singlescale",
+        f"wrdata {results} " + " ".join(f"probe{k}" for k in range(len(probes))),
+        ".endc",
+    ]
+    ngspice(corner.deck(name, "\n".join(lines)))
+    try:
+        table = read_table(results, 1 + len(probes))
+    except ValueError:
+        raise BenchError(f"{results.name} is not a table of numbers") from None
+    return hold_values(table[:, 0], table[:, 1:], count, DAC_HOLD)
+
+
 def dacs(corner, reference):
     """v(thp) - v(thn) of the tap DAC at every code, of the monitor DAC at every code with tap 0 in
     both ranges, and the monitor's h1 copy at tap 31 in both ranges. The DACs' servos take the CTLE's
     reference as a source, since their gates draw no current from it."""
-    pins = dict(en=1, h1sign=1, mon_range=0, **code_pins("tap", 0, 5), **code_pins("mon", MON_ZERO, 7))
     circuit = [
         f"v_vdd_dac vdd_dac 0 {corner.vdd}",
         "vss vss 0 0",
@@ -222,20 +290,22 @@ def dacs(corner, reference):
         # The slicers' threshold gates draw no DC current and cost a second an operating point,
         # so the DACs see their route here and the slicers only in the threshold, front and lane runs.
         *[f"rload_{node} {node} vss 1g" for node in ("ib_ctle", "ib_sl0", "ib_sl1", "ib_sl2", "ib_sl3", "ib_sl4")],
-        *pin_sources(corner, pins),
+        *pin_sources(corner, dict(en=1)),
     ]
     rows = []
     for code in range(CODES):
-        rows.append(pin_levels(corner, code_pins("tap", code, 5)))
+        rows.append(dict(h1sign=1, mon_range=0, **code_pins("tap", code, 5), **code_pins("mon", MON_ZERO, 7)))
     for scale in (0, 1):
         for code in range(MON_CODES):
-            rows.append(pin_levels(corner, dict(mon_range=scale, **code_pins("tap", 0, 5), **code_pins("mon", code, 7))))
+            rows.append(dict(h1sign=1, mon_range=scale, **code_pins("tap", 0, 5), **code_pins("mon", code, 7)))
     for scale in (0, 1):
         for sign in (1, 0):
-            rows.append(pin_levels(corner, dict(h1sign=sign, mon_range=scale, **code_pins("tap", CODES - 1, 5),
-                                                **code_pins("mon", MON_ZERO, 7))))
-    table = op_sweep(corner, "dacs", circuit, rows, ["v(thp) - v(thn)", "v(mthp) - v(mthn)", "(v(thp) + v(thn)) / 2"],
-                     options=[NOOPITER])
+            rows.append(dict(h1sign=sign, mon_range=scale, **code_pins("tap", CODES - 1, 5),
+                             **code_pins("mon", MON_ZERO, 7)))
+    pins = {pin: [row[pin] for row in rows] for pin in rows[0]}
+    table = held_sweep(corner, "dacs", circuit, pins, ["thp", "thn", "mthp", "mthn"],
+                       ["v(thp) - v(thn)", "v(mthp) - v(mthn)", "(v(thp) + v(thn)) / 2"],
+                       options=[NOOPITER, f".options gminfactor={GMIN_FACTOR}"])
     h1 = table[:CODES, 0]
     threshold = table[CODES:CODES + MON_CODES, 1]
     threshold_x2 = table[CODES + MON_CODES:CODES + 2 * MON_CODES, 1]
@@ -256,6 +326,8 @@ TAP_ANCHORS = [2, 16, 31]
 MONITOR_ANCHORS = [0, 48, 80, 127]
 THRESHOLD_FLOOR = 0.2e-3    # the search's least step, the dither across the slicer's memory
 THRESHOLD_AVERAGE = (8.4e-9, 15.4e-9)
+THRESHOLD_MAX_STEP = 10e-12
+THRESHOLD_PROBE = 0.005     # A/V of the probe that measures the input network's gain
 
 
 def slicer_zero(values, points, skip=SKIP_V):
@@ -327,7 +399,7 @@ def threshold_searches(corner, reference, common_mode, cases):
         "rck0 cks0 ck0 50", "rck180 cks180 ck180 50",
         f"vtrim4 trimhi 0 {corner.vdd}",
         "vgate gate 0 pulse(0 1 1n 20p 20p 300p 1n)",
-        "vx0t x0t 0 0", "vdxt dxt 0 1m", "vx0m x0m 0 0", "vdxm dxm 0 1m", "vgt gt 0 5m", "vgm gm 0 5m",
+        "vdxt dxt 0 1m", "vdxm dxm 0 1m",
     ]
     for group, decision in (("t", "qep"), ("m", "qmon")):
         lines += [
@@ -339,7 +411,11 @@ def threshold_searches(corner, reference, common_mode, cases):
             f"xrsh{group} inp{group} inn{group} 0 sky130_fd_pr__res_high_po w=2.85 l=8.9",
             f"cdp{group} inp{group} 0 100f", f"cdn{group} inn{group} 0 100f",
             f"cw_inp{group} inp{group} 0 15f", f"cw_inn{group} inn{group} 0 15f",
-            f"bi{group} inn{group} inp{group} i = v(g{group})*(v(x0{group}) + v(acc{group}))",
+            # The search level is gain x (start + accumulator), driven as a fixed current and a
+            # transconductance. A behavioural source that multiplied the two node voltages needed
+            # 20 to 30 Newton iterations a time point.
+            f"ix{group} inn{group} inp{group} dc 0",
+            f"g{group} inn{group} inp{group} acc{group} 0 {THRESHOLD_PROBE}",
         ]
     lines += [
         "xsep inpt innt thp thn ck0 0 0 0 0 trimhi ibs0 qep qbep vdd vss slicer",
@@ -348,10 +424,10 @@ def threshold_searches(corner, reference, common_mode, cases):
         "xson inpt innt thn thp ck180 0 0 0 0 trimhi ibs3 qon qbon vdd vss slicer",
         "xsmon inpm innm mthp mthn ck0 0 0 0 0 trimhi ibs4 qmon qbmon vdd vss slicer",
         *[f"cw_{q} {q} 0 8f" for q in ("qep", "qen", "qop", "qon", "qmon")],
-        ".options noopiter klu method=gear",
+        f".options noopiter klu method=gear gminfactor={GMIN_FACTOR}",
         ".control",
         "set num_threads=1",
-        "save v(thp) v(thn) v(mthp) v(mthn) v(inpt) v(innt) v(inpm) v(innm) v(acct) v(accm) v(qep) v(qmon)",
+        "save v(thp) v(thn) v(mthp) v(mthn) v(inpt) v(innt) v(inpm) v(innm) v(acct) v(accm)",
         *[f"let {name} = 0" for name in ("dt", "dm", "offt", "offm", "gaint", "gainm", "et", "em")],
     ]
     start, stop = THRESHOLD_AVERAGE
@@ -361,25 +437,36 @@ def threshold_searches(corner, reference, common_mode, cases):
         levels["v_range"] = corner.level(scale)
         lines += [f"alter {source} dc = {value}" for source, value in levels.items()]
         lines += [
-            "alter vx0t dc = 0", "alter vx0m dc = 0", "alter vgt dc = 0.005", "alter vgm dc = 0.005",
+            "alter ixt dc = 0", "alter ixm dc = 0",
             "op",
             "let const.dt = v(thp) - v(thn)", "let const.dm = v(mthp) - v(mthn)",
             "let const.offt = v(inpt) - v(innt)", "let const.offm = v(inpm) - v(innm)",
             "setplot const",
-            "alter vx0t dc = $&dt", "alter vx0m dc = $&dm",
-            "op",
-            "let const.gaint = 0.005*const.dt/(v(inpt) - v(innt) - const.offt)",
-            "let const.gainm = 0.005*const.dm/(v(inpm) - v(innm) - const.offm)",
-            "setplot const",
+        ]
+        # The input networks are linear and the slicer gates draw no current, so the probe's gain
+        # is the same for every case and is measured once.
+        if index == 0:
+            lines += [
+                f"let ixt = {THRESHOLD_PROBE}*dt", f"let ixm = {THRESHOLD_PROBE}*dm",
+                "alter ixt dc = $&ixt", "alter ixm dc = $&ixm",
+                "op",
+                f"let const.gaint = {THRESHOLD_PROBE}*const.dt/(v(inpt) - v(innt) - const.offt)",
+                f"let const.gainm = {THRESHOLD_PROBE}*const.dm/(v(inpm) - v(innm) - const.offm)",
+                "setplot const",
+                "alter gt gain = $&gaint", "alter gm gain = $&gainm",
+            ]
+        lines += [
+            "let ixt = gaint*dt", "let ixm = gainm*dm",
             "let wt = 0.06*abs(dt) + 0.004", "let wm = 0.06*abs(dm) + 0.004",
-            "alter vgt dc = $&gaint", "alter vgm dc = $&gainm", "alter vdxt dc = $&wt", "alter vdxm dc = $&wm",
-            f"tran 5p {stop:.4g} 0 10p",
+            "alter ixt dc = $&ixt", "alter ixm dc = $&ixm", "alter vdxt dc = $&wt", "alter vdxm dc = $&wm",
+            f"tran 5p {stop:.4g} 0 {THRESHOLD_MAX_STEP:.3g}",
             f"meas tran mt avg v(acct) from={start:.4g} to={stop:.4g}",
             f"meas tran mm avg v(accm) from={start:.4g} to={stop:.4g}",
             "let const.et = mt", "let const.em = mm",
             "setplot const",
             "let swt = offt + dt + et", "let swm = offm + dm + em",
             f"echo \"thresholds {index} $&dt $&swt $&wt $&et $&dm $&swm $&wm $&em\"",
+            "destroy all",
         ]
     lines.append(".endc")
     text = ngspice(corner.deck("thresholds", "\n".join(lines)))
