@@ -409,7 +409,8 @@ def threshold_searches(corner, reference, common_mode, cases):
             f"xrlp{group} ccm inp{group} 0 sky130_fd_pr__res_high_po w=2.85 l=6.18",
             f"xrln{group} ccm inn{group} 0 sky130_fd_pr__res_high_po w=2.85 l=6.18",
             f"xrsh{group} inp{group} inn{group} 0 sky130_fd_pr__res_high_po w=2.85 l=8.9",
-            f"cdp{group} inp{group} 0 100f", f"cdn{group} inn{group} 0 100f",
+            # the CTLE's own output capacitance near the kick, as in the threshold bench
+            f"cdp{group} inp{group} 0 65f", f"cdn{group} inn{group} 0 65f",
             f"cw_inp{group} inp{group} 0 15f", f"cw_inn{group} inn{group} 0 15f",
             # The search level is gain x (start + accumulator), driven as a fixed current and a
             # transconductance. A behavioural source that multiplied the two node voltages needed
