@@ -41,9 +41,9 @@ With `range` high, the monitor DAC switches out half of its bias diode. Every un
 | step (mV) | 5.58 / 4.80 / 4.12 | 2.93 / 2.51 / 2.14 | 5.80 / 4.96 / 4.22 |
 | common mode against the CTLE's, over the codes (mV) | 6.96 / 4.04 / 1.76 | 7.6 to 7.8 / 4.5 to 4.8 / 2.2 to 2.3, both ranges | |
 | h1 copy against the tap DAC at code 31, + and − (%) | | +0.09, −0.27 / −0.28, −0.34 / −0.72, −0.40 | −0.92, −1.21 / −1.37, −1.42 / −1.95, −1.70 (against 2·h1) |
-| worst switching point against v(thp) − v(thn) (%) | +1.80 / +2.01 / +1.98 | +3.40 / +1.37 / +0.89 | +5.95 / +3.36 / +1.63 |
+| worst switching point against v(thp) − v(thn) (%) | −7.53 / −0.92 / −1.01 | −1.28 / −1.00 / −0.34 | +1.68 / −1.33 / −0.80 |
 
-The slicer sees a threshold as the switching point at its input, which is not exactly v(thp) − v(thn). The CTLE drives the input pair's gates through its loads and shunt, while the threshold pair's gates sit on the DACs' bypass capacitors, so the kickback takes more off the input side and the switching point grows a little faster than the DAC's value, most at the ends of the monitor's range. The `threshold` bench measures it at every corner: E+ on the tap DAC with the other three data slicers as load at every tap code, and the monitor slicer on its DAC at every eighth code and code 127 in both ranges, with each group's inputs behind the CTLE's own load and shunt poly at the CTLE's output common mode. A successive approximation in the circuit finds each switching point in one transient and then dithers across the slicer's short memory of its last decisions. The block runs of the model measure the same way at a few codes and give the model thresholds at the slicer (see the interfaces). The tap DAC holds 1 ± 3 % at every corner, but the monitor reads up to 6 % wide at the ends of its x2 range at ss and 3.4 % near its zero at x1, so those rows stay open until the slicer's input and threshold pairs see the same source.
+The slicer sees a threshold as the switching point at its input, which is not exactly v(thp) − v(thn). The CTLE drives the input pair's gates through its loads and shunt, so each clock edge kicks them through that source. If the threshold pair's gates sat straight on the DACs' bypass capacitors, the kickback would take more off the input side and the switching point would grow faster than the DAC's value (up to 12 % at the ends of the monitor's x2 range at ss). Each DAC therefore keeps its arms, servo sense and bypass on an inner core and reaches `thp`/`thn` through a copy of the CTLE's output network: 840 Ω of the load's poly from each core node to its pin, the 1.2 kΩ shunt across the pins in two halves with a 1 pF MIM capacitor between them to block DC, and 38 fF from each pin to ground. No DC flows in the copy, so the step, common mode and h1 copy are the core's, and both pairs are kicked through the same source. The cores settle from code 0 to full scale within 79 ns at ss, inside the 256 ns the logic discards after a code change. The `threshold` bench measures it at every corner: E+ on the tap DAC with the other three data slicers as load at every tap code, and the monitor slicer on its DAC at every eighth code and code 127 in both ranges, with each group's inputs behind the CTLE's own load and shunt poly at the CTLE's output common mode. A successive approximation in the circuit finds each switching point in one transient and then dithers across the slicer's short memory of its last decisions. The block runs of the model measure the same way at a few codes and give the model thresholds at the slicer (see the interfaces). The monitor holds 1 ± 3 % in both ranges at every corner, and the tap at tt and ff. At ss, E+ reads 2.3 to 3.1 mV under the tap DAC's value up to code 29 and 0.65 mV under it at codes 30 and 31, a second state that appears only with O+ beside it, so the tap's row stays open there (doc/failures/threshold-tap-two-states.md).
 
 ## DFE selection and retiming
 

@@ -34,7 +34,7 @@ Every leaf block is one subcircuit in `cells/NAME.spice`, with its ports in exac
 | `cal` | 1 isolates the CTLE gates from the pads and ties them to `vcm` (offset calibration) |
 | CTLE `outp/outn` | common mode 1.1 to 1.35 V, loaded by five slicers and the wire to them |
 | `cmref` | the CTLE's 0.68·VDD common-mode target, its internal poly divider brought out; the DACs' servos take it on gates only and draw no DC current from it |
-| `thp/thn` | static threshold voltages whose common mode each DAC servos to `cmref`, within 8 mV of the CTLE's output common mode at every corner, code and range; a slicer decides 1 when v(inp) − v(inn) > v(thp) − v(thn), referred to its input within a few % (the `threshold` bench measures the ratio at every corner) |
+| `thp/thn` | threshold voltages, static but for each clock edge's kick through the DAC's copy of the CTLE's output network, whose common mode each DAC servos to `cmref`, within 8 mV of the CTLE's output common mode at every corner, code and range; a slicer decides 1 when v(inp) − v(inn) > v(thp) − v(thn), referred to its input within a few % (the `threshold` bench measures the ratio at every corner) |
 | `tap_dac` | v(thp) − v(thn) = code × 4.84 mV, from 0 to 150 mV |
 | `mon_dac` | v(thp) − v(thn) = (code − 64) × 2.52 mV + h1 when `h1sign` is 1, − h1 when it is 0, with h1 the tap DAC's value for `tap[4:0]`; with `range` high every unit doubles, so the step is 5.04 mV and the h1 copy is 2·h1 |
 | `range` (lane port `mon_range`) | static register output, 0 in mission unless the training chooses the monitor's x2 range |
