@@ -900,27 +900,19 @@ async def scan_wide_eye_x2(dut):
 
 @case
 async def scan_normal_eye_x1(dut):
-    """The eye at tt with the model's codes stays inside the x1 range, so the scan never leaves x1."""
-    check = Checks(dut)
-    lane, side = await open_lane(dut, "tt", seed=191)
-    settings = settings_for(side, offset_samples=64, scan_samples=64)
-    await bring_up(lane, settings)
-    found = await codes(lane)
-    check_trims(check, side, found)
-    first = len(lane.trace)
-    result = await scan(lane, settings)
-    found = await codes(lane)
-    check(result["range"] == 0, f"the scan reports x1 codes ({result})")
-    check(scan_ranges(lane, first) == {0}, "the monitor stayed at x1")
-    check_scan(check, side, found, result)
-    check.done()
+    """With an eye inside the x1 range at tt, the scan never leaves x1."""
+    await scan_stays_x1(dut, "tt", seed=191)
 
 
 @case
 async def scan_normal_eye_x1_ss(dut):
-    """At ss the x1 range spans about 185 mV a side, past the eye, so the scan never leaves x1."""
+    """With an eye inside the x1 range at ss (about 185 mV a side), the scan never leaves x1."""
+    await scan_stays_x1(dut, "ss", seed=193)
+
+
+async def scan_stays_x1(dut, corner, seed):
     check = Checks(dut)
-    lane, side = await open_lane(dut, "ss", seed=193)
+    lane, side = await open_lane(dut, corner, seed=seed)
     settings = settings_for(side, offset_samples=64, scan_samples=64)
     await bring_up(lane, settings)
     found = await codes(lane)

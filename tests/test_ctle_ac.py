@@ -1,11 +1,7 @@
-import re
-import shutil
-import subprocess
-
 import numpy as np
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, printed_figures, run_stand_in_deck
 
 DECK = ROOT / "benches" / "ctle_ac.sp"
 
@@ -60,21 +56,10 @@ def expected_gain_db(frequency, code):
 
 
 def run_deck(tmp_path, vdd, edit=None):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    title, body = DECK.read_text().split("\n", 1)
-    if edit is not None:
-        body = edit(body)
-    deck = tmp_path / "ctle_ac.sp"
-    deck.write_text(f"{title}\n.param vdd={vdd}\n{STAND_IN}\n{body}")
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=120)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return run.stdout
+    return run_stand_in_deck(tmp_path, DECK, vdd, STAND_IN, edit)
 
 
-def figures(output):
-    found = re.findall(r"^(\w+) = (\S+)$", output, re.M)
-    return {name: float(value) for name, value in found}
+figures = printed_figures
 
 
 def grid():

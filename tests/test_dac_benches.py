@@ -1,11 +1,8 @@
 import math
-import re
-import shutil
-import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, printed_figures, run_stand_in_deck
 
 # Stand-ins: ideal DACs whose core difference follows the code through a 5 ns lag, a CTLE that
 # only sets the common mode, and slicers that load nothing. After 100 ns the tap DAC's thp pin
@@ -60,21 +57,10 @@ rib ib vss 10k
 
 
 def run_deck(tmp_path, name, edit=None):
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    title, body = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)
-    if edit is not None:
-        body = edit(body)
-    deck = tmp_path / f"{name}.sp"
-    deck.write_text(f"{title}\n.param vdd=1.8\n{STAND_INS}\n{body}")
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, text=True,
-                         timeout=300)
-    assert run.returncode == 0, run.stdout[-2000:] + run.stderr[-2000:]
-    return run.stdout
+    return run_stand_in_deck(tmp_path, ROOT / "benches" / f"{name}.sp", 1.8, STAND_INS, edit, timeout=300)
 
 
-def figures(output):
-    found = re.findall(r"^(\w+) = (\S+)$", output, re.M)
-    return {name: float(value) for name, value in found}
+figures = printed_figures
 
 
 def settle_expected(swing, step):
