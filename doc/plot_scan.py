@@ -51,8 +51,11 @@ def main():
     training = json.loads((folder / "training.json").read_text())
 
     side = AnalogSide(params, seed=1)
+    # counted in the range the scan ended in, as its edges are read
+    scan_range = int(training.get("mon_range", 0))
+    zero_code = training["mon_zero_x2"] if scan_range else training["mon_zero"]
     pins = Pins(en=1, term=training["term"], boost=training["boost"], tap=training["tap"],
-                trims=dict(training["trims"]))
+                trims=dict(training["trims"]), mon_range=scan_range)
 
     # en rises at 0, and the scan starts long after the centre tap has settled
     side.words(0.0, pins, 1)
@@ -72,11 +75,11 @@ def main():
             found = not training["scan"]["not_found"][key]
             axis.axvline(code, color="k", linestyle="-" if found else ":",
                          label=f"{edge} edge {'read' if found else 'not found, bound'}")
-        axis.axvline(training["mon_zero"], color="grey", linewidth=0.8)
+        axis.axvline(zero_code, color="grey", linewidth=0.8)
         axis.set_title(name, fontsize=9)
         axis.set_ylabel("disagreements")
         axis.legend(fontsize=7, loc="upper center")
-    axes[1].set_xlabel(f"monitor code ({WORDS_PER_CODE} words a code)")
+    axes[1].set_xlabel(f"monitor code in the x{2 if scan_range else 1} range ({WORDS_PER_CODE} words a code)")
     figure.tight_layout()
     figure.savefig(args.output, dpi=90)
 

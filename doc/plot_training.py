@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Training trace: the termination code, the slicer trims and the monitor code against time, from a bench run's training.json.
+"""Training trace: the termination code, the slicer trims and the monitor code and range against time, from a bench run's training.json.
 
 The centre-tap settle wait (milliseconds with nothing moving) is cut out of the time axis, so the
 termination calibration is drawn before it and the offset calibration and scan after it.
@@ -14,7 +14,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-COLUMNS = ["term", "E+ trim", "E- trim", "O+ trim", "O- trim", "monitor code"]
+COLUMNS = ["term", "E+ trim", "E- trim", "O+ trim", "O- trim", "monitor code", "monitor range"]
 
 
 def main():
@@ -47,6 +47,16 @@ def main():
     axes[2].set_title("monitor zero search and margin scan", fontsize=9)
     axes[2].set_xlabel("time after the settle wait (us)")
     axes[2].set_ylabel("monitor code")
+
+    # shade the stretches spent in the x2 range
+    wide = after[:, 7] > 0.5
+    times = (after[:, 0] - start) * 1e6
+    for index in np.flatnonzero(wide & ~np.r_[False, wide[:-1]]):
+        end = index + int(np.argmin(wide[index:])) if not wide[index:].all() else len(times) - 1
+        axes[2].axvspan(times[index], times[end], color="C7", alpha=0.2, lw=0, label="x2 range")
+    if wide.any():
+        handles, labels = axes[2].get_legend_handles_labels()
+        axes[2].legend(handles[:1], labels[:1], fontsize=7)
     figure.tight_layout()
     figure.savefig(args.output, dpi=90)
 

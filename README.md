@@ -12,47 +12,55 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on the commit that proves the calibration paths). The test command took 38 minutes 31 seconds of wall time, over the 30 minutes aimed at: the flow bench starts about ten minutes in, behind the lane, termination and slicer mismatch runs, and takes about 20 minutes beside them, and the four planted faults rerun their rows for about 4 minutes at the end. It ran 379 unit tests. `signoff/rx_term.toml` and `signoff/crossed.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN with every spec item passed but `term_added_capacitance`, out of reach after three recorded attempts (each attempt's record is in `doc/attempts/`), and all three of its faults caught. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
+From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on commit 96c1803). The test command took 41 minutes 53 seconds of wall time, over the 30 minutes aimed at (see below). It ran 446 unit tests. `signoff/rx_term.toml` and `signoff/crossed.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN with 64 of its 68 spec items passed and all three of its faults caught. The four open items stand on `signoff/pending`: `term_added_capacitance` (out of reach after three recorded attempts), and three rows of the CTLE's resize, `ctle_peak`, `tap_threshold_at_slicer` at ss and `energy_resized`, each with its best figure and attempts. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through pads and channel, every data-path block as transistors | 0 | 0 | 0 | 0 | schematic, extracted termination |
 | Bits compared after settling | ≥ 127 | 152 | 152 | 152 | schematic, extracted termination |
-| Energy per bit in mission mode | ≤ 20 pJ (tt) | 5.84 pJ | 4.97 pJ | 6.95 pJ | schematic, extracted termination |
-| Differential return loss, 50 MHz to 1 GHz, after calibration, at comparator offsets of −15, 0 and +15 mV | ≥ 18 dB | 20.00 dB | 21.76 dB | 19.22 dB | extracted termination, schematic pads and CTLE, termination bench (worst at 1 GHz) |
+| Energy per bit in mission mode | ≤ 20 pJ (tt) | 4.84 pJ | 4.05 pJ | 5.56 pJ | schematic, extracted termination |
+| The same against the resized CTLE's budget (`energy_resized`) | ≤ 4.7 pJ (tt) | 4.84 pJ, open | | | schematic, extracted termination |
+| Differential return loss, 50 MHz to 1 GHz, after calibration, at comparator offsets of −15, 0 and +15 mV | ≥ 18 dB | 20.70 dB | 22.52 dB | 19.83 dB | extracted termination, schematic pads and CTLE, termination bench (worst at 1 GHz) |
 | Differential DC termination after calibration, same three offsets | 95 to 105 Ω | 99.35 Ω | 97.81 to 99.08 Ω | 100.33 Ω | extracted termination, termination bench |
 | Drawn legs: Rdiff at the code nearest 100 Ω (`leg_balance`) | 98 to 102 Ω | 99.36 Ω | 100.64 Ω | 100.27 Ω | extracted, `signoff/rx_term.toml` |
-| Residual slicer offset after trim, worst of 20 mismatch samples | ≤ 12 mV | 2.75 mV | 4.33 mV | 2.0 mV | schematic, kit mismatch |
-| Scanned vertical margin through the registers, worse side, after offset trim | ≥ 40 mV (ss) | | 102.2 mV | | model, slicer offsets drawn from the 200-sample spread, all four edges found |
-| Sampling margin at the slicer input, DFE-conditioned, noise-free | | 96.8 mV | 99.0 mV | 82.8 mV | schematic, extracted termination |
-| The same samples against zero thresholds | | 96.8 mV | 99.4 mV | 82.6 mV | schematic, extracted termination |
-| The model's margin on the same codes, bits and phase | | 100.3 mV | 103.0 mV | 88.4 mV | model |
-| Model against transistors on the sampling margin | ≤ 20% | 3.6% | 4.0% | 6.7% | model and transistors |
-| Channel h1 at the slicer input, from the lane's waveform | | −6.49 mV | −0.22 mV | −10.92 mV | schematic, extracted termination |
-| The model's pulse h1 at the same boost and phase | | −2.89 mV | +1.02 mV | −5.44 mV | model |
-| The tap DAC's own output at the loaded code (not the channel's h1) | | 0.07 mV | 0.41 mV | −0.24 mV | schematic |
-| Clock skew, ck0 against ck180, on the lane's own tree | ≤ 10 ps | 6.99 ps | 8.40 ps | 6.92 ps | schematic, extracted termination |
-| Duty of ck0 and ck180 on the lane's own tree | 48 to 52 % | 49.74, 49.70 % | 50.26, 50.27 % | 49.10, 48.99 % | schematic, extracted termination |
-| Margin left at 1e-12 (stretch), 2 mV rms input noise, 10 ps rms jitter | ≥ 0 (ss) | | 86.7 mV | | model estimate, 254,000 bits |
+| Residual slicer offset after trim, worst of 20 mismatch samples | ≤ 12 mV | 2.75 mV | 4.5 mV | 2.0 mV | schematic, kit mismatch |
+| Scanned vertical margin through the registers, worse side, after offset trim | ≥ 40 mV (ss) | | 170.8 mV | | model, slicer offsets drawn from the 200-sample spread, all four edges found |
+| Sampling margin at the slicer input, DFE-conditioned, noise-free (`sampling_margin_slow` at ss) | ≥ 150 mV (ss) | 166.0 mV | 167.4 mV | 140.6 mV | schematic, extracted termination |
+| The same samples against zero thresholds | | 166.1 mV | 165.6 mV | 140.3 mV | schematic, extracted termination |
+| The model's margin on the same codes, bits and phase | | 171.5 mV | 176.3 mV | 151.4 mV | model |
+| Model against transistors on the sampling margin | ≤ 20% | 3.3% | 5.3% | 7.7% | model and transistors |
+| Edges of the logic's scan that ran off the monitor's range (`scan_edges_found`) | 0 | 0 | 0 | 0 | logic on the model, lane bench |
+| CTLE peak at the boost code the model chose (`ctle_peak`) | 0.8 to 1.3 GHz | 1.52 GHz | 1.02 GHz | 2.05 GHz | schematic, ctle_ac bench; open |
+| Switching point at the slicer against the tap DAC's value, worst code | 1 ± 3 % | −0.92 % | −7.53 %, open | −1.01 % | schematic, threshold bench |
+| The same for the monitor DAC, worse of x1 and x2 | 1 ± 3 % | −1.33 % | +1.68 % | −0.80 % | schematic, threshold bench |
+| Tap and monitor DAC output common mode against the CTLE's, over the codes | ±20 mV | 4.0, 4.5 to 4.8 mV | 6.8, 7.5 to 7.6 mV | 1.9, 2.3 to 2.4 mV | schematic, tap_dac and mon_dac benches |
+| Channel h1 at the slicer input, from the lane's waveform | | −4.92 mV | +4.00 mV | −11.86 mV | schematic, extracted termination |
+| The model's pulse h1 at the same boost and phase | | −0.35 mV | +4.43 mV | −4.51 mV | model |
+| The tap DAC's own output at the loaded code (not the channel's h1) | | 0.07 mV | 5.76 mV | −0.24 mV | schematic |
+| Clock skew, ck0 against ck180, on the lane's own tree | ≤ 10 ps | 6.72 ps | 8.23 ps | 6.63 ps | schematic, extracted termination |
+| Duty of ck0 and ck180 on the lane's own tree | 48 to 52 % | 49.74, 49.71 % | 50.26, 50.25 % | 49.15, 49.00 % | schematic, extracted termination |
+| Margin left at 1e-12 (stretch), 2 mV rms input noise, 10 ps rms jitter | ≥ 0 (ss) | | 148.2 mV | | model estimate, 254,000 bits |
 | Monitor bits against their data bits (previous bit 1) | 0 | 0 of 38 | 0 of 38 | 0 of 38 | schematic, extracted termination |
-| Codes the logic loaded: termination, boost, tap | | 16, 2, 0 | 30, 2, 0 | 5, 3, 0 | logic on the model |
+| Codes the logic loaded: termination, boost, tap | | 16, 2, 0 | 30, 2, 1 | 5, 3, 0 | logic on the model |
 | Slicer trims the logic loaded in the lane bench (nominal slicers): E+, E−, O+, O−, monitor | | 16 each | 16 each | 16 each | logic on the model |
-| Slicer trims the logic loaded in the model bench (offsets +4.6, −7.0, +7.8, −8.9, +7.3 mV drawn): E+, E−, O+, O−, monitor zero | | | 15, 17, 14, 17, 62 | | logic on the model |
-| CPU time of the whole-lane transient, all on KLU | aim 360 s | 409 s | 354 s | 451 s | the benches side by side on 8 cores |
+| Slicer trims the logic loaded in the model bench (offsets +4.6, −7.0, +7.8, −8.9, +7.3 mV drawn): E+, E−, O+, O−, monitor zero | | | 15, 17, 14, 17, 63 | | logic on the model |
+| CPU time of the whole-lane transient | aim 360 s | 464 s | 409 s | 1066 s (sparse solver) | the benches side by side on 8 cores |
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Logic bench on the model: failed cases, cases run | 0 failed, ≥ 5 cases | 0 of 38 failed; 2 listed misses (`distinct_offsets_tt` and `_ss`, a tie between two trim codes that no count can break) | RTL in Icarus, cocotb, model |
+| Logic bench on the model: failed cases, cases run | 0 failed, ≥ 5 cases | 0 of 42 failed; 4 listed misses (`distinct_offsets_ss`, a tie between two trim codes that no count can break; `scan_invalid_cleared`, `scan_normal_eye_x1` and `scan_normal_eye_x1_ss`, whose premise no longer holds on the larger eye) | RTL in Icarus, cocotb, model |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus |
-| Flow: routing and DRC violations; setup and hold slack slow; setup and hold slack fast; derate | 0; ≥ 0 ns; ≥ 0 ns; ≥ 5 % | 0; +0.25 and +0.28 ns; +1.33 and +0.07 ns; 5 % | routed logic, stock OpenROAD flow, `flow` bench |
-| Block rows of the project at tt, ss and ff | | every one met but `term_added_capacitance` (out of reach, 208 / 95 / 292 fF against 30 fF) | schematic, extracted termination |
+| Flow: routing and DRC violations; setup and hold slack slow; setup and hold slack fast; derate | 0; ≥ 0 ns; ≥ 0 ns; ≥ 5 % | 0; +0.18 and +0.30 ns; +1.33 and +0.11 ns; 5 % | routed logic, stock OpenROAD flow, `flow` bench |
+| Block rows of the project at tt, ss and ff | | every one met but the four open items above | schematic, extracted termination |
 | Drawn termination: DRC (KLayout and Magic), LVS, layout fault | 0, match, caught | 0 and 0, match, caught | `signoff/rx_term.toml` |
-| Crossed corners (ss cold, ff hot), `signoff/crossed.toml` | | 4 of 4 rows met (replica ratio 0.41 %, off current 568 nA, slicer trim −49.3 and +46.7 mV) | schematic, extracted termination |
+| Crossed corners (ss cold, ff hot), `signoff/crossed.toml` | | 4 of 4 rows met | schematic, extracted termination |
 | Channel loss at 1 GHz | 14 dB | 14.0 dB | model and its ngspice ladder, `tests/test_channel.py` |
 
-The PRBS, return-loss and DC-termination rows are met on the drawn and extracted termination. The legs add 208, 95 and 292 fF to each input at tt, ss and ff against the plan's 30 fF (`term_added_capacitance`), because every switched-off branch leaves its switch's drain behind its resistor; the resistor bodies alone give 59 to 77 fF. After three recorded attempts (a regulated switch gate that the design review turned down, gate resistors on the switches, and switches in a deep n-well with their body at the centre tap) the row stays open as out of reach, and the return loss it protects keeps 1.2 dB of room at ff (`doc/failures/rx_term-off-branch-capacitance.md`, `doc/design_review.rst`). Magic gives every switch finger as its own transistor, so `make layout` merges each switch's fingers into one device before the lane simulates the extraction (`doc/failures/rx_term-layout-bench-time.md`). The three comparator offsets loaded the same termination code at tt and ff; at ss the zero-offset run loaded code 30 and the two offset runs code 29. 
+The CTLE now runs at about half its earlier current, with 840 Ω loads and a 1.2 kΩ shunt in place of 415 Ω and 255 Ω, so the eye at the slicers is 166 to 171 mV a side at tt and ss where it was about 100 mV, and the lane's energy fell from 5.84 to 4.84 pJ/bit at tt. The tap and monitor DACs servo their output common mode to the CTLE's 0.68·VDD reference, and reach their pins through a copy of the CTLE's output network, so that the threshold pair is kicked through the same source as the input pair. The monitor gained a ×2 range under the MON_RANGE register, and the logic's scan starts again at ×2 when an edge runs off ×1, which it does at every corner on this eye. Three of the new rows are open. The CTLE's peak moves 2.0 to 2.1 times from ss to ff at a fixed code, so only ss lies in its window; a constant-gm version met the row on its bench but did not pass its design review (`doc/design_review.rst`). E+ has a second switching point at its top codes at ss, which bends the tap's threshold fit to −7.5 %. The DACs' servos and ×2 range cost 0.45 mW, which leaves the lane 0.14 pJ/bit over the resized budget at tt.
 
-The model bench runs at ss only, where the margin row lies. It gives each of the five slicers an offset drawn with a fixed seed from the slicer_offset bench's 200-sample spread at the corner (10.9 mV rms at ss, `make slicer-mismatch`), so the logic's offset calibration loads real trims and the scanned margin is a margin after trim. Its scan finds all four edges (105.1 and 107.6 mV on the previous-bit-1 class, 102.2 and 104.7 mV on the previous-bit-0 class), because a poly shunt across the CTLE's outputs keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach (see `doc/failures/margin-scan-reach.md`). The transistor lane's slicers are nominal, so the lane bench trains on nominal offsets and loads trim 16 everywhere. The lane bench reads the channel's first post-cursor from its own waveform at the slicer input, as half the difference of the mean levels after a 1 and after a 0 within each class of the present bit. With this CTLE the channel is over-equalised at tt and ff (−6.5 and −10.9 mV) and flat at ss, against −2.9, +1.0 and −5.4 mV from the model's pulse, and the model keeps the tap at 0, so the DFE decides nothing on this channel and the margin at zero thresholds is within 0.5 mV of the DFE-conditioned one. The tap DAC's own output is printed apart as `tap_dac_h1_mv`. The lane's whole-transient CPU depends on what else runs beside it; it missed the 360 s aim at tt in this run (409 s). At the crossed corners every row is now met: the replica's ratio cold (0.41 %) and its off current hot (568 nA) with the deep n-well switches and high-Vt enable gates, and the slicer's trim range at ss and −20 °C (−49.3 and +46.7 mV) with an nfet-referenced cascode bias and short trim sinks, at 1.7 % more slicer supply at tt and 8.6 % at ss (`doc/failures/slicer-crossed-trim-range.md`, `doc/crossed_corners.md`). Every open item stands in `signoff/pending` with its reason.
+The legs add 208, 95 and 292 fF to each input at tt, ss and ff against the plan's 30 fF (`term_added_capacitance`), because every switched-off branch leaves its switch's drain behind its resistor. After three recorded attempts the row stays open as out of reach, and the return loss it protects keeps 1.8 dB of room at ff (`doc/failures/rx_term-off-branch-capacitance.md`). The model bench runs at ss only, where the margin row lies, with each slicer's offset drawn from the slicer_offset bench's 200-sample spread. At ff the lane's KLU run stopped on its time step and the lane ran again on the sparse solver (`doc/failures/lane-klu-timestep.md`), which is why its CPU time is 1066 s.
+
+CI took 41 min 53 s. The flow starts about 9.5 minutes in, behind the lane, termination and slicer mismatch runs, whose order the specification's rows fix, and runs for about 20 minutes on four threads; the faults then rerun their rows for about 6 minutes. Three attempts to bring it under 30 minutes are recorded in `doc/failures/ci-wall-time.md`; the threshold and `ctle_ac` benches and the DACs' block runs added about 70 CPU minutes, more than the attempts took off.
 
 Block figures at every corner are in [the datasheet](doc/datasheet.md), the logic's registers in [registers.md](doc/registers.md), and the design in [design.md](doc/design.md).
 
@@ -70,11 +78,11 @@ Eye at the slicer input at tt, from the lane bench's tt run in the `make test` a
 
 ![Training trace](doc/figures/training_ss.png)
 
-Training at ss in the model bench of the same run, with the slicers' offsets drawn from their mismatch spread: the termination calibration's two passes, the offset calibration of E+ with O+ and of E− with O− (trims 15, 17, 14 and 17), the monitor's zero search and the margin scan, drawn by `doc/plot_training.py` from `build/signoff/lane/spec/model/ss`. The 12.9 ms of centre-tap settling between the first two are cut out.
+Training at ss in the model bench of the same run, with the slicers' offsets drawn from their mismatch spread: the termination calibration's two passes, the offset calibration of E+ with O+ and of E− with O− (trims 15, 17, 14 and 17), the monitor's zero search in both ranges and the margin scan, which runs off x1 and starts again at x2 (the shaded stretches), drawn by `doc/plot_training.py` from `build/signoff/lane/spec/model/ss`. The 12.9 ms of centre-tap settling between the first two are cut out.
 
 ![Margin scan at ss](doc/figures/scan_ss.png)
 
-The margin scan at ss on the trained codes: monitor disagreements with the data against the monitor code for both previous-bit classes, counted on the model's analog side as the logic counts them, with the edges the logic read back, drawn by `doc/plot_scan.py` from the same folder.
+The margin scan at ss on the trained codes, in the x2 range where it ended: monitor disagreements with the data against the monitor code for both previous-bit classes, counted on the model's analog side as the logic counts them, with the edges the logic read back, drawn by `doc/plot_scan.py` from the same folder.
 
 ## Running it
 
@@ -85,7 +93,7 @@ make setup lane     # installs the Python packages, then trains the logic on the
 make test           # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` runs `make setup` and `make test` in a clean tree. `make layout` draws the termination (`layout/rx_term.py`), extracts it and merges its switch fingers; `make test` calls it first. `make flow` takes the control logic through the kit's stock OpenROAD flow alone (`flow/run.py`, about 18 minutes). The longer sweeps are make targets outside CI, with their results in [sweeps.md](doc/sweeps.md): `make drift` (the drawn legs balanced at −20 °C and read at 105 °C), `make crossed-lane` (the whole lane at the crossed corners), `make slicer-mismatch` (200 mismatch samples a corner) and `make bathtub` (the model's bathtub at ss). Block benches run one at a time with `signoff sim signoff/lane.toml BENCH --corner tt`, where BENCH is a `[[bench]]` name in `signoff/lane.toml`. `make cases` regenerates the logic bench's block figures (`tests/cases/blocks_*.json`) from the model bench at tt, ss and ff.
+`.ci/run` runs `make setup` and `make test` in a clean tree. `make layout` draws the termination (`layout/rx_term.py`), extracts it and merges its switch fingers; `make test` calls it first. `make flow` takes the control logic through the kit's stock OpenROAD flow alone (`flow/run.py`, on four threads, about 17 to 19 minutes beside other work). The longer sweeps are make targets outside CI, with their results in [sweeps.md](doc/sweeps.md): `make drift` (the drawn legs balanced at −20 °C and read at 105 °C), `make crossed-lane` (the whole lane at the crossed corners), `make slicer-mismatch` (200 mismatch samples a corner) and `make bathtub` (the model's bathtub at ss). Block benches run one at a time with `signoff sim signoff/lane.toml BENCH --corner tt`, where BENCH is a `[[bench]]` name in `signoff/lane.toml`. `make cases` regenerates the logic bench's block figures (`tests/cases/blocks_*.json`) from the model bench at tt, ss and ff.
 
 ## Sign-off
 

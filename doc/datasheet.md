@@ -4,21 +4,21 @@ Every figure here is from a simulation in ngspice. The termination legs (`rx_ter
 
 ## Specification rows
 
-Every row of the specification at each corner, from the clean-clone run of `make test` on the commit that proves the calibration paths (09ab591). The source says whether the figure comes from the model, from transistor schematics, or from the extracted layout of the termination.
+Every row of the specification at each corner, from the clean-clone run of `make test` on commit 96c1803. The source says whether the figure comes from the model, from transistor schematics, or from the extracted layout of the termination.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at 2 Gb/s through pads and channel | 0 | 0 | 0 | 0 | schematics with the extracted termination, lane bench |
 | Bits compared after settling | ≥ 127 | 152 | 152 | 152 | same |
-| Differential return loss, 50 MHz to 1 GHz, after calibration | ≥ 18 dB | 20.00 dB | 21.76 dB | 19.22 dB | extracted termination, schematic pads and CTLE input, termination bench |
+| Differential return loss, 50 MHz to 1 GHz, after calibration | ≥ 18 dB | 20.70 dB | 22.52 dB | 19.83 dB | extracted termination, schematic pads and CTLE input, termination bench |
 | Differential DC termination after calibration | 95 to 105 Ω | 99.35 Ω | 97.81 to 99.08 Ω | 100.33 Ω | extracted termination, termination bench |
-| Residual slicer offset after trim, worst of 20 samples | ≤ 12 mV | 2.75 mV | 4.33 mV | 2.0 mV | schematic with the kit's mismatch, slicer_offset bench |
-| Energy per bit in mission mode | ≤ 20 pJ at tt | 5.84 pJ | 4.97 pJ | 6.95 pJ | schematics with the extracted termination, lane bench |
-| Scanned vertical margin, worse side, after offset trim | ≥ 40 mV at ss | | 102.2 mV | | model, model bench, slicer offsets drawn from the 200-sample spread |
-| Model against transistors on the sampling margin | ≤ 20 % | 3.6 % | 4.0 % | 6.7 % | model and transistors, lane bench |
-| Margin left at an estimated 1e-12 (stretch) | ≥ 0 at ss | | 86.7 mV | | model estimate, 2 mV rms and 10 ps rms, 254,000 bits |
-| Logic bench: failed cases, cases run; unknown outputs after reset | 0, ≥ 5; 0 | 0 of 38 (2 listed misses); 0 | | | RTL in Icarus around the model |
-| Flow: violations, setup and hold slack at the slow and fast corners, derate | 0, ≥ 0 ns, 5 % | 0; +0.25 and +0.28 ns slow; +1.33 and +0.07 ns fast; 5 % | | | routed logic, `flow` bench (once, with its own slow and fast Liberty) |
+| Residual slicer offset after trim, worst of 20 samples | ≤ 12 mV | 2.75 mV | 4.5 mV | 2.0 mV | schematic with the kit's mismatch, slicer_offset bench |
+| Energy per bit in mission mode | ≤ 20 pJ at tt | 4.84 pJ | 4.05 pJ | 5.56 pJ | schematics with the extracted termination, lane bench |
+| Scanned vertical margin, worse side, after offset trim | ≥ 40 mV at ss | | 170.8 mV | | model, model bench, slicer offsets drawn from the 200-sample spread |
+| Model against transistors on the sampling margin | ≤ 20 % | 3.3 % | 5.3 % | 7.7 % | model and transistors, lane bench |
+| Margin left at an estimated 1e-12 (stretch) | ≥ 0 at ss | | 148.2 mV | | model estimate, 2 mV rms and 10 ps rms, 254,000 bits |
+| Logic bench: failed cases, cases run; unknown outputs after reset | 0, ≥ 5; 0 | 0 of 42 (4 listed misses); 0 | | | RTL in Icarus around the model |
+| Flow: violations, setup and hold slack at the slow and fast corners, derate | 0, ≥ 0 ns, 5 % | 0; +0.18 and +0.30 ns slow; +1.33 and +0.11 ns fast; 5 % | | | routed logic, `flow` bench (once, with its own slow and fast Liberty) |
 | Drawn legs: Rdiff at the code nearest 100 Ω | 98 to 102 Ω | 99.36 Ω | 100.64 Ω | 100.27 Ω | extracted layout, `signoff/rx_term.toml` |
 | Legs' added input capacitance at the balance code | ≤ 30 fF | 208.2 fF | 95.0 fF | 291.5 fF | extracted layout; out of reach after three attempts |
 
@@ -54,17 +54,17 @@ Only the termination legs are drawn. For every other block the table gives its d
 | term_replica | 1 | 4515 µm² | |
 | cal_ref | 1 | 892 µm² | |
 | cal_cmp | 1 | 156 µm² | |
-| ctle | 1 | 5608 µm² | |
+| ctle | 1 | 2741 µm² | |
 | slicer | 5 | 1123 µm² | |
-| tap_dac | 1 | 2497 µm² | |
-| mon_dac | 1 | 3324 µm² | |
+| tap_dac | 1 | 3915 µm² | |
+| mon_dac | 1 | 4923 µm² | |
 | dfe_sel | 1 | 149 µm² | |
 | clk_div | 1 | 47 µm² | |
 | deser | 3 | 86 µm² | |
 | clk_buf | 1 | 62 µm² | |
 | bias | 1 | 974 µm² | |
 
-The lane's blocks hold 28,900 µm² of devices in all. The control logic is routed by the kit's stock OpenROAD flow (`flow` bench): 139,360 µm² of core in a 146,291 µm² die, with 7,545 standard-cell instances including tap cells, in the `flow` bench of the same `make test`. The slack at each corner is read with that corner's Liberty alone on the routed design, its SDC and its extracted parasitics, because a generated clock's latency mixes the corners when both are loaded in one session (`doc/failures/flow-corner-mixed-latency.md`).
+The lane's blocks hold 29,000 µm² of devices in all. The control logic is routed by the kit's stock OpenROAD flow (`flow` bench): 141,413 µm² of core in a 148,314 µm² die, with 7,567 standard-cell instances including tap cells, in the `flow` bench of the same `make test`. The slack at each corner is read with that corner's Liberty alone on the routed design, its SDC and its extracted parasitics, because a generated clock's latency mixes the corners when both are loaded in one session (`doc/failures/flow-corner-mixed-latency.md`).
 
 ### Energy by block
 
@@ -72,31 +72,35 @@ Supply power of each block in the lane bench's mission run, as energy per bit at
 
 | Block | tt | ss | ff |
 |---|---|---|---|
-| CTLE | 2.58 pJ | 1.98 pJ | 3.36 pJ |
-| Five slicers | 1.18 pJ | 1.08 pJ | 1.31 pJ |
-| Tap and monitor DACs, bias | 0.47 pJ | 0.44 pJ | 0.50 pJ |
+| CTLE | 1.34 pJ | 1.03 pJ | 1.75 pJ |
+| Five slicers | 1.19 pJ | 1.10 pJ | 1.30 pJ |
+| Tap and monitor DACs, bias | 0.69 pJ | 0.45 pJ | 0.73 pJ |
 | dfe_sel | 0.24 pJ | 0.22 pJ | 0.26 pJ |
 | Deserialisers and clk_div | 0.59 pJ | 0.54 pJ | 0.65 pJ |
 | Clock buffer | 0.78 pJ | 0.71 pJ | 0.87 pJ |
-| Lane | 5.84 pJ | 4.97 pJ | 6.95 pJ |
+| Lane | 4.84 pJ | 4.05 pJ | 5.56 pJ |
 | Termination supply: centre-tap divider, replica, reference, comparator (not counted) | 0.05 pJ | 0.04 pJ | 0.06 pJ |
+
+The CTLE's resize took its share from 2.58 to 1.34 pJ at tt. The DACs' common-mode servos and the monitor's x2 range added 0.23 pJ at tt, so the lane stays 0.14 pJ over the resized budget of 4.7 pJ (`energy_resized`, open).
 
 ## Margin scan through the registers
 
-The logic's scan finds all four edges at every corner and reads them back through EDGE_ONE_UPPER to EDGE_ZERO_LOWER with NOT_FOUND clear. Turned into mV at the data slicers' input (lane bench, training on the model at the corner):
+The logic's scan finds all four edges at every corner and reads them back through EDGE_ONE_UPPER to EDGE_ZERO_LOWER with NOT_FOUND clear, in the monitor range it ended in (MON_RANGE). The scan starts at x1 and, when an edge runs off the end of x1, starts again from MON_ZERO_X2 at x2. Turned into mV at the data slicers' input through the model's thresholds at the slicer (lane bench, training on the model at the corner, nominal slicers):
 
 | Side | tt | ss | ff |
 |---|---|---|---|
-| Previous bit 1, upper and lower | 104.9, 105.0 mV | 104.7, 105.1 mV | 88.1, 96.3 mV |
-| Previous bit 0, upper and lower | 107.4, 95.0 mV | 104.7, 102.3 mV | 96.7, 85.7 mV |
-| Worse side | 95.0 mV | 102.3 mV | 85.7 mV |
-| Codes trained: termination, boost, tap | 16, 2, 0 | 30, 2, 0 | 5, 3, 0 |
+| Range the scan ended in | x2 | x1 | x2 |
+| Edge codes read, previous bit 1 (upper, lower) and 0 | 100, 29; 99, 28 | 125, 2; 125, 5 | 100, 26; 103, 29 |
+| Previous bit 1, upper and lower | 174.9, 171.3 mV | 176.0, 178.6 mV | 150.4, 158.8 mV |
+| Previous bit 0, upper and lower | 170.0, 176.1 mV | 176.0, 170.2 mV | 163.0, 146.1 mV |
+| Worse side | 170.0 mV | 170.2 mV | 146.1 mV |
+| Codes trained: termination, boost, tap | 16, 2, 0 | 30, 2, 1 | 5, 3, 0 |
 
-The specification's row is the ss figure, 102.3 mV against 40 mV, which the model bench reads the same.
+The specification's row is read in the model bench at ss, with the five slicers' offsets drawn from their mismatch spread: the scan ran off x1 there and read 176.3, 188.3, 188.2 and 170.8 mV at x2, so the row reads 170.8 mV against 40 mV.
 
 ![Bathtub at ss](figures/bathtub_ss.png)
 
-The model's bathtub at ss on the trained codes (30, 2 and 0), drawn by `doc/plot_bathtub.py` from the model bench's run in the same `make test` (`make bathtub` runs it again). It assumes 2 mV rms of input noise at the pads and 10 ps rms of random sampling jitter, over 254,000 bits, and extrapolates each PRBS7 position's spread as a Gaussian. The eye is 0.65 UI (325 ps) wide at 1e-12, and at its centre the vertical margin left at 1e-12 is 86.7 mV. Neither counts slicer offset, hysteresis or metastability, and ngspice's devices are silent in transient, so these are model estimates, not measured rates.
+The model's bathtub at ss on the trained codes (30, 2 and 1), drawn by `doc/plot_bathtub.py` from the model bench's run in the same `make test` (`make bathtub` runs it again). It assumes 2 mV rms of input noise at the pads and 10 ps rms of random sampling jitter, over 254,000 bits, and extrapolates each PRBS7 position's spread as a Gaussian. The eye is 0.66 UI (330 ps) wide at 1e-12, and at its centre the vertical margin left at 1e-12 is 148.2 mV. Neither counts slicer offset, hysteresis or metastability, and ngspice's devices are silent in transient, so these are model estimates, not measured rates.
 
 ## Termination and calibration
 
@@ -133,14 +137,14 @@ Per leg and replica (`rx_term` and `term_replica` benches):
 
 The legs' added capacitance stays far above the 30 fF the plan budgeted. Each switched-off branch leaves its switch's drain behind its resistor, and the resistor bodies alone give 59 to 77 fF. Three recorded attempts (a regulated switch gate, gate resistors, and the deep n-well switches) are in `doc/failures/rx_term-off-branch-capacitance.md`, and the row stays open as out of reach. The return loss that the budget protects is met at every corner.
 
-After the logic's calibration on the model, with the comparator's offset set to −15, 0 and +15 mV (`termination` bench; pads, extracted legs, centre tap and the CTLE input in mission):
+After the logic's calibration on the model, with the comparator's offset set to −15, 0 and +15 mV (`termination` bench; pads, extracted legs, centre tap and the resized CTLE's input in mission). Each calibration run ends at the settle wait that follows termination calibration:
 
 | Item | tt | ss | ff |
 |---|---|---|---|
 | Code loaded at −15, 0 and +15 mV | 16, 16, 16 | 29, 30, 29 | 5, 5, 5 |
 | Trips of the two passes at −15, 0 and +15 mV | 14 and 18, 16 and 16, 18 and 14 | 26 and 32, 30 and 30, 32 and 27 | 3 and 7, 5 and 5, 7 and 3 |
 | Differential DC resistance, ±1 mA, at −15, 0 and +15 mV | 99.35, 99.35, 99.35 Ω | 99.08, 97.81, 99.08 Ω | 100.33, 100.33, 100.33 Ω |
-| Worst differential return loss, 50 MHz to 1 GHz, at −15, 0 and +15 mV | 20.00, 20.00, 20.00 dB | 21.76, 21.80, 21.76 dB | 19.22, 19.22, 19.22 dB |
+| Worst differential return loss, 50 MHz to 1 GHz, at −15, 0 and +15 mV | 20.70, 20.70, 20.70 dB | 22.52, 22.59, 22.52 dB | 19.83, 19.83, 19.83 dB |
 | Frequency of the worst return loss | 1 GHz | 1 GHz | 1 GHz |
 | Replica supply current after calibration | 1.8 nA | 13.9 nA | 2.0 nA |
 
@@ -152,25 +156,31 @@ The logic's SETTLE register resets to 1900 units of 8.192 µs (15.56 ms), 22 % o
 
 ## CTLE
 
-Peaking (gain at its peak over DC gain, in dB) at each boost code, differential from the pads, from `signoff sim signoff/lane.toml ctle_ac --corner C` (the ctle_ac bench has no row, so `make test` does not run it):
+The CTLE runs at about half its earlier current, with 840 Ω poly loads, a 1.2 kΩ poly shunt across its outputs and its degeneration rescaled. Its gain and peak at each boost code, differential from the pads, from the `ctle_ac` bench of the same `make test` (it now carries the `ctle_peak` row):
 
-| Boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+| Peak frequency (GHz) at boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.1 | 7.5 | 9.3 | 10.9 | 12.1 | 13.1 | 14.0 | 14.8 |
-| ss | 5.4 | 7.4 | 9.0 | 10.2 | 11.2 | 12.1 | 12.8 | 13.4 |
-| ff | 3.9 | 6.3 | 8.2 | 9.9 | 11.3 | 12.5 | 13.5 | 14.4 |
+| tt | 1.70 | 1.59 | **1.52** | 1.45 | 1.38 | 1.32 | 1.26 | 1.20 |
+| ss | 1.15 | 1.07 | **1.02** | 0.98 | 0.93 | 0.89 | 0.85 | 0.81 |
+| ff | 2.46 | 2.30 | 2.14 | **2.05** | 1.95 | 1.87 | 1.78 | 1.74 |
 
-The poly shunt across the outputs sets the differential load to about a quarter of one load resistor, so the stage attenuates at DC and gains a little near its peak. At tt the DC gain falls from −4.1 dB at code 0 to −11.4 dB at code 7, the gain at 1 GHz rises from 1.0 to 3.4 dB, and the peak moves from 1.9 to 1.3 GHz (0.8 to 1.2 GHz at ss, 2.0 to 2.8 GHz at ff). This keeps the eye at the slicers at about 90 to 105 mV a side, inside the monitor's reach. The input capacitance per pad in mission is 211 to 231 fF at tt (203 to 209 fF at ss, 203 to 224 fF at ff), and 13 fF with `cal` set.
+| Gain at the peak, and DC gain (dB) at boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| tt | 5.9, 0.5 | 6.3, −1.2 | 6.6, −2.6 | 6.8, −3.7 | 7.0, −4.6 | 7.1, −5.4 | 7.3, −6.0 | 7.4, −6.6 |
+| ss | 5.2, 0.2 | 5.6, −1.4 | 5.8, −2.6 | 6.0, −3.6 | 6.2, −4.5 | 6.3, −5.2 | 6.5, −5.8 | 6.6, −6.4 |
+| ff | 5.9, 0.6 | 6.2, −1.2 | 6.5, −2.6 | 6.7, −3.8 | 6.9, −4.7 | 7.1, −5.5 | 7.2, −6.2 | 7.3, −6.8 |
+
+The code the link model chose at each corner is in bold. Its peak lies inside the 0.8 to 1.3 GHz of the `ctle_peak` row only at ss. At a fixed code the peak moves 2.0 to 2.1 times from ss to ff, because the pair's gm rises 1.8 times and places the degeneration pole, so this row stands on `signoff/pending` after two recorded attempts (`doc/attempts/ctle_peak-*.md`). The second, a constant-gm pair bias, met the row on this bench but did not pass its design review and is not in the lane. The input capacitance per pad in mission is 158 to 175 fF over the codes and corners.
 
 | Item | tt | ss | ff | Bench |
 |---|---|---|---|---|
-| Supply current | 2.88 mA | 2.34 mA | 3.58 mA | ctle_op |
-| Output common mode | 1.221 V | 1.158 V | 1.284 V | ctle_op |
+| Supply current | 1.51 mA | 1.23 mA | 1.87 mA | ctle_op |
+| Output common mode (target 0.68·VDD) | 1.221 V (1.223) | 1.158 V (1.162) | 1.284 V (1.284) | ctle_op |
 | Least Vds − Vdsat of the pair and tail devices | 152 mV | 84 mV | 239 mV | ctle_op |
-| Settling of the output common mode after `en` | 323 ns | 321 ns | 311 ns | ctle_op |
-| Current with `en` low | 1.3 nA | 46 nA | 0.14 nA | ctle_op |
-| PRBS left at the output with `cal` set | 0.034 mV | 0.042 mV | 0.024 mV | ctle_cal |
-| Boost code the model chose | 2 | 2 | 3 | lane (training) |
+| Settling of the output common mode after `en` | 164 ns | 166 ns | 157 ns | ctle_op |
+| Current with `en` low | 0.72 nA | 24 nA | 0.10 nA | ctle_op |
+| PRBS left at the output with `cal` set | 0.046 mV | 0.060 mV | 0.030 mV | ctle_cal |
+| Boost code the model chose | 2 | 2 | 3 | model and lane (training) |
 
 ## Slicers and thresholds
 
@@ -181,18 +191,25 @@ The poly shunt across the outputs sets the differential load to about a quarter 
 | Offset at code 16 (nominal devices) | −1.61 mV | −2.34 mV | −0.73 mV | slicer |
 | Hysteresis | 0.07 mV | 0.22 mV | 0.07 mV | slicer |
 | Clock to q at 10 mV and 1 mV | 197, 240 ps | 255, 313 ps | 156, 182 ps | slicer |
-| Threshold gain at 1.1, 1.2, 1.35 V common mode | 1.030, 1.002, 1.002 | 1.052, 1.000, 0.995 | 1.008, 0.999, 1.008 | slicer |
+| Threshold gain at 1.1, 1.2, 1.35 V common mode | 1.028, 1.000, 0.999 | 1.049, 0.999, 0.990 | 1.008, 1.000, 1.008 | slicer |
 | Supply current toggling at 1 GHz | 308 µA | 302 µA | 323 µA | slicer |
 | Input capacitance | 11.8 fF | 11.5 fF | 12.0 fF | slicer |
-| Untrimmed offset over 20 mismatch samples | −25.5 to +13.5 mV | −25.5 to +11.5 mV | −22.5 to +14.5 mV | slicer_offset |
+| Untrimmed offset over 20 mismatch samples, inputs behind the CTLE's 350 Ω differential output resistance | −25.5 to +13.5 mV | −25.0 to +11.5 mV | −22.5 to +14.5 mV | slicer_offset |
 | Trim codes found | 14 to 21 | 14 to 20 | 13 to 22 | slicer_offset |
-| Residual offset after trim, worst of 20 samples | 2.75 mV | 4.33 mV | 2.0 mV | slicer_offset |
+| Residual offset after trim, worst of 20 samples | 2.75 mV | 4.5 mV | 2.0 mV | slicer_offset |
 | Untrimmed sigma and worst residual over 200 samples (`make slicer-mismatch`) | 10.9 mV, 4.5 mV | 10.9 mV, 4.5 mV | 10.7 mV, 4.33 mV | slicer_offset |
-| Tap DAC step, code 31 | 4.84 mV, 150.0 mV | 5.61 mV, 174.4 mV | 4.16 mV, 128.6 mV | tap_dac |
-| Tap DAC INL, DNL | 0.015, 0.029 LSB | 0.072, 0.119 LSB | 0.055, 0.080 LSB | tap_dac |
-| Monitor DAC step, range at tap 0 | 2.52 mV, −161 to +159 mV | 2.94 mV, −188 to +186 mV | 2.16 mV, −138 to +136 mV | mon_dac |
-| Monitor h1 copy against the tap DAC at tap 31, + and − | −0.30%, −0.35% | −0.08%, −0.44% | −0.56%, −0.24% | mon_dac |
+| Tap DAC step, code 31 | 4.80 mV, 149.0 mV | 5.58 mV, 173.5 mV | 4.12 mV, 127.6 mV | tap_dac |
+| Tap DAC INL, DNL | 0.015, 0.030 LSB | 0.067, 0.120 LSB | 0.056, 0.083 LSB | tap_dac |
+| Monitor DAC step, range at tap 0, x1 | 2.51 mV, −160 to +158 mV | 2.93 mV, −187 to +185 mV | 2.14 mV, −137 to +134 mV | mon_dac |
+| Monitor DAC step, range at tap 0, x2 | 4.96 mV, −317 to +312 mV | 5.80 mV, −370 to +366 mV | 4.22 mV, −270 to +265 mV | mon_dac |
+| Monitor h1 copy against the tap DAC at tap 31, + and −, x1 | −0.28%, −0.34% | +0.09%, −0.27% | −0.72%, −0.40% | mon_dac |
+| The same at x2, against 2·h1 | −1.37%, −1.42% | −0.92%, −1.21% | −1.95%, −1.70% | mon_dac |
+| Output common mode against the CTLE's, tap and monitor (both ranges), over the codes | 4.0; 4.5 to 4.8 mV | 6.8; 7.5 to 7.6 mV | 1.9; 2.3 to 2.4 mV | tap_dac, mon_dac |
+| Core settling, tap code 0 to 31 and monitor code 0 to 127 at x1 | 45, 61 ns | 59, 79 ns | 33, 46 ns | tap_dac, mon_dac |
+| Switching point at the slicer against the DAC's value, worst code: tap, monitor x1, monitor x2 | −0.92, −1.00, −1.33 % | −7.53, −1.28, +1.68 % | −1.01, −0.34, −0.80 % | threshold |
 | Bias outputs into a diode load | 19.75 µA | 19.73 µA | 19.85 µA | bias |
+
+The `threshold` bench drives E+ on the tap DAC (with the other three data slicers as load) and the monitor slicer on its DAC, each group's inputs behind the CTLE's own load and shunt poly at the CTLE's output common mode, and searches the switching point at every tap code and every eighth monitor code in both ranges. At ss E+ reads 2.3 to 3.1 mV under the tap DAC's value up to code 29 and 0.65 mV under it at codes 30 and 31, a second state that appears only with O+ beside it, so the tap's row is open there (`doc/failures/threshold-tap-two-states.md`). The model takes every threshold as the switching point at the slicer, measured the same way in its block runs.
 
 The trim steps are not uniform (from about 1 to 6 mV a code, and not monotonic by 1.5 to 2.5 mV near code 16 in some samples at ss and ff), so the logic measures the count at every code rather than assuming one step, and picks again between the two codes around a step back (logic bench cases `trim_step_back_ff` and `trim_step_back_ss`). The 200-sample run's untrimmed sigma is above the plan's 10 mV block budget at every corner, while the ±40 mV trim range still covers every sample; the model bench draws its five slicers' offsets from these sigmas (`doc/sweeps.md`). The slicer_offset bench holds one sample's devices through its search, changes only the trim sources, and fails the run unless code 16 measured again at the end gives the same switching point within 0.5 mV. It read the same value in all 60 samples.
 
