@@ -7,3 +7,5 @@ Three changes were tried.
 1. Signoff with 14 slots and the flow on 4 threads. The flow started after 6 minutes in place of 10, but CI took 40 min 42 s, and the termination bench at ff ran past its time-out with 14 benches on 8 cores. Both were reverted.
 2. Antenna repair before detailed routing with a 30 % ratio margin (a `PRE_DETAIL_ROUTE_TCL` hook), to spare the two detailed routes that follow the post-route antenna repair. It put 4 jumpers on 3 nets, but the detailed routes still crossed the limit on other nets, so both extra routes ran and nothing was saved. Not kept.
 3. The termination bench's calibration runs end at the settle wait that follows termination calibration (178 CPU seconds at tt against 324, the same codes and figures), and the flow runs on 4 threads with the default slots. Beside the other benches the flow took 19 minutes on 4 threads against 28 on 2, for 5 % more CPU time and the same routed result.
+
+The clean-clone run of the third change, with the CTLE's resize, the threshold bench and the DACs' block runs merged, took 41 min 53 s (264 CPU minutes against 196). The flow started 9.5 minutes in and took 20.4 minutes on 4 threads, the spec check ended after 35 minutes, and the faults took 6 more. The termination benches now pay for the DACs' block runs (317 to 425 CPU seconds each), the threshold bench adds about 10 minutes at each corner, and the lane at ff fell back to the sparse solver (1066 CPU seconds), so the new benches took more than the three changes saved. CI stays over 30 minutes. What would bring it under is less CPU ahead of the flow in the specification's row order: the block runs shared by the lane, model and termination benches, and the slicer mismatch samples (about 25 CPU seconds each, 60 of them).
