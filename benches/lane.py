@@ -256,12 +256,15 @@ def drawn_offsets(corner_name, seed=TRAIN_SEED):
 
 
 def codes_of(training):
-    """Every code the logic loaded, as the lane's pins take them, with the monitor held at its zero in
-    the range the scan ended in."""
-    mon_range = int(training.get("mon_range", 0))
-    zero = training["mon_zero_x2"] if mon_range else training["mon_zero"]
+    """Every code the logic loaded, as the lane's pins take them. The monitor sits where the logic
+    leaves it once the scan has ended: its code and range pins in the last entry of the training
+    trace (MON_CODE and MON_RANGE, which the scan hands the pins back to)."""
+    trace = training.get("trace")
+    if not trace or len(trace[-1]) != 8:
+        raise BenchError("the training left no trace of the monitor's code and range pins")
+    mon_code, mon_range = int(trace[-1][6]), int(trace[-1][7])
     return dict(term=training["term"], boost=training["boost"], tap=training["tap"],
-                trims=dict(training["trims"]), mon_zero=zero, mon_range=mon_range)
+                trims=dict(training["trims"]), mon_zero=mon_code, mon_range=mon_range)
 
 
 def train_on_model(corner, slicer_offsets=None):

@@ -146,3 +146,21 @@ def test_drawn_offsets_are_seeded_and_scaled(monkeypatch):
 def test_drawn_offsets_need_the_corner_in_the_table():
     with pytest.raises(lane.BenchError):
         lane.drawn_offsets("nocorner")
+
+
+def test_codes_take_the_monitor_pins_left_after_the_scan():
+    training = dict(term=16, boost=2, tap=1, trims=dict(ep=15, en=17, op=14, on=17, mon=16),
+                    mon_range=1, mon_zero=65, mon_zero_x2=64,
+                    trace=[[1e-6, 16, 16, 16, 16, 16, 100, 1], [2e-6, 16, 15, 17, 14, 17, 65, 0]])
+    codes = lane.codes_of(training)
+    assert (codes["mon_zero"], codes["mon_range"]) == (65, 0)
+    training["trace"][-1][6:] = [64, 1]
+    assert (lane.codes_of(training)["mon_zero"], lane.codes_of(training)["mon_range"]) == (64, 1)
+    assert codes["tap"] == 1 and codes["trims"]["on"] == 17
+
+
+@pytest.mark.parametrize("trace", [None, [], [[1e-6, 16, 16, 16, 16, 16, 65]]])
+def test_codes_without_a_monitor_trace_fail(trace):
+    training = dict(term=16, boost=2, tap=0, trims={}, trace=trace)
+    with pytest.raises(lane.BenchError):
+        lane.codes_of(training)
