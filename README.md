@@ -12,21 +12,21 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on commit 96c1803). The test command took 41 minutes 53 seconds of wall time, over the 30 minutes aimed at (see below). It ran 446 unit tests. `signoff/rx_term.toml` and `signoff/crossed.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN with 64 of its 68 spec items passed and all three of its faults caught. The four open items stand on `signoff/pending`: `term_added_capacitance` (out of reach after three recorded attempts), and three rows of the CTLE's resize, `ctle_peak`, `tap_threshold_at_slicer` at ss and `energy_resized`, each with its best figure and attempts. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
+From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on commit 68a4592). The test command took 43 minutes 38 seconds of wall time, over the 30 minutes aimed at (see below). It ran 450 unit tests. `signoff/rx_term.toml` and `signoff/crossed.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN with 65 of its 68 spec items passed and all three of its faults caught. The three open items stand on `signoff/pending`: `term_added_capacitance` (out of reach after three recorded attempts), and two rows of the CTLE's resize, `ctle_peak` and `tap_threshold_at_slicer` at ss, each with its best figure and two recorded attempts. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors through pads and channel, every data-path block as transistors | 0 | 0 | 0 | 0 | schematic, extracted termination |
 | Bits compared after settling | ≥ 127 | 152 | 152 | 152 | schematic, extracted termination |
-| Energy per bit in mission mode | ≤ 20 pJ (tt) | 4.84 pJ | 4.05 pJ | 5.56 pJ | schematic, extracted termination |
-| The same against the resized CTLE's budget (`energy_resized`) | ≤ 4.7 pJ (tt) | 4.84 pJ, open | | | schematic, extracted termination |
+| Energy per bit in mission mode | ≤ 20 pJ (tt) | 4.62 pJ | 4.05 pJ | 5.33 pJ | schematic, extracted termination |
+| The same against the resized CTLE's budget (`energy_resized`) | ≤ 4.7 pJ (tt) | 4.62 pJ | | | schematic, extracted termination |
 | Differential return loss, 50 MHz to 1 GHz, after calibration, at comparator offsets of −15, 0 and +15 mV | ≥ 18 dB | 20.70 dB | 22.52 dB | 19.83 dB | extracted termination, schematic pads and CTLE, termination bench (worst at 1 GHz) |
 | Differential DC termination after calibration, same three offsets | 95 to 105 Ω | 99.35 Ω | 97.81 to 99.08 Ω | 100.33 Ω | extracted termination, termination bench |
 | Drawn legs: Rdiff at the code nearest 100 Ω (`leg_balance`) | 98 to 102 Ω | 99.36 Ω | 100.64 Ω | 100.27 Ω | extracted, `signoff/rx_term.toml` |
 | Residual slicer offset after trim, worst of 20 mismatch samples | ≤ 12 mV | 2.75 mV | 4.5 mV | 2.0 mV | schematic, kit mismatch |
 | Scanned vertical margin through the registers, worse side, after offset trim | ≥ 40 mV (ss) | | 170.8 mV | | model, slicer offsets drawn from the 200-sample spread, all four edges found |
 | Sampling margin at the slicer input, DFE-conditioned, noise-free (`sampling_margin_slow` at ss) | ≥ 150 mV (ss) | 166.0 mV | 167.4 mV | 140.6 mV | schematic, extracted termination |
-| The same samples against zero thresholds | | 166.1 mV | 165.6 mV | 140.3 mV | schematic, extracted termination |
+| The same samples against zero thresholds | | 166.1 mV | 165.6 mV | 140.4 mV | schematic, extracted termination |
 | The model's margin on the same codes, bits and phase | | 171.5 mV | 176.3 mV | 151.4 mV | model |
 | Model against transistors on the sampling margin | ≤ 20% | 3.3% | 5.3% | 7.7% | model and transistors |
 | Edges of the logic's scan that ran off the monitor's range (`scan_edges_found`) | 0 | 0 | 0 | 0 | logic on the model, lane bench |
@@ -34,17 +34,17 @@ From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configur
 | Switching point at the slicer against the tap DAC's value, worst code | 1 ± 3 % | −0.92 % | −7.53 %, open | −1.01 % | schematic, threshold bench |
 | The same for the monitor DAC, worse of x1 and x2 | 1 ± 3 % | −1.33 % | +1.68 % | −0.80 % | schematic, threshold bench |
 | Tap and monitor DAC output common mode against the CTLE's, over the codes | ±20 mV | 4.0, 4.5 to 4.8 mV | 6.8, 7.5 to 7.6 mV | 1.9, 2.3 to 2.4 mV | schematic, tap_dac and mon_dac benches |
-| Channel h1 at the slicer input, from the lane's waveform | | −4.92 mV | +4.00 mV | −11.86 mV | schematic, extracted termination |
-| The model's pulse h1 at the same boost and phase | | −0.35 mV | +4.43 mV | −4.51 mV | model |
+| Channel h1 at the slicer input, from the lane's waveform | | −4.90 mV | +4.00 mV | −11.85 mV | schematic, extracted termination |
+| The model's pulse h1 at the same boost and phase | | −0.34 mV | +4.43 mV | −4.51 mV | model |
 | The tap DAC's own output at the loaded code (not the channel's h1) | | 0.07 mV | 5.76 mV | −0.24 mV | schematic |
-| Clock skew, ck0 against ck180, on the lane's own tree | ≤ 10 ps | 6.72 ps | 8.23 ps | 6.63 ps | schematic, extracted termination |
+| Clock skew, ck0 against ck180, on the lane's own tree | ≤ 10 ps | 6.71 ps | 8.23 ps | 6.77 ps | schematic, extracted termination |
 | Duty of ck0 and ck180 on the lane's own tree | 48 to 52 % | 49.74, 49.71 % | 50.26, 50.25 % | 49.15, 49.00 % | schematic, extracted termination |
 | Margin left at 1e-12 (stretch), 2 mV rms input noise, 10 ps rms jitter | ≥ 0 (ss) | | 148.2 mV | | model estimate, 254,000 bits |
 | Monitor bits against their data bits (previous bit 1) | 0 | 0 of 38 | 0 of 38 | 0 of 38 | schematic, extracted termination |
 | Codes the logic loaded: termination, boost, tap | | 16, 2, 0 | 30, 2, 1 | 5, 3, 0 | logic on the model |
 | Slicer trims the logic loaded in the lane bench (nominal slicers): E+, E−, O+, O−, monitor | | 16 each | 16 each | 16 each | logic on the model |
 | Slicer trims the logic loaded in the model bench (offsets +4.6, −7.0, +7.8, −8.9, +7.3 mV drawn): E+, E−, O+, O−, monitor zero | | | 15, 17, 14, 17, 63 | | logic on the model |
-| CPU time of the whole-lane transient | aim 360 s | 464 s | 409 s | 1066 s (sparse solver) | the benches side by side on 8 cores |
+| CPU time of the whole-lane transient, all on KLU | aim 360 s | 447 s | 394 s | 519 s | the benches side by side on 8 cores |
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
@@ -56,11 +56,11 @@ From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configur
 | Crossed corners (ss cold, ff hot), `signoff/crossed.toml` | | 4 of 4 rows met | schematic, extracted termination |
 | Channel loss at 1 GHz | 14 dB | 14.0 dB | model and its ngspice ladder, `tests/test_channel.py` |
 
-The CTLE now runs at about half its earlier current, with 840 Ω loads and a 1.2 kΩ shunt in place of 415 Ω and 255 Ω, so the eye at the slicers is 166 to 171 mV a side at tt and ss where it was about 100 mV, and the lane's energy fell from 5.84 to 4.84 pJ/bit at tt. The tap and monitor DACs servo their output common mode to the CTLE's 0.68·VDD reference, and reach their pins through a copy of the CTLE's output network, so that the threshold pair is kicked through the same source as the input pair. The monitor gained a ×2 range under the MON_RANGE register, and the logic's scan starts again at ×2 when an edge runs off ×1, which it does at every corner on this eye. Three of the new rows are open. The CTLE's peak moves 2.0 to 2.1 times from ss to ff at a fixed code, so only ss lies in its window; a constant-gm version met the row on its bench but did not pass its design review (`doc/design_review.rst`). E+ has a second switching point at its top codes at ss, which bends the tap's threshold fit to −7.5 %. The DACs' servos and ×2 range cost 0.45 mW, which leaves the lane 0.14 pJ/bit over the resized budget at tt.
+The CTLE now runs at about half its earlier current, with 840 Ω loads and a 1.2 kΩ shunt in place of 415 Ω and 255 Ω, so the eye at the slicers is 166 to 171 mV a side at tt and ss where it was about 100 mV, and the lane's energy fell from 5.84 to 4.62 pJ/bit at tt. The tap and monitor DACs servo their output common mode to the CTLE's 0.68·VDD reference, and reach their pins through a copy of the CTLE's output network, so that the threshold pair is kicked through the same source as the input pair. The monitor gained a ×2 range under the MON_RANGE register, and the logic's scan starts again at ×2 when an edge runs off ×1, which it does at every corner on this eye. Two of the new rows are open. The CTLE's peak moves 2.0 to 2.1 times from ss to ff at a fixed code, so only ss lies in its window; a constant-gm version met the row on its bench but did not pass its design review (`doc/design_review.rst`). E+ has a second switching point at its top codes at ss, which bends the tap's threshold fit to −7.5 %.
 
-The legs add 208, 95 and 292 fF to each input at tt, ss and ff against the plan's 30 fF (`term_added_capacitance`), because every switched-off branch leaves its switch's drain behind its resistor. After three recorded attempts the row stays open as out of reach, and the return loss it protects keeps 1.8 dB of room at ff (`doc/failures/rx_term-off-branch-capacitance.md`). The model bench runs at ss only, where the margin row lies, with each slicer's offset drawn from the slicer_offset bench's 200-sample spread. At ff the lane's KLU run stopped on its time step and the lane ran again on the sparse solver (`doc/failures/lane-klu-timestep.md`), which is why its CPU time is 1066 s.
+The legs add 208, 95 and 292 fF to each input at tt, ss and ff against the plan's 30 fF (`term_added_capacitance`), because every switched-off branch leaves its switch's drain behind its resistor. After three recorded attempts the row stays open as out of reach, and the return loss it protects keeps 1.8 dB of room at ff (`doc/failures/rx_term-off-branch-capacitance.md`). The model bench runs at ss only, where the margin row lies, with each slicer's offset drawn from the slicer_offset bench's 200-sample spread. In mission the monitor sits where the logic leaves it after the scan, on MON_CODE and MON_RANGE (its x1 zero), where the lane bench had first held it in the range the scan ended in, at 0.22 pJ/bit more (`doc/failures/lane-monitor-range-energy.md`).
 
-CI took 41 min 53 s. The flow starts about 9.5 minutes in, behind the lane, termination and slicer mismatch runs, whose order the specification's rows fix, and runs for about 20 minutes on four threads; the faults then rerun their rows for about 6 minutes. Three attempts to bring it under 30 minutes are recorded in `doc/failures/ci-wall-time.md`; the threshold and `ctle_ac` benches and the DACs' block runs added about 70 CPU minutes, more than the attempts took off.
+CI took 43 min 38 s. The flow starts about 9.5 minutes in, behind the lane, termination and slicer mismatch runs, whose order the specification's rows fix, and runs for about 20 minutes on four threads; the spec check ends after 37 minutes and the faults then rerun their rows for about 6 minutes. Three attempts to bring it under 30 minutes are recorded in `doc/failures/ci-wall-time.md`; the threshold and `ctle_ac` benches and the DACs' block runs added about 70 CPU minutes, more than the attempts took off.
 
 Block figures at every corner are in [the datasheet](doc/datasheet.md), the logic's registers in [registers.md](doc/registers.md), and the design in [design.md](doc/design.md).
 

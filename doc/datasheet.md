@@ -4,7 +4,7 @@ Every figure here is from a simulation in ngspice. The termination legs (`rx_ter
 
 ## Specification rows
 
-Every row of the specification at each corner, from the clean-clone run of `make test` on commit 96c1803. The source says whether the figure comes from the model, from transistor schematics, or from the extracted layout of the termination.
+Every row of the specification at each corner, from the clean-clone run of `make test` on commit 68a4592. The source says whether the figure comes from the model, from transistor schematics, or from the extracted layout of the termination.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -13,7 +13,7 @@ Every row of the specification at each corner, from the clean-clone run of `make
 | Differential return loss, 50 MHz to 1 GHz, after calibration | ≥ 18 dB | 20.70 dB | 22.52 dB | 19.83 dB | extracted termination, schematic pads and CTLE input, termination bench |
 | Differential DC termination after calibration | 95 to 105 Ω | 99.35 Ω | 97.81 to 99.08 Ω | 100.33 Ω | extracted termination, termination bench |
 | Residual slicer offset after trim, worst of 20 samples | ≤ 12 mV | 2.75 mV | 4.5 mV | 2.0 mV | schematic with the kit's mismatch, slicer_offset bench |
-| Energy per bit in mission mode | ≤ 20 pJ at tt | 4.84 pJ | 4.05 pJ | 5.56 pJ | schematics with the extracted termination, lane bench |
+| Energy per bit in mission mode | ≤ 20 pJ at tt | 4.62 pJ | 4.05 pJ | 5.33 pJ | schematics with the extracted termination, lane bench |
 | Scanned vertical margin, worse side, after offset trim | ≥ 40 mV at ss | | 170.8 mV | | model, model bench, slicer offsets drawn from the 200-sample spread |
 | Model against transistors on the sampling margin | ≤ 20 % | 3.3 % | 5.3 % | 7.7 % | model and transistors, lane bench |
 | Margin left at an estimated 1e-12 (stretch) | ≥ 0 at ss | | 148.2 mV | | model estimate, 2 mV rms and 10 ps rms, 254,000 bits |
@@ -74,14 +74,14 @@ Supply power of each block in the lane bench's mission run, as energy per bit at
 |---|---|---|---|
 | CTLE | 1.34 pJ | 1.03 pJ | 1.75 pJ |
 | Five slicers | 1.19 pJ | 1.10 pJ | 1.30 pJ |
-| Tap and monitor DACs, bias | 0.69 pJ | 0.45 pJ | 0.73 pJ |
+| Tap and monitor DACs, bias | 0.48 pJ | 0.45 pJ | 0.50 pJ |
 | dfe_sel | 0.24 pJ | 0.22 pJ | 0.26 pJ |
 | Deserialisers and clk_div | 0.59 pJ | 0.54 pJ | 0.65 pJ |
 | Clock buffer | 0.78 pJ | 0.71 pJ | 0.87 pJ |
-| Lane | 4.84 pJ | 4.05 pJ | 5.56 pJ |
+| Lane | 4.62 pJ | 4.05 pJ | 5.33 pJ |
 | Termination supply: centre-tap divider, replica, reference, comparator (not counted) | 0.05 pJ | 0.04 pJ | 0.06 pJ |
 
-The CTLE's resize took its share from 2.58 to 1.34 pJ at tt. The DACs' common-mode servos and the monitor's x2 range added 0.23 pJ at tt, so the lane stays 0.14 pJ over the resized budget of 4.7 pJ (`energy_resized`, open).
+The CTLE's resize took its share from 2.58 to 1.34 pJ at tt, and the lane meets the resized budget of 4.7 pJ (`energy_resized`). The monitor sits at its x1 zero in mission, where the logic leaves it after the scan. Held at x2, its servo's feed carries several hundred µA more, and the DACs' share at tt read 0.69 pJ (`doc/failures/lane-monitor-range-energy.md`).
 
 ## Margin scan through the registers
 

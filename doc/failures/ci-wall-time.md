@@ -9,3 +9,5 @@ Three changes were tried.
 3. The termination bench's calibration runs end at the settle wait that follows termination calibration (178 CPU seconds at tt against 324, the same codes and figures), and the flow runs on 4 threads with the default slots. Beside the other benches the flow took 19 minutes on 4 threads against 28 on 2, for 5 % more CPU time and the same routed result.
 
 The clean-clone run of the third change, with the CTLE's resize, the threshold bench and the DACs' block runs merged, took 41 min 53 s (264 CPU minutes against 196). The flow started 9.5 minutes in and took 20.4 minutes on 4 threads, the spec check ended after 35 minutes, and the faults took 6 more. The termination benches now pay for the DACs' block runs (317 to 425 CPU seconds each), the threshold bench adds about 10 minutes at each corner, and the lane at ff fell back to the sparse solver (1066 CPU seconds), so the new benches took more than the three changes saved. CI stays over 30 minutes. What would bring it under is less CPU ahead of the flow in the specification's row order: the block runs shared by the lane, model and termination benches, and the slicer mismatch samples (about 25 CPU seconds each, 60 of them).
+
+The last clean-clone run, on the commit whose lane bench holds the monitor where the logic leaves it, took 43 min 38 s (270 CPU minutes): 37 minutes to the end of the spec check and 6 more for the faults.
