@@ -1,4 +1,5 @@
 """Block runs at the corner that give the link model its parameters."""
+import json
 import resource
 import subprocess
 import sys
@@ -11,6 +12,7 @@ if str(ROOT) not in sys.path:
     sys.path.insert(0, str(ROOT))
 
 from benches.corner import BenchError, ngspice  # noqa: E402
+from model.channel import CHANNEL_LENGTHS_M  # noqa: E402
 
 UI = 500e-12
 CODES = 32
@@ -511,11 +513,20 @@ FRONT_PORTS = ("rxp rxn rcal iref term0 term1 term2 term3 term4 boost0 boost1 bo
 FRONT_SUPPLIES = ["vdd_pad", "vdd_term", "vdd_ctle", "vdd_dac", "vdd_slicer"]
 
 
-def channel(corner):
-    path = corner.folder / "channel.spice"
-    subprocess.run([sys.executable, str(ROOT / "lane" / "make_channel.py"), str(path)],
+def channel(corner, name="spec"):
+    path = corner.folder / ("channel.spice" if name == "spec" else f"channel_{name}.spice")
+    subprocess.run([sys.executable, str(ROOT / "lane" / "make_channel.py"), str(path), "--channel", name],
                    check=True, capture_output=True, text=True)
     return path
+
+
+def on_channel(corner, params, name):
+    """The block figures with the front response measured again through another of the lane's
+    channels, at the termination code the first was taken at. Every other figure is the block's own."""
+    other = json.loads(json.dumps(params))
+    other["front"] = front_response(corner, params["front"]["term_code"], channel(corner, name))
+    other["channel"] = {"name": name, "length_m": CHANNEL_LENGTHS_M[name]}
+    return other
 
 
 def front_pins(term, boost):
@@ -1216,9 +1227,9 @@ def resolve_overdrive(overdrives, delays, latest):
     return None
 
 
-def measure(corner):
+def measure(corner, channel_name="spec"):
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    channel_path = channel(corner)
+    channel_path = channel(corner, channel_name)
     termination_result = termination(corner)
     balance = termination_result["balance"]
     reference, ctle_common = ctle_reference(corner)
@@ -1257,6 +1268,7 @@ def measure(corner):
         "reference": {"vref_v": termination_result["vref"]},
         "comparator": {"offset_v": comparator_result["offset"]},
         "vcm": {"target_v": termination_result["vcm"], "tau_s": tau},
+        "channel": {"name": channel_name, "length_m": CHANNEL_LENGTHS_M[channel_name]},
         "front": front,
         "ctle": {"limit_v": ctle["limit"], "cal_noise_rms_v": ctle_noise},
         "tap_dac": {"h1_v": at_slicer["h1"].tolist()},

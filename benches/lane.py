@@ -267,11 +267,12 @@ def codes_of(training):
                 trims=dict(training["trims"]), mon_zero=mon_code, mon_range=mon_range)
 
 
-def train_on_model(corner, slicer_offsets=None):
-    """Block runs at the corner, then the real logic trained on the link model under cocotb."""
+def train_on_model(corner, slicer_offsets=None, channel="spec"):
+    """Block runs at the corner through the named channel, then the real logic trained on the link
+    model under cocotb."""
     from benches import blocks
 
-    params = blocks.measure(corner)
+    params = blocks.measure(corner, channel)
     (corner.folder / "blocks.json").write_text(json.dumps(params, indent=1))
     from tb import train as training_runner
     training = training_runner.train(params, corner.folder / "training", seed=TRAIN_SEED,
@@ -304,10 +305,10 @@ def scan_figures(params, training):
     return figures
 
 
-def run_model(corner):
+def run_model(corner, channel):
     # each slicer with its own offset, so the offset calibration loads real trims
     offsets = drawn_offsets(corner.name)
-    params, training = train_on_model(corner, offsets)
+    params, training = train_on_model(corner, offsets, channel)
     from model import link
     scan = scan_figures(params, training)
     estimate = link.ber_margin(params, codes_of(training), seed=TRAIN_SEED)
@@ -322,17 +323,17 @@ def run_model(corner):
     print_figures(figures)
 
 
-def main(mode):
+def main(mode, channel):
     corner = Corner()
     started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    subprocess.run([sys.executable, str(ROOT / "lane" / "make_channel.py"), str(corner.folder / "channel.spice")],
-                   check=True)
+    subprocess.run([sys.executable, str(ROOT / "lane" / "make_channel.py"), str(corner.folder / "channel.spice"),
+                    "--channel", channel], check=True)
     if mode == "model":
-        return run_model(corner)
+        return run_model(corner, channel)
     from model import link
 
     # codes the logic loaded on the model, and the model's eye centre
-    params, training = train_on_model(corner)
+    params, training = train_on_model(corner, channel=channel)
     codes = codes_of(training)
     cursor = link.cursor_time(params, codes["boost"])
     centre = TX_START + cursor
@@ -422,11 +423,11 @@ def main(mode):
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2 or sys.argv[1] not in ("model", "lane"):
-        print("usage: lane.py model|lane", file=sys.stderr)
+    if not 2 <= len(sys.argv) <= 3 or sys.argv[1] not in ("model", "lane") or sys.argv[2:] not in ([], ["spec"], ["long"]):
+        print("usage: lane.py model|lane [spec|long]", file=sys.stderr)
         sys.exit(2)
     try:
-        main(sys.argv[1])
+        main(sys.argv[1], sys.argv[2] if len(sys.argv) == 3 else "spec")
     except (BenchError, subprocess.CalledProcessError, ValueError, OSError) as failure:
         print(f"lane bench failed: {failure}", file=sys.stderr)
         sys.exit(1)

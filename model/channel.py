@@ -56,6 +56,19 @@ class ChannelParameters:
         return self.delay_per_length / self.impedance
 
 
+# The lane's channels: the specification's 1 m and the long-reach run of the same stripline,
+# connectors and pads. The long-reach length is the longest that leaves 15 mV at an estimated
+# 1e-12 at the worst corner (benches/reach.py).
+CHANNEL_LENGTHS_M = {"spec": 1.0, "long": 2.0}
+
+
+def named_channel(name):
+    """ChannelParameters of one of the lane's channels, by name ("spec" or "long")."""
+    if name not in CHANNEL_LENGTHS_M:
+        raise ValueError(f"no channel named {name!r}; the lane's channels are {', '.join(CHANNEL_LENGTHS_M)}")
+    return ChannelParameters(length=CHANNEL_LENGTHS_M[name])
+
+
 @dataclass(frozen=True)
 class SeriesStage:
     resistance: float

@@ -85,6 +85,7 @@ class Figures:
     cal_noise_rms_v: float = None
     monitor_threshold_x2_v: np.ndarray = None
     monitor_h1_scale_x2: tuple = None
+    channel_length_m: float = 1.0
 
     @classmethod
     def read(cls, params):
@@ -125,6 +126,9 @@ class Figures:
             threshold_x2 = _table(params, THRESHOLD_X2, MONITOR_CODES)
             scale_x2 = tuple(float(value) for value in _table(params, H1_SCALE_X2, 2, positive=True))
 
+        # the channel the front response was taken through; older block files were all on the 1 m one
+        length = _number(params, "channel.length_m", positive=True) if "channel" in params else 1.0
+
         return cls(
             corner=corner,
             vdd=_number(params, "vdd", positive=True),
@@ -153,6 +157,7 @@ class Figures:
                              if "cal_noise_rms_v" in params["ctle"] else None),
             monitor_threshold_x2_v=threshold_x2,
             monitor_h1_scale_x2=scale_x2,
+            channel_length_m=float(length),
         )
 
     def cal_noise(self):

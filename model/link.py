@@ -245,7 +245,8 @@ class Link:
             band = figures.frequency_hz <= NOISE_BAND_HZ
             if not band.any():
                 raise FigureError("the front response has no point at or below 1 GHz")
-            channel = s21(ChannelParameters(), figures.frequency_hz[band], load_capacitance=PAD_CAPACITANCE)
+            channel = s21(ChannelParameters(length=figures.channel_length_m), figures.frequency_hz[band],
+                          load_capacitance=PAD_CAPACITANCE)
             gain = np.abs(figures.front[check_code(boost, 8, "boost")][band] / (channel / 2))
             self._noise[boost] = figures.noise_rms_v * float(gain.max())
         return self._noise[boost]

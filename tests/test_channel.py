@@ -10,7 +10,7 @@ import pytest
 
 from lanemeasure import read_wrdata
 from model.channel import (ChannelParameters, ideal_per_length, ideal_s21, insertion_loss_db,
-                           ladder_per_length, s21, write_subcircuit)
+                           ladder_per_length, named_channel, s21, write_subcircuit)
 
 PARAMS = ChannelParameters()
 BAND = np.geomspace(PARAMS.fit_low, PARAMS.fit_high, 61)
@@ -115,3 +115,12 @@ def test_pulse_matches_s21(tmp_path):
     wrong = dataclasses.replace(PARAMS, dc_resistance=2 * PARAMS.dc_resistance,
                                 skin_resistance=2 * PARAMS.skin_resistance)
     assert np.max(np.abs(spice - fft_pulse(wrong, time))) / peak > 0.2
+
+
+def test_named_channels_differ_only_in_length():
+    spec, long = named_channel("spec"), named_channel("long")
+    assert spec == ChannelParameters()
+    assert long.length > spec.length
+    assert dataclasses.replace(long, length=spec.length) == spec
+    with pytest.raises(ValueError):
+        named_channel("nokit")

@@ -156,6 +156,26 @@ def test_noise_follows_the_ctle_gain():
     assert link.Link(params).noise_rms(0) == pytest.approx(0.006, rel=1e-6)
 
 
+def test_noise_divides_by_the_channel_the_front_was_taken_through():
+    long = s21(ChannelParameters(length=2.0), GRID, load_capacitance=link.PAD_CAPACITANCE) / 2
+    fronts = {code: 3.0 * long for code in range(8)}
+    params = block_figures(fronts=fronts, channel={"name": "long", "length_m": 2.0})
+    assert link.Link(params).noise_rms(0) == pytest.approx(0.006, rel=1e-6)
+    # read as if through 1 m, the same front divides by the shorter channel
+    spec = s21(ChannelParameters(), GRID, load_capacitance=link.PAD_CAPACITANCE) / 2
+    band = GRID <= link.NOISE_BAND_HZ
+    expected = 0.002 * 3.0 * np.abs(long[band] / spec[band]).max()
+    assert link.Link(block_figures(fronts=fronts)).noise_rms(0) == pytest.approx(expected, rel=1e-6)
+    assert expected < 0.005
+
+
+@pytest.mark.parametrize("channel", [{"name": "long"}, {"name": "long", "length_m": -2.0},
+                                     {"name": "long", "length_m": "2 m"}])
+def test_channel_length_must_be_a_positive_number(channel):
+    with pytest.raises(FigureError):
+        Figures.read(block_figures(channel=channel))
+
+
 def test_ber_margin_extrapolates_the_noise():
     params = block_figures({0: 0.3})
     result = link.ber_margin(params, dict(boost=0, tap=0), seed=3)
