@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup channel layout drift crossed-lane slicer-mismatch bathtub lane cases flow unit signoff test plots clean
+.PHONY: all setup channel channels reach layout drift crossed-lane slicer-mismatch bathtub lane cases flow unit signoff test plots clean
 
 all: channel
 
@@ -15,6 +15,21 @@ build/lane/channel.spice: model/channel.py lane/make_channel.py
 	$(PYTHON) lane/make_channel.py $@
 
 channel: build/lane/channel.spice
+
+build/lane/channel_long.spice: model/channel.py lane/make_channel.py
+	$(PYTHON) lane/make_channel.py $@ --channel long
+
+build/channels/%.s4p: model/channel.py lane/make_touchstone.py
+	$(PYTHON) lane/make_touchstone.py $@ --channel $*
+
+# both channels, as ladders for the lane decks and as 4-port Touchstone files
+channels: build/lane/channel.spice build/lane/channel_long.spice build/channels/spec.s4p build/channels/long.s4p
+
+# the long-reach length from the model's estimate at 1e-12 on the 1 m corner files, then the same
+# margins on the fronts measured through the long-reach channel; under a CPU minute
+reach:
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/reach.py
+	OMP_NUM_THREADS=1 OPENBLAS_NUM_THREADS=1 $(PYTHON) benches/reach.py --confirm
 
 # the drawn termination, its extraction and the netlist the lane simulates
 build/gds/rx_term.gds: layout/rx_term.py
@@ -52,7 +67,8 @@ bathtub: channel layout
 lane: channel layout
 	signoff sim signoff/lane.toml lane --corner tt
 
-# block figures of the three corners for the logic bench's cases, from the model bench's own block runs
+# block figures of the three corners through both channels for the logic bench's cases, from the
+# model bench's own block runs
 cases: channel layout
 	@for corner in tt ss ff; do \
 		signoff sim signoff/lane.toml model --corner $$corner; \

@@ -524,7 +524,7 @@ def on_channel(corner, params, name):
     """The block figures with the front response measured again through another of the lane's
     channels, at the termination code the first was taken at. Every other figure is the block's own."""
     other = json.loads(json.dumps(params))
-    other["front"] = front_response(corner, params["front"]["term_code"], channel(corner, name))
+    other["front"] = front_response(corner, params["front"]["term_code"], channel(corner, name), f"front_{name}")
     other["channel"] = {"name": name, "length_m": CHANNEL_LENGTHS_M[name]}
     return other
 
@@ -564,12 +564,13 @@ def ac_columns(path, count):
     return table[:, 0], [table[:, 1 + 2 * k] + 1j * table[:, 2 + 2 * k] for k in range(count)]
 
 
-def front_response(corner, term, channel_path):
+def front_response(corner, term, channel_path, name="front"):
     """Differential response from the far end's sources to the CTLE output at every boost code.
 
-    AC runs with the slicers' clocks held low, so they sit in reset.
+    AC runs with the slicers' clocks held low, so they sit in reset. name keeps a second channel's
+    deck and results beside the first's.
     """
-    results = corner.folder / "front"
+    results = corner.folder / name
     body = "\n".join([
         *front_common(corner, front_pins(term, 0)),
         "vtxp txp_src 0 dc 0 ac 0.5", "rtxp txp_src txp 50",
@@ -589,7 +590,7 @@ def front_response(corner, term, channel_path):
             f"wrdata {results}_{code} real(response) imag(response)",
             "destroy all"]],
         ".endc"])
-    ngspice(corner.deck("front", body, [channel_path, ROOT / "lane" / "rx_lane.spice"]))
+    ngspice(corner.deck(name, body, [channel_path, ROOT / "lane" / "rx_lane.spice"]))
     boost = {}
     for code in range(BOOST_CODES):
         frequency, (response,) = ac_columns(Path(f"{results}_{code}"), 1)

@@ -305,7 +305,58 @@ def scan_figures(params, training):
     return figures
 
 
+def dfe_worth(params, codes):
+    """Noise-free DFE-conditioned margin at the trained boost with the trained tap, the same with
+    tap code 0, and the ratio of the two.
+
+    At tap code 0 the thresholds sit at the tap DAC's zero, so that margin is the eye without the
+    DFE. When it is not positive, the eye is closed without the DFE and the ratio's sign and size
+    no longer measure anything, so we stop the bench rather than print it.
+    """
+    from model import link
+
+    model = link.Link(params)
+    with_tap = model.eye_with_tap(codes["boost"], codes["tap"])
+    without = model.eye_with_tap(codes["boost"], 0)
+    if not without > 0:
+        raise BenchError(f"the eye with tap 0 is {without * 1e3:.1f} mV, closed, so the DFE's worth "
+                         "cannot be given as a ratio")
+    return with_tap, without, with_tap / without
+
+
+def long_reach_figures(corner, params, offsets):
+    """The long-reach channel's front on the blocks already measured, its block file, the logic
+    trained on it and its margins."""
+    from benches import blocks
+    from model import link
+    from tb import train as training_runner
+
+    long_params = blocks.on_channel(corner, params, "long")
+    (corner.folder / "blocks_long.json").write_text(json.dumps(long_params, indent=1))
+    training = training_runner.train(long_params, corner.folder / "training_long", seed=TRAIN_SEED,
+                                     slicer_offset_v=offsets)
+    (corner.folder / "training_long.json").write_text(json.dumps(training, indent=1, default=float))
+
+    codes = codes_of(training)
+    scan = link.scan_margin(long_params, training)
+    estimate = link.ber_margin(long_params, codes, seed=TRAIN_SEED)
+    with_tap, without, worth = dfe_worth(long_params, codes)
+    return dict(long_length_m=long_params["channel"]["length_m"],
+                long_margin_mv=scan["margin_v"] * 1e3,
+                long_edges_not_found=sum(bool(flag) for flag in training["scan"]["not_found"].values()),
+                long_ber_margin_mv=estimate["margin_v"] * 1e3,
+                long_dfe_margin_mv=with_tap * 1e3, long_tap0_margin_mv=without * 1e3, long_dfe_worth=worth,
+                long_boost_code=codes["boost"], long_tap_code=codes["tap"])
+
+
+def cpu_seconds():
+    return sum(resource.getrusage(who).ru_utime + resource.getrusage(who).ru_stime
+               for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN))
+
+
 def run_model(corner, channel):
+    started = cpu_seconds()
+
     # each slicer with its own offset, so the offset calibration loads real trims
     offsets = drawn_offsets(corner.name)
     params, training = train_on_model(corner, offsets, channel)
@@ -320,6 +371,13 @@ def run_model(corner, channel):
                    ber_jitter_rms_ps=estimate["jitter_rms_s"] * 1e12,
                    ber_bits=estimate["bits"])
     figures.update(training_figures(training))
+
+    # the long-reach channel on the same blocks; a run on it already is its own long reach
+    if channel == "spec":
+        long_started = cpu_seconds()
+        figures.update(long_reach_figures(corner, params, offsets))
+        figures.update(long_reach_cpu_s=cpu_seconds() - long_started)
+    figures.update(model_cpu_s=cpu_seconds() - started)
     print_figures(figures)
 
 

@@ -7,6 +7,7 @@ import pytest
 import blocks
 import write_cases
 from benches.corner import BenchError
+from model.channel import CHANNEL_LENGTHS_M
 
 
 # echoed sweep rows
@@ -238,13 +239,66 @@ def test_write_case_missing_or_garbled(tmp_path):
         write_cases.write_case(source, "tt", tmp_path / "out.json")
 
 
+def long_dict(corner="tt", length=None):
+    params = block_dict(corner)
+    params["channel"] = {"name": "long", "length_m": CHANNEL_LENGTHS_M["long"] if length is None else length}
+    return params
+
+
+def test_write_long_case(tmp_path):
+    source = tmp_path / "blocks_long.json"
+    source.write_text(json.dumps(long_dict("ss")))
+    output = tmp_path / "cases" / "blocks_long_ss.json"
+    write_cases.write_case(source, "ss", output, channel="long")
+    written = json.loads(output.read_text())
+    assert "blocks_long.json" in written["generated_by"]
+    assert "--corner ss" in written["generated_by"]
+    assert written["channel"] == long_dict()["channel"]
+
+
+@pytest.mark.parametrize("params, channel", [
+    (block_dict(), "long"),
+    (long_dict(), "spec"),
+    (long_dict(length=CHANNEL_LENGTHS_M["long"] + 0.1), "long"),
+    (long_dict(length="2"), "long"),
+    (damaged(lambda p: p.__setitem__("channel", {"name": "spec", "length_m": 1.5})), "spec"),
+    (long_dict(), "short"),
+])
+def test_write_case_refuses_another_channel(tmp_path, params, channel):
+    source = tmp_path / "blocks.json"
+    source.write_text(json.dumps(params))
+    with pytest.raises(write_cases.CaseError):
+        write_cases.write_case(source, "tt", tmp_path / "out.json", channel=channel)
+    assert not (tmp_path / "out.json").exists()
+
+
+def test_write_cases_main_writes_both_channels(tmp_path, monkeypatch):
+    folder = tmp_path / write_cases.RUN_FOLDER.format(corner="ff")
+    folder.mkdir(parents=True)
+    (folder / "blocks.json").write_text(json.dumps(damaged(lambda p: p.__setitem__("corner", "ff"))))
+    (folder / "blocks_long.json").write_text(json.dumps(long_dict("ff")))
+    monkeypatch.setattr(write_cases, "ROOT", tmp_path)
+    assert write_cases.main(["ff"]) == 0
+    assert "channel" not in json.loads((tmp_path / "tests/cases/blocks_ff.json").read_text())
+    assert json.loads((tmp_path / "tests/cases/blocks_long_ff.json").read_text())["channel"]["name"] == "long"
+
+
+def test_write_cases_main_fails_without_the_long_file(tmp_path, monkeypatch):
+    folder = tmp_path / write_cases.RUN_FOLDER.format(corner="tt")
+    folder.mkdir(parents=True)
+    (folder / "blocks.json").write_text(json.dumps(block_dict()))
+    monkeypatch.setattr(write_cases, "ROOT", tmp_path)
+    assert write_cases.main(["tt"]) == 1
+
+
 @pytest.mark.parametrize("corner", ["tt", "ss", "ff"])
-def test_cases_in_tree(corner):
-    path = write_cases.ROOT / "tests" / "cases" / f"blocks_{corner}.json"
+@pytest.mark.parametrize("channel", ["spec", "long"])
+def test_cases_in_tree(corner, channel):
+    path = write_cases.ROOT / "tests" / "cases" / write_cases.OUTPUTS[channel].format(corner=corner)
     if not path.exists():
         pytest.fail(f"{path.name} has not been generated")
     params = json.loads(path.read_text())
-    write_cases.check(params, corner)
+    write_cases.check(params, corner, channel)
     assert params["generated_by"].startswith("benches/write_cases.py")
 
 

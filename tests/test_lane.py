@@ -164,3 +164,32 @@ def test_codes_without_a_monitor_trace_fail(trace):
     training = dict(term=16, boost=2, tap=0, trims={}, trace=trace)
     with pytest.raises(lane.BenchError):
         lane.codes_of(training)
+
+
+# the DFE's worth on the long-reach channel
+
+def test_dfe_worth_known_answer():
+    from test_link import block_figures
+
+    # h1 = 0.1 V under h0 = 0.3 V: tap code 20 cancels it and tap code 0 leaves 0.2 V
+    params = block_figures({0: 0.3, 1: 0.1})
+    with_tap, without, worth = lane.dfe_worth(params, dict(boost=3, tap=20))
+    assert with_tap == pytest.approx(0.3, abs=2e-3)
+    assert without == pytest.approx(0.2, abs=2e-3)
+    assert worth == pytest.approx(1.5, abs=0.02)
+
+
+def test_dfe_worth_of_a_tap_too_far():
+    from test_link import block_figures
+
+    # a tap of 0.15 V on h1 = 0.1 V is worse than none
+    params = block_figures({0: 0.3, 1: 0.1})
+    assert lane.dfe_worth(params, dict(boost=0, tap=30))[2] == pytest.approx(0.25 / 0.2, abs=0.02)
+
+
+@pytest.mark.parametrize("cursors", [{0: 0.1, 1: 0.15, 2: 0.15}, {0: 0.1, 1: 0.1, 2: 0.1}])
+def test_dfe_worth_with_the_eye_closed_at_tap_0_fails(cursors):
+    from test_link import block_figures
+
+    with pytest.raises(lane.BenchError, match="closed"):
+        lane.dfe_worth(block_figures(cursors), dict(boost=0, tap=20))
