@@ -325,7 +325,12 @@ SKIP_V = 0.008              # DAC values under this are left out of the fit and 
 TAP_ANCHORS = [2, 16, 31]
 MONITOR_ANCHORS = [0, 48, 80, 127]
 THRESHOLD_FLOOR = 0.2e-3    # the search's least step, the dither across the slicer's memory
-THRESHOLD_AVERAGE = (8.4e-9, 15.4e-9)
+# The slicers clock for this long at the DAC's value before the search starts, as in the threshold
+# bench. Their first evaluations pull the tap DAC's common mode down by about 10 mV at ss, and its
+# servo takes tens of ns to bring it back.
+THRESHOLD_SETTLE = 20e-9
+THRESHOLD_START = 1e-9 + THRESHOLD_SETTLE
+THRESHOLD_AVERAGE = (THRESHOLD_START + 7.4e-9, THRESHOLD_START + 14.4e-9)
 THRESHOLD_MAX_STEP = 10e-12
 THRESHOLD_PROBE = 0.005     # A/V of the probe that measures the input network's gain
 
@@ -398,13 +403,14 @@ def threshold_searches(corner, reference, common_mode, cases):
         f"vck180 cks180 0 pulse(0 {corner.vdd} 0.95n 50p 50p 450p 1n)",
         "rck0 cks0 ck0 50", "rck180 cks180 ck180 50",
         f"vtrim4 trimhi 0 {corner.vdd}",
-        "vgate gate 0 pulse(0 1 1n 20p 20p 300p 1n)",
+        f"vgate gate 0 pulse(0 1 {THRESHOLD_START:.4g} 20p 20p 300p 1n)",
         "vdxt dxt 0 1m", "vdxm dxm 0 1m",
     ]
     for group, decision in (("t", "qep"), ("m", "qmon")):
         lines += [
-            f"bacc{group} 0 acc{group} i = 3.125e-3*v(gate)*max(v(dx{group})*exp(-max(time-1e-9, 0)*0.693147e9), "
-            f"{THRESHOLD_FLOOR})*(v({decision}) > 0.5*v(vdd) ? -1 : 1)",
+            f"bacc{group} 0 acc{group} i = 3.125e-3*v(gate)*max(v(dx{group})"
+            f"*exp(-max(time-{THRESHOLD_START:.4g}, 0)*0.693147e9), {THRESHOLD_FLOOR})"
+            f"*(v({decision}) > 0.5*v(vdd) ? -1 : 1)",
             f"cacc{group} acc{group} 0 1p", f"racc{group} acc{group} 0 1t",
             f"xrlp{group} ccm inp{group} 0 sky130_fd_pr__res_high_po w=2.85 l=6.18",
             f"xrln{group} ccm inn{group} 0 sky130_fd_pr__res_high_po w=2.85 l=6.18",

@@ -59,13 +59,18 @@ vtrim4 trimhi 0 {vdd}
 * 0.2 mV. The slicers' kickback on the DACs' bypass capacitors gives the slicer a memory of its
 * last decisions, so a plain search ends anywhere in a band of about 1 mV. Over the last seven
 * cycles the level dithers across that band instead, and its mean is the switching point.
-vgate gate 0 pulse(0 1 1n 20p 20p 300p 1n)
+* The slicers clock for 20 ns at the DAC's value before the search starts, as they always run
+* in the lane. Their first evaluations pull the tap DAC's common mode down by about 10 mV at ss,
+* and its servo takes tens of ns to bring it back. A search that started with the clocks ran
+* during that recovery, and wherever E+'s first decision was 0 it ended on a ramp about 2.7 mV
+* above the other codes.
+vgate gate 0 pulse(0 1 21n 20p 20p 300p 1n)
 vx0t x0t 0 0
 vdxt dxt 0 1m
 vx0m x0m 0 0
 vdxm dxm 0 1m
-bacct 0 acct i = 3.125e-3*v(gate)*max(v(dxt)*exp(-max(time-1e-9, 0)*0.693147e9), 0.2e-3)*(v(qep) > 0.5*v(vdd) ? -1 : 1)
-baccm 0 accm i = 3.125e-3*v(gate)*max(v(dxm)*exp(-max(time-1e-9, 0)*0.693147e9), 0.2e-3)*(v(qmon) > 0.5*v(vdd) ? -1 : 1)
+bacct 0 acct i = 3.125e-3*v(gate)*max(v(dxt)*exp(-max(time-21e-9, 0)*0.693147e9), 0.2e-3)*(v(qep) > 0.5*v(vdd) ? -1 : 1)
+baccm 0 accm i = 3.125e-3*v(gate)*max(v(dxm)*exp(-max(time-21e-9, 0)*0.693147e9), 0.2e-3)*(v(qmon) > 0.5*v(vdd) ? -1 : 1)
 cacct acct 0 1p
 caccm accm 0 1p
 racct acct 0 1t
@@ -207,9 +212,9 @@ while k < ncase
   alter vgm dc = $&gainm
   alter vdxt dc = $&wt
   alter vdxm dc = $&wm
-  tran 5p 15.4n 0 10p
-  meas tran mt avg v(acct) from=8.4n to=15.4n
-  meas tran mm avg v(accm) from=8.4n to=15.4n
+  tran 5p 35.4n 0 10p
+  meas tran mt avg v(acct) from=28.4n to=35.4n
+  meas tran mm avg v(accm) from=28.4n to=35.4n
   let const.et = mt
   let const.em = mm
   setplot const

@@ -95,6 +95,17 @@ def test_searches_find_the_slicer_by_hand(corner):
     assert monitor_pairs[:, 1] == pytest.approx(expected, abs=1e-4)
 
 
+def test_searches_wait_for_a_settling_slicer(corner, tmp_path):
+    # 5 mV of extra offset that decays over 5 ns from the first clock, as the tap DAC's
+    # common mode recovers once the slicers start. A search from the first clock read 0.5 mV high.
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(CELLS.replace(f"- {SLICER_OFFSET})", f"- {SLICER_OFFSET} - 5e-3*exp(-time/5e-9))"))
+    cases = [(2, 0, 0), (31, 127, 1)]
+    tap_pairs, monitor_pairs = blocks.threshold_searches(corner, CMREF, 1.2, cases)
+    assert tap_pairs[:, 1] == pytest.approx(SLICER_GAIN * tap_pairs[:, 0] + SLICER_OFFSET, abs=1e-4)
+    assert monitor_pairs[:, 1] == pytest.approx(SLICER_GAIN * monitor_pairs[:, 0] + SLICER_OFFSET, abs=1e-4)
+
+
 def test_thresholds_recover_gain_and_offset(corner):
     dac_result = blocks.dacs(corner, CMREF)
     result = blocks.thresholds(corner, dac_result, CMREF, 1.2)

@@ -4,4 +4,12 @@ With the DACs' outputs behind a copy of the CTLE's loads and shunt, the `thresho
 
 Both values are exact repeats. Tap code 31 read 172.864 mV with output capacitors of 38, 53 and 61 fF, with shunt blocks of 1 and 4 pF, and with the core's cross capacitor four times larger, and only the set of codes that took that state changed. So the second state does not come from charge held on the DAC's core. Halving the search's first step (3 % of the value plus 4 mV) on a reduced set of codes left codes 30 and 31 in the upper state and 24 to 29 in the lower, so the state does not follow the search's path either. It follows the code and the output network. On the same reduced set, a copy of the bench without O+ and O− read E+ 1.96 to 2.22 mV under the DAC's value at every code from 2 to 31, with no second state, while a copy without E− and O− put codes 24 to 31 in the upper state. So the second state needs O+, which sits at the same switching point half a cycle earlier and kicks the same pins.
 
-This is not fixed. The next step is to trace E+ and O+ at codes 29 and 30 at ss (their decisions, latch nodes and the pins at each edge) to find how O+'s decisions move E+'s switching point.
+## Cause
+
+Traces of E+ and O+ at ss found no second switching point. Every case started its transient from an operating point with the slicers at rest. In their first evaluations the slicers pulled the threshold pins' common mode from 1165.1 mV down to 1153 to 1156 mV, and the tap DAC's servo then brought it back by 0.3 to 0.5 mV a cycle, to 1162.7 mV at the end of the search and 1167.3 mV after 55 ns. The input pins held within 0.4 mV of 1158 mV. E+'s switching point moved with the threshold pins' common mode during the whole search.
+
+E+'s first decision, taken with the level exactly at the DAC's value, then chose the state. Where it was 1 (code 25 alone), the search stepped down, came back up and dithered about 3.4 mV under the DAC's value. Where it was 0 (code 29 alone), the search stepped 12.7 mV up and E+ decided 1 in every later cycle, so the last seven cycles were a ramp down to 1.1 mV under the DAC's value and their mean read 0.66 mV under. That first decision is a near tie, which is why the set of codes in each state moved with small changes to the network and with the cases run before (code 29 read in the lower state in the bench and in the upper state alone). The two values repeat exactly because the search's level is a sum of fixed steps, so the same sequence of decisions gives the same mean. O+'s part in it was not traced.
+
+## Fix
+
+The slicers now clock for 20 ns at the DAC's value before the search starts, in the bench and in the model's block runs, as they always run in the lane. With that, codes 25 and 29 read 3.08 and 3.10 mV under the DAC's value (2.84 and 2.80 mV after 40 ns), and `tap_threshold_at_slicer` reads −2.49 % at ss. The search's own scatter of about ±0.15 mV between neighbouring codes is what remains at code 2.
