@@ -6,7 +6,7 @@ Both values are exact repeats. Tap code 31 read 172.864 mV with output capacitor
 
 ## Cause
 
-Traces of E+ and O+ at ss found no second switching point. Every case started its transient from an operating point with the slicers at rest. In their first evaluations the slicers pulled the threshold pins' common mode from 1165.1 mV down to 1153 to 1156 mV, and the tap DAC's servo then brought it back by 0.3 to 0.5 mV a cycle, to 1162.7 mV at the end of the search and 1167.3 mV after 55 ns. The input pins held within 0.4 mV of 1158 mV. E+'s switching point moved with the threshold pins' common mode during the whole search.
+Traces of E+ and O+ at ss found no second switching point. Every case started its transient from an operating point with the slicers at rest. In their first evaluations the slicers pulled the threshold pins' common mode from 1165.1 mV down to 1153 mV, and the tap DAC's servo then brought it back by 0.8 mV a cycle at first and 0.35 mV a cycle at the end of the search, to 1162.2 mV at 15 ns and 1167.3 mV at 55 ns. The input pins' common mode moved by less than 1.5 mV. E+'s switching point moved with the threshold pins' common mode during the whole search.
 
 E+'s first decision, taken with the level exactly at the DAC's value, then chose the state. Where it was 1 (code 25 alone), the search stepped down, came back up and dithered about 3.4 mV under the DAC's value. Where it was 0 (code 29 alone), the search stepped 12.7 mV up and E+ decided 1 in every later cycle, so the last seven cycles were a ramp down to 1.1 mV under the DAC's value and their mean read 0.66 mV under. That first decision is a near tie, which is why the set of codes in each state moved with small changes to the network and with the cases run before (code 29 read in the lower state in the bench and in the upper state alone). The two values repeat exactly because the search's level is a sum of fixed steps, so the same sequence of decisions gives the same mean. O+'s part in it was not traced.
 
