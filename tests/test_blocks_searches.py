@@ -97,7 +97,7 @@ def test_searches_find_the_slicer_by_hand(corner):
 
 def test_searches_wait_for_a_settling_slicer(corner, tmp_path):
     # 5 mV of extra offset that decays over 5 ns from the first clock, as the tap DAC's
-    # common mode recovers once the slicers start. A search from the first clock read 0.5 mV high.
+    # common mode recovers once the slicers start. A search from the first clock read 0.7 to 1.4 mV high.
     netlist = tmp_path / "cells.spice"
     netlist.write_text(CELLS.replace(f"- {SLICER_OFFSET})", f"- {SLICER_OFFSET} - 5e-3*exp(-time/5e-9))"))
     cases = [(2, 0, 0), (31, 127, 1)]

@@ -18,7 +18,7 @@ The pins showed why the ramp never turned. Before the first edge the threshold p
 
 ## Cause and change
 
-Each case started its transient from an operating point with the slicers at rest, while in the lane they clock the whole time that a threshold is used. The bench and the model's block runs (`threshold_searches` in `benches/blocks.py`) now clock the slicers for 20 ns at the DAC's value before the search starts, and average over the same last seven cycles after it. A unit test gives the stand-in slicer 5 mV of extra offset that decays over 5 ns from the first clock. The search returns the settled switching point within 0.1 mV, and read 0.5 mV high with the old start.
+Each case started its transient from an operating point with the slicers at rest, while in the lane they clock the whole time that a threshold is used. The bench and the model's block runs (`threshold_searches` in `benches/blocks.py`) now clock the slicers for 20 ns at the DAC's value before the search starts, and average over the same last seven cycles after it. A unit test gives the stand-in slicer 5 mV of extra offset that decays over 5 ns from the first clock. The search returns the settled switching point within 0.1 mV, where the old start read 0.7 and 1.4 mV high at tap codes 2 and 31.
 
 The length was set on single cases at ss, run as above with the clocks started 20 and 40 ns before the search.
 
@@ -32,7 +32,7 @@ The length was set on single cases at ss, run as above with the clocks started 2
 | monitor code 8 at x2 | −7.32 mV | −7.32 mV |
 | monitor code 127 at x2 | −6.10 mV | −6.10 mV |
 
-The tap's top codes still move by 0.3 mV (0.2 % of their value) between 20 and 40 ns, while its common mode rises by 4 mV. That is well inside the row, and 40 ns would have cost about 5 CPU minutes more a corner, so 20 ns was taken.
+The tap's top codes still move by 0.3 mV (0.2 % of their value) between 20 and 40 ns, while its common mode rises by about 3 mV. That is well inside the row, and 40 ns would add another 20 ns to every transient, so 20 ns was taken.
 
 ## Figures
 
