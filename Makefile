@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 export MPLCONFIGDIR ?= $(CURDIR)/build/matplotlib
 
-.PHONY: all setup channel layout drift crossed-lane slicer-mismatch bathtub lane cases flow unit signoff test plots clean
+.PHONY: all setup channel layout drift crossed-lane slicer-mismatch bathtub lane lane-long cases flow unit signoff test plots clean
 
 all: channel
 
@@ -51,6 +51,12 @@ bathtub: channel layout
 # the whole lane on transistors at the typical corner
 lane: channel layout
 	signoff sim signoff/lane.toml lane --corner tt
+
+# the whole lane through the long-reach channel at the three corners, one after another
+lane-long: channel layout
+	@for corner in tt ss ff; do \
+		signoff sim signoff/lane.toml lane_long --corner $$corner || exit 1; \
+	done
 
 # block figures of the three corners for the logic bench's cases, from the model bench's own block runs
 cases: channel layout

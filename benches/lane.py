@@ -126,8 +126,12 @@ def clock_sources(corner, delay):
             f"vrst rst_src 0 pwl(0 {corner.vdd} 1.5n {corner.vdd} 1.55n 0)\nrrst rst_src rst 100\n")
 
 
+# the four data slicers' own decisions, held by their SR latches until the next rising clock
+DECISIONS = ["v(xlane.qep)", "v(xlane.qen)", "v(xlane.qop)", "v(xlane.qon)"]
+DECISION_READ = 2 * UI - 50e-12
+
 LANE_SAVED = (["v(xlane.outp)", "v(xlane.outn)", "v(xlane.thp)", "v(xlane.thn)",
-               "v(xlane.ck0)", "v(xlane.ck180)", "v(clk_word)", "v(ckin0)"]
+               "v(xlane.ck0)", "v(xlane.ck180)", "v(clk_word)", "v(ckin0)"] + DECISIONS
               + [f"v(data{k})" for k in range(8)] + [f"v(mbit{k})" for k in range(4)]
               + [f"i(v_{net})" for net in COUNTED + UNCOUNTED])
 
@@ -352,11 +356,14 @@ def main(mode, channel):
     # sampling margin at the slicer input, DFE-conditioned by the tap DAC's own h1 and against
     # zero thresholds, and the channel's own h1 from the same samples
     diff = data["v(xlane.outp)"] - data["v(xlane.outn)"]
-    instants = np.sort(np.concatenate([rising(time, data["v(xlane.ck0)"], corner.vdd / 2),
-                                       rising(time, data["v(xlane.ck180)"], corner.vdd / 2)]))
+    even_instants = rising(time, data["v(xlane.ck0)"], corner.vdd / 2)
+    odd_instants = rising(time, data["v(xlane.ck180)"], corner.vdd / 2)
+    instants = np.concatenate([even_instants, odd_instants])
+    order = np.argsort(instants, kind="stable")
+    instants, even = instants[order], (np.arange(len(instants)) < len(even_instants))[order]
     index = np.rint((instants - centre) / UI).astype(int)
     keep = (index >= SETTLE_BITS) & (instants < stop - PIPELINE)
-    instants, index = instants[keep], index[keep]
+    instants, index, even = instants[keep], index[keep], even[keep]
     if len(index) < 127 or np.any(np.diff(index) != 1):
         raise BenchError("the lane's sampling instants do not follow the bits one to one")
     settled = instants[0]
@@ -366,6 +373,15 @@ def main(mode, channel):
     zero_margin = measure.dfe_margin(values, carried, 0.0)[0]
     channel_h1 = measure.channel_h1(values, carried)
     placement = float(np.mean(instants - centre - index * UI))
+
+    # split decisions: E+ against E- on the even bits, O+ against O- on the odd ones
+    decided = {name: measure.sample(time, data[name], instants + DECISION_READ) > corner.vdd / 2
+               for name in DECISIONS}
+    splits = np.array([
+        measure.split_decisions(values[even], decided["v(xlane.qep)"][even], decided["v(xlane.qen)"][even], tap_h1),
+        measure.split_decisions(values[~even], decided["v(xlane.qop)"][~even], decided["v(xlane.qon)"][~even],
+                                tap_h1)])
+    split_right, split_wrong, split_between = splits.sum(axis=0)
 
     # the model's pulse h1 at the same phase, at the termination code its front response was taken at
     model_h1 = float(link.Link(params).periodic_levels(codes["boost"], np.array([cursor + placement]))[1][0])
@@ -405,6 +421,7 @@ def main(mode, channel):
                    sampling_margin_mv=margin * 1e3, upper_margin_mv=upper * 1e3, lower_margin_mv=lower * 1e3,
                    zero_threshold_margin_mv=zero_margin * 1e3, channel_h1_mv=channel_h1 * 1e3,
                    model_pulse_h1_mv=model_h1 * 1e3, tap_dac_h1_mv=tap_h1 * 1e3,
+                   split_right=split_right, split_wrong=split_wrong, split_between=split_between,
                    model_margin_mv=model_margin * 1e3,
                    model_upper_margin_mv=model_upper * 1e3, model_lower_margin_mv=model_lower * 1e3,
                    margin_agreement_pct=agreement, clock_insertion_ps=insertion * 1e12,

@@ -264,3 +264,26 @@ def agreement_pct(model, transistors):
     if transistors <= 0:
         raise ValueError("the transistors' margin must be positive to compare against")
     return abs(model - transistors) / transistors * 100
+
+
+def split_decisions(values, plus, minus, h1):
+    """Split decisions of a slicer pair on the samples that lie between its two thresholds.
+
+    plus holds the decisions of the slicer at +h1 and minus those of the slicer at -h1, one a
+    sample. A sample strictly between the thresholds splits right where each slicer decides as its
+    own threshold says (the lower one 1, the higher one 0) and wrong where both decide the other
+    way. Returns (right, wrong, between), between being the number of such samples.
+    """
+    values = np.asarray(values, dtype=float)
+    plus = _check_bits(plus, "plus")
+    minus = _check_bits(minus, "minus")
+    if values.ndim != 1 or values.shape != plus.shape or values.shape != minus.shape:
+        raise ValueError("values and both slicers' decisions differ in length")
+    if not np.all(np.isfinite(values)) or not math.isfinite(h1):
+        raise ValueError("non-finite value or h1")
+    between = (values > -abs(h1)) & (values < abs(h1))
+    plus_says = (values > h1).astype(np.uint8)
+    minus_says = (values > -h1).astype(np.uint8)
+    right = between & (plus == plus_says) & (minus == minus_says)
+    wrong = between & (plus != plus_says) & (minus != minus_says)
+    return int(np.count_nonzero(right)), int(np.count_nonzero(wrong)), int(np.count_nonzero(between))

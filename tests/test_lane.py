@@ -164,3 +164,18 @@ def test_codes_without_a_monitor_trace_fail(trace):
     training = dict(term=16, boost=2, tap=0, trims={}, trace=trace)
     with pytest.raises(lane.BenchError):
         lane.codes_of(training)
+
+
+def test_decision_probes_are_the_data_slicers_outputs():
+    # slicer ports: inp inn thp thn clk trim0..trim4 ib q qb vdd vss
+    deck = (lane.ROOT / "lane" / "rx_lane.spice").read_text()
+    outputs = {}
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("xsep", "xsen", "xsop", "xson"):
+            assert fields[-1] == "slicer"
+            outputs[fields[0]] = fields[12]
+    assert lane.DECISIONS == [f"v(xlane.{outputs[name]})" for name in ("xsep", "xsen", "xsop", "xson")]
+    assert set(lane.DECISIONS) <= set(lane.LANE_SAVED)
+    # read before the slicer's next rising clock, after the slowest decision has settled
+    assert lane.UI + 170e-12 < lane.DECISION_READ < 2 * lane.UI

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from lanemeasure import (agreement_pct, align, channel_h1, clock_skew, crossings, dfe_margin, duty_cycles,
-                         energy_pj_per_bit, eye_centre, prbs7, read_wrdata, sample, worst_duty)
+                         energy_pj_per_bit, eye_centre, prbs7, read_wrdata, sample, split_decisions, worst_duty)
 
 
 # prbs7
@@ -364,3 +364,48 @@ def test_duty_missing_or_garbled():
         duty_cycles(time[::-1], ck0, 0.9)
     with pytest.raises(ValueError):
         worst_duty(time, np.where(time > 3e-9, np.inf, ck0), 0.9)
+
+
+# split_decisions
+
+# thresholds at -40 and +40 mV; samples 1 to 5 lie between them, 0 and 6 outside
+SPLIT_VALUES = [0.090, 0.030, -0.010, 0.005, -0.035, 0.020, -0.080]
+SPLIT_PLUS = [1, 0, 0, 0, 1, 1, 0]
+SPLIT_MINUS = [1, 1, 1, 1, 0, 1, 0]
+
+
+def test_split_decisions_known_counts():
+    # 1, 2 and 3 split as their thresholds say, 4 the other way, 5 agrees and counts as neither
+    assert split_decisions(SPLIT_VALUES, SPLIT_PLUS, SPLIT_MINUS, 0.040) == (3, 1, 5)
+
+
+def test_split_decisions_swapped_slicers_move_right_to_wrong():
+    assert split_decisions(SPLIT_VALUES, SPLIT_MINUS, SPLIT_PLUS, 0.040) == (1, 3, 5)
+
+
+def test_split_decisions_outside_the_band_never_count():
+    values = [0.050, -0.050, 0.041, -0.041]
+    assert split_decisions(values, [0, 1, 0, 1], [1, 0, 1, 0], 0.040) == (0, 0, 0)
+
+
+def test_split_decisions_follow_the_sign_of_h1():
+    # a negative tap puts the plus slicer's threshold below the minus slicer's
+    assert split_decisions(SPLIT_VALUES, SPLIT_PLUS, SPLIT_MINUS, -0.040) == (1, 3, 5)
+
+
+def test_split_decisions_band_scales_with_h1():
+    # at half the tap only samples 2 and 3 lie between -20 and +20 mV
+    assert split_decisions(SPLIT_VALUES, SPLIT_PLUS, SPLIT_MINUS, 0.020) == (2, 0, 2)
+
+
+@pytest.mark.parametrize("values, plus, minus, h1", [
+    ([0.0, 0.01], [0, 1], [1], 0.04),
+    ([0.0, 0.01], [0, 2], [1, 1], 0.04),
+    ([0.0, np.nan], [0, 0], [1, 1], 0.04),
+    ([0.0, 0.01], [0, 0], [1, 1], np.nan),
+    ([], [], [], 0.04),
+    ([0.0, 0.01], [0.5, 0], [1, 1], 0.04),
+])
+def test_split_decisions_missing_or_garbled(values, plus, minus, h1):
+    with pytest.raises(ValueError):
+        split_decisions(values, plus, minus, h1)
