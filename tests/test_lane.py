@@ -193,3 +193,18 @@ def test_dfe_worth_with_the_eye_closed_at_tap_0_fails(cursors):
 
     with pytest.raises(lane.BenchError, match="closed"):
         lane.dfe_worth(block_figures(cursors), dict(boost=0, tap=20))
+
+
+def test_decision_probes_are_the_data_slicers_outputs():
+    # slicer ports: inp inn thp thn clk trim0..trim4 ib q qb vdd vss
+    deck = (lane.ROOT / "lane" / "rx_lane.spice").read_text()
+    outputs = {}
+    for line in deck.splitlines():
+        fields = line.split()
+        if fields and fields[0] in ("xsep", "xsen", "xsop", "xson"):
+            assert fields[-1] == "slicer"
+            outputs[fields[0]] = fields[12]
+    assert lane.DECISIONS == [f"v(xlane.{outputs[name]})" for name in ("xsep", "xsen", "xsop", "xson")]
+    assert set(lane.DECISIONS) <= set(lane.LANE_SAVED)
+    # read before the slicer's next rising clock, after the slowest decision has settled
+    assert lane.UI + 170e-12 < lane.DECISION_READ < 2 * lane.UI
