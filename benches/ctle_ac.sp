@@ -50,9 +50,25 @@ vsense_rn refn refcn 0
 cref_p refcp 0 100f
 cref_n refcn 0 100f
 
-* five slicer inputs and their route on each output
-cslicers_p outp 0 100f
-cslicers_n outn 0 100f
+* the five slicers as the lane wires them, clocks low, thresholds at the CTLE's common-mode
+* target, trims at mid code, and the lane's route on each output
+vdd_slicer vdd_slicer 0 {vdd}
+vthr thr 0 {0.68*vdd}
+vck ck 0 0
+vtrim_hi trim_hi 0 {vdd}
+vtrim_lo trim_lo 0 0
+xs_ep outp outn thr thr ck trim_lo trim_lo trim_lo trim_lo trim_hi ib_sl0 q_ep qb_ep vdd_slicer 0 slicer
+xs_en outp outn thr thr ck trim_lo trim_lo trim_lo trim_lo trim_hi ib_sl1 q_en qb_en vdd_slicer 0 slicer
+xs_op outp outn thr thr ck trim_lo trim_lo trim_lo trim_lo trim_hi ib_sl2 q_op qb_op vdd_slicer 0 slicer
+xs_on outp outn thr thr ck trim_lo trim_lo trim_lo trim_lo trim_hi ib_sl3 q_on qb_on vdd_slicer 0 slicer
+xs_mon outp outn thr thr ck trim_lo trim_lo trim_lo trim_lo trim_hi ib_sl4 q_mon qb_mon vdd_slicer 0 slicer
+iib_sl0 vdd_slicer ib_sl0 20u
+iib_sl1 vdd_slicer ib_sl1 20u
+iib_sl2 vdd_slicer ib_sl2 20u
+iib_sl3 vdd_slicer ib_sl3 20u
+iib_sl4 vdd_slicer ib_sl4 20u
+cw_outp outp 0 15f
+cw_outn outn 0 15f
 
 .control
 set num_threads=1

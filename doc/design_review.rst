@@ -403,3 +403,47 @@ A second attempt at the ``ctle_peak`` row departed from the resized CTLE of B1. 
      - The peak at all four MOS and poly pairings.
 
 The plan does not hold, so the resized CTLE of B1 stays in the lane and ``ctle_peak`` stays on ``signoff/pending`` with this attempt recorded in ``doc/attempts/``.
+
+Review of the lean constant-gm CTLE
+-----------------------------------
+
+The third attempt at ``ctle_peak`` answered C2 to C8 above on the cell itself and brought its current to 1.50 mA at tt by running the gm loop's 32-finger branch at an eighth of a side behind 3.5 kΩ of load poly, with 1.0 kΩ loads, a 3.1 kΩ shunt and a pfet beside each deep n-well input nfet. One reviewer new to it was given only the specification and the changed plan with the proposed cell. They ran their own decks with the kit's corner models, the MOS and poly corners paired both ways, the temperatures swapped, 30 mismatch seeds, supply steps and an 800 mVppd PRBS, with their own 200-section channel and 30 fF of assumed slicer gates a side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 50 10 36
+
+   * - #
+     - Case and what was run
+     - Verdict
+     - What the design must show
+   * - R1
+     - Peaks at the expected codes over nine corner pairings: tt 1.072, ss 0.851, ff 1.259 GHz, ss devices with low poly 1.047, ff devices with high poly 0.977. gm·R_load 5.54 to 5.79.
+     - holds
+     - 
+   * - R2
+     - The peak against the slicer load: with 65 fF alone ff's code peaks at 1.413 GHz, with 8 µm slicer gates ss's at 0.776 GHz.
+     - open
+     - The peak on the slicers' real input load. The ``ctle_ac`` bench now carries the five slicers and the route, and there the cell peaks at 1.03, 1.32 and 1.59 GHz (clocks low), so it misses the row.
+   * - R3
+     - Supply current 1.513 mA at tt (1.533 mA with ``ib``), inside the energy budget.
+     - holds
+     - 
+   * - R4, R6, R8 to R11, R13 to R15
+     - Output common mode over mismatch (mean ± 3σ 1.125 to 1.331 V) and through the channel, pair and tail headroom (at least 75 mV), loop steps, start-up at six corners and over seeds, ±50 mV supply steps, off current, return loss with ideal legs (22.8 dB or more), gm mismatch (σ 3.2 to 5.0 %) and the gate-oxide capacitor (±1.4 %).
+     - holds
+     - 
+   * - R5
+     - 800 mVppd PRBS straight at the pads with no channel: the output common mode falls to 0.89 V at ss (1.135 V or more through the channel).
+     - open
+     - The lane's input always arrives through a lossy channel. An unequalised input at the pads is outside what this CTLE was sized for, and the datasheet states it.
+   * - R7
+     - The common-mode loop amplifier's tail source sits in triode (Vds − Vdsat −0.05 to −0.08 V) and carries 8.3 to 9.7 µA of its 10 µA.
+     - open
+     - The loop's offset and supply rejection with it, or a resized source.
+   * - R12
+     - ``cal`` leak with 800 mVppd straight at the pads: 1.06 to 1.43 mV peak-to-peak, spikes at the edges; 0.1 mV through the channel.
+     - open
+     - Whether the 1 mV budget is an amplitude or peak-to-peak, for which input.
+
+The plan holds in mission on the reviewer's load, but R2 was found to decide the row. On the lane's own slicer load the cell misses the window at tt and ff, so it did not enter the lane and ``ctle_peak`` stands out of reach after three recorded attempts (``doc/attempts/ctle_peak-3-lean-gm-loop.md``). R5, R7 and R12 are left open with it.

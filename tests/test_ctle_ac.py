@@ -46,6 +46,12 @@ rsupply vdd vss 1.8k
 rib ib vss 10k
 rcmref vdd cmref 10k
 .ends ctle
+
+.subckt slicer inp inn thp thn clk trim0 trim1 trim2 trim3 trim4 ib q qb vdd vss
+rib ib vss 10k
+rq q vss 1meg
+rqb qb vss 1meg
+.ends slicer
 """
 
 
