@@ -324,10 +324,12 @@ SCAN_SIDES = ("one_upper", "one_lower", "zero_upper", "zero_lower")
 def scan_margin(params, training):
     """Vertical margin from the scan's edge codes, in volts at the data slicers' input.
 
-    The data threshold of a class is the monitor at its zero code with +h1 (previous bit 1) or
-    -h1 (previous bit 0). Each side is the distance from that threshold to the monitor's threshold
-    at the edge code, upper sides above and lower sides below. An edge flagged not found reads as
-    its bound and is listed in not_found.
+    The data threshold of a class is the tap DAC's +h1 (previous bit 1) or -h1 (previous bit 0)
+    about the monitor's zero code, read with tap 0. Each side is the distance from that threshold
+    to the monitor's threshold at the edge code, with the monitor's own h1 copy, upper sides above
+    and lower sides below. At x2 the h1 copy doubles with the range, so the monitor at its zero
+    code sits near 2 h1 and is not the data threshold. An edge flagged not found reads as its
+    bound and is listed in not_found.
 
     The edges are codes of the range the scan ran in, training["mon_range"] (0 for x1, 1 for x2),
     and are read against that range's table and zero (mon_zero at x1, mon_zero_x2 at x2).
@@ -351,7 +353,8 @@ def scan_margin(params, training):
         if not isinstance(flags[side], bool):
             raise ValueError(f"not_found flag of {side} must be true or false")
         sign = 1 if side.startswith("one") else 0
-        threshold = figures.monitor_threshold(zero, tap, sign, mon_range)
+        h1 = figures.tap_h1_v[tap]
+        threshold = figures.monitor_threshold(zero, 0, sign, mon_range) + (h1 if sign else -h1)
         edge = figures.monitor_threshold(check_code(edges[side], 128, side), tap, sign, mon_range)
         sides[side] = float(edge - threshold if side.endswith("upper") else threshold - edge)
         if flags[side]:

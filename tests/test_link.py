@@ -209,6 +209,17 @@ def test_scan_margin_in_volts():
     assert result["margin_v"] == pytest.approx(0.05) and result["worst"] == "zero_upper"
 
 
+def test_scan_margin_at_x2_reads_from_the_data_thresholds():
+    # x2 steps of 5 mV and an h1 copy doubled with the range; tap 10 gives h1 = 50 mV, so the
+    # monitor at its zero code reads +-100 mV while the data thresholds sit at +-50 mV
+    figures = x2_figures(scale_x2=(2.0, 2.0))
+    edges = dict(one_upper=74, one_lower=40, zero_upper=90, zero_lower=56)
+    result = link.scan_margin(figures, training(edges, tap=10, mon_range=1, zero_x2=64))
+    assert result["sides"] == pytest.approx(
+        dict(one_upper=0.10, one_lower=0.07, zero_upper=0.08, zero_lower=0.09))
+    assert result["margin_v"] == pytest.approx(0.07) and result["worst"] == "one_lower"
+
+
 def test_scan_margin_worse_side_both_orders():
     low_upper = dict(one_upper=70, one_lower=50, zero_upper=80, zero_lower=50)
     low_lower = dict(one_upper=80, one_lower=58, zero_upper=80, zero_lower=50)
@@ -282,11 +293,13 @@ def test_figures_refuse_a_broken_x2_range(damage):
 
 
 def test_scan_margin_at_x2_uses_the_x2_table_and_zero():
-    # x2 steps 5 mV; upper sides at +30 and +20 codes, lower at -24 and -28 from the x2 zero at 66
+    # x2 steps 5 mV; upper sides at +30 and +20 codes, lower at -24 and -28 from the x2 zero at 66,
+    # and the h1 copy's scale (1.5 up, 0.5 down) against the tap's 50 mV moves each side by 25 mV
     edges = dict(one_upper=96, one_lower=42, zero_upper=86, zero_lower=38)
     result = link.scan_margin(x2_figures(), training(edges, zero=60, mon_range=1, zero_x2=66))
-    assert result["sides"] == pytest.approx(dict(one_upper=0.15, one_lower=0.12, zero_upper=0.1, zero_lower=0.14))
-    assert result["margin_v"] == pytest.approx(0.1) and result["worst"] == "zero_upper"
+    assert result["sides"] == pytest.approx(dict(one_upper=0.175, one_lower=0.095, zero_upper=0.125,
+                                                 zero_lower=0.115))
+    assert result["margin_v"] == pytest.approx(0.095) and result["worst"] == "one_lower"
     assert result["mon_range"] == 1
     at_x1 = link.scan_margin(x2_figures(), training(edges, zero=66, zero_x2=60))
     assert at_x1["margin_v"] == pytest.approx(0.05) and at_x1["mon_range"] == 0
