@@ -447,3 +447,43 @@ The third attempt at ``ctle_peak`` answered C2 to C8 above on the cell itself an
      - Whether the 1 mV budget is an amplitude or peak-to-peak, for which input.
 
 The plan holds in mission on the reviewer's load, but R2 was found to decide the row. On the lane's own slicer load the cell misses the window at tt and ff, so it did not enter the lane and ``ctle_peak`` stands out of reach after three recorded attempts (``doc/attempts/ctle_peak-3-lean-gm-loop.md``). R5, R7 and R12 are left open with it.
+
+Review of the next-stage plan
+-----------------------------
+
+The plan's section "Beyond the specification" was reviewed before its design work by one reviewer new to it, given the specification and that section. The findings and what now covers each are below. B1 and B2 are the CTLE's resize and the thresholds' common mode (E5 and E6 above); B3 to B5 are the long-reach mode and the logic's own choice of boost and tap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 28 20
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Case, row or run that covers it
+   * - B1
+     - Removing the CTLE's shunt outright put the peak at 0.56 to 0.76 GHz at ss and the eye at about 365 mV a side, past any monitor range.
+     - high
+     - Half the current, 840 Ω loads and a 1.2 kΩ shunt.
+     - ``energy_resized`` (4.62 pJ/bit at tt), ``sampling_margin_slow`` at ss, ``scan_edges_found``. The peak row ``ctle_peak`` is out of reach after three recorded attempts.
+   * - B2
+     - The DACs' poly-set common mode put every threshold at 0.83 to 0.86 of its value at the slicer at ss.
+     - high
+     - Both DACs servo their common mode to the CTLE's 0.68·VDD reference, and the switching point is characterised on a slicer-and-DAC bench.
+     - ``tap_threshold_at_slicer`` and ``monitor_threshold_at_slicer`` at every corner (``threshold`` bench), the four DAC common-mode rows.
+   * - B3
+     - A length judged on the scan at ss left −8 mV at 1e-12, and ff has the least margin at long reach.
+     - high
+     - The length is the longest whose estimate at 1e-12 (2 mV rms, 10 ps rms) leaves 15 mV at the worst corner: 2.0 m, with ff worst at every length from 1.0 to 2.1 m (22.7 mV at 2.0 m, 14.6 mV at 2.1 m). The DFE is shown by its margin against tap 0 and by split decisions on transistors.
+     - ``make reach`` (benches/reach.py), ``long_reach_ber_margin`` at ff and ``dfe_worth`` at ss (``model`` bench), the ``lane_long`` rows and the ``dfe_threshold_swap`` fault.
+   * - B4
+     - A scan-based tap update stalls at tap 0 in a closed eye, where every edge lies within a code or two of the monitor's zero.
+     - high
+     - A coarse tap sweep first, then the boost at that tap, then the refinement; four edges within two codes of zero set CLOSED and are never taken as converged.
+     - Logic bench cases ``adapt_long_tt``, ``_ss``, ``_ff`` from tap 0, ``adapt_closed_eye``, and the row ``adapt_margin``.
+   * - B5
+     - The refinement can cycle between two codes, since the residual carries up to half a monitor step.
+     - medium
+     - Move only past half a tap LSB plus half a monitor step, stop at the first reversal with the better code, and give up after eight steps with a flag.
+     - Logic bench case ``adapt_cycle``.
