@@ -45,3 +45,36 @@ The `slicer_offset` bench (one data slicer and its trim DAC under the kit's mism
 | ff | 4.33 mV (sample 85) | −26.5 to +27.5 mV, σ 10.7 mV | 5 to 24 |
 
 Every one of the 600 samples meets the residual row. The untrimmed sigma is above the plan's block budget of 10 mV at every corner (the 20-sample runs had read about 8 mV), although the ±40 mV trim range still covers every sample with 10 mV to spare. The model bench draws its five slicers' offsets from these sigmas. The run took 217 CPU minutes for the three corners.
+
+## The long-reach lane at every corner (`make lane-long`)
+
+The whole lane through the 2.0 m long-reach channel (block runs, the logic trained on the model through the same channel, then 152 bits on transistors with the extracted termination), `signoff sim signoff/lane.toml lane_long --corner C` at each corner on the branch commit 360c37b, whose cells and channel are those of main. The logic then loaded the codes the model chose, written before START; the adaptation in the logic came later. CI holds the errors and agreement rows at ff and the split rows at ss.
+
+| Item | tt | ss | ff |
+|---|---|---|---|
+| PRBS7 errors, bits compared | 0 of 152 | 0 of 152 | 0 of 152 |
+| DFE-conditioned sampling margin, transistors | 50.69 mV | 50.66 mV | 44.77 mV |
+| The same samples against zero thresholds | 22.37 mV | 17.32 mV | 20.76 mV |
+| Channel h1 at the slicer input, from the waveform | 33.92 mV | 37.98 mV | 26.34 mV |
+| The tap DAC's h1 at the loaded code | 28.32 mV | 33.34 mV | 24.01 mV |
+| The model's margin on the same codes, bits and phase, agreement | 63.01 mV, 24.3 % | 61.30 mV, 21.0 % | 53.89 mV, 20.36 % |
+| Split decisions: right, wrong, samples between the thresholds | 1, 0, 15 | 20, 0, 26 | 0, 0, 3 |
+| Boost and tap loaded | 6, 6 | 5, 6 | 7, 6 |
+| CPU of the lane transient, of the whole bench | 263 s, 451 s | 458 s, 795 s | 463 s, 984 s |
+
+The lane carries PRBS7 error-free at every corner through twice the specification's loss. The model reads the long-reach eye 9 to 12 mV taller than the transistors, which is more than 20 % of a 45 to 51 mV margin (`doc/failures/lane_long-model-agreement.md`). At tt and ff the few samples between the thresholds lie within 6 mV of one, so the split decisions are counted at ss, where the band holds 26 samples (`doc/failures/lane_long-split-band-edge.md`). With E− and O− given the tap straight (the `dfe_threshold_swap` patch, run at ss on a copy), the right splits fell from 20 to 0 and the lane made 10 errors.
+
+## The long-reach length (`make reach`)
+
+The length rule on the model: the 1 m front of each corner's block runs times s21(L)/s21(1 m), the model's reference codes, and the margin at an estimated 1e-12 with 2 mV rms input noise and 10 ps rms jitter (benches/reach.py, on the block files in tests/cases). ff is the worst corner at every length. The rule takes the longest length with 15 mV or more there.
+
+| Length | tt: boost/tap, 1e-12 / noise-free / tap 0 (mV) | ss | ff |
+|---|---|---|---|
+| 1.0 m | 2/0, 145.5 / 173.1 / 173.1 | 2/1, 149.3 / 176.8 / 175.2 | 3/0, 124.5 / 151.4 / 151.4 |
+| 1.5 m | 4/4, 68.1 / 100.4 / 81.5 | 4/5, 74.0 / 104.0 / 78.6 | 7/2, 61.9 / 93.5 / 86.4 |
+| 1.8 m | 5/6, 41.3 / 73.7 / 48.7 | 4/7, 48.1 / 77.9 / 44.1 | 7/5, 36.1 / 67.4 / 48.6 |
+| 1.9 m | 6/6, 36.5 / 69.1 / 44.2 | 5/7, 39.8 / 70.1 / 34.7 | 7/6, 28.2 / 59.4 / 38.9 |
+| 2.0 m | 6/6, 28.9 / 63.5 / 35.2 | 5/6, 30.8 / 62.0 / 29.5 | 7/6, 22.7 / 54.1 / 29.6 |
+| 2.1 m | 6/6, 22.8 / 56.9 / 28.6 | 7/7, 24.2 / 55.6 / 17.8 | 7/6, 14.6 / 45.8 / 23.8 |
+
+At 2.0 m the front measured through the long channel (`python3 benches/reach.py --confirm`) gives 28.93, 30.81 and 22.74 mV at tt, ss and ff, within 0.02 mV of the estimate.
