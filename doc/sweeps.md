@@ -1,6 +1,6 @@
 # Longer sweeps
 
-These runs take too long for CI, so each is a make target whose results are kept here with the run that made them. All ran on the cells, layout and logic of commit 0b5479f, the commit of the clean-clone run quoted in the README.
+These runs take too long for CI, so each is a make target whose results are kept here with the run that made them. The crossed corners, the drift and the bathtub ran on the cells, layout and logic of commit 0b5479f; the later sections name their own commit.
 
 ## The lane at the crossed corners (`make crossed-lane`)
 
@@ -48,7 +48,7 @@ Every one of the 600 samples meets the residual row. The untrimmed sigma is abov
 
 ## The long-reach lane at every corner (`make lane-long`)
 
-The whole lane through the 2.0 m long-reach channel (block runs, the logic trained on the model through the same channel, then 152 bits on transistors with the extracted termination), `signoff sim signoff/lane.toml lane_long --corner C` at each corner on the branch commit 360c37b, whose cells and channel are those of main. The logic then loaded the codes the model chose, written before START; the adaptation in the logic came later. CI holds the errors and agreement rows at ff and the split rows at ss.
+The whole lane through the 2.0 m long-reach channel (block runs, the logic trained on the model through the same channel, then 152 bits on transistors with the extracted termination), `signoff sim signoff/lane.toml lane_long --corner C` at each corner on commit 360c37b. The logic then loaded the codes the model chose, written before START; the adaptation in the logic came later. CI holds the errors and agreement rows at ff and the split rows at ss.
 
 | Item | tt | ss | ff |
 |---|---|---|---|
