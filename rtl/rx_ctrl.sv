@@ -75,6 +75,14 @@ module rx_ctrl (
     logic        prbs_lock;
     logic [15:0] prbs_errors;
 
+    logic        adapt_enable, adapt_start, adapt_abort, adapt_busy, adapt_done, adapt_timeout;
+    logic        adapt_scan_start, adapt_force_x2;
+    logic [2:0]  adapt_boost, found_boost;
+    logic [4:0]  adapt_tap, found_tap;
+    logic        adapt_finished, adapt_closed, adapt_gave_up, adapt_reversed;
+    logic [3:0]  adapt_steps;
+    logic        seq_scan_start;
+
     // resets assert asynchronously and release on their own clock
     always_ff @(posedge clk_word or negedge rst_n) begin
         if (!rst_n)
@@ -139,6 +147,9 @@ module rx_ctrl (
         .value_even         (value_even),
         .value_odd          (value_odd),
         .value_mon          (value_mon),
+        .adapt_load         (adapt_done),
+        .adapt_boost        (found_boost),
+        .adapt_tap          (found_tap),
         .state_code         (state_code),
         .trained            (trained),
         .scan_busy          (scan_busy),
@@ -162,6 +173,12 @@ module rx_ctrl (
         .edge_zero_lower    (edge_zero_lower),
         .edge_not_found     (edge_not_found),
         .prbs_errors        (prbs_errors),
+        .adapt_steps        (adapt_steps),
+        .adapt_finished     (adapt_finished),
+        .adapt_closed       (adapt_closed),
+        .adapt_gave_up      (adapt_gave_up),
+        .adapt_reversed     (adapt_reversed),
+        .adapt_timeout      (adapt_timeout),
         .term               (reg_term),
         .boost              (reg_boost),
         .tap                (reg_tap),
@@ -176,6 +193,7 @@ module rx_ctrl (
         .mon_zero_x2        (reg_mon_zero_x2),
         .mon_range          (reg_mon_range),
         .scan_force         (scan_force),
+        .adapt_enable       (adapt_enable),
         .settle_units       (settle_units),
         .recal_units        (recal_units),
         .offset_samples_div8(offset_samples_div8),
@@ -193,6 +211,9 @@ module rx_ctrl (
         .term_done       (term_done),
         .offset_done     (offset_done),
         .scan_busy       (scan_busy),
+        .adapt_enable    (adapt_enable),
+        .adapt_done      (adapt_done),
+        .adapt_scan_start(adapt_scan_start),
         .en              (seq_en),
         .cal             (seq_cal),
         .cal_en          (seq_cal_en),
@@ -203,14 +224,17 @@ module rx_ctrl (
         .term_abort      (term_abort),
         .offset_start    (offset_start),
         .offset_abort    (offset_abort),
-        .scan_start      (scan_start),
+        .scan_start      (seq_scan_start),
         .scan_abort      (scan_abort),
+        .adapt_start     (adapt_start),
+        .adapt_abort     (adapt_abort),
         .state_code      (state_code),
         .trained         (trained),
         .recal_runs      (recal_runs),
         .term_timeout    (term_timeout),
         .offset_timeout  (offset_timeout),
-        .scan_timeout    (scan_timeout)
+        .scan_timeout    (scan_timeout),
+        .adapt_timeout   (adapt_timeout)
     );
 
     term_cal termination (
@@ -271,8 +295,8 @@ module rx_ctrl (
         .word_mon       (word_mon),
         .mon_zero       (reg_mon_zero),
         .mon_zero_x2    (reg_mon_zero_x2),
-        .force_range    (scan_force),
-        .forced_x2      (reg_mon_range),
+        .force_range    (adapt_busy ? adapt_force_x2 : scan_force),
+        .forced_x2      (adapt_busy || reg_mon_range),
         .samples_div8   (scan_samples_div8),
         .locked         (prbs_lock),
         .busy           (scan_busy),
@@ -286,6 +310,41 @@ module rx_ctrl (
         .edge_zero_upper(edge_zero_upper),
         .edge_zero_lower(edge_zero_lower),
         .not_found      (edge_not_found)
+    );
+
+    // the adaptation runs its scans through the same margin scan
+    assign scan_start = seq_scan_start || adapt_scan_start;
+
+    adapt adaptation (
+        .clk            (clk_core),
+        .rst_n          (rst_core_n),
+        .clear          (clear_flags),
+        .start          (adapt_start),
+        .abort          (adapt_abort),
+        .start_boost    (reg_boost),
+        .scan_busy      (scan_busy),
+        .scan_invalid   (scan_invalid),
+        .scan_x2        (scan_x2),
+        .not_found      (edge_not_found),
+        .mon_zero       (reg_mon_zero),
+        .mon_zero_x2    (reg_mon_zero_x2),
+        .edge_one_upper (edge_one_upper),
+        .edge_one_lower (edge_one_lower),
+        .edge_zero_upper(edge_zero_upper),
+        .edge_zero_lower(edge_zero_lower),
+        .scan_start     (adapt_scan_start),
+        .force_x2       (adapt_force_x2),
+        .busy           (adapt_busy),
+        .done           (adapt_done),
+        .boost          (adapt_boost),
+        .tap            (adapt_tap),
+        .found_boost    (found_boost),
+        .found_tap      (found_tap),
+        .finished       (adapt_finished),
+        .closed         (adapt_closed),
+        .gave_up        (adapt_gave_up),
+        .reversed       (adapt_reversed),
+        .steps          (adapt_steps)
     );
 
     prbs7_check prbs (
@@ -325,8 +384,8 @@ module rx_ctrl (
             cmp_clk   <= term_busy && term_clock;
             force_sel <= offset_busy ? offset_force : 2'b00;
             term_code <= term_busy ? term_work : reg_term;
-            boost     <= reg_boost;
-            tap       <= tap_zero ? 5'd0 : reg_tap;
+            boost     <= adapt_busy ? adapt_boost : reg_boost;
+            tap       <= tap_zero ? 5'd0 : adapt_busy ? adapt_tap : reg_tap;
 
             trim_ep  <= (offset_busy && offset_group == 2'd0) ? offset_code[4:0] : reg_trim_ep;
             trim_op  <= (offset_busy && offset_group == 2'd0) ? offset_code[4:0] : reg_trim_op;

@@ -30,6 +30,9 @@ module rx_regs (
     input  logic [4:0]  value_even,
     input  logic [4:0]  value_odd,
     input  logic [6:0]  value_mon,
+    input  logic        adapt_load,
+    input  logic [2:0]  adapt_boost,
+    input  logic [4:0]  adapt_tap,
 
     // status
     input  logic [2:0]  state_code,
@@ -55,6 +58,12 @@ module rx_regs (
     input  logic [6:0]  edge_zero_lower,
     input  logic [3:0]  edge_not_found,
     input  logic [15:0] prbs_errors,
+    input  logic [3:0]  adapt_steps,
+    input  logic        adapt_finished,
+    input  logic        adapt_closed,
+    input  logic        adapt_gave_up,
+    input  logic        adapt_reversed,
+    input  logic        adapt_timeout,
 
     // register values
     output logic [4:0]  term,
@@ -71,6 +80,7 @@ module rx_regs (
     output logic [6:0]  mon_zero_x2,
     output logic        mon_range,
     output logic        scan_force,
+    output logic        adapt_enable,
     output logic [15:0] settle_units,
     output logic [15:0] recal_units,
     output logic [12:0] offset_samples_div8,
@@ -103,6 +113,8 @@ module rx_regs (
     localparam logic [4:0] ADDR_PRBS_ERRORS     = 5'h17;
     localparam logic [4:0] ADDR_MON_RANGE       = 5'h18;
     localparam logic [4:0] ADDR_MON_ZERO_X2     = 5'h19;
+    localparam logic [4:0] ADDR_ADAPT           = 5'h1A;
+    localparam logic [4:0] ADDR_ADAPT_CODES     = 5'h1B;
 
     // 15.56 ms and 100.0 ms at 125 MHz, in units of 1024 cycles. SETTLE covers the
     // rx_vcm bench at ss from discharged board capacitors (12.75 ms) with 22 % to spare.
@@ -129,8 +141,6 @@ module rx_regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             power_down          <= 1'b0;
-            boost               <= 3'd0;
-            tap                 <= 5'd0;
             trim_mon            <= 5'd16;
             h1sign              <= 1'b1;
             settle_units        <= SETTLE_RESET;
@@ -139,11 +149,11 @@ module rx_regs (
             scan_samples_div8   <= 13'd32;
             mon_range           <= 1'b0;
             scan_force          <= 1'b0;
+            adapt_enable        <= 1'b0;
         end else if (we) begin
             case (addr)
                 ADDR_CTRL:           power_down          <= wdata[2];
-                ADDR_BOOST:          boost               <= wdata[2:0];
-                ADDR_TAP:            tap                 <= wdata[4:0];
+                ADDR_ADAPT:          adapt_enable        <= wdata[0];
                 ADDR_TRIM_MON:       trim_mon            <= wdata[4:0];
                 ADDR_H1SIGN:         h1sign              <= wdata[0];
                 ADDR_SETTLE:         settle_units        <= wdata;
@@ -163,6 +173,8 @@ module rx_regs (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             term     <= 5'd16;
+            boost    <= 3'd0;
+            tap      <= 5'd0;
             trim_ep  <= 5'd16;
             trim_en  <= 5'd16;
             trim_op  <= 5'd16;
@@ -175,6 +187,16 @@ module rx_regs (
                 term <= term_value;
             else if (we && addr == ADDR_TERM)
                 term <= wdata[4:0];
+
+            if (adapt_load)
+                boost <= adapt_boost;
+            else if (we && addr == ADDR_BOOST)
+                boost <= wdata[2:0];
+
+            if (adapt_load)
+                tap <= adapt_tap;
+            else if (we && addr == ADDR_TAP)
+                tap <= wdata[4:0];
 
             if (load_ep)
                 trim_ep <= value_even;
@@ -215,11 +237,14 @@ module rx_regs (
 
     // read port
     logic [15:0] one_upper_word, one_lower_word, zero_upper_word, zero_lower_word;
-    logic [15:0] flags_word, range_word;
+    logic [15:0] flags_word, range_word, adapt_word;
 
     assign flags_word = {scan_invalid, recal_stuck, offset_retry[4:0], scan_timeout, offset_timeout, term_timeout,
                          offset_fail[4:0], term_fail};
     assign range_word = {6'd0, offset_retry[5], offset_fail[5], 3'd0, scan_x2, 2'b00, scan_force, mon_range};
+
+    assign adapt_word = {3'd0, adapt_timeout, adapt_reversed, adapt_gave_up, adapt_closed, adapt_finished,
+                         adapt_steps, 3'd0, adapt_enable};
 
     assign one_upper_word  = {edge_not_found[0], 8'd0, edge_one_upper};
     assign one_lower_word  = {edge_not_found[1], 8'd0, edge_one_lower};
@@ -254,6 +279,8 @@ module rx_regs (
             ADDR_PRBS_ERRORS:     rdata = prbs_errors;
             ADDR_MON_RANGE:       rdata = range_word;
             ADDR_MON_ZERO_X2:     rdata = {9'd0, mon_zero_x2};
+            ADDR_ADAPT:           rdata = adapt_word;
+            ADDR_ADAPT_CODES:     rdata = {3'd0, adapt_tap, 5'd0, adapt_boost};
             default:              rdata = 16'd0;
         endcase
     end

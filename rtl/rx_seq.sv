@@ -1,8 +1,9 @@
 // Bring-up and mission sequencer. START raises en, cal_en and cal, runs the
 // termination sweep once the replica and cal_ref are up, drops cal_en, waits for
 // the centre tap to settle and runs offset calibration with the tap at 0 before
-// mission. In mission a tracking run of the termination repeats every interval,
-// held back while a margin scan runs. Every step has a time-out that aborts it,
+// mission, with the equaliser's adaptation in between when it is enabled. In
+// mission a tracking run of the termination repeats every interval, held back
+// while a margin scan runs. Every step has a time-out that aborts it,
 // sets its flag and lets the sequence go on; power-down aborts everything.
 module rx_seq (
     input  logic        clk,
@@ -15,6 +16,9 @@ module rx_seq (
     input  logic        term_done,
     input  logic        offset_done,
     input  logic        scan_busy,
+    input  logic        adapt_enable,
+    input  logic        adapt_done,
+    input  logic        adapt_scan_start,
     output logic        en,
     output logic        cal,
     output logic        cal_en,
@@ -27,12 +31,15 @@ module rx_seq (
     output logic        offset_abort,
     output logic        scan_start,
     output logic        scan_abort,
+    output logic        adapt_start,
+    output logic        adapt_abort,
     output logic [2:0]  state_code,
     output logic        trained,
     output logic [7:0]  recal_runs,
     output logic        term_timeout,
     output logic        offset_timeout,
-    output logic        scan_timeout
+    output logic        scan_timeout,
+    output logic        adapt_timeout
 );
 
     localparam int REFERENCE_WAIT  = 4096;
@@ -46,7 +53,8 @@ module rx_seq (
         OFFSET   = 3'd3,
         MISSION  = 3'd4,
         TRACK    = 3'd5,
-        POWERED_DOWN = 3'd6
+        POWERED_DOWN = 3'd6,
+        ADAPT    = 3'd7
     } state_t;
 
     state_t      state;
@@ -60,8 +68,13 @@ module rx_seq (
     logic        settle_reached;
     logic        recal_due;
 
-    assign restart    = start && !power_down;
-    assign units_tick = unit_timer == 10'd1023;
+    logic offset_over, offset_late, adapt_late;
+
+    assign restart     = start && !power_down;
+    assign units_tick  = unit_timer == 10'd1023;
+    assign offset_over = offset_done && step_timer != 25'd0;
+    assign offset_late = !offset_over && step_timer == 25'(LONG_TIMEOUT - 1);
+    assign adapt_late  = !adapt_done && step_timer == 25'(LONG_TIMEOUT - 1);
 
     // The unit compares are registered, and each holds only in its own state, so a
     // count left over from another state can never end a wait early.
@@ -86,12 +99,15 @@ module rx_seq (
             recal_runs       <= '0;
             term_timeout     <= 1'b0;
             offset_timeout   <= 1'b0;
+            adapt_timeout    <= 1'b0;
             clear_flags      <= 1'b0;
             term_start_sweep <= 1'b0;
             term_start_track <= 1'b0;
             term_abort       <= 1'b0;
             offset_start     <= 1'b0;
             offset_abort     <= 1'b0;
+            adapt_start      <= 1'b0;
+            adapt_abort      <= 1'b0;
         end else begin
             clear_flags      <= 1'b0;
             term_start_sweep <= 1'b0;
@@ -99,12 +115,15 @@ module rx_seq (
             term_abort       <= 1'b0;
             offset_start     <= 1'b0;
             offset_abort     <= 1'b0;
+            adapt_start      <= 1'b0;
+            adapt_abort      <= 1'b0;
 
             if (power_down && state != POWERED_DOWN) begin
                 state        <= POWERED_DOWN;
                 trained      <= 1'b0;
                 term_abort   <= 1'b1;
                 offset_abort <= 1'b1;
+                adapt_abort  <= 1'b1;
             end else if (restart || (state == POWERED_DOWN && !power_down)) begin
                 // a new bring-up from any state
                 state          <= TERM;
@@ -114,9 +133,11 @@ module rx_seq (
                 recal_runs     <= '0;
                 term_timeout   <= 1'b0;
                 offset_timeout <= 1'b0;
+                adapt_timeout  <= 1'b0;
                 clear_flags    <= 1'b1;
                 term_abort     <= 1'b1;
                 offset_abort   <= 1'b1;
+                adapt_abort    <= 1'b1;
             end else begin
                 case (state)
                     TERM, TRACK: begin
@@ -165,18 +186,31 @@ module rx_seq (
 
                     OFFSET: begin
                         step_timer <= step_timer + 25'd1;
-                        if (offset_done && step_timer != 25'd0) begin
+                        if (offset_over || offset_late) begin
+                            offset_timeout <= offset_late;
+                            offset_abort   <= offset_late;
+                            step_timer <= '0;
+                            unit_timer <= '0;
+                            units      <= '0;
+                            if (adapt_enable) begin
+                                adapt_start <= 1'b1;
+                                state       <= ADAPT;
+                            end else begin
+                                trained <= 1'b1;
+                                state   <= MISSION;
+                            end
+                        end
+                    end
+
+                    ADAPT: begin
+                        step_timer <= step_timer + 25'd1;
+                        if (adapt_done || adapt_late) begin
+                            adapt_timeout <= adapt_late;
+                            adapt_abort   <= adapt_late;
                             trained    <= 1'b1;
                             unit_timer <= '0;
                             units      <= '0;
                             state      <= MISSION;
-                        end else if (step_timer == 25'(LONG_TIMEOUT - 1)) begin
-                            offset_timeout <= 1'b1;
-                            offset_abort   <= 1'b1;
-                            trained        <= 1'b1;
-                            unit_timer     <= '0;
-                            units          <= '0;
-                            state          <= MISSION;
                         end
                     end
 
@@ -210,6 +244,9 @@ module rx_seq (
             scan_abort <= 1'b0;
             if (state == MISSION && scan_request && !scan_busy && !scan_start && !restart && !power_down) begin
                 scan_start   <= 1'b1;
+                scan_timeout <= 1'b0;
+                scan_timer   <= '0;
+            end else if (adapt_scan_start) begin
                 scan_timeout <= 1'b0;
                 scan_timer   <= '0;
             end else if (scan_busy) begin

@@ -5,6 +5,9 @@ from tb import registers as reg
 from tb.driver import SLICERS
 
 POLL_CYCLES = 256
+# at most 8 coarse taps, 7 more boosts and 8 refinement steps, each after a 64-cycle settle
+ADAPT_SCANS = 23
+ADAPT_SETTLE = 64
 
 
 class BringUpError(AssertionError):
@@ -20,12 +23,14 @@ class Settings:
     scan_samples: int = reg.RESET_VALUES[reg.SCAN_SAMPLES]
     boost: int = 0
     tap: int = 0
+    adapt: bool = False
 
     def bring_up_cycles(self):
-        """Core cycles a bring-up may take: the termination time-out, the reference and settle waits and
-        every offset sweep run twice, the monitor's in both ranges, with 10% room."""
+        """Core cycles a bring-up may take: the termination time-out, the reference and settle waits,
+        every offset sweep run twice, the monitor's in both ranges, and the adaptation's scans, with 10% room."""
         offset = 2 * (32 + 32 + 128 + 128) * (32 + self.offset_samples // 8)
-        return int(1.1 * (65536 + 1024 * self.settle_units + offset + 4096))
+        adaptation = ADAPT_SCANS * (ADAPT_SETTLE + 2 * 4 * 128 * (32 + self.scan_samples // 8)) if self.adapt else 0
+        return int(1.1 * (65536 + 1024 * self.settle_units + offset + 4096 + adaptation))
 
     def scan_cycles(self):
         """Core cycles a scan may take: all 128 codes for each of the four edges in both ranges, with 10% room."""
@@ -39,6 +44,7 @@ async def program(lane, settings):
     await lane.write(reg.SCAN_SAMPLES, settings.scan_samples)
     await lane.write(reg.BOOST, settings.boost)
     await lane.write(reg.TAP, settings.tap)
+    await lane.write(reg.ADAPT, reg.ADAPT_ENABLE if settings.adapt else 0)
 
 
 async def status(lane):
@@ -76,6 +82,8 @@ async def codes(lane):
     result["flags"] = reg.flags(await lane.read(reg.FLAGS))
     result["range"] = reg.mon_range(await lane.read(reg.MON_RANGE))
     result["trips"] = reg.trips(await lane.read(reg.TRIPS))
+    result["adapt"] = reg.adapt(await lane.read(reg.ADAPT))
+    result["adapt_codes"] = reg.adapt_codes(await lane.read(reg.ADAPT_CODES))
     return result
 
 

@@ -246,3 +246,35 @@ def edge_agrees(code, not_found, window):
 def in_window(code, window):
     inner, outer = window[:2]
     return min(inner, outer) <= code <= max(inner, outer)
+
+
+def data_margin(figures, edges, zero, tap, mon_range):
+    """Sides of a scan's four edges from the data thresholds, and the worse one, in volts.
+
+    The monitor's threshold at a code is its table plus the tap's h1 times the range's copy scale
+    (about 1 at x1 and 2 at x2), and the data slicers' thresholds are +h1 after a 1 and -h1 after
+    a 0. Each side is measured from the data threshold of its class, with the monitor's table
+    taken relative to its zero code, so an x2 scan with a tap reads the same eye as an x1 scan.
+    """
+    if mon_range not in (0, 1) or isinstance(mon_range, bool):
+        raise ValueError(f"mon_range must be 0 or 1, got {mon_range!r}")
+    table = figures.monitor_tables(mon_range)[0]
+    zero = _code(zero, 128, "zero")
+    h1 = figures.tap_h1_v[_code(tap, 32, "tap")]
+    sides = {}
+    for name in EDGE_SIDES:
+        if name not in edges:
+            raise ValueError(f"the scan lacks its {name} edge")
+        code = _code(edges[name], 128, name)
+        previous = 1 if name.startswith("one") else 0
+        monitor = figures.monitor_threshold(code, tap, previous, mon_range) - table[zero]
+        threshold = h1 if previous else -h1
+        sides[name] = float(monitor - threshold if name.endswith("upper") else threshold - monitor)
+    worst = min(sides, key=sides.get)
+    return {"margin_v": sides[worst], "worst": worst, "sides": sides}
+
+
+def _code(value, count, name):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)) or not 0 <= value < count:
+        raise ValueError(f"{name} must be a code 0 to {count - 1}, got {value!r}")
+    return int(value)

@@ -19,6 +19,8 @@ EDGES = {"one_upper": 0x13, "one_lower": 0x14, "zero_upper": 0x15, "zero_lower":
 PRBS_ERRORS = 0x17
 MON_RANGE = 0x18
 MON_ZERO_X2 = 0x19
+ADAPT = 0x1A
+ADAPT_CODES = 0x1B
 
 START = 1 << 0
 SCAN = 1 << 1
@@ -29,9 +31,14 @@ RANGE_X2 = 1 << 0
 SCAN_FORCE = 1 << 1
 RANGE_BITS = {"range": 0, "scan_force": 1, "scan_range": 4, "mon_x2_fail": 8, "mon_x2_retry": 9}
 
+# ADAPT: ENABLE is written by the host, the rest is status
+ADAPT_ENABLE = 1 << 0
+ADAPT_BITS = {"enable": 0, "finished": 8, "closed": 9, "step_limit": 10, "reversed": 11, "timeout": 12}
+
 STATES = {0: "idle", 1: "termination", 2: "settle", 3: "offset", 4: "mission", 5: "recalibration",
-          6: "power-down"}
+          6: "power-down", 7: "adaptation"}
 MISSION = 4
+ADAPTATION = 7
 
 # one core cycle is 8 ns, and SETTLE and RECAL count in 1024 of them
 UNIT_S = 1024 * 8e-9
@@ -43,6 +50,7 @@ RESET_VALUES = {
     TRIM["ep"]: 16, TRIM["en"]: 16, TRIM["op"]: 16, TRIM["on"]: 16, TRIM["mon"]: 16,
     MON_CODE: 64, H1SIGN: 1, MON_ZERO: 64, SETTLE: 1900, RECAL: 12207,
     OFFSET_SAMPLES: 256, SCAN_SAMPLES: 256, PRBS_ERRORS: 0, MON_RANGE: 0, MON_ZERO_X2: 64,
+    ADAPT: 0, ADAPT_CODES: 0,
     **{address: 0 for address in EDGES.values()},
 }
 
@@ -104,3 +112,24 @@ def mon_range(value):
         raise ValueError(f"MON_RANGE bits {value & unused:#06x} are unused and read 1 ({value:#06x})")
     fields = {name: value >> bit & 1 for name, bit in RANGE_BITS.items()}
     return {name: field if name in ("range", "scan_range") else bool(field) for name, field in fields.items()}
+
+
+def adapt(value):
+    """ADAPT fields: enable and the flags of the last adaptation, with steps its count of tap moves."""
+    value = _word(value)
+    unused = 0xFFFF & ~(sum(1 << bit for bit in ADAPT_BITS.values()) | 0xF0)
+    if value & unused:
+        raise ValueError(f"ADAPT bits {value & unused:#06x} are unused and read 1 ({value:#06x})")
+    fields = {name: bool(value >> bit & 1) for name, bit in ADAPT_BITS.items()}
+    fields["steps"] = value >> 4 & 0xF
+    if fields["steps"] > 8:
+        raise ValueError(f"ADAPT holds {fields['steps']} steps, more than the eight the refinement may take")
+    return fields
+
+
+def adapt_codes(value):
+    """(boost, tap) the last adaptation found."""
+    value = _word(value)
+    if value & 0xE0F8:
+        raise ValueError(f"ADAPT_CODES {value:#06x} has unused bits set")
+    return {"boost": value & 0x7, "tap": value >> 8 & 0x1F}

@@ -1,6 +1,8 @@
 """Self-checking cases of rx_ctrl with the link model as its analog side, one cocotb test each."""
 import json
 import math
+import os
+import time
 from pathlib import Path
 
 import cocotb
@@ -31,10 +33,11 @@ def case(function):
     return cocotb.test(timeout_time=20, timeout_unit="ms")(function)
 
 
-def blocks(corner):
-    path = BLOCKS_DIR / f"blocks_{corner}.json"
+def blocks(corner, channel="spec"):
+    """Block figures of a corner, on the specification's channel or on another of the lane's channels."""
+    path = BLOCKS_DIR / (f"blocks_{corner}.json" if channel == "spec" else f"blocks_{channel}_{corner}.json")
     if not path.is_file():
-        raise FileNotFoundError(f"no block figures for {corner} at {path}")
+        raise FileNotFoundError(f"no block figures for {corner} on the {channel} channel at {path}")
     return expect.with_x2_range(json.loads(path.read_text()))
 
 
@@ -56,9 +59,9 @@ class Checks:
         assert not self.failures, "; ".join(self.failures)
 
 
-async def open_lane(dut, corner, seed, **overrides):
+async def open_lane(dut, corner, seed, channel="spec", **overrides):
     overrides.setdefault("vcm_tau_s", FAST_VCM_S)
-    side = AnalogSide(blocks(corner), seed=seed, **overrides)
+    side = AnalogSide(blocks(corner, channel), seed=seed, **overrides)
     lane = LaneDriver(dut, side)
     await lane.start()
     await lane.release()
@@ -951,4 +954,206 @@ async def scan_forced_x2(dut):
     await lane.write(reg.MON_RANGE, 0)
     await lane.cycles(8)
     check(lane.pins_now()["mon_range"] == 0, "mon_range follows MON_RANGE back to x1")
+    check.done()
+
+
+# The equaliser's adaptation. The codes it finds are judged by the margin a scan reads at them against
+# the margin a second scan reads, in the same run, at the model's own choice written by the host.
+
+ADAPT_BOOST = 4
+ADAPT_RESULT = "adapt_result.json"
+
+
+def adapt_settings(**changes):
+    return Settings(**{**SHORT, "offset_samples": 64, "boost": ADAPT_BOOST, "tap": 0, "adapt": True, **changes})
+
+
+def tolerance_v(figures, mon_range):
+    """One monitor step of the range plus one tap LSB, each the mean step of its table."""
+    table = figures.monitor_tables(mon_range)[0]
+    return float(abs(table[-1] - table[0]) / 127 + (figures.tap_h1_v[-1] - figures.tap_h1_v[0]) / 31)
+
+
+async def margin_at(lane, side, settings, boost, tap):
+    """Scan at the pins' present codes; the margin from the data thresholds and the scan's range."""
+    found = await codes(lane)
+    result = await scan(lane, settings)
+    zero = found["mon_zero_x2"] if result["range"] else found["mon_zero"]
+    margin = expect.data_margin(side.figures, result["edges"], zero, tap, result["range"])
+    return {"boost": boost, "tap": tap, "range": result["range"], "edges": result["edges"],
+            "not_found": result["not_found"], "margin_mv": margin["margin_v"] * 1e3,
+            "sides_mv": {name: value * 1e3 for name, value in margin["sides"].items()}}
+
+
+async def adapted_bring_up(lane, settings):
+    """bring_up(), timing the adaptation in core cycles (to within a poll) and in CPU seconds."""
+    await program(lane, settings)
+    await lane.write(reg.CTRL, reg.START)
+    await wait_for(lane, lambda s: s["state"] == reg.ADAPTATION, settings.bring_up_cycles(), "adaptation")
+    started, cpu = now_s(), time.process_time()
+    await wait_for(lane, lambda s: s["state"] == reg.MISSION and s["trained"], settings.bring_up_cycles(),
+                   "mission after adaptation")
+    return {"cycles": round((now_s() - started) / 8e-9), "cpu_s": time.process_time() - cpu}
+
+
+def write_result(name, record):
+    folder = os.environ.get("RX_CASE_FOLDER")
+    if folder:
+        (Path(folder) / ADAPT_RESULT).write_text(json.dumps({"case": name, **record}, indent=1))
+
+
+async def adaptation(dut, corner, channel, seed):
+    check = Checks(dut)
+    lane, side = await open_lane(dut, corner, seed, channel=channel)
+    settings = adapt_settings()
+    spent = await adapted_bring_up(lane, settings)
+    found = await codes(lane)
+    state = found["adapt"]
+    logic = {"boost": found["boost"], "tap": found["tap"]}
+    reference = side.choose_codes()
+    dut._log.info("adaptation %s in %d core cycles and %.1f s CPU, codes %s, reference %s", state,
+                  spent["cycles"], spent["cpu_s"], logic, reference)
+    check(state["finished"] and not state["timeout"], f"the adaptation finished in time ({state})")
+    check(not state["closed"] and not state["step_limit"], f"neither CLOSED nor STEP_LIMIT set ({state})")
+    check(found["adapt_codes"] == logic, f"ADAPT_CODES {found['adapt_codes']} hold BOOST and TAP {logic}")
+    pins = lane.pins_now()
+    check((pins["boost"], pins["tap"]) == (logic["boost"], logic["tap"]), f"the pins carry the codes found ({pins})")
+    link = await prbs(lane, PRBS_CYCLES)
+    check(link["lock"] and link["errors"] == 0, f"PRBS7 locked with no error at the codes found ({link})")
+    at_logic = await margin_at(lane, side, settings, **logic)
+
+    # the host's override with the model's choice
+    await lane.write(reg.BOOST, reference["boost"])
+    await lane.write(reg.TAP, reference["tap"])
+    await lane.cycles(8)
+    pins = lane.pins_now()
+    check((pins["boost"], pins["tap"]) == (reference["boost"], reference["tap"]),
+          f"the pins follow the host's BOOST and TAP ({pins})")
+    await wait_for(lane, lambda s: s["prbs_lock"], 4096, "PRBS lock at the model's codes")
+    at_model = await margin_at(lane, side, settings, **reference)
+    after = await codes(lane)
+    check(after["adapt_codes"] == logic, f"ADAPT_CODES keep the logic's codes under the override ({after['adapt_codes']})")
+
+    tolerance = tolerance_v(side.figures, max(at_logic["range"], at_model["range"])) * 1e3
+    shortfall = at_model["margin_mv"] - at_logic["margin_mv"] - tolerance
+    dut._log.info("margin %.1f mV at the logic's codes, %.1f mV at the model's, tolerance %.1f mV",
+                  at_logic["margin_mv"], at_model["margin_mv"], tolerance)
+    check(shortfall <= 0, f"the margin at the logic's codes, {at_logic['margin_mv']:.1f} mV, is within "
+                          f"{tolerance:.1f} mV of the margin at the model's, {at_model['margin_mv']:.1f} mV")
+    write_result(f"adapt_{channel}_{corner}", {
+        "corner": corner, "channel": channel, "adapt": state, "cycles": spent["cycles"], "cpu_s": spent["cpu_s"],
+        "logic": at_logic, "model": at_model, "tolerance_mv": tolerance, "shortfall_mv": shortfall})
+    check.done()
+
+
+@case
+async def adapt_spec_tt(dut):
+    await adaptation(dut, "tt", "spec", seed=211)
+
+
+@case
+async def adapt_spec_ss(dut):
+    await adaptation(dut, "ss", "spec", seed=212)
+
+
+@case
+async def adapt_spec_ff(dut):
+    await adaptation(dut, "ff", "spec", seed=213)
+
+
+@case
+async def adapt_long_tt(dut):
+    await adaptation(dut, "tt", "long", seed=221)
+
+
+@case
+async def adapt_long_ss(dut):
+    await adaptation(dut, "ss", "long", seed=222)
+
+
+@case
+async def adapt_long_ff(dut):
+    await adaptation(dut, "ff", "long", seed=223)
+
+
+@case
+async def adapt_closed_eye(dut):
+    """Post-cursors that no tap can cancel (h0 60 mV against 120 mV beyond h1): the adaptation must
+    end with CLOSED set and never report the codes as converged."""
+    check = Checks(dut)
+    lane, side = await open_lane(dut, "tt", seed=231, cursors=[0.06, 0.03, 0.05, -0.04, 0.03])
+    settings = adapt_settings(scan_samples=64)
+    spent = await adapted_bring_up(lane, settings)
+    found = await codes(lane)
+    state = found["adapt"]
+    dut._log.info("closed eye: %s in %d core cycles, codes %s", state, spent["cycles"], found["adapt_codes"])
+    check(state["finished"] and not state["timeout"], f"the adaptation ended in time ({state})")
+    check(state["closed"], "CLOSED set")
+    check(found["adapt_codes"] == {"boost": found["boost"], "tap": found["tap"]},
+          f"BOOST and TAP hold the codes the adaptation left ({found['adapt_codes']})")
+    check.done()
+
+
+@case
+async def adapt_cycle(dut):
+    """h1 of 40 mV at tt lies halfway between taps 8 and 9, and the eye of 250 mV a side sends every scan
+    to x2, where a residual of half a monitor step moved a tap +1 at 8 and -1 at 9 without end. The
+    refinement must stop within eight steps, at 8 or 9, flagged if it gave up."""
+    check = Checks(dut)
+    h1 = 0.040
+    lane, side = await open_lane(dut, "tt", seed=241, cursors=[WIDE_EYE_V, h1])
+    lsb = side.figures.tap_h1_v
+    check(8 < np.interp(h1, lsb, np.arange(32)) < 9, "h1 lies between the thresholds of taps 8 and 9")
+    settings = adapt_settings(scan_samples=64)
+    spent = await adapted_bring_up(lane, settings)
+    found = await codes(lane)
+    state = found["adapt"]
+    dut._log.info("cycle case: %s in %d core cycles, codes %s", state, spent["cycles"], found["adapt_codes"])
+    check(state["finished"] and not state["timeout"] and not state["closed"], f"the adaptation ended ({state})")
+    check(state["steps"] <= 8, f"{state['steps']} refinement steps, eight at most")
+    check(found["tap"] in (8, 9), f"TAP {found['tap']} is 8 or 9")
+    if state["steps"] == 8 and not state["reversed"]:
+        check(state["step_limit"], "STEP_LIMIT set after eight steps")
+    result = await scan(lane, settings)
+    check(result["range"] == 1, f"the eye is read at x2 ({result})")
+    check.done()
+
+
+@case
+async def adapt_host_override(dut):
+    """With adaptation off the host's BOOST and TAP reach the pins. With it on they are replaced by the
+    codes found, and a host write afterwards overrides those while ADAPT_CODES keep them."""
+    check = Checks(dut)
+    lane, side = await open_lane(dut, "tt", seed=251)
+    host = {"boost": 6, "tap": 9}
+    settings = adapt_settings(scan_samples=64, adapt=False, **host)
+    await bring_up(lane, settings)
+    found = await codes(lane)
+    pins = lane.pins_now()
+    check((pins["boost"], pins["tap"]) == (6, 9), f"adaptation off, the pins carry the host's codes ({pins})")
+    check({"boost": found["boost"], "tap": found["tap"]} == host, f"BOOST and TAP read as written ({found})")
+    check(not found["adapt"]["finished"] and found["adapt_codes"] == {"boost": 0, "tap": 0},
+          f"no adaptation ran ({found['adapt']}, {found['adapt_codes']})")
+    check(not any(pins["boost"] != 6 or pins["tap"] != 9 for _, pins in lane.trace_fields() if not pins["cal"]
+                  and pins["en"]), "the pins never left the host's codes in mission")
+
+    await lane.write(reg.ADAPT, reg.ADAPT_ENABLE)
+    await lane.write(reg.CTRL, reg.START)
+    await wait_for(lane, lambda s: s["state"] == reg.ADAPTATION, settings.bring_up_cycles(), "adaptation")
+    await lane.write(reg.TAP, 31)
+    await wait_for(lane, lambda s: s["state"] == reg.MISSION and s["trained"], settings.bring_up_cycles(),
+                   "mission after adaptation")
+    found = await codes(lane)
+    logic = found["adapt_codes"]
+    check(found["adapt"]["finished"], "the adaptation ran once enabled")
+    check({"boost": found["boost"], "tap": found["tap"]} == logic,
+          f"the codes found replace the host's, a TAP write during the adaptation included ({found})")
+    check(logic != host, f"the codes found differ from the host's ({logic})")
+    await lane.write(reg.BOOST, host["boost"])
+    await lane.write(reg.TAP, host["tap"])
+    await lane.cycles(8)
+    pins = lane.pins_now()
+    after = await codes(lane)
+    check((pins["boost"], pins["tap"]) == (6, 9), f"the host's override reaches the pins ({pins})")
+    check(after["adapt_codes"] == logic, f"ADAPT_CODES keep the codes found ({after['adapt_codes']})")
     check.done()
