@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
 """Logic bench: every cocotb case of rx_ctrl on the link model, then the Icarus reset test."""
+import json
+import math
 import os
 import re
 import resource
@@ -13,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 
 from model.analog import LATENCY_WORDS  # noqa: E402
 from tb import simulate  # noqa: E402
-from tb.test_cases import CASES, MISSES  # noqa: E402
+from tb.test_cases import ADAPT_CASES, ADAPT_RESULT, CASES, MISSES  # noqa: E402
 
 # output ports of rx_ctrl in the order of reset_test.sv's mask, first port in the MSBs
 OUTPUT_PORTS = (
@@ -85,6 +87,48 @@ def count_failures(outcomes, misses):
     return sum(name not in misses for name in failed), sum(name in misses for name in failed)
 
 
+def adapt_shortfall(results):
+    """Worst shortfall in mV over the adaptation cases: the margin at the model's codes less the margin
+    at the logic's, less the case's tolerance (one monitor step and one tap LSB). Every case in
+    ADAPT_CASES must have a result with finite margins and a positive tolerance."""
+    worst = None
+    for name in ADAPT_CASES:
+        record = results.get(name)
+        try:
+            logic, model, tolerance = record["logic"]["margin_mv"], record["model"]["margin_mv"], record["tolerance_mv"]
+        except (KeyError, TypeError):
+            raise BenchError(f"no adaptation result from {name}") from None
+        values = (logic, model, tolerance)
+        if not all(isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+                   for value in values) or tolerance <= 0:
+            raise BenchError(f"the adaptation result of {name} holds {values}")
+        shortfall = model - logic - tolerance
+        worst = shortfall if worst is None else max(worst, shortfall)
+    return worst
+
+
+def adapt_results(folder):
+    """Result files the adaptation cases left in their run folders, by case; a missing file is left out."""
+    results = {}
+    for name in ADAPT_CASES:
+        path = folder / "cases" / name / ADAPT_RESULT
+        if path.is_file():
+            try:
+                results[name] = json.loads(path.read_text())
+            except json.JSONDecodeError as error:
+                raise BenchError(f"{path} does not parse: {error}") from None
+    return results
+
+
+def adapt_line(name, record):
+    logic, model = record["logic"], record["model"]
+    flags = [flag for flag in ("closed", "step_limit", "reversed", "timeout") if record["adapt"][flag]]
+    return (f"adaptation {name}: boost {logic['boost']} tap {logic['tap']} against the model's {model['boost']} "
+            f"and {model['tap']}, margin {logic['margin_mv']:.1f} against {model['margin_mv']:.1f} mV "
+            f"(tolerance {record['tolerance_mv']:.1f}), {record['adapt']['steps']} steps, "
+            f"flags {' '.join(flags) or 'none'}, {record['cycles']} core cycles")
+
+
 def cpu_seconds():
     return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime + resource.getrusage(resource.RUSAGE_CHILDREN).ru_stime
 
@@ -93,8 +137,10 @@ def run_case(build_folder, folder, name):
     """One cocotb case in its own simulator; returns (passed or None, error text, CPU seconds)."""
     start = cpu_seconds()
     try:
-        result = simulate.tally(simulate.run(simulate.built(build_folder), folder / "cases" / name,
-                                             "tb.test_cases", name))
+        case_folder = folder / "cases" / name
+        (case_folder / ADAPT_RESULT).unlink(missing_ok=True)
+        result = simulate.tally(simulate.run(simulate.built(build_folder), case_folder, "tb.test_cases", name,
+                                             {"RX_CASE_FOLDER": str(case_folder)}))
         if set(result) != {name}:
             raise simulate.SimulationError(f"results of {name} hold {sorted(result)}")
         return result[name], "", cpu_seconds() - start
@@ -147,6 +193,15 @@ def main():
         print(f"failures = {failures}")
         print(f"listed_misses = {misses}")
         print(f"cases = {len(outcomes)}")
+        try:
+            results = adapt_results(folder)
+            shortfall = adapt_shortfall(results)
+            for name, record in results.items():
+                print(adapt_line(name, record))
+            print(f"adapt_margin_shortfall_mv = {shortfall:.2f}")
+        except BenchError as error:
+            print(f"logic bench: {error}", file=sys.stderr)
+            broken.append("adaptation figure")
     if unknowns is not None:
         print(f"reset_unknowns = {unknowns}")
     # the workers have been reaped, so their simulators count here

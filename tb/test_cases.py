@@ -962,6 +962,8 @@ async def scan_forced_x2(dut):
 
 ADAPT_BOOST = 4
 ADAPT_RESULT = "adapt_result.json"
+# the cases whose margins against the model's choice the bench gathers into one figure
+ADAPT_CASES = tuple(f"adapt_{channel}_{corner}" for channel in ("spec", "long") for corner in ("tt", "ss", "ff"))
 
 
 def adapt_settings(**changes):

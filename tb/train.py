@@ -12,13 +12,16 @@ def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None, sl
     """Bring the lane up on the model under cocotb and scan its margin; returns every code and figure.
 
     The run is reset, termination calibration, the centre-tap settle wait, offset calibration,
-    mission with the CTLE boost and DFE tap from AnalogSide.choose_codes() written before START,
-    PRBS7 lock, and the margin scan. The result holds term, boost, tap, trims, mon_zero and
-    mon_zero_x2 (the monitor's zero in its x1 and x2 ranges), mon_range (the range the scan's edges
-    are codes of, 0 for x1 and 1 for x2), scan (edges and not_found), flags (FLAGS decoded),
-    range_flags (the x2 zero search's mon_x2_fail and mon_x2_retry), trips, prbs (lock and errors
-    over 1024 core cycles) and trace, one row [time_s, term, trim_ep, trim_en, trim_op, trim_on,
-    mon_code, mon_range] at every change of those pins.
+    the logic's adaptation of the CTLE boost and DFE tap (its coarse sweep from the middle boost
+    code), mission, PRBS7 lock, and the margin scan. The result holds term, boost, tap, trims,
+    mon_zero and mon_zero_x2 (the monitor's zero in its x1 and x2 ranges), mon_range (the range the
+    scan's edges are codes of, 0 for x1 and 1 for x2), scan (edges and not_found), flags (FLAGS
+    decoded), range_flags (the x2 zero search's mon_x2_fail and mon_x2_retry), trips, prbs (lock
+    and errors over 1024 core cycles), reference (AnalogSide.choose_codes(), the model's own boost
+    and tap), adapt (ADAPT decoded: finished, closed, step_limit, reversed, timeout and steps),
+    adapt_codes (the codes the adaptation found) and trace, one row [time_s, term, trim_ep,
+    trim_en, trim_op, trim_on, mon_code, mon_range] at every change of those pins. boost and tap
+    are read from BOOST and TAP, which the adaptation loads.
 
     The lane bench starts with its board capacitors already charged, as the transistor deck does,
     so SETTLE is written from its reset value of 15.56 ms (the rx_vcm bench at ss, settling from
@@ -32,10 +35,11 @@ def train(params, folder, seed=1, noise=True, jitter=True, cmp_offset_v=None, sl
 
     until="settle" ends the run once termination calibration has ended (the logic in its settle
     wait or later) and returns only term, boost, tap, flags, trips, settle_units and trace: the
-    codes a termination bench needs, without offset calibration, PRBS and the scan.
+    codes a termination bench needs, without offset calibration, adaptation, PRBS and the scan.
+    Such a run writes the model's boost and tap, since it never reaches the adaptation.
 
     A failed build or simulation, a run that does not reach mission or finish its scan, and any
-    time-out flag raise SimulationError. Calibration fail flags are returned in flags, not raised.
+    time-out flag, the adaptation's included, raise SimulationError. Calibration fail flags are returned in flags, not raised.
     """
     if until not in (None, "settle"):
         raise ValueError(f"until must be None or 'settle', not {until!r}")

@@ -14,6 +14,8 @@ from tb.driver import LaneDriver, SLICERS, decode_pins
 INPUT = "train_input.json"
 OUTPUT = "train_result.json"
 PRBS_CYCLES = 1024
+# the adaptation's coarse sweep starts at the middle boost code
+START_BOOST = 4
 
 def settle_units(figures):
     """SETTLE units until the model's centre tap is within VCM_WINDOW_V of its target, plus one."""
@@ -45,9 +47,11 @@ async def training(dut):
     await lane.start()
     await lane.release()
 
+    # A run that ends at the settle wait never adapts, so it keeps the model's codes, as the
+    # termination bench measures the legs through the CTLE at that boost.
     chosen = side.choose_codes()
-    settings = Settings(settle_units=settle_units(side.figures), recal_units=0,
-                        boost=chosen["boost"], tap=chosen["tap"])
+    start = chosen if config.get("until") == "settle" else {"boost": START_BOOST, "tap": 0}
+    settings = Settings(settle_units=settle_units(side.figures), recal_units=0, adapt=True, **start)
     await program(lane, settings)
     await lane.write(reg.CTRL, reg.START)
 
@@ -76,6 +80,8 @@ async def training(dut):
     mon_range = result.pop("range")
     flags = found["flags"]
     timeouts = [name for name in ("term_timeout", "offset_timeout", "scan_timeout") if flags[name]]
+    if found["adapt"]["timeout"]:
+        timeouts.append("adapt_timeout")
     if timeouts:
         raise BringUpError(f"the logic timed out: {', '.join(timeouts)}")
 
@@ -85,5 +91,6 @@ async def training(dut):
         "scan": result, "flags": flags, "trips": found["trips"],
         "range_flags": {key: found["range"][key] for key in ("mon_x2_fail", "mon_x2_retry")},
         "prbs": link, "settle_units": settings.settle_units, "trace": trace_rows(lane.trace),
+        "reference": chosen, "adapt": found["adapt"], "adapt_codes": found["adapt_codes"],
     }
     (folder / OUTPUT).write_text(json.dumps(answer, indent=1))

@@ -8,9 +8,10 @@ from tb import registers as reg
 from model.analog import AnalogSide
 from tb.driver import PIN_WIDTH, decode_pins, encode_pins
 from model.analog import AnalogSide
-from tb.expect import (crossing, edge_agrees, full_calibration, in_window, nearest_monitor, nearest_trims,
-                       stepped_back, tie_shares, trim_crossings, with_x2_range)
-from tb.logic_bench import OUTPUT_BITS, BenchError, count_failures, reset_result
+from tb.expect import (crossing, data_margin, edge_agrees, full_calibration, in_window, nearest_monitor,
+                       nearest_trims, stepped_back, tie_shares, trim_crossings, with_x2_range)
+from tb.logic_bench import OUTPUT_BITS, BenchError, adapt_shortfall, count_failures, reset_result
+from tb.test_cases import ADAPT_CASES
 from test_link import block_figures
 from tb.simulate import SimulationError, tally
 from test_link import block_figures
@@ -27,7 +28,12 @@ def test_status_fields():
                                       "prbs_lock": False, "recal_runs": 0}
 
 
-@pytest.mark.parametrize("value", [7, 0x80, -1, 0x10000, 1.0, True, None])
+def test_status_state_7_is_the_adaptation():
+    assert reg.status(0x0010 | 7)["state"] == reg.ADAPTATION == 7
+    assert reg.STATES[7] == "adaptation"
+
+
+@pytest.mark.parametrize("value", [0x80, -1, 0x10000, 1.0, True, None])
 def test_status_rejects_garbled(value):
     with pytest.raises(ValueError):
         reg.status(value)
@@ -312,3 +318,124 @@ def test_train_refuses_an_unknown_end(tmp_path):
     with pytest.raises(ValueError, match="until"):
         train.train({}, tmp_path / "run", until="scan")
     assert not (tmp_path / "run").exists()
+
+
+# the adaptation's registers
+
+def test_adapt_fields():
+    assert reg.adapt(0x0001) == dict(enable=True, finished=False, closed=False, step_limit=False, reversed=False,
+                                     timeout=False, steps=0)
+    fields = reg.adapt(0x0100 | 0x0800 | 3 << 4)
+    assert fields["finished"] and fields["reversed"] and fields["steps"] == 3
+    assert not fields["enable"] and not fields["closed"] and not fields["step_limit"]
+    assert [name for name, value in reg.adapt(0x1600).items() if value is True] == ["closed", "step_limit",
+                                                                                      "timeout"]
+    for garbled in (0x0002, 0x0008, 0x2000, 0x8000, 9 << 4, -1, 0x10000, True):
+        with pytest.raises(ValueError):
+            reg.adapt(garbled)
+
+
+def test_adapt_codes_fields():
+    assert reg.adapt_codes(6 << 8 | 5) == {"boost": 5, "tap": 6}
+    assert reg.adapt_codes(31 << 8 | 7) == {"boost": 7, "tap": 31}
+    for garbled in (0x0008, 0x00F0, 0x2000, 0x8000):
+        with pytest.raises(ValueError):
+            reg.adapt_codes(garbled)
+
+
+# the scan's sides from the data thresholds
+
+def margin_figures():
+    from model.figures import Figures
+    # x1 2.5 mV a code, x2 5 mV a code with the h1 copy doubled, taps 5 mV a code
+    return Figures.read(block_figures(mon_dac__threshold_x2_v=list(0.005 * (np.arange(128) - 64)),
+                                      mon_dac__h1_scale_x2=[2.0, 2.0]))
+
+
+EDGES = {"one_upper": 84, "one_lower": 50, "zero_upper": 70, "zero_lower": 30}
+
+
+def test_data_margin_at_x1_reads_codes_from_the_zero():
+    result = data_margin(margin_figures(), EDGES, 64, 4, 0)
+    assert result["sides"] == pytest.approx({"one_upper": 0.050, "one_lower": 0.035, "zero_upper": 0.015,
+                                             "zero_lower": 0.085})
+    assert result["worst"] == "zero_upper" and result["margin_v"] == pytest.approx(0.015)
+
+
+def test_data_margin_at_x2_gives_back_the_doubled_h1():
+    from model.link import scan_margin
+    figures = margin_figures()
+    result = data_margin(figures, EDGES, 64, 4, 1)
+    # 5 mV codes, and tap 4 (20 mV) added to one-upper and zero-lower, taken off the other two
+    assert result["sides"] == pytest.approx({"one_upper": 0.120, "one_lower": 0.050, "zero_upper": 0.010,
+                                             "zero_lower": 0.190})
+    assert result["margin_v"] == pytest.approx(0.010)
+    params = block_figures(mon_dac__threshold_x2_v=list(0.005 * (np.arange(128) - 64)),
+                           mon_dac__h1_scale_x2=[2.0, 2.0])
+    training = {"scan": {"edges": EDGES, "not_found": dict.fromkeys(EDGES, False)}, "mon_range": 1,
+                "mon_zero": 64, "mon_zero_x2": 64, "tap": 4}
+    from_zero = scan_margin(params, training)["sides"]
+    for name, sign in (("one_upper", 1), ("one_lower", -1), ("zero_upper", -1), ("zero_lower", 1)):
+        assert result["sides"][name] - from_zero[name] == pytest.approx(sign * 0.020)
+    # at tap 0 the two ranges' readings agree with the scan measured from the zero code
+    assert data_margin(figures, EDGES, 64, 0, 1)["sides"] == pytest.approx(
+        scan_margin(params, {**training, "tap": 0})["sides"])
+
+
+def test_data_margin_of_an_edge_inside_the_zero_is_negative():
+    result = data_margin(margin_figures(), {**EDGES, "one_upper": 60}, 64, 4, 0)
+    assert result["worst"] == "one_upper" and result["margin_v"] == pytest.approx(-0.010)
+
+
+@pytest.mark.parametrize("change", [
+    dict(edges={"one_upper": 84, "one_lower": 50, "zero_upper": 70}),
+    dict(edges={**EDGES, "zero_lower": 128}),
+    dict(edges={**EDGES, "one_lower": True}),
+    dict(edges={**EDGES, "one_lower": 50.0}),
+    dict(zero=-1), dict(tap=32), dict(mon_range=2), dict(mon_range=True),
+])
+def test_data_margin_rejects_garbled(change):
+    arguments = {"edges": EDGES, "zero": 64, "tap": 4, "mon_range": 0, **change}
+    with pytest.raises(ValueError):
+        data_margin(margin_figures(), arguments["edges"], arguments["zero"], arguments["tap"], arguments["mon_range"])
+
+
+# the bench's adaptation figure
+
+def adapt_records(shortfalls):
+    """One result a case, each with the given shortfall in mV from a tolerance of 7 mV."""
+    return {name: {"logic": {"margin_mv": 50.0}, "model": {"margin_mv": 57.0 + shortfall}, "tolerance_mv": 7.0}
+            for name, shortfall in zip(ADAPT_CASES, shortfalls)}
+
+
+def test_adapt_cases_cover_both_channels_at_three_corners():
+    assert sorted(ADAPT_CASES) == sorted(f"adapt_{channel}_{corner}" for channel in ("spec", "long")
+                                         for corner in ("tt", "ss", "ff"))
+
+
+def test_adapt_shortfall_is_the_worst_case_in_either_order():
+    assert adapt_shortfall(adapt_records([-3.0, -1.5, -6.0, -2.0, -4.0, -5.0])) == pytest.approx(-1.5)
+    assert adapt_shortfall(adapt_records([-5.0, -4.0, -2.0, -6.0, -1.5, -3.0])) == pytest.approx(-1.5)
+    assert adapt_shortfall(adapt_records([-3.0, 2.5, -6.0, -2.0, 0.5, -5.0])) == pytest.approx(2.5)
+
+
+def test_adapt_shortfall_takes_off_the_tolerance_once():
+    records = adapt_records([0.0] * 6)
+    for record in records.values():
+        record["model"]["margin_mv"], record["tolerance_mv"] = 60.0, 4.0
+    assert adapt_shortfall(records) == pytest.approx(6.0)
+
+
+@pytest.mark.parametrize("damage", [
+    lambda records: records.pop(ADAPT_CASES[0]),
+    lambda records: records[ADAPT_CASES[1]].pop("model"),
+    lambda records: records[ADAPT_CASES[2]]["logic"].update(margin_mv=float("nan")),
+    lambda records: records[ADAPT_CASES[3]]["logic"].update(margin_mv="50"),
+    lambda records: records[ADAPT_CASES[4]].update(tolerance_mv=0.0),
+    lambda records: records.update({ADAPT_CASES[5]: None}),
+])
+def test_adapt_shortfall_fails_on_a_missing_or_garbled_result(damage):
+    records = adapt_records([-1.0] * 6)
+    damage(records)
+    with pytest.raises(BenchError):
+        adapt_shortfall(records)

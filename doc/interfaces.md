@@ -93,4 +93,6 @@ Schematic wiring is estimated with plain capacitors whose names start with `cw_`
 | mon_code, h1sign | out | 7, 1 | monitor DAC code (64 is zero) and the sign of its h1 |
 | word, word_mon | out | 16, 8 | the 16-bit word at 125 MHz, `word[0]` oldest, and its monitor bits |
 
+The CTLE's `boost` and the tap DAC's `tap` are the host's codes unless the adaptation is enabled. Then the logic chooses both itself after offset calibration, from margin scans on the live data, before it enters mission, as the register map describes under Adaptation.
+
 A higher trim code raises a slicer's switching point, and a higher `mon_code` raises the monitor's threshold, so with zero input either gives fewer ones. A higher `term_code` lowers the replica's resistance, so RCAL rises with the code.

@@ -1,6 +1,6 @@
 # rx_ctrl registers
 
-The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg_wdata` and `reg_we` on a rising `clk_core`. A read is combinational, so `reg_rdata` shows the register at `reg_addr` after the last rising edge. Unused bits and the addresses 0x1A to 0x1F read as 0, and writes to read-only fields are ignored.
+The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg_wdata` and `reg_we` on a rising `clk_core`. A read is combinational, so `reg_rdata` shows the register at `reg_addr` after the last rising edge. Unused bits and the addresses 0x1C to 0x1F read as 0, and writes to read-only fields are ignored.
 
 ## Clocks and resets
 
@@ -15,9 +15,9 @@ The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg
 | 0x00 | CTRL | [0] START | 0 | W1 | 1 starts the bring-up (termination calibration, centre-tap settle, offset calibration, mission) and aborts whatever loop is running. Ignored while POWER_DOWN is 1. Reads 0 |
 | | | [1] SCAN | 0 | W1 | 1 starts the margin scan. Accepted in mission (STATE 4) when no scan runs, ignored otherwise. Reads 0 |
 | | | [2] POWER_DOWN | 0 | RW | 1 drops `en`, `cal_en` and `cal` and aborts every loop. Writing 0 again runs the whole bring-up, settle wait included |
-| 0x01 | STATUS | [2:0] STATE | 0 | RO | 0 idle, 1 termination calibration, 2 centre-tap settle, 3 offset calibration, 4 mission, 5 mission recalibration, 6 power-down |
+| 0x01 | STATUS | [2:0] STATE | 0 | RO | 0 idle, 1 termination calibration, 2 centre-tap settle, 3 offset calibration, 4 mission, 5 mission recalibration, 6 power-down, 7 adaptation |
 | | | [3] TRAINED | 0 | RO | the last bring-up reached mission. Cleared by START and POWER_DOWN |
-| | | [4] SCAN_BUSY | 0 | RO | a margin scan runs |
+| | | [4] SCAN_BUSY | 0 | RO | a margin scan runs, the adaptation's scans included |
 | | | [5] SCAN_DONE | 0 | RO | the last scan finished. Cleared when a scan starts |
 | | | [6] PRBS_LOCK | 0 | RO | the PRBS7 checker is locked |
 | | | [15:8] RECAL_RUNS | 0 | RO | mission recalibration runs since the last bring-up, saturates at 255 |
@@ -40,8 +40,8 @@ The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg
 | 0x03 | TRIPS | [5:0] TRIP_A | 0 | RO | trip code of pass A (`cmp_swap` low) in the bring-up's full sweep, 0 to 32 |
 | | | [13:8] TRIP_B | 0 | RO | trip code of pass B (`cmp_swap` high) in the bring-up's full sweep, 0 to 32 |
 | 0x04 | TERM | [4:0] | 16 | RW | termination code (`term_code`) |
-| 0x05 | BOOST | [2:0] | 0 | RW | CTLE boost code |
-| 0x06 | TAP | [4:0] | 0 | RW | tap DAC code (h1) |
+| 0x05 | BOOST | [2:0] | 0 | RW | CTLE boost code. The adaptation starts its coarse sweep here and loads its result |
+| 0x06 | TAP | [4:0] | 0 | RW | tap DAC code (h1), loaded by the adaptation |
 | 0x07 | TRIM_EP | [4:0] | 16 | RW | E+ trim |
 | 0x08 | TRIM_EN | [4:0] | 16 | RW | E− trim |
 | 0x09 | TRIM_OP | [4:0] | 16 | RW | O+ trim |
@@ -65,8 +65,17 @@ The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg
 | | | [8] MON_X2_FAIL | 0 | RO | monitor zero search at ×2 failed in its last attempt |
 | | | [9] MON_X2_RETRY | 0 | RO | the monitor sweep at ×2 was run a second time |
 | 0x19 | MON_ZERO_X2 | [6:0] | 64 | RW | monitor code that reads zero at tap 0 in the ×2 range, where a scan at ×2 starts |
+| 0x1A | ADAPT | [0] ENABLE | 0 | RW | 1 runs the adaptation of BOOST and TAP in every bring-up, after offset calibration. With 0 the host's BOOST and TAP are used |
+| | | [7:4] STEPS | 0 | RO | tap moves the refinement made, 0 to 8 |
+| | | [8] FINISHED | 0 | RO | the last bring-up's adaptation ended and loaded BOOST and TAP |
+| | | [9] CLOSED | 0 | RO | the eye was closed at the codes found (four edges within two codes of the zero, or the scan out of PRBS lock) |
+| | | [10] STEP_LIMIT | 0 | RO | the refinement still wanted to move after eight steps and kept its best code |
+| | | [11] REVERSED | 0 | RO | the refinement stopped where its direction reversed and kept the better of the two codes |
+| | | [12] TIMEOUT | 0 | RO | the adaptation timed out |
+| 0x1B | ADAPT_CODES | [2:0] BOOST | 0 | RO | boost code the last adaptation found |
+| | | [12:8] TAP | 0 | RO | tap code the last adaptation found |
 
-W1 fields act on a written 1 and read 0. FLAGS, TRIPS, RECAL_RUNS, MON_X2_FAIL and MON_X2_RETRY are cleared when a bring-up starts, except SCAN_TIMEOUT and SCAN_INVALID, which belong to the scan.
+W1 fields act on a written 1 and read 0. FLAGS, TRIPS, RECAL_RUNS, MON_X2_FAIL, MON_X2_RETRY and the status fields of ADAPT are cleared when a bring-up starts, except SCAN_TIMEOUT and SCAN_INVALID, which belong to the scan. ADAPT_CODES keeps the codes of the last adaptation until the next one ends.
 
 ## Who drives the code pins
 
@@ -81,8 +90,8 @@ Every code register can be written by the host at any time, and the loops load t
 | `mon_code` | the monitor zero search at ×1, which then loads MON_ZERO and MON_CODE, the search at ×2, which loads MON_ZERO_X2, or the margin scan | MON_CODE |
 | `mon_range` | 0 and then 1 during the monitor zero searches, or the scan's range | MON_RANGE.RANGE |
 | `h1sign` | the margin scan | H1SIGN |
-| `tap` | 0 during offset calibration | TAP |
-| `boost` | | BOOST |
+| `tap` | 0 during offset calibration, the adaptation's working code during the adaptation, which then loads TAP | TAP |
+| `boost` | the adaptation's working code, which then loads BOOST | BOOST |
 | `force_sel` | 11 or 10 during offset calibration | 00 |
 
 A recalibration run reads TERM when it starts and loads at most one step from that value, so a host override of TERM in mission is tracked from there. Set RECAL to 0 to hold a written TERM. Every pin comes from a flop, one `clk_core` cycle after the value behind it.
@@ -91,7 +100,7 @@ The margin scan restarts the count of its present code, after the discard time, 
 
 ## Sequence and time-outs
 
-After reset the lane is idle with `en` low and waits for START, so the host can program SETTLE, RECAL and the sample counts first. The bring-up raises `en`, `cal_en` and `cal`, waits 4096 cycles for the replica and `cal_ref`, runs termination calibration, drops `cal_en`, waits SETTLE, runs offset calibration with the tap at 0, and enters mission with `cal` low. In mission a recalibration run starts every RECAL × 1024 cycles. It is held back while a scan runs.
+After reset the lane is idle with `en` low and waits for START, so the host can program SETTLE, RECAL and the sample counts first. The bring-up raises `en`, `cal_en` and `cal`, waits 4096 cycles for the replica and `cal_ref`, runs termination calibration, drops `cal_en`, waits SETTLE, runs offset calibration with the tap at 0, drops `cal`, runs the adaptation when ADAPT.ENABLE is set, and enters mission. TRAINED is set on entering mission. In mission a recalibration run starts every RECAL × 1024 cycles. It is held back while a scan runs.
 
 | Step | Time-out (`clk_core` cycles) | On time-out |
 |---|---|---|
@@ -99,8 +108,9 @@ After reset the lane is idle with `en` low and waits for START, so the host can 
 | recalibration run, reference wait included | 65536 | TERM_TIMEOUT, TERM kept, back to mission |
 | offset calibration | 16777216 | OFFSET_TIMEOUT, trims loaded so far kept, sequence goes on |
 | margin scan | 16777216 | SCAN_TIMEOUT, edges found so far kept |
+| adaptation | 16777216 | ADAPT.TIMEOUT, BOOST and TAP as they were, sequence goes on to mission |
 
-At the largest sample count (65528) offset calibration with every sweep run twice takes 5.3 million cycles, and a scan that searches all 128 codes for every edge in both ranges takes 8.4 million, so neither time-out ends a working run.
+At the largest sample count (65528) offset calibration with every sweep run twice takes 5.3 million cycles, and a scan that searches all 128 codes for every edge in both ranges takes 8.4 million, so neither time-out ends a working run. The adaptation runs up to 23 scans, so its time-out holds such scans up to a SCAN_SAMPLES of 4096. At the reset value of 256 it takes 40000 to 70000 cycles on the model.
 
 ## Termination calibration
 
@@ -129,6 +139,35 @@ A slicer whose count is 0 at every code is loaded with code 0, one whose count i
 The ×2 zero is searched for with the line isolated, as the ×1 zero is, rather than derived from MON_ZERO. The monitor's own offset takes half as many codes at ×2, and the ×2 DAC's zero need not fall on the ×1 zero code, so no fixed rule maps one onto the other. A monitor offset of 20 mV, for example, moves the zero by about 8 codes at ×1 and 4 at ×2.
 
 With `cal` set the noise at the slicers is about a tenth of a trim step, so the two codes of most crossings read N and 0. Such a tie says nothing about which code lies nearer zero, and the lower one can leave up to a whole trim step where the nearer leaves at most half of one.
+
+## Adaptation
+
+The adaptation chooses the CTLE boost and the DFE tap from margin scans, so the host needs no model of the channel. It runs once in each bring-up with ADAPT.ENABLE set, in STATE 7, after offset calibration and with `cal` low. Every scan is the margin scan described below, run with SCAN_SAMPLES, and starts 64 cycles after the adaptation has changed a code so that the PRBS checker can lock again.
+
+Each scan is judged by its worse side. A side is the distance from the data slicer's threshold of its class (+h1 after a 1, −h1 after a 0) to the edge, so at ×1 it is the edge's distance in codes from the monitor's zero. At ×2 the monitor's h1 copy is doubled, so h1 is added back to ONE_UPPER and ZERO_LOWER and taken off ONE_LOWER and ZERO_UPPER. We count in nominal units of 40 µV, in which a monitor step is 63 at ×1 and 126 at ×2 and a tap LSB is 121, so that scans in the two ranges compare directly. A scan that counted out of PRBS lock loses to every other. Once a scan has gone on to ×2, the rest of the adaptation's scans start there.
+
+The adaptation runs in three steps.
+
+1. Coarse tap sweep. At the boost in BOOST it scans taps 0, 4, 8 and so on up to 28 and keeps the tap with the widest worse side. The sweep ends early once a tap's worse side falls two tap LSBs below the best so far, since the worse side falls by one LSB a code past its peak.
+2. Boost sweep. At that tap it scans the boost codes from 0 upward, skipping BOOST, whose scan it already has, and keeps the widest worse side. It ends early in the same way once it has passed the best code.
+3. Tap refinement. The previous-bit-1 and previous-bit-0 eyes sit 2·(h1 − tap) apart, where h1 is the channel's own. From the four sides of the best scan the residual is r = ((ONE_UPPER − ONE_LOWER) − (ZERO_UPPER − ZERO_LOWER)) / 4. When r exceeds half a tap LSB plus half a monitor step of the scan's range, the tap moves by r in whole tap LSBs (at least one) toward the channel's h1 and the scan is repeated there.
+
+The refinement ends in one of four ways, each leaving the final codes in BOOST, TAP and ADAPT_CODES.
+
+| End | Codes kept | Flag |
+|---|---|---|
+| the residual is within the band, or the move is cut off at tap 0 or 31 | the present tap | none |
+| the move reverses the one before | the better of the two taps by worse side | REVERSED |
+| a ninth move would follow | the best tap of the refinement | STEP_LIMIT |
+| the eye is closed | the best tap of the refinement | CLOSED |
+
+The eye counts as closed when all four edges lie within two codes of the monitor's zero or the scan counted out of PRBS lock. At tap 0 in a closed eye the residual reads about 0 and every boost ties, so without this rule the adaptation would report a closed eye as converged.
+
+A tie in the worse side, common in ×2 steps, goes to the scan whose mean side less |r| is wider. That quantity follows the worse side without its quantisation. For example at ff on the 1 m channel boosts 3 and 4 both read 35 codes at ×2, and the tie goes to boost 3, whose eye is 6 mV wider on the model.
+
+The band keeps the refinement from cycling. With h1 halfway between two tap codes at ×2, a residual that can carry half a monitor step of error moved an earlier rule +1 at one code and −1 at the other without end. The band of half a tap LSB plus half a monitor step is wider than that error, so the refinement stops at either code.
+
+While the adaptation runs it drives `boost` and `tap` from its own working codes. A host write to BOOST or TAP is stored but does not reach the pins, and the codes found replace it at the end. Once the adaptation has ended, a host write to BOOST or TAP overrides the codes found and reaches the pins, while ADAPT_CODES keeps them. The margin scan's EDGE registers, SCAN_DONE and SCAN_INVALID hold the adaptation's last scan until the host starts one.
 
 ## Margin scan
 
