@@ -49,9 +49,9 @@ module adapt (
     localparam logic signed [17:0] LOST         = -18'sd65536;
     localparam logic signed [17:0] WIDEST       = 18'sd131071;
 
-    typedef enum logic [3:0] {
-        IDLE, SETTLE, LAUNCH, RUNNING, SIDE_DISTANCE, SIDE_VALUE, SIDE_SUM, BALANCE, JUDGE, REFINE_START,
-        DECIDE, DIVIDE, STEP, FINISH
+    typedef enum logic [4:0] {
+        IDLE, SETTLE, LAUNCH, RUNNING, SIDE_DISTANCE, SIDE_VALUE, SIDE_SUM, BALANCE, COMPARE, JUDGE,
+        REFINE_START, MAGNITUDE, DECIDE, DIVIDE, TARGET, STEP, FINISH
     } state_t;
     typedef enum logic [1:0] {COARSE, BOOSTS, REFINE} phase_t;
 
@@ -60,7 +60,7 @@ module adapt (
     logic [6:0]         timer;
     logic               seen_busy;
 
-    // the scan just read, one edge at a time
+    // the scan just read, one edge at a time, or in the refinement the scan at the present tap
     logic [1:0]         index;
     logic [6:0]         distance;
     logic               all_near;
@@ -73,7 +73,7 @@ module adapt (
     logic signed [17:0] total;
     logic signed [17:0] balance;
     logic signed [17:0] score;
-    logic               better;
+    logic               better, behind;
 
     // best scan of the two sweeps
     logic signed [17:0] best_worst, best_residual, best_balance;
@@ -81,11 +81,10 @@ module adapt (
     logic [2:0]         best_boost;
     logic [4:0]         best_tap;
 
-    // refinement: the present scan, the one before it and the best of them all
-    logic signed [17:0] present_worst, present_residual, previous_worst, kept_worst;
-    logic               present_x2, present_closed, previous_up;
-    logic [4:0]         previous_tap, kept_tap;
-    logic [17:0]        remainder;
+    // refinement: the scan before the present one and the best of them all
+    logic signed [17:0] previous_worst, kept_worst;
+    logic               previous_up, going_up;
+    logic [4:0]         previous_tap, kept_tap, next_tap;
     logic [4:0]         move;
 
     logic [6:0]         zero, edge_code;
@@ -113,21 +112,13 @@ module adapt (
     assign scaled = scan_wide ? $signed({4'd0, distance, 7'd0}) - $signed({10'd0, distance, 1'b0})
                               : $signed({5'd0, distance, 6'd0}) - $signed({11'd0, distance});
     assign score  = lock_lost ? LOST : worst;
-    // A tie in the worse side, common in x2 steps, goes to the wider mean side less the residual,
-    // which follows the worse side without its quantisation.
-    assign better = score > best_worst || (score == best_worst && !lock_lost && balance > best_balance);
 
-    // refinement step
-    logic signed [17:0] magnitude, threshold;
-    logic               going_up;
+    // refinement step, from the magnitude held in residual
+    logic signed [17:0] threshold;
     logic [5:0]         target;
-    logic [4:0]         next_tap;
 
-    assign magnitude = present_residual < 0 ? -present_residual : present_residual;
-    assign threshold = 2 * TAP_LSB + 2 * (present_x2 ? STEP_X2 : STEP_X1);
-    assign going_up  = present_residual > 0;
+    assign threshold = 2 * TAP_LSB + 2 * (scan_wide ? STEP_X2 : STEP_X1);
     assign target    = going_up ? {1'b0, tap} + {1'b0, move} : {1'b0, tap} - {1'b0, move};
-    assign next_tap  = going_up ? (target[5] ? 5'd31 : target[4:0]) : (target[5] ? 5'd0 : target[4:0]);
 
     // boost sweep order: 0 upward, skipping the boost the coarse sweep already scanned
     logic [2:0] first_boost;
@@ -140,51 +131,50 @@ module adapt (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state            <= IDLE;
-            phase            <= COARSE;
-            timer            <= '0;
-            seen_busy        <= 1'b0;
-            index            <= '0;
-            distance         <= '0;
-            all_near         <= 1'b0;
-            lock_lost        <= 1'b0;
-            scan_wide        <= 1'b0;
-            offset           <= '0;
-            side             <= '0;
-            worst            <= '0;
-            residual         <= '0;
-            total            <= '0;
-            balance          <= '0;
-            scan_start       <= 1'b0;
-            force_x2         <= 1'b0;
-            done             <= 1'b0;
-            boost            <= '0;
-            tap              <= '0;
-            found_boost      <= '0;
-            found_tap        <= '0;
-            finished         <= 1'b0;
-            closed           <= 1'b0;
-            gave_up          <= 1'b0;
-            reversed         <= 1'b0;
-            steps            <= '0;
-            best_worst       <= LOST;
-            best_residual    <= '0;
-            best_balance     <= '0;
-            best_x2          <= 1'b0;
-            best_closed      <= 1'b1;
-            best_boost       <= '0;
-            best_tap         <= '0;
-            present_worst    <= '0;
-            present_residual <= '0;
-            present_x2       <= 1'b0;
-            present_closed   <= 1'b0;
-            previous_worst   <= '0;
-            previous_up      <= 1'b0;
-            previous_tap     <= '0;
-            kept_worst       <= '0;
-            kept_tap         <= '0;
-            remainder        <= '0;
-            move             <= '0;
+            state          <= IDLE;
+            phase          <= COARSE;
+            timer          <= '0;
+            seen_busy      <= 1'b0;
+            index          <= '0;
+            distance       <= '0;
+            all_near       <= 1'b0;
+            lock_lost      <= 1'b0;
+            scan_wide      <= 1'b0;
+            offset         <= '0;
+            side           <= '0;
+            worst          <= '0;
+            residual       <= '0;
+            total          <= '0;
+            balance        <= '0;
+            better         <= 1'b0;
+            behind         <= 1'b0;
+            scan_start     <= 1'b0;
+            force_x2       <= 1'b0;
+            done           <= 1'b0;
+            boost          <= '0;
+            tap            <= '0;
+            found_boost    <= '0;
+            found_tap      <= '0;
+            finished       <= 1'b0;
+            closed         <= 1'b0;
+            gave_up        <= 1'b0;
+            reversed       <= 1'b0;
+            steps          <= '0;
+            best_worst     <= LOST;
+            best_residual  <= '0;
+            best_balance   <= '0;
+            best_x2        <= 1'b0;
+            best_closed    <= 1'b1;
+            best_boost     <= '0;
+            best_tap       <= '0;
+            previous_worst <= '0;
+            previous_up    <= 1'b0;
+            previous_tap   <= '0;
+            going_up       <= 1'b0;
+            kept_worst     <= '0;
+            kept_tap       <= '0;
+            next_tap       <= '0;
+            move           <= '0;
         end else begin
             scan_start <= 1'b0;
             done       <= 1'b0;
@@ -278,7 +268,19 @@ module adapt (
 
                     BALANCE: begin
                         balance <= total - (residual < 0 ? -residual : residual);
-                        state   <= JUDGE;
+                        state   <= COMPARE;
+                    end
+
+                    // A tie in the worse side, common in x2 steps, goes to the wider mean side less the
+                    // residual, which follows the worse side without its quantisation.
+                    COMPARE: begin
+                        if (phase == REFINE)
+                            better <= score > kept_worst;
+                        else
+                            better <= score > best_worst || (score == best_worst && !lock_lost
+                                                              && balance > best_balance);
+                        behind <= best_worst != LOST && score < best_worst - SWEEP_MARGIN;
+                        state  <= JUDGE;
                     end
 
                     JUDGE: begin
@@ -295,7 +297,7 @@ module adapt (
                             COARSE: begin
                                 if (better)
                                     best_tap <= tap;
-                                if (tap == 5'd28 || (best_worst != LOST && score < best_worst - SWEEP_MARGIN)) begin
+                                if (tap == 5'd28 || behind) begin
                                     phase <= BOOSTS;
                                     tap   <= better ? tap : best_tap;
                                     boost <= first_boost;
@@ -309,8 +311,9 @@ module adapt (
                             BOOSTS: begin
                                 if (better)
                                     best_boost <= boost;
-                                if (following == 4'd8 || (boost > best_boost && score < best_worst - SWEEP_MARGIN)) begin
+                                if (following == 4'd8 || (boost > best_boost && behind)) begin
                                     state <= REFINE_START;
+                                    phase <= REFINE;
                                 end else begin
                                     boost <= following[2:0];
                                     state <= SETTLE;
@@ -318,41 +321,44 @@ module adapt (
                             end
 
                             default: begin
-                                present_worst    <= score;
-                                present_residual <= residual;
-                                present_x2       <= scan_wide;
-                                present_closed   <= all_near || lock_lost;
-                                if (score > kept_worst) begin
+                                if (better) begin
                                     kept_worst <= score;
                                     kept_tap   <= tap;
                                 end
-                                state <= DECIDE;
+                                state <= MAGNITUDE;
                             end
                         endcase
                     end
 
-                    // the refinement starts from the sweeps' best scan without scanning it again
+                    // The refinement starts from the sweeps' best scan without scanning it again, so
+                    // that scan takes the place of the one just read.
                     REFINE_START: begin
-                        phase            <= REFINE;
-                        boost            <= best_boost;
-                        tap              <= best_tap;
-                        present_worst    <= best_worst;
-                        present_residual <= best_residual;
-                        present_x2       <= best_x2;
-                        present_closed   <= best_closed || best_worst == LOST;
-                        kept_worst       <= best_worst;
-                        kept_tap         <= best_tap;
-                        state            <= DECIDE;
+                        boost      <= best_boost;
+                        tap        <= best_tap;
+                        worst      <= best_worst;
+                        residual   <= best_residual;
+                        scan_wide  <= best_x2;
+                        all_near   <= best_closed;
+                        lock_lost  <= best_worst == LOST;
+                        kept_worst <= best_worst;
+                        kept_tap   <= best_tap;
+                        state      <= MAGNITUDE;
+                    end
+
+                    MAGNITUDE: begin
+                        going_up <= residual > 0;
+                        residual <= residual < 0 ? -residual : residual;
+                        move     <= '0;
+                        state    <= DECIDE;
                     end
 
                     DECIDE: begin
-                        remainder <= 18'(magnitude) + 18'(2 * TAP_LSB);
-                        move      <= '0;
-                        if (present_closed) begin
+                        residual <= residual + 2 * TAP_LSB;
+                        if (all_near || lock_lost) begin
                             closed <= 1'b1;
                             tap    <= kept_tap;
                             state  <= FINISH;
-                        end else if (magnitude <= threshold) begin
+                        end else if (residual <= threshold) begin
                             state <= FINISH;
                         end else begin
                             state <= DIVIDE;
@@ -361,19 +367,27 @@ module adapt (
 
                     // whole tap codes nearest the residual, by repeated subtraction
                     DIVIDE: begin
-                        if (remainder >= 18'(4 * TAP_LSB) && move != 5'd31) begin
-                            remainder <= remainder - 18'(4 * TAP_LSB);
-                            move      <= move + 5'd1;
+                        if (residual >= 4 * TAP_LSB && move != 5'd31) begin
+                            residual <= residual - 4 * TAP_LSB;
+                            move     <= move + 5'd1;
                         end else begin
-                            state <= STEP;
+                            state <= TARGET;
                         end
+                    end
+
+                    TARGET: begin
+                        if (going_up)
+                            next_tap <= target[5] ? 5'd31 : target[4:0];
+                        else
+                            next_tap <= target[5] ? 5'd0 : target[4:0];
+                        state <= STEP;
                     end
 
                     STEP: begin
                         timer <= '0;
                         if (steps != 4'd0 && going_up != previous_up) begin
                             reversed <= 1'b1;
-                            if (previous_worst > present_worst)
+                            if (previous_worst > score)
                                 tap <= previous_tap;
                             state <= FINISH;
                         end else if (next_tap == tap) begin
@@ -384,7 +398,7 @@ module adapt (
                             state   <= FINISH;
                         end else begin
                             previous_tap   <= tap;
-                            previous_worst <= present_worst;
+                            previous_worst <= score;
                             previous_up    <= going_up;
                             tap            <= next_tap;
                             steps          <= steps + 4'd1;

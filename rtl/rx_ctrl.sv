@@ -93,13 +93,16 @@ module rx_ctrl (
     assign rst_word_n = word_reset_sync[1];
 
     // The gearbox takes its phase from a complementary twin of the divider, so the
-    // clock net never fans out to data pins and synthesis cannot merge the two.
+    // clock net never fans out to data pins and synthesis cannot merge the two. The
+    // divider toggles from the twin too, since feeding it back from its own output
+    // hangs the inverter on a leaf of clk_core's tree, whose latency grows with the
+    // logic and takes the path past a clk_word period.
     always_ff @(posedge clk_word or negedge rst_word_n) begin
         if (!rst_word_n) begin
             clk_core <= 1'b0;
             core_low <= 1'b1;
         end else begin
-            clk_core <= !clk_core;
+            clk_core <= core_low;
             core_low <= !core_low;
         end
     end
