@@ -50,8 +50,8 @@ module adapt (
     localparam logic signed [17:0] WIDEST       = 18'sd131071;
 
     typedef enum logic [4:0] {
-        IDLE, SETTLE, LAUNCH, RUNNING, SIDE_DISTANCE, SIDE_VALUE, SIDE_SUM, BALANCE, COMPARE, JUDGE,
-        REFINE_START, MAGNITUDE, DECIDE, DIVIDE, TARGET, STEP, FINISH
+        IDLE, SETTLE, LAUNCH, RUNNING, SIDE_DISTANCE, SIDE_VALUE, SIDE_SUM, SIDE_MIN, BALANCE, COMPARE,
+        JUDGE, REFINE_START, MAGNITUDE, DECIDE, DIVIDE, TARGET, STEP, FINISH
     } state_t;
     typedef enum logic [1:0] {COARSE, BOOSTS, REFINE} phase_t;
 
@@ -73,10 +73,10 @@ module adapt (
     logic signed [17:0] total;
     logic signed [17:0] balance;
     logic signed [17:0] score;
-    logic               better, behind;
+    logic               smaller, better, behind;
 
     // best scan of the two sweeps
-    logic signed [17:0] best_worst, best_residual, best_balance;
+    logic signed [17:0] best_worst, best_residual, best_balance, best_floor;
     logic               best_x2, best_closed;
     logic [2:0]         best_boost;
     logic [4:0]         best_tap;
@@ -146,6 +146,7 @@ module adapt (
             residual       <= '0;
             total          <= '0;
             balance        <= '0;
+            smaller        <= 1'b0;
             better         <= 1'b0;
             behind         <= 1'b0;
             scan_start     <= 1'b0;
@@ -161,6 +162,7 @@ module adapt (
             reversed       <= 1'b0;
             steps          <= '0;
             best_worst     <= LOST;
+            best_floor     <= LOST;
             best_residual  <= '0;
             best_balance   <= '0;
             best_x2        <= 1'b0;
@@ -194,6 +196,7 @@ module adapt (
                 reversed      <= 1'b0;
                 steps         <= '0;
                 best_worst    <= LOST;
+                best_floor    <= LOST;
                 best_residual <= '0;
                 best_balance  <= '0;
                 best_x2       <= 1'b0;
@@ -255,11 +258,16 @@ module adapt (
                     end
 
                     SIDE_SUM: begin
-                        if (side < worst)
-                            worst <= side;
+                        smaller  <= side < worst;
                         residual <= plus ? residual + side : residual - side;
                         total    <= total + side;
-                        index    <= index + 2'd1;
+                        state    <= SIDE_MIN;
+                    end
+
+                    SIDE_MIN: begin
+                        if (smaller)
+                            worst <= side;
+                        index <= index + 2'd1;
                         if (index == 2'd3)
                             state <= BALANCE;
                         else
@@ -279,7 +287,7 @@ module adapt (
                         else
                             better <= score > best_worst || (score == best_worst && !lock_lost
                                                               && balance > best_balance);
-                        behind <= best_worst != LOST && score < best_worst - SWEEP_MARGIN;
+                        behind <= best_worst != LOST && score < best_floor;
                         state  <= JUDGE;
                     end
 
@@ -287,6 +295,7 @@ module adapt (
                         timer <= '0;
                         if (phase != REFINE && better) begin
                             best_worst    <= score;
+                            best_floor    <= score - SWEEP_MARGIN;
                             best_residual <= residual;
                             best_balance  <= balance;
                             best_x2       <= scan_wide;

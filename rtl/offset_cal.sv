@@ -37,8 +37,8 @@ module offset_cal (
     localparam logic [1:0] GROUP_MON   = 2'd2;
     localparam logic [1:0] GROUP_MON_X2 = 2'd3;
 
-    typedef enum logic [2:0] {
-        IDLE, DISCARD, COUNT, STEP, JUDGE, VERDICT, RESULT, FINISH
+    typedef enum logic [3:0] {
+        IDLE, DISCARD, COUNT, STEP, JUDGE, NEAREST, VERDICT, RESULT, FINISH
     } state_t;
 
     state_t      state;
@@ -236,8 +236,9 @@ module offset_cal (
                     end
                 end
 
-                // the judges' three stages after the last step
-                JUDGE:   state <= VERDICT;
+                // the judges' four stages after the last step
+                JUDGE:   state <= NEAREST;
+                NEAREST: state <= VERDICT;
                 VERDICT: state <= RESULT;
 
                 RESULT: begin

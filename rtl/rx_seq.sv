@@ -76,15 +76,37 @@ module rx_seq (
     assign offset_late = !offset_over && step_timer == 25'(LONG_TIMEOUT - 1);
     assign adapt_late  = !adapt_done && step_timer == 25'(LONG_TIMEOUT - 1);
 
-    // The unit compares are registered, and each holds only in its own state, so a
-    // count left over from another state can never end a wait early.
+    // The unit compares are split at the byte and registered twice, and each holds only
+    // in its own state, so a count left over from another state can never end a wait early.
+    logic settle_counting, settle_high_above, settle_high_equal, settle_low_reached;
+    logic recal_counting, recal_high_above, recal_high_equal, recal_low_reached;
+
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            settle_reached <= 1'b0;
-            recal_due      <= 1'b0;
+            settle_counting    <= 1'b0;
+            settle_high_above  <= 1'b0;
+            settle_high_equal  <= 1'b0;
+            settle_low_reached <= 1'b0;
+            recal_counting     <= 1'b0;
+            recal_high_above   <= 1'b0;
+            recal_high_equal   <= 1'b0;
+            recal_low_reached  <= 1'b0;
+            settle_reached     <= 1'b0;
+            recal_due          <= 1'b0;
         end else begin
-            settle_reached <= state == SETTLE && units >= settle_units;
-            recal_due      <= state == MISSION && recal_units != 16'd0 && units >= recal_units;
+            settle_counting    <= state == SETTLE;
+            settle_high_above  <= units[15:8] > settle_units[15:8];
+            settle_high_equal  <= units[15:8] == settle_units[15:8];
+            settle_low_reached <= units[7:0] >= settle_units[7:0];
+            recal_counting     <= state == MISSION && recal_units != 16'd0;
+            recal_high_above   <= units[15:8] > recal_units[15:8];
+            recal_high_equal   <= units[15:8] == recal_units[15:8];
+            recal_low_reached  <= units[7:0] >= recal_units[7:0];
+
+            settle_reached <= settle_counting && state == SETTLE
+                              && (settle_high_above || (settle_high_equal && settle_low_reached));
+            recal_due      <= recal_counting && state == MISSION
+                              && (recal_high_above || (recal_high_equal && recal_low_reached));
         end
     end
 

@@ -5,7 +5,7 @@
 // the code after the crossing reads above half again, a one-code reversal of the trim
 // table, the pick moves to that code or the one before it by the same rule. The code
 // nearest half and flat all-0 or all-1 sweeps are kept for the fallbacks, three cycles
-// after step.
+// after step, and the code nearest half four cycles after step.
 module sweep_judge #(
     parameter int WIDTH = 7
 ) (
@@ -45,6 +45,9 @@ module sweep_judge #(
     logic             previous_above;
     logic [15:0]      previous_distance;
     logic [15:0]      best_distance;
+    logic             nearer_3;
+    logic [WIDTH-1:0] code_3;
+    logic [15:0]      distance_3;
     logic             found, high_ok, low_done, low_ok;
     logic [WIDTH-1:0] low_code;
     logic             just_crossed;
@@ -130,8 +133,6 @@ module sweep_judge #(
             high_history      <= '0;
             previous_above    <= 1'b0;
             previous_distance <= '0;
-            best_distance     <= '1;
-            best              <= '0;
             all_zero          <= 1'b1;
             all_one           <= 1'b1;
             found             <= 1'b0;
@@ -145,8 +146,6 @@ module sweep_judge #(
             high_history      <= '0;
             previous_above    <= 1'b0;
             previous_distance <= '0;
-            best_distance     <= '1;
-            best              <= '0;
             all_zero          <= 1'b1;
             all_one           <= 1'b1;
             found             <= 1'b0;
@@ -169,10 +168,6 @@ module sweep_judge #(
             else
                 high_history <= {high_history[2:0], high_2};
 
-            if (distance_2 < best_distance) begin
-                best_distance <= distance_2;
-                best          <= code_2;
-            end
 
             if (take) begin
                 found    <= 1'b1;
@@ -184,6 +179,32 @@ module sweep_judge #(
             end else if (found && !low_done && code_2 == low_code) begin
                 low_done <= 1'b1;
                 low_ok   <= low_2;
+            end
+        end
+    end
+
+    // The nearest code is compared a stage after measured and loaded the stage after that,
+    // which leaves the compare a cycle of its own. Steps are many cycles apart.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            nearer_3      <= 1'b0;
+            code_3        <= '0;
+            distance_3    <= '0;
+            best_distance <= '1;
+            best          <= '0;
+        end else if (begin_sweep) begin
+            nearer_3      <= 1'b0;
+            best_distance <= '1;
+            best          <= '0;
+        end else begin
+            nearer_3 <= measured && distance_2 < best_distance;
+            if (measured) begin
+                code_3     <= code_2;
+                distance_3 <= distance_2;
+            end
+            if (nearer_3) begin
+                best_distance <= distance_3;
+                best          <= code_3;
             end
         end
     end
