@@ -110,7 +110,7 @@ After reset the lane is idle with `en` low and waits for START, so the host can 
 | margin scan | 16777216 | SCAN_TIMEOUT, edges found so far kept |
 | adaptation | 16777216 | ADAPT.TIMEOUT, BOOST and TAP as they were, sequence goes on to mission |
 
-At the largest sample count (65528) offset calibration with every sweep run twice takes 5.3 million cycles, and a scan that searches all 128 codes for every edge in both ranges takes 8.4 million, so neither time-out ends a working run. The adaptation runs up to 23 scans, so its time-out holds such scans up to a SCAN_SAMPLES of 4096. At the reset value of 256 it takes 40000 to 70000 cycles on the model.
+At the largest sample count (65528) offset calibration with every sweep run twice takes 5.3 million cycles, and a scan that searches all 128 codes for every edge in both ranges takes 8.4 million, so neither time-out ends a working run. The adaptation runs up to 23 scans, so its time-out holds such scans up to a SCAN_SAMPLES of 4096. At the reset value of 256 it took 39000 to 71000 cycles in the logic bench's cases on both channels.
 
 ## Termination calibration
 
