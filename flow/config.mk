@@ -21,7 +21,9 @@ export SLOW_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # floorplan and placement
-export CORE_UTILIZATION = 35
+# At 35 % the adaptation grew the die to 476 um a side, and the host port's read paths, whose
+# budget the port fixes, lost their last 0.15 ns to the longer wires and clock insertion delay.
+export CORE_UTILIZATION = 45
 export CORE_ASPECT_RATIO = 1
 export CORE_MARGIN = 4
 export PLACE_DENSITY = 0.55

@@ -2,7 +2,8 @@
 // code) at the boost in BOOST, the boost is then swept at the best of those taps, and the tap is
 // refined from the two class eyes of the margin scan, which sit 2(h1 - tap) apart. Every scan is
 // judged by its worse side from the data thresholds in nominal units of 40 uV (x1 monitor step 63,
-// x2 step 126, tap LSB 121), so that scans in the two monitor ranges compare directly.
+// x2 step 126, tap LSB 121), so that scans in the two monitor ranges compare directly. The 18-bit
+// compares are split at the ninth bit with their halves registered a state ahead of the decision.
 module adapt (
     input  logic        clk,
     input  logic        rst_n,
@@ -50,8 +51,9 @@ module adapt (
     localparam logic signed [17:0] WIDEST       = 18'sd131071;
 
     typedef enum logic [4:0] {
-        IDLE, SETTLE, LAUNCH, RUNNING, SIDE_DISTANCE, SIDE_VALUE, SIDE_SUM, SIDE_MIN, BALANCE, COMPARE,
-        JUDGE, REFINE_START, MAGNITUDE, DECIDE, DIVIDE, TARGET, STEP, FINISH
+        IDLE, SETTLE, LAUNCH, RUNNING, SIDE_DISTANCE, SIDE_SCALE, SIDE_VALUE, SIDE_SUM, SIDE_MIN,
+        RESIDUAL_SIZE, BALANCE, COMPARE, JUDGE, REFINE_START, MAGNITUDE, DECIDE, DIVIDE, TARGET, STEP,
+        FINISH
     } state_t;
     typedef enum logic [1:0] {COARSE, BOOSTS, REFINE} phase_t;
 
@@ -67,13 +69,25 @@ module adapt (
     logic               lock_lost;
     logic               scan_wide;
     logic signed [17:0] offset;
+    logic signed [17:0] scaled_distance;
     logic signed [17:0] side;
+    logic signed [17:0] signed_side;
     logic signed [17:0] worst;
     logic signed [17:0] residual;
     logic signed [17:0] total;
     logic signed [17:0] balance;
     logic signed [17:0] score;
-    logic               smaller, better, behind;
+    logic               better, behind;
+
+    // halves of the 18-bit compares, upper signed and lower unsigned
+    logic               smaller_upper_below, smaller_upper_equal, smaller_lower_below;
+    logic               worst_upper_above, worst_upper_equal, worst_lower_above, worst_lower_equal;
+    logic               balance_upper_above, balance_upper_equal, balance_lower_above;
+    logic               floor_upper_below, floor_upper_equal, floor_lower_below;
+    logic               kept_upper_above, kept_upper_equal, kept_lower_above;
+    logic               previous_upper_above, previous_upper_equal, previous_lower_above;
+    logic               best_lost;
+    logic               smaller, previous_better;
 
     // best scan of the two sweeps
     logic signed [17:0] best_worst, best_residual, best_balance, best_floor;
@@ -113,11 +127,24 @@ module adapt (
                               : $signed({5'd0, distance, 6'd0}) - $signed({11'd0, distance});
     assign score  = lock_lost ? LOST : worst;
 
+    // joined halves
+    assign smaller         = smaller_upper_below || (smaller_upper_equal && smaller_lower_below);
+    assign previous_better = previous_upper_above || (previous_upper_equal && previous_lower_above);
+    // A tie in the worse side, common in x2 steps, goes to the wider mean side less the
+    // residual, which follows the worse side without its quantisation.
+    assign better = phase == REFINE
+                  ? kept_upper_above || (kept_upper_equal && kept_lower_above)
+                  : worst_upper_above || (worst_upper_equal
+                    && (worst_lower_above || (worst_lower_equal && !lock_lost
+                        && (balance_upper_above || (balance_upper_equal && balance_lower_above)))));
+    assign behind = !best_lost && (floor_upper_below || (floor_upper_equal && floor_lower_below));
+
     // refinement step, from the magnitude held in residual
-    logic signed [17:0] threshold;
+    logic [8:0]         threshold;
     logic [5:0]         target;
 
-    assign threshold = 2 * TAP_LSB + 2 * (scan_wide ? STEP_X2 : STEP_X1);
+    // at most 494, so the residual's magnitude is compared on its lower nine bits
+    assign threshold = scan_wide ? 9'(2 * TAP_LSB + 2 * STEP_X2) : 9'(2 * TAP_LSB + 2 * STEP_X1);
     assign target    = going_up ? {1'b0, tap} + {1'b0, move} : {1'b0, tap} - {1'b0, move};
 
     // boost sweep order: 0 upward, skipping the boost the coarse sweep already scanned
@@ -131,52 +158,71 @@ module adapt (
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state          <= IDLE;
-            phase          <= COARSE;
-            timer          <= '0;
-            seen_busy      <= 1'b0;
-            index          <= '0;
-            distance       <= '0;
-            all_near       <= 1'b0;
-            lock_lost      <= 1'b0;
-            scan_wide      <= 1'b0;
-            offset         <= '0;
-            side           <= '0;
-            worst          <= '0;
-            residual       <= '0;
-            total          <= '0;
-            balance        <= '0;
-            smaller        <= 1'b0;
-            better         <= 1'b0;
-            behind         <= 1'b0;
-            scan_start     <= 1'b0;
-            force_x2       <= 1'b0;
-            done           <= 1'b0;
-            boost          <= '0;
-            tap            <= '0;
-            found_boost    <= '0;
-            found_tap      <= '0;
-            finished       <= 1'b0;
-            closed         <= 1'b0;
-            gave_up        <= 1'b0;
-            reversed       <= 1'b0;
-            steps          <= '0;
-            best_worst     <= LOST;
-            best_floor     <= LOST;
-            best_residual  <= '0;
-            best_balance   <= '0;
-            best_x2        <= 1'b0;
-            best_closed    <= 1'b1;
-            best_boost     <= '0;
-            best_tap       <= '0;
-            previous_worst <= '0;
-            previous_up    <= 1'b0;
-            previous_tap   <= '0;
-            going_up       <= 1'b0;
-            kept_worst     <= '0;
-            kept_tap       <= '0;
-            next_tap       <= '0;
-            move           <= '0;
+            state                <= IDLE;
+            phase                <= COARSE;
+            timer                <= '0;
+            seen_busy            <= 1'b0;
+            index                <= '0;
+            distance             <= '0;
+            all_near             <= 1'b0;
+            lock_lost            <= 1'b0;
+            scan_wide            <= 1'b0;
+            offset               <= '0;
+            scaled_distance      <= '0;
+            side                 <= '0;
+            signed_side          <= '0;
+            worst                <= '0;
+            residual             <= '0;
+            total                <= '0;
+            balance              <= '0;
+            smaller_upper_below  <= 1'b0;
+            smaller_upper_equal  <= 1'b0;
+            smaller_lower_below  <= 1'b0;
+            worst_upper_above    <= 1'b0;
+            worst_upper_equal    <= 1'b0;
+            worst_lower_above    <= 1'b0;
+            worst_lower_equal    <= 1'b0;
+            balance_upper_above  <= 1'b0;
+            balance_upper_equal  <= 1'b0;
+            balance_lower_above  <= 1'b0;
+            floor_upper_below    <= 1'b0;
+            floor_upper_equal    <= 1'b0;
+            floor_lower_below    <= 1'b0;
+            kept_upper_above     <= 1'b0;
+            kept_upper_equal     <= 1'b0;
+            kept_lower_above     <= 1'b0;
+            previous_upper_above <= 1'b0;
+            previous_upper_equal <= 1'b0;
+            previous_lower_above <= 1'b0;
+            best_lost            <= 1'b1;
+            scan_start           <= 1'b0;
+            force_x2             <= 1'b0;
+            done                 <= 1'b0;
+            boost                <= '0;
+            tap                  <= '0;
+            found_boost          <= '0;
+            found_tap            <= '0;
+            finished             <= 1'b0;
+            closed               <= 1'b0;
+            gave_up              <= 1'b0;
+            reversed             <= 1'b0;
+            steps                <= '0;
+            best_worst           <= LOST;
+            best_floor           <= LOST;
+            best_residual        <= '0;
+            best_balance         <= '0;
+            best_x2              <= 1'b0;
+            best_closed          <= 1'b1;
+            best_boost           <= '0;
+            best_tap             <= '0;
+            previous_worst       <= '0;
+            previous_up          <= 1'b0;
+            previous_tap         <= '0;
+            going_up             <= 1'b0;
+            kept_worst           <= '0;
+            kept_tap             <= '0;
+            next_tap             <= '0;
+            move                 <= '0;
         end else begin
             scan_start <= 1'b0;
             done       <= 1'b0;
@@ -249,19 +295,28 @@ module adapt (
                         distance <= span[7] ? 7'd0 : span[6:0];
                         if (!span[7] && span[6:0] > 7'd2)
                             all_near <= 1'b0;
-                        state <= SIDE_VALUE;
+                        state <= SIDE_SCALE;
                     end
 
+                    SIDE_SCALE: begin
+                        scaled_distance <= scaled;
+                        state           <= SIDE_VALUE;
+                    end
+
+                    // the side and its sign in the residual
                     SIDE_VALUE: begin
-                        side  <= plus ? scaled + offset : scaled - offset;
-                        state <= SIDE_SUM;
+                        side        <= plus ? scaled_distance + offset : scaled_distance - offset;
+                        signed_side <= plus ? scaled_distance + offset : offset - scaled_distance;
+                        state       <= SIDE_SUM;
                     end
 
                     SIDE_SUM: begin
-                        smaller  <= side < worst;
-                        residual <= plus ? residual + side : residual - side;
-                        total    <= total + side;
-                        state    <= SIDE_MIN;
+                        smaller_upper_below <= $signed(side[17:9]) < $signed(worst[17:9]);
+                        smaller_upper_equal <= side[17:9] == worst[17:9];
+                        smaller_lower_below <= side[8:0] < worst[8:0];
+                        residual            <= residual + signed_side;
+                        total               <= total + side;
+                        state               <= SIDE_MIN;
                     end
 
                     SIDE_MIN: begin
@@ -269,26 +324,39 @@ module adapt (
                             worst <= side;
                         index <= index + 2'd1;
                         if (index == 2'd3)
-                            state <= BALANCE;
+                            state <= RESIDUAL_SIZE;
                         else
                             state <= SIDE_DISTANCE;
                     end
 
+                    // balance holds the residual's magnitude for a state
+                    RESIDUAL_SIZE: begin
+                        balance <= residual < 0 ? -residual : residual;
+                        state   <= BALANCE;
+                    end
+
                     BALANCE: begin
-                        balance <= total - (residual < 0 ? -residual : residual);
+                        balance <= total - balance;
                         state   <= COMPARE;
                     end
 
-                    // A tie in the worse side, common in x2 steps, goes to the wider mean side less the
-                    // residual, which follows the worse side without its quantisation.
+                    // halves of the compares that JUDGE joins into better and behind
                     COMPARE: begin
-                        if (phase == REFINE)
-                            better <= score > kept_worst;
-                        else
-                            better <= score > best_worst || (score == best_worst && !lock_lost
-                                                              && balance > best_balance);
-                        behind <= best_worst != LOST && score < best_floor;
-                        state  <= JUDGE;
+                        worst_upper_above   <= $signed(score[17:9]) > $signed(best_worst[17:9]);
+                        worst_upper_equal   <= score[17:9] == best_worst[17:9];
+                        worst_lower_above   <= score[8:0] > best_worst[8:0];
+                        worst_lower_equal   <= score[8:0] == best_worst[8:0];
+                        balance_upper_above <= $signed(balance[17:9]) > $signed(best_balance[17:9]);
+                        balance_upper_equal <= balance[17:9] == best_balance[17:9];
+                        balance_lower_above <= balance[8:0] > best_balance[8:0];
+                        floor_upper_below   <= $signed(score[17:9]) < $signed(best_floor[17:9]);
+                        floor_upper_equal   <= score[17:9] == best_floor[17:9];
+                        floor_lower_below   <= score[8:0] < best_floor[8:0];
+                        kept_upper_above    <= $signed(score[17:9]) > $signed(kept_worst[17:9]);
+                        kept_upper_equal    <= score[17:9] == kept_worst[17:9];
+                        kept_lower_above    <= score[8:0] > kept_worst[8:0];
+                        best_lost           <= best_worst == LOST;
+                        state               <= JUDGE;
                     end
 
                     JUDGE: begin
@@ -367,7 +435,7 @@ module adapt (
                             closed <= 1'b1;
                             tap    <= kept_tap;
                             state  <= FINISH;
-                        end else if (residual <= threshold) begin
+                        end else if (residual[17:9] == '0 && residual[8:0] <= threshold) begin
                             state <= FINISH;
                         end else begin
                             state <= DIVIDE;
@@ -376,7 +444,7 @@ module adapt (
 
                     // whole tap codes nearest the residual, by repeated subtraction
                     DIVIDE: begin
-                        if (residual >= 4 * TAP_LSB && move != 5'd31) begin
+                        if ((residual[17:9] != '0 || residual[8:0] >= 9'(4 * TAP_LSB)) && move != 5'd31) begin
                             residual <= residual - 4 * TAP_LSB;
                             move     <= move + 5'd1;
                         end else begin
@@ -385,6 +453,9 @@ module adapt (
                     end
 
                     TARGET: begin
+                        previous_upper_above <= $signed(previous_worst[17:9]) > $signed(score[17:9]);
+                        previous_upper_equal <= previous_worst[17:9] == score[17:9];
+                        previous_lower_above <= previous_worst[8:0] > score[8:0];
                         if (going_up)
                             next_tap <= target[5] ? 5'd31 : target[4:0];
                         else
@@ -396,7 +467,7 @@ module adapt (
                         timer <= '0;
                         if (steps != 4'd0 && going_up != previous_up) begin
                             reversed <= 1'b1;
-                            if (previous_worst > score)
+                            if (previous_better)
                                 tap <= previous_tap;
                             state <= FINISH;
                         end else if (next_tap == tap) begin

@@ -69,6 +69,7 @@ module rx_seq (
     logic        recal_due;
 
     logic offset_over, offset_late, adapt_late;
+    logic [2:0] status_state;
 
     assign restart     = start && !power_down;
     assign units_tick  = unit_timer == 10'd1023;
@@ -288,6 +289,15 @@ module rx_seq (
     assign cal        = state == TERM || state == SETTLE || state == OFFSET;
     assign cal_en     = state == TERM || state == TRACK;
     assign tap_zero   = state == OFFSET;
-    assign state_code = state;
+    // The read port takes the state from a copy of its own, a cycle behind, because the
+    // state flops fan out across the sequencer and the read path has little of the period left.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            status_state <= IDLE;
+        else
+            status_state <= state;
+    end
+
+    assign state_code = status_state;
 
 endmodule

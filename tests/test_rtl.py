@@ -127,3 +127,68 @@ def test_checks_fail_without_sources(tmp_path):
 def test_missing_tool_fails(tmp_path):
     with pytest.raises(ToolFailed):
         run_tool(["nokit-iverilog", "-V"], tmp_path)
+
+
+# sweep_judge with totals past one byte, where its split compares carry between the bytes
+JUDGE_RESULT = re.compile(r"^judge: accept=(\d) chosen=(\d+) best=(\d+) all_zero=(\d) all_one=(\d)$", re.MULTILINE)
+
+
+def judge(counts, total, tmp_path):
+    """One sweep of 32 codes through tb/judge_test.sv; returns (accept, chosen, best)."""
+    assert len(counts) == 32
+    (tmp_path / "counts.hex").write_text("".join(f"{count:04x}\n" for count in counts))
+    binary = tmp_path / "judge.vvp"
+    run_tool(["iverilog", "-g2012", "-o", str(binary), "-s", "judge_test", str(RTL / "sweep_judge.sv"),
+              str(ROOT / "tb" / "judge_test.sv")], tmp_path)
+    found = JUDGE_RESULT.findall(run_tool(["vvp", "-n", str(binary), f"+total={total}"], tmp_path))
+    assert len(found) == 1
+    return tuple(int(value) for value in found[0][:3])
+
+
+def crossing_at(code, total, before, after):
+    """Full counts below code - 1, none above code, and the two given around the crossing."""
+    counts = [total] * (code - 1) + [before, after] + [0] * (32 - code - 1)
+    return counts
+
+
+@pytest.mark.parametrize("before, after, chosen", [
+    (2300, 1900, 11),  # distances 300 and 100, upper bytes differ
+    (2100, 1700, 10),  # 100 and 300
+    (2260, 1730, 10),  # 260 and 270, upper bytes equal
+    (2270, 1740, 11),  # 270 and 260
+    (2260, 1740, 10),  # a tie takes the lower code
+])
+def test_judge_picks_the_side_nearer_half_past_a_byte(tmp_path, before, after, chosen):
+    assert judge(crossing_at(11, 4000, before, after), 4000, tmp_path)[:2] == (1, chosen)
+
+
+@pytest.mark.parametrize("total, below, above, accept", [
+    (4000, 3750, 250, 1),   # 15/16 and 1/16 of 4000 exactly
+    (4000, 3749, 250, 0),
+    (4000, 3750, 251, 0),
+    (4000, 3583, 250, 0),   # lower byte above the threshold's, upper byte below
+    (4000, 3750, 261, 0),   # lower byte below the threshold's, upper byte above
+    (65528, 61433, 4095, 1),
+    (65528, 61432, 4095, 0),
+    (65528, 61433, 4096, 0),
+])
+def test_judge_thresholds_past_a_byte(tmp_path, total, below, above, accept):
+    counts = crossing_at(11, total, total, 0)
+    counts[7] = below
+    counts[13] = above
+    assert judge(counts, total, tmp_path)[0] == accept
+
+
+@pytest.mark.parametrize("seventh, twentieth, best", [
+    (1990, 1989, 7),   # 10 and 11 below half
+    (1989, 1990, 20),
+    (1700, 1990, 20),  # 300 and 10
+    (1990, 1700, 7),
+    (1700, 1487, 7),   # 300 and 513, the lower byte of 513 smaller
+    (1487, 1700, 20),
+    (1780, 1700, 7),   # 220 and 300, the lower byte of 1780 above half's
+])
+def test_judge_keeps_the_code_nearest_half_past_a_byte(tmp_path, seventh, twentieth, best):
+    counts = [100] * 32
+    counts[7], counts[20] = seventh, twentieth
+    assert judge(counts, 4000, tmp_path) == (0, 0, best)
