@@ -374,9 +374,8 @@ def test_data_margin_at_x2_gives_back_the_doubled_h1():
                            mon_dac__h1_scale_x2=[2.0, 2.0])
     training = {"scan": {"edges": EDGES, "not_found": dict.fromkeys(EDGES, False)}, "mon_range": 1,
                 "mon_zero": 64, "mon_zero_x2": 64, "tap": 4}
-    from_zero = scan_margin(params, training)["sides"]
-    for name, sign in (("one_upper", 1), ("one_lower", -1), ("zero_upper", -1), ("zero_lower", 1)):
-        assert result["sides"][name] - from_zero[name] == pytest.approx(sign * 0.020)
+    # the model's scan reading takes its sides from the same data thresholds
+    assert scan_margin(params, training)["sides"] == pytest.approx(result["sides"])
     # at tap 0 the two ranges' readings agree with the scan measured from the zero code
     assert data_margin(figures, EDGES, 64, 0, 1)["sides"] == pytest.approx(
         scan_margin(params, {**training, "tap": 0})["sides"])
