@@ -23,8 +23,11 @@ BOOST_CODES = 8
 CTLE_BOOST = 4
 BOARD_CAPACITANCE = 100e-9
 FAR_END_OHM = 50.0
-AC_STEP = 25e6
-AC_POINTS = 400
+# The front's record (1 / AC_STEP, 160 ns) must hold the long-reach channel's 13 ns delay and its
+# skin-effect tail. A 40 ns record folded that tail back onto the pulse and read the margin at
+# 2 m about 2 mV high. Above 5 GHz the front lies 35 dB or more below its peak.
+AC_STEP = 6.25e6
+AC_POINTS = 800
 
 # The operating points of the DACs, the front end and (at ss) the CTLE fall back to gmin stepping
 # every time. We skip the plain Newton attempt before it, which gives the same results faster.

@@ -24,6 +24,9 @@ COMPARED_WORDS = 18
 PIPELINE = 10e-9         # slicer to deserialiser output, a bound (6.3 ns at tt)
 STEP = 5e-12
 MAX_STEP = 20e-12
+# Gear's damping of the channel ladder grows with the channel's delay and the cube of the step.
+# Through 2 m a 20 ps step took 7 mV off a 59 mV eye, and 10 ps leaves about 1 mV.
+CHANNEL_MAX_STEP = {"spec": MAX_STEP, "long": 10e-12}
 
 # Supplies counted in the energy row, and those that are not (pads, termination and calibration)
 COUNTED = ["vdd_ctle", "vdd_slicer", "vdd_dac", "vdd_dfe", "vdd_deser", "vdd_clk"]
@@ -139,7 +142,7 @@ LANE_SAVED = (["v(xlane.outp)", "v(xlane.outn)", "v(xlane.thp)", "v(xlane.thn)",
 SOLVERS = ("klu", "sparse")
 
 
-def lane_run(corner, codes, bits, delay, stop, name):
+def lane_run(corner, codes, bits, delay, stop, name, max_step=MAX_STEP):
     """The whole lane on transistors; returns its waveforms and the linear solver that finished it.
 
     KLU runs the transient in about two thirds of the sparse solver's CPU with the same waveforms. It
@@ -161,9 +164,9 @@ def lane_run(corner, codes, bits, delay, stop, name):
             # solution through source stepping and the transient start put it at -0.8 V, with the
             # CTLE's pair and tail off; the hint lets gmin stepping find the real one.
             f".nodeset v(xlane.xfront.vcm)={corner.vdd / 2}",
-            # Gear at a 20 ps step reads the margin about 3% low against a 5 ps step, which we accept.
+            # Gear at a 20 ps step reads the 1 m margin about 3% low against a 5 ps step, which we accept.
             ".options method=gear" + (" klu" if solver == "klu" else ""),
-            f".tran {STEP} {stop} 0 {MAX_STEP}",
+            f".tran {STEP} {stop} 0 {max_step}",
             ".control",
             "set num_threads=1",
             "run",
@@ -407,7 +410,8 @@ def main(mode, channel):
     lane_started = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     settled_guess = centre + SETTLE_BITS * UI
     stop = settled_guess + PIPELINE + (COMPARED_WORDS * 8 + 8) * UI
-    data, solver = lane_run(corner, codes, sent, delay=source_delay, stop=stop, name="lane")
+    data, solver = lane_run(corner, codes, sent, delay=source_delay, stop=stop, name="lane",
+                            max_step=CHANNEL_MAX_STEP[channel])
     lane_cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - lane_started
     time = data["time"]
 

@@ -380,8 +380,10 @@ class _NoisyPrbs:
         self.period = prbs7(PRBS7_PERIOD)
         self.periods = int(periods)
         self.count = self.periods * PRBS7_PERIOD
-        bits = np.tile(self.period, self.periods + 2)
-        first = PRBS7_PERIOD
+        # whole periods ahead of the first sampled bit, at least one and as many as the tail reaches back
+        lead = max(1, -(-shape.post // PRBS7_PERIOD))
+        bits = np.tile(self.period, self.periods + lead + 1)
+        first = lead * PRBS7_PERIOD
         self.symbols = 2.0 * bits[first - shape.post: first + self.count + shape.pre] - 1
         self.slicer_noise_rms = self.link.noise_rms(self.boost)
         self.jitter = self.figures.jitter_rms_s * rng.standard_normal(self.count)

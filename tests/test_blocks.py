@@ -38,6 +38,24 @@ def test_replica_bad_rcal(rcal):
         blocks.replica_ohm(rcal, 1.8, 400)
 
 
+def long_channel_cursors(step, points):
+    """Cursors -4 to 79 of one bit through the bare 2 m channel into the pads, on a uniform grid."""
+    from model.channel import named_channel, s21
+    from model.pulse import pulse_response
+    frequency = step * np.arange(1, points + 1)
+    response = s21(named_channel("long"), frequency, load_capacitance=200e-15) / 2
+    time, wave = pulse_response(frequency, response, blocks.UI, 40e-12 / 0.6, 0.8, resolution=0.5e-12)
+    peak = time[np.argmax(wave)]
+    return np.interp(peak + blocks.UI * np.arange(-4, 80), time, wave)
+
+
+def test_front_grid_holds_the_long_channel_tail():
+    reference = long_channel_cursors(1e6, 5000)
+    assert np.abs(long_channel_cursors(blocks.AC_STEP, blocks.AC_POINTS) - reference).max() < 0.2e-3
+    # a 40 ns record folds the tail back and misses every cursor by most of a millivolt
+    assert np.abs(long_channel_cursors(25e6, 400) - reference).max() > 0.5e-3
+
+
 def test_centre_tap_tau():
     # (12 k + 100/4 + 25) x 200 nF
     assert blocks.centre_tap_tau(12000.0, 100.0) == pytest.approx(12050 * 200e-9)

@@ -185,6 +185,32 @@ def test_ber_margin_extrapolates_the_noise():
     assert result["bits"] == 127 * link.BER_PERIODS
 
 
+def long_record_figures(cursors):
+    """Block figures on a 6.25 MHz grid (160 ns record), with a delay-line front of the given cursors."""
+    grid = np.arange(1, 3201) * 6.25e6
+    front = sum(volts / link.BIT_AMPLITUDE * np.exp(-2j * np.pi * grid * (DELAY + lag * UI))
+                for lag, volts in cursors.items()) * np.exp(-(2 * np.pi * grid * 15e-12) ** 2 / 2)
+    params = block_figures(fronts={code: front for code in range(8)})
+    params["front"]["frequency_hz"] = list(grid)
+    return params
+
+
+@pytest.mark.parametrize("tail", [0.03, -0.06])
+def test_ber_margin_counts_a_tail_longer_than_the_prbs_period(tail):
+    params = long_record_figures({0: 0.3, 150: tail})
+    assert link.Link(params).pulse(0).post > link.PRBS7_PERIOD
+    quiet = {"input_rms_v": 1e-7, "jitter_rms_s": 1e-15}
+    params["noise"] = quiet
+    alone = long_record_figures({0: 0.3})
+    alone["noise"] = quiet
+
+    # with noise and jitter far below the cursors the estimate is the periodic eye itself
+    result = link.ber_margin(params, dict(boost=0, tap=0), seed=3)["margin_v"]
+    assert result == pytest.approx(link.Link(params).eye_with_tap(0, 0), abs=0.2e-3)
+    without = link.ber_margin(alone, dict(boost=0, tap=0), seed=3)["margin_v"]
+    assert without - result == pytest.approx(abs(tail), rel=0.15)
+
+
 def training(edges, not_found=None, zero=64, tap=10, mon_range=0, zero_x2=None):
     flags = {side: False for side in link.SCAN_SIDES}
     flags.update(not_found or {})
