@@ -156,21 +156,21 @@ The logic's SETTLE register resets to 1900 units of 8.192 µs (15.56 ms), 22 % o
 
 ## CTLE
 
-The CTLE runs at about half its earlier current, with 840 Ω poly loads, a 1.2 kΩ poly shunt across its outputs and its degeneration rescaled. Its gain and peak at each boost code, differential from the pads, from the `ctle_ac` bench of the same `make test` (it now carries the `ctle_peak` row):
+The CTLE runs at about half its earlier current, with 840 Ω poly loads, a 1.2 kΩ poly shunt across its outputs and its degeneration rescaled. Its gain and peak at each boost code, differential from the pads, with its outputs loaded by the five slicers (clocks low) and the lane's route, from the `ctle_ac` bench of the same `make test`:
 
 | Peak frequency (GHz) at boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.70 | 1.59 | **1.52** | 1.45 | 1.38 | 1.32 | 1.26 | 1.20 |
-| ss | 1.15 | 1.07 | **1.02** | 0.98 | 0.93 | 0.89 | 0.85 | 0.81 |
-| ff | 2.46 | 2.30 | 2.14 | **2.05** | 1.95 | 1.87 | 1.78 | 1.74 |
+| tt | 1.95 | 1.82 | **1.70** | 1.62 | 1.55 | 1.48 | 1.41 | 1.38 |
+| ss | 1.29 | 1.20 | **1.12** | 1.07 | 1.02 | 0.98 | 0.93 | 0.89 |
+| ff | 2.89 | 2.70 | 2.52 | **2.40** | 2.30 | 2.19 | 2.09 | 2.00 |
 
 | Gain at the peak, and DC gain (dB) at boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| tt | 5.9, 0.5 | 6.3, −1.2 | 6.6, −2.6 | 6.8, −3.7 | 7.0, −4.6 | 7.1, −5.4 | 7.3, −6.0 | 7.4, −6.6 |
-| ss | 5.2, 0.2 | 5.6, −1.4 | 5.8, −2.6 | 6.0, −3.6 | 6.2, −4.5 | 6.3, −5.2 | 6.5, −5.8 | 6.6, −6.4 |
-| ff | 5.9, 0.6 | 6.2, −1.2 | 6.5, −2.6 | 6.7, −3.8 | 6.9, −4.7 | 7.1, −5.5 | 7.2, −6.2 | 7.3, −6.8 |
+| tt | 6.6, 0.5 | 6.9, −1.2 | 7.1, −2.6 | 7.3, −3.7 | 7.5, −4.6 | 7.6, −5.4 | 7.7, −6.0 | 7.8, −6.6 |
+| ss | 5.7, 0.2 | 6.0, −1.4 | 6.2, −2.6 | 6.4, −3.6 | 6.5, −4.5 | 6.7, −5.2 | 6.8, −5.8 | 6.9, −6.4 |
+| ff | 6.6, 0.6 | 6.9, −1.2 | 7.2, −2.6 | 7.3, −3.8 | 7.5, −4.7 | 7.6, −5.5 | 7.7, −6.2 | 7.8, −6.8 |
 
-The code the link model chose at each corner is in bold. Its peak lies inside the 0.8 to 1.3 GHz of the `ctle_peak` row only at ss. At a fixed code the peak moves 2.0 to 2.1 times from ss to ff, because the pair's gm rises 1.8 times and places the degeneration pole, so this row stands on `signoff/pending` after two recorded attempts (`doc/attempts/ctle_peak-*.md`). The second, a constant-gm pair bias, met the row on this bench but did not pass its design review and is not in the lane. The input capacitance per pad in mission is 158 to 175 fF over the codes and corners.
+The code the link model chose at each corner is in bold. Its peak lies inside the 0.8 to 1.3 GHz of the `ctle_peak` row only at ss. At a fixed code the peak moves 2.1 times from ss to ff, because the pair's gm rises 1.8 times and places the degeneration pole. The row is out of reach after three recorded attempts (`doc/attempts/ctle_peak-*.md`). The third, a constant-gm pair bias on the load poly at 1.50 mA, held its design review in mission but peaks at 1.03, 1.32 and 1.59 GHz on this load, so it is not in the lane. On that cell, the slicers' clocks held high (in evaluation) lowered the peaks by 13 to 15 %, since the slicers then load the outputs more, so the lane, whose slicers spend half of each cycle in evaluation, sees a peak between the two states. The input capacitance per pad in mission is 159 to 176 fF over the codes and corners.
 
 | Item | tt | ss | ff | Bench |
 |---|---|---|---|---|
