@@ -15,7 +15,7 @@ The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg
 | 0x00 | CTRL | [0] START | 0 | W1 | 1 starts the bring-up (termination calibration, centre-tap settle, offset calibration, mission) and aborts whatever loop is running. Ignored while POWER_DOWN is 1. Reads 0 |
 | | | [1] SCAN | 0 | W1 | 1 starts the margin scan. Accepted in mission (STATE 4) when no scan runs, ignored otherwise. Reads 0 |
 | | | [2] POWER_DOWN | 0 | RW | 1 drops `en`, `cal_en` and `cal` and aborts every loop. Writing 0 again runs the whole bring-up, settle wait included |
-| 0x01 | STATUS | [2:0] STATE | 0 | RO | 0 idle, 1 termination calibration, 2 centre-tap settle, 3 offset calibration, 4 mission, 5 mission recalibration, 6 power-down, 7 adaptation |
+| 0x01 | STATUS | [2:0] STATE | 0 | RO | 0 idle, 1 termination calibration, 2 centre-tap settle, 3 offset calibration, 4 mission, 5 mission recalibration, 6 power-down, 7 adaptation. STATE follows the sequencer one `clk_core` cycle later |
 | | | [3] TRAINED | 0 | RO | the last bring-up reached mission. Cleared by START and POWER_DOWN |
 | | | [4] SCAN_BUSY | 0 | RO | a margin scan runs, the adaptation's scans included |
 | | | [5] SCAN_DONE | 0 | RO | the last scan finished. Cleared when a scan starts |
@@ -110,7 +110,7 @@ After reset the lane is idle with `en` low and waits for START, so the host can 
 | margin scan | 16777216 | SCAN_TIMEOUT, edges found so far kept |
 | adaptation | 16777216 | ADAPT.TIMEOUT, BOOST and TAP as they were, sequence goes on to mission |
 
-At the largest sample count (65528) offset calibration with every sweep run twice takes 5.3 million cycles, and a scan that searches all 128 codes for every edge in both ranges takes 8.4 million, so neither time-out ends a working run. The adaptation runs up to 23 scans, so its time-out holds such scans up to a SCAN_SAMPLES of 4096. At the reset value of 256 it took 39000 to 71000 cycles in the logic bench's cases on both channels.
+At the largest sample count (65528) offset calibration with every sweep run twice takes 5.3 million cycles, and a scan that searches all 128 codes for every edge in both ranges takes 8.4 million, so neither time-out ends a working run. The adaptation runs up to 23 scans, so its time-out holds such scans up to a SCAN_SAMPLES of 4096. At the reset value of 256 it took 39,000 to 72,000 cycles in the logic bench's cases on both channels.
 
 ## Termination calibration
 
