@@ -93,7 +93,7 @@ make setup lane     # installs the Python packages, then trains the logic on the
 make test           # unit tests, then signoff run on every configuration in signoff/
 ```
 
-`.ci/run` runs `make setup` and `make test` in a clean tree. `make layout` draws the termination (`layout/rx_term.py`), extracts it and merges its switch fingers; `make test` calls it first. `make flow` takes the control logic through the kit's stock OpenROAD flow alone (`flow/run.py`, on four threads, about 17 to 19 minutes beside other work). The longer sweeps are make targets outside CI, with their results in [sweeps.md](doc/sweeps.md): `make drift` (the drawn legs balanced at −20 °C and read at 105 °C), `make crossed-lane` (the whole lane at the crossed corners), `make slicer-mismatch` (200 mismatch samples a corner) and `make bathtub` (the model's bathtub at ss). Block benches run one at a time with `signoff sim signoff/lane.toml BENCH --corner tt`, where BENCH is a `[[bench]]` name in `signoff/lane.toml`. `make cases` regenerates the logic bench's block figures (`tests/cases/blocks_*.json`) from the model bench at tt, ss and ff.
+`.ci/run` runs `make setup` and `make test` in a clean tree. `make layout` draws the termination (`layout/rx_term.py`), extracts it and merges its switch fingers; `make test` calls it first. `make flow` takes the control logic through the kit's stock OpenROAD flow alone (`flow/run.py`, on four threads, about 17 to 19 minutes beside other work). The longer sweeps are make targets outside CI, with their results in [sweeps.md](doc/sweeps.md): `make drift` (the drawn legs balanced at −20 °C and read at 105 °C), `make crossed-lane` (the whole lane at the crossed corners), `make slicer-mismatch` (200 mismatch samples a corner), `make bathtub` (the model's bathtub at ss), `make lane-long` (the whole lane through the long-reach channel at tt, ss and ff) and `make reach` (the long-reach length search on the model). `make channels` writes both channels' ladders and 4-port Touchstone files (`build/channels/spec.s4p` and `long.s4p`, ports 1 and 2 the near end's p and n legs, 3 and 4 the far end's) for other link tools. Block benches run one at a time with `signoff sim signoff/lane.toml BENCH --corner tt`, where BENCH is a `[[bench]]` name in `signoff/lane.toml`. `make cases` regenerates the logic bench's block figures (`tests/cases/blocks_*.json`) from the model bench at tt, ss and ff.
 
 ## Sign-off
 
@@ -110,7 +110,7 @@ Four planted faults, each a patch under `tests/faults/` that signoff applies to 
 
 ## Tools and packages
 
-ngspice 45, Icarus Verilog 13, Verilator, Yosys (with `read_slang` built in), signoff and Python 3.11 come with the machine, and `.ci/run` stops if one is missing. `requirements.txt` holds what the Python code imports (numpy, matplotlib, pytest and cocotb 2.1).
+ngspice 45, Icarus Verilog 13, Verilator, Yosys (with `read_slang` built in), signoff and Python 3.11 come with the machine, and `.ci/run` stops if one is missing. `requirements.txt` holds what the Python code imports (numpy, matplotlib, pytest, cocotb 2.1 and scikit-rf, which writes the channels as Touchstone files).
 
 ## Repository
 
@@ -118,8 +118,8 @@ ngspice 45, Icarus Verilog 13, Verilator, Yosys (with `read_slang` built in), si
 |---|---|
 | `cells/` | one SPICE subcircuit per leaf block, with the reason for each size beside the device |
 | `layout/` | the klayout.db script that draws the termination, and the finger merge of its extraction |
-| `lane/` | the lane top (`rx_front`, `rx_lane`) and the channel netlist generator |
-| `benches/` | block benches (plain ngspice decks), the block runs for the model, the model and lane bench and its measurement code |
+| `lane/` | the lane top (`rx_front`, `rx_lane`), and the generators of the channel netlists and Touchstone files |
+| `benches/` | block benches (plain ngspice decks), the block runs for the model, the model and lane bench on either channel and its measurement code, and the long-reach length search |
 | `model/` | the channel model, the pulse response and the bit-by-bit link model with its analog side for the logic bench |
 | `rtl/` | the control logic `rx_ctrl` in SystemVerilog |
 | `flow/` | the ORFS configuration, SDC and script that take `rx_ctrl` through the stock flow |
