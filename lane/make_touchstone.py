@@ -21,7 +21,7 @@ import skrf
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from model.channel import CHANNEL_LENGTHS_M, SeriesStage, ladder, named_channel  # noqa: E402
+from model.channel import CHANNEL_LENGTHS_M, cascade, named_channel  # noqa: E402
 
 PORT_OHM = 50.0
 FREQUENCY_STEP = 10e6
@@ -37,22 +37,7 @@ def leg_parameters(params, frequency, port_ohm=PORT_OHM):
 
     The ladder holds R, L and C alone, so it is reciprocal and S12 equals S21.
     """
-    omega = 2 * math.pi * np.asarray(frequency, dtype=float)
-    a, b = np.ones_like(omega, dtype=complex), np.zeros_like(omega, dtype=complex)
-    c, d = b.copy(), a.copy()
-    log_scale = np.zeros_like(omega)
-    for stage in ladder(params):
-        if isinstance(stage, SeriesStage):
-            z = stage.impedance(omega)
-            b, d = a * z + b, c * z + d
-        else:
-            y = stage.admittance(omega)
-            a, c = a + b * y, c + d * y
-
-        # a common scale drops out of S11 and S22, and S21 takes it back as a logarithm
-        scale = np.maximum.reduce([abs(a), abs(b) / port_ohm, abs(c) * port_ohm, abs(d)])
-        a, b, c, d = a / scale, b / scale, c / scale, d / scale
-        log_scale = log_scale + np.log(scale)
+    (a, b, c, d), log_scale = cascade(params, frequency, port_ohm, port_ohm)
     denominator = a + b / port_ohm + c * port_ohm + d
     reflection_in = (a + b / port_ohm - c * port_ohm - d) / denominator
     reflection_out = (-a + b / port_ohm - c * port_ohm + d) / denominator

@@ -244,11 +244,9 @@ def _abcd_s21(matrices, source, load, log_scale=0.0):
     return 2 * math.sqrt(source * load) / denominator * np.exp(-log_scale)
 
 
-def s21(params, frequency, source=50.0, load=50.0, load_capacitance=0.0):
-    """S21 of one leg (equal to the differential S21 of the pair) from the ladder's ABCD cascade.
-
-    load_capacitance adds a shunt C at the far end, for the receiver's pads.
-    """
+def cascade(params, frequency, source=50.0, load=50.0, load_capacitance=0.0):
+    """The ladder's ABCD cascade of one leg, as (a, b, c, d) scaled down together, and the log of
+    that scale. load_capacitance adds a shunt C at the far end, for the receiver's pads."""
     omega = 2 * math.pi * np.asarray(frequency, dtype=float)
     one, zero = np.ones_like(omega, dtype=complex), np.zeros_like(omega, dtype=complex)
     a, b, c, d = one, zero, zero, one
@@ -267,7 +265,16 @@ def s21(params, frequency, source=50.0, load=50.0, load_capacitance=0.0):
         scale = np.maximum.reduce([abs(a), abs(b) / load, abs(c) * source, abs(d)])
         a, b, c, d = a / scale, b / scale, c / scale, d / scale
         log_scale = log_scale + np.log(scale)
-    return _abcd_s21((a, b, c, d), source, load, log_scale)
+    return (a, b, c, d), log_scale
+
+
+def s21(params, frequency, source=50.0, load=50.0, load_capacitance=0.0):
+    """S21 of one leg (equal to the differential S21 of the pair) from the ladder's ABCD cascade.
+
+    load_capacitance adds a shunt C at the far end, for the receiver's pads.
+    """
+    matrices, log_scale = cascade(params, frequency, source, load, load_capacitance)
+    return _abcd_s21(matrices, source, load, log_scale)
 
 
 def insertion_loss_db(params, frequency, **options):

@@ -7,6 +7,7 @@ import skrf
 
 from conftest import ROOT
 from model.channel import CHANNEL_LENGTHS_M, SeriesStage, ShuntStage, named_channel, s21
+from model import channel
 
 sys.path.insert(0, str(ROOT / "lane"))
 import make_touchstone  # noqa: E402
@@ -54,7 +55,7 @@ def test_leg_known_answer(monkeypatch):
     # 50 ohm in series, then 50 ohm to ground through a capacitor that is a short at 1 GHz:
     # 75 ohm looking in, 33 ohm looking back
     stages = [SeriesStage(50.0, 0.0), ShuntStage(0.0, ((50.0, 1.0),))]
-    monkeypatch.setattr(make_touchstone, "ladder", lambda params: stages)
+    monkeypatch.setattr(channel, "ladder", lambda params: stages)
     reflection_in, transmission, reflection_out = make_touchstone.leg_parameters(None, np.array([1e9]))
     assert reflection_in[0] == pytest.approx(0.2, abs=1e-6)
     assert reflection_out[0] == pytest.approx(-0.2, abs=1e-6)

@@ -42,6 +42,26 @@ The eye at the slicer input (CTLE output, differential) in the lane bench's tran
 |---|---|---|
 | ![eye tt](figures/eye_tt.png) | ![eye ss](figures/eye_ss.png) | ![eye ff](figures/eye_ff.png) |
 
+### Long-reach mode
+
+The same lane through 2.0 m of the same stripline (28.0 dB at 1 GHz), trained by the logic, which chose the boost and tap itself. Eyes at the slicer input from the `lane_long` runs of the same `make test` (152 bits on transistors each), drawn by `doc/plot_eye.py`:
+
+| ss | ff |
+|---|---|
+| ![long-reach eye ss](figures/eye_long_ss.png) | ![long-reach eye ff](figures/eye_long_ff.png) |
+
+![Channel loss](figures/channel_loss.png)
+
+Both channels' insertion loss, ladder against the continuous line, drawn by `doc/plot_channel.py` from `model/channel.py`.
+
+![Long-reach bathtub at ff](figures/bathtub_long_ff.png)
+
+The model's bathtub through the long-reach channel at ff, its worst corner, on the codes the logic chose in the `lane_long` run at ff (2 mV rms input noise, 10 ps rms jitter), drawn by `doc/plot_bathtub.py` from that run's folder.
+
+![Long-reach training at ss](figures/training_long_ss.png)
+
+Training through the long-reach channel at ss in the `lane_long` run: termination calibration, the settle wait (cut out), offset calibration, then the monitor sweeping through the adaptation's scans (coarse tap sweep, boost sweep and one refinement step) before the margin scan, drawn by `doc/plot_training.py` from that run's folder.
+
 ### Area
 
 Only the termination legs are drawn. For every other block the table gives its device area, summed from its subcircuit by `doc/block_area.py` (gate and diffusion of each transistor, body and heads of each poly resistor, each MIM capacitor and ESD diode). Wiring, wells, taps and spacing are not counted, and the drawn legs came out 2.6 times their device area.
