@@ -48,9 +48,10 @@ From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configur
 
 | Row | Limit | Result | Source |
 |---|---|---|---|
-| Logic bench on the model: failed cases, cases run | 0 failed, ≥ 5 cases | 0 of 42 failed; 4 listed misses (`distinct_offsets_ss`, a tie between two trim codes that no count can break; `scan_invalid_cleared`, `scan_normal_eye_x1` and `scan_normal_eye_x1_ss`, whose premise no longer holds on the larger eye) | RTL in Icarus, cocotb, model |
+| Logic bench on the model: failed cases, cases run | 0 failed, ≥ 5 cases | 0 of 51 failed; 4 listed misses (`distinct_offsets_ss`, a tie between two trim codes that no count can break; `scan_invalid_cleared`, `scan_normal_eye_x1` and `scan_normal_eye_x1_ss`, whose premise no longer holds on the larger eye) | RTL in Icarus, cocotb, model |
+| The logic's adaptation against the model's codes, worst shortfall over both channels at tt, ss and ff (`adapt_margin`) | ≤ 0 mV | −4.15 mV | RTL in Icarus, cocotb, model |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus |
-| Flow: routing and DRC violations; setup and hold slack slow; setup and hold slack fast; derate | 0; ≥ 0 ns; ≥ 0 ns; ≥ 5 % | 0; +0.18 and +0.30 ns; +1.33 and +0.11 ns; 5 % | routed logic, stock OpenROAD flow, `flow` bench |
+| Flow: routing and DRC violations; setup and hold slack slow; setup and hold slack fast; derate | 0; ≥ 0 ns; ≥ 0 ns; ≥ 5 % | 0; +0.11 and +0.28 ns; +1.35 and +0.12 ns; 5 % (11090 cells) | routed logic, stock OpenROAD flow, `flow` bench |
 | Block rows of the project at tt, ss and ff | | every one met but the four open items above | schematic, extracted termination |
 | Drawn termination: DRC (KLayout and Magic), LVS, layout fault | 0, match, caught | 0 and 0, match, caught | `signoff/rx_term.toml` |
 | Crossed corners (ss cold, ff hot), `signoff/crossed.toml` | | 4 of 4 rows met | schematic, extracted termination |

@@ -84,7 +84,7 @@ Only the termination legs are drawn. For every other block the table gives its d
 | clk_buf | 1 | 62 µm² | |
 | bias | 1 | 974 µm² | |
 
-The lane's blocks hold 29,000 µm² of devices in all. The control logic is routed by the kit's stock OpenROAD flow (`flow` bench): 141,413 µm² of core in a 148,314 µm² die, with 7,567 standard-cell instances including tap cells, in the `flow` bench of the same `make test`. The slack at each corner is read with that corner's Liberty alone on the routed design, its SDC and its extracted parasitics, because a generated clock's latency mixes the corners when both are loaded in one session (`doc/failures/flow-corner-mixed-latency.md`).
+The lane's blocks hold 29,000 µm² of devices in all. The control logic is routed by the kit's stock OpenROAD flow (`flow` bench): 169,282 µm² of core in a 176,917 µm² die at 45 % utilisation, with 11,090 standard-cell instances including tap cells and the equaliser adaptation, in the `flow` bench of the same `make test`. The slack at each corner is read with that corner's Liberty alone on the routed design, its SDC and its extracted parasitics, because a generated clock's latency mixes the corners when both are loaded in one session (`doc/failures/flow-corner-mixed-latency.md`).
 
 ### Energy by block
 
