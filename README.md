@@ -31,8 +31,8 @@ From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configur
 | Model against transistors on the sampling margin | ≤ 20% | 4.0% | 4.1% | 8.5% | model and transistors |
 | Edges of the logic's scan that ran off the monitor's range (`scan_edges_found`) | 0 | 0 | 0 | 0 | logic on the model, lane bench |
 | CTLE peak at the boost code the model chose, outputs loaded by the five slicers (`ctle_peak`) | 0.8 to 1.3 GHz | 1.70 GHz | 1.12 GHz | 2.40 GHz | schematic, ctle_ac bench; out of reach after three attempts |
-| Switching point at the slicer against the tap DAC's value, worst code | 1 ± 3 % | −0.92 % | −7.53 %, open | −1.01 % | schematic, threshold bench |
-| The same for the monitor DAC, worse of x1 and x2 | 1 ± 3 % | −1.33 % | +1.68 % | −0.80 % | schematic, threshold bench |
+| Switching point at the slicer against the tap DAC's value, worst code | 1 ± 3 % | −0.68 % | −2.49 % | −1.24 % | schematic, threshold bench |
+| The same for the monitor DAC, worse of x1 and x2 | 1 ± 3 % | −1.23 % | +2.74 % | −0.74 % | schematic, threshold bench |
 | Tap and monitor DAC output common mode against the CTLE's, over the codes | ±20 mV | 4.0, 4.5 to 4.8 mV | 6.8, 7.5 to 7.6 mV | 1.9, 2.3 to 2.4 mV | schematic, tap_dac and mon_dac benches |
 | Channel h1 at the slicer input, from the lane's waveform | | −5.94 mV | +3.34 mV | −13.26 mV | schematic, extracted termination |
 | The model's pulse h1 at the same boost and phase | | −0.53 mV | +4.23 mV | −4.83 mV | model |
