@@ -76,9 +76,9 @@ The long-reach channel is the same stripline, connectors and pads at 2.0 m, 28.0
 | Split decisions: the right way, the other way, samples between the thresholds | ≥ 10 and 0 (ss) | | LL_SPLIT_SS | LL_SPLIT_FF | schematic, extracted termination |
 | Channel h1 at the slicer input from the waveform, and the tap DAC's h1 | | | LL_H1_SS | LL_H1_FF | schematic |
 | Codes the logic chose: termination, boost, tap | | | LL_CODES_SS | LL_CODES_FF | logic on the model |
-| Margin left at an estimated 1e-12, 2 mV rms, 10 ps rms (`long_reach_ber_margin`) | ≥ 15 mV (ff) | | 27.1 mV | MF_BER | model estimate |
-| Scanned margin through the registers | | | 51.9 mV | MF_SCAN | model |
-| The DFE's worth: noise-free margin with the tap over the same with tap 0 (`dfe_worth`) | ≥ 1.5 (ss) | | 2.25 (58.9 against 26.2 mV) | MF_WORTH | model |
+| Margin left at an estimated 1e-12, 2 mV rms, 10 ps rms (`long_reach_ber_margin`) | ≥ 15 mV (ff) | | 27.1 mV | 22.6 mV | model estimate |
+| Scanned margin through the registers | | | 51.9 mV | 44.5 mV | model |
+| The DFE's worth: noise-free margin with the tap over the same with tap 0 (`dfe_worth`) | ≥ 1.5 (ss) | | 2.25 (58.9 against 26.2 mV) | 1.78 (53.7 against 30.2 mV) | model |
 
 The logic's adaptation against the model's choice, in the logic bench's cases on the block figures of each corner through both channels (scanned margins through the registers, the model's codes loaded by the host's override in the same run). The row `adapt_margin` holds the worst shortfall against one monitor step plus one tap LSB, −4.15 mV (met).
 
