@@ -69,13 +69,13 @@ The long-reach channel is the same stripline, connectors and pads at 2.0 m, 28.0
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors through pads and the 2.0 m channel, bits compared | 0, ≥ 127 | | 0 of 152 | LL_ERR_FF | schematic, extracted termination, `lane_long` |
-| DFE-conditioned sampling margin at the slicer input | | | 58.5 mV | LL_MARGIN_FF | schematic, extracted termination |
-| The same samples against zero thresholds | | | 19.7 mV | LL_ZERO_FF | schematic, extracted termination |
-| The model's margin on the same codes, bits and phase, and the agreement | ≤ 20 % (ff) | | 59.1 mV, 1.0 % | LL_MODEL_FF | model and transistors |
-| Split decisions: the right way, the other way, samples between the thresholds | ≥ 10 and 0 (ss) | | 22, 0, 28 | LL_SPLIT_FF | schematic, extracted termination |
-| Channel h1 at the slicer input from the waveform, and the tap DAC's h1 | | | 37.8 mV, 38.8 mV | LL_H1_FF | schematic |
-| Codes the logic chose: termination, boost, tap | | | 30, 6, 7 | LL_CODES_FF | logic on the model |
+| PRBS7 errors through pads and the 2.0 m channel, bits compared | 0, ≥ 127 | | 0 of 152 | 0 of 152 | schematic, extracted termination, `lane_long` |
+| DFE-conditioned sampling margin at the slicer input | | | 58.5 mV | 49.9 mV | schematic, extracted termination |
+| The same samples against zero thresholds | | | 19.7 mV | 25.8 mV | schematic, extracted termination |
+| The model's margin on the same codes, bits and phase, and the agreement | ≤ 20 % (ff) | | 59.1 mV, 1.0 % | 53.5 mV, 7.2 % | model and transistors |
+| Split decisions: the right way, the other way, samples between the thresholds | ≥ 10 and 0 (ss) | | 22, 0, 28 | 0, 0, 0 | schematic, extracted termination |
+| Channel h1 at the slicer input from the waveform, and the tap DAC's h1 | | | 37.8 mV, 38.8 mV | 24.8 mV, 24.2 mV | schematic |
+| Codes the logic chose: termination, boost, tap | | | 30, 6, 7 | 5, 7, 6 | logic on the model |
 | Margin left at an estimated 1e-12, 2 mV rms, 10 ps rms (`long_reach_ber_margin`) | ≥ 15 mV (ff) | | 27.1 mV | 22.6 mV | model estimate |
 | Scanned margin through the registers | | | 51.9 mV | 44.5 mV | model |
 | The DFE's worth: noise-free margin with the tap over the same with tap 0 (`dfe_worth`) | ≥ 1.5 (ss) | | 2.25 (58.9 against 26.2 mV) | 1.78 (53.7 against 30.2 mV) | model |

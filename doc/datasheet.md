@@ -56,7 +56,7 @@ Both channels' insertion loss, ladder against the continuous line, drawn by `doc
 
 ![Long-reach bathtub at ff](figures/bathtub_long_ff.png)
 
-The model's bathtub through the long-reach channel at ff, its worst corner, on the codes the logic chose in the `lane_long` run at ff (2 mV rms input noise, 10 ps rms jitter), drawn by `doc/plot_bathtub.py` from that run's folder.
+The model's bathtub through the long-reach channel at ff, its worst corner, on the codes the logic chose in the `lane_long` run at ff (2 mV rms input noise, 10 ps rms jitter), drawn by `doc/plot_bathtub.py --periods 300` from that run's folder: 0.44 UI open at 1e-12. It runs 300 PRBS7 periods where the bench's estimate runs 2000, so its tails rest on fewer samples.
 
 ![Long-reach training at ss](figures/training_long_ss.png)
 
