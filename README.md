@@ -12,7 +12,7 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on commit 68a4592). The test command took 43 minutes 38 seconds of wall time, over the 30 minutes aimed at (see below). It ran 450 unit tests. `signoff/rx_term.toml` and `signoff/crossed.toml` ended SIGNOFF PASS, and `signoff/lane.toml` SIGNOFF OPEN with 65 of its 68 spec items passed and all three of its faults caught. The three open items stand on `signoff/pending`: `term_added_capacitance` (out of reach after three recorded attempts), and two rows of the CTLE's resize, `ctle_peak` and `tap_threshold_at_slicer` at ss, each with its best figure and two recorded attempts. The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the model's CTLE and DFE codes, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
+From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on commit b06ae70; the commits after it change documents, figures and one shared helper of the channel model). Its spec check ended after about 57 minutes with 75 of the lane's 77 rows met; the two missed rows are the out-of-reach items on `signoff/pending`, `term_added_capacitance` and `ctle_peak`, each with its best figure and three recorded attempts. The planted faults were still rerunning their rows when these figures were taken, the longest being the swapped-threshold fault's long-reach lane at ss, so the whole run took over an hour against the 30 minutes aimed at (see below). The run's unit tests passed (575). The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the logic's own choice of CTLE boost and DFE tap, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The CTLE runs at about half its earlier current, with 840 Ω loads and a 1.2 kΩ
 
 The legs add 208, 95 and 292 fF to each input at tt, ss and ff against the plan's 30 fF (`term_added_capacitance`), because every switched-off branch leaves its switch's drain behind its resistor. After three recorded attempts the row stays open as out of reach, and the return loss it protects keeps 1.8 dB of room at ff (`doc/failures/rx_term-off-branch-capacitance.md`). The model bench runs at ss only, where the margin row lies, with each slicer's offset drawn from the slicer_offset bench's 200-sample spread. In mission the monitor sits where the logic leaves it after the scan, on MON_CODE and MON_RANGE (its x1 zero), where the lane bench had first held it in the range the scan ended in, at 0.22 pJ/bit more (`doc/failures/lane-monitor-range-energy.md`).
 
-CI took 43 min 38 s. The flow starts about 9.5 minutes in, behind the lane, termination and slicer mismatch runs, whose order the specification's rows fix, and runs for about 20 minutes on four threads; the spec check ends after 37 minutes and the faults then rerun their rows for about 6 minutes. Three attempts to bring it under 30 minutes are recorded in `doc/failures/ci-wall-time.md`; the threshold and `ctle_ac` benches and the DACs' block runs added about 70 CPU minutes, more than the attempts took off.
+CI now takes over an hour. Three attempts to bring it under 30 minutes are recorded in `doc/failures/ci-wall-time.md`. Since then the long-reach mode added its lane bench at ss and ff (about 23 to 26 CPU minutes each at the 10 ps step that its agreement needs), a rerun of it under the swapped-threshold fault, and the model bench at ff. The clocked start of the threshold searches, the finer front grid and the adaptation in every training run added more.
 
 ## Long-reach mode
 
@@ -128,7 +128,7 @@ make test           # unit tests, then signoff run on every configuration in sig
 
 The project needs `signoff`, the sign-off tool installed on this machine (`signoff help`). `make test` runs `signoff run` on every configuration in `signoff/`: `lane.toml` (which includes the locked limits in `signoff/lane.limits.toml`), `rx_term.toml` (the drawn termination, including `signoff/rx_term.limits.toml`) and `crossed.toml`. Its last line is the verdict, and only SIGNOFF PASS is signed off. Every row not met stands in `signoff/pending` with its reason, and CI prints that list.
 
-Four planted faults, each a patch under `tests/faults/` that signoff applies to a copy of the project, must each turn a met row or check into a failing one:
+Five planted faults, each a patch under `tests/faults/` that signoff applies to a copy of the project, must each turn a met row or check into a failing one:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -136,6 +136,7 @@ Four planted faults, each a patch under `tests/faults/` that signoff applies to 
 | `bias_ctle_gate_miswired` | the CTLE's bias output gated from the nfet reference diode | `bias_output` (bias bench) |
 | `term_cal_mean_rounded_up` | the termination calibration's mean of its two trips rounded up | `logic_bench` (the trips cases) |
 | `rx_term_unit_open` | one fixed-branch unit of each leg left off the pad spine in the layout | LVS in `signoff/rx_term.toml` |
+| `dfe_threshold_swap` | E− and O− given the tap straight, a swapped threshold pair | `long_split_right` (long-reach lane at ss) |
 
 ## Tools and packages
 
