@@ -67,11 +67,13 @@ bathtub: channel layout
 lane: channel layout
 	signoff sim signoff/lane.toml lane --corner tt
 
-# the whole lane through the long-reach channel at the three corners, one after another
+# the whole lane through the long-reach channel at the three corners, one after another, each in
+# its own folder; every row is judged at every corner, so the split rows, held at ss only, read as
+# missed at tt and ff, and the target fails after the last corner if any row missed anywhere
 lane-long: channel layout
-	@for corner in tt ss ff; do \
-		signoff sim signoff/lane.toml lane_long --corner $$corner || exit 1; \
-	done
+	@status=0; for corner in tt ss ff; do \
+		signoff sim signoff/lane.toml lane_long --corner $$corner --out build/signoff/lane_long.$$corner || status=1; \
+	done; exit $$status
 
 # block figures of the three corners through both channels for the logic bench's cases, from the
 # model bench's own block runs

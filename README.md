@@ -65,17 +65,17 @@ CI now takes over an hour. Three attempts to bring it under 30 minutes are recor
 
 ## Long-reach mode
 
-The long-reach channel is the same stripline, connectors and pads at 2.0 m, 28.0 dB at 1 GHz against the specification's 14.0 dB at 1 m, written by the same code with its length as the parameter (`model/channel.py`). Its length is the longest on a 0.1 m grid that leaves at least 15 mV at an estimated 1e-12 (2 mV rms input noise, 10 ps rms jitter) at the worst corner, which is ff at every length tried (`make reach`, table in `doc/sweeps.md`). There the CTLE alone no longer opens the eye far, and the DFE tap carries more than half of the margin. The logic trains itself on it as on the 1 m channel, boost and tap included, and the whole lane then runs on transistors through the long channel on the codes it chose (`lane_long` bench). CI runs that bench at ss, where the split decisions are counted, and at ff, the worst corner, and `make lane-long` runs all three.
+The long-reach channel is the same stripline, connectors and pads at 2.0 m, 28.0 dB at 1 GHz against the specification's 14.0 dB at 1 m, written by the same code with its length as the parameter (`model/channel.py`). Its length is the longest on a 0.1 m grid that leaves at least 15 mV at an estimated 1e-12 (2 mV rms input noise, 10 ps rms jitter) at the worst corner, which is ff at every length tried (`make reach`, table in `doc/sweeps.md`). There the CTLE alone no longer opens the eye far, and the DFE tap carries more than half of the margin. The logic trains itself on it as on the 1 m channel, boost and tap included, and the whole lane then runs on transistors through the long channel on the codes it chose (`lane_long` bench). CI runs that bench at ss, where the split decisions are counted, and at ff, the worst corner, and `make lane-long` runs all three. The tt column of the lane's rows is from that target's bench on a clean clone of commit 772c6c0 (`doc/sweeps.md`); the model bench runs at ss and ff only, so its rows have no tt figure.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors through pads and the 2.0 m channel, bits compared | 0, ≥ 127 | | 0 of 152 | 0 of 152 | schematic, extracted termination, `lane_long` |
-| DFE-conditioned sampling margin at the slicer input | | | 58.5 mV | 49.9 mV | schematic, extracted termination |
-| The same samples against zero thresholds | | | 19.7 mV | 25.8 mV | schematic, extracted termination |
-| The model's margin on the same codes, bits and phase, and the agreement | ≤ 20 % (ff) | | 59.1 mV, 1.0 % | 53.5 mV, 7.2 % | model and transistors |
-| Split decisions: the right way, the other way, samples between the thresholds | ≥ 10 and 0 (ss) | | 22, 0, 28 | 0, 0, 0 | schematic, extracted termination |
-| Channel h1 at the slicer input from the waveform, and the tap DAC's h1 | | | 37.8 mV, 38.8 mV | 24.8 mV, 24.2 mV | schematic |
-| Codes the logic chose: termination, boost, tap | | | 30, 6, 7 | 5, 7, 6 | logic on the model |
+| PRBS7 errors through pads and the 2.0 m channel, bits compared | 0, ≥ 127 | 0 of 152 | 0 of 152 | 0 of 152 | schematic, extracted termination, `lane_long` |
+| DFE-conditioned sampling margin at the slicer input | | 57.0 mV | 58.5 mV | 49.9 mV | schematic, extracted termination |
+| The same samples against zero thresholds | | 28.5 mV | 19.7 mV | 25.8 mV | schematic, extracted termination |
+| The model's margin on the same codes, bits and phase, and the agreement | ≤ 20 % (ff) | 61.3 mV, 7.7 % | 59.1 mV, 1.0 % | 53.5 mV, 7.2 % | model and transistors |
+| Split decisions: the right way, the other way, samples between the thresholds | ≥ 10 and 0 (ss) | 0, 0, 1 | 22, 0, 28 | 0, 0, 0 | schematic, extracted termination |
+| Channel h1 at the slicer input from the waveform, and the tap DAC's h1 | | 32.2 mV, 28.5 mV | 37.8 mV, 38.8 mV | 24.8 mV, 24.2 mV | schematic |
+| Codes the logic chose: termination, boost, tap | | 16, 7, 6 | 30, 6, 7 | 5, 7, 6 | logic on the model |
 | Margin left at an estimated 1e-12, 2 mV rms, 10 ps rms (`long_reach_ber_margin`) | ≥ 15 mV (ff) | | 27.1 mV | 22.6 mV | model estimate |
 | Scanned margin through the registers | | | 51.9 mV | 44.5 mV | model |
 | The DFE's worth: noise-free margin with the tap over the same with tap 0 (`dfe_worth`) | ≥ 1.5 (ss) | | 2.25 (58.9 against 26.2 mV) | 1.78 (53.7 against 30.2 mV) | model |

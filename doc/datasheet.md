@@ -44,11 +44,11 @@ The eye at the slicer input (CTLE output, differential) in the lane bench's tran
 
 ### Long-reach mode
 
-The same lane through 2.0 m of the same stripline (28.0 dB at 1 GHz), trained by the logic, which chose the boost and tap itself. Eyes at the slicer input from the `lane_long` runs of the same `make test` (152 bits on transistors each), drawn by `doc/plot_eye.py`:
+The same lane through 2.0 m of the same stripline (28.0 dB at 1 GHz), trained by the logic, which chose the boost and tap itself. Eyes at the slicer input from the `lane_long` runs of the same `make test` at ss and ff, and at tt from the bench of `make lane-long` on a clean clone of commit 772c6c0 (152 bits on transistors each), drawn by `doc/plot_eye.py`:
 
-| ss | ff |
-|---|---|
-| ![long-reach eye ss](figures/eye_long_ss.png) | ![long-reach eye ff](figures/eye_long_ff.png) |
+| tt | ss | ff |
+|---|---|---|
+| ![long-reach eye tt](figures/eye_long_tt.png) | ![long-reach eye ss](figures/eye_long_ss.png) | ![long-reach eye ff](figures/eye_long_ff.png) |
 
 ![Channel loss](figures/channel_loss.png)
 

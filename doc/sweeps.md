@@ -48,21 +48,26 @@ Every one of the 600 samples meets the residual row. The untrimmed sigma is abov
 
 ## The long-reach lane at every corner (`make lane-long`)
 
-The whole lane through the 2.0 m long-reach channel (block runs, the logic trained on the model through the same channel, then 152 bits on transistors with the extracted termination), `signoff sim signoff/lane.toml lane_long --corner C` at each corner on commit 360c37b. The logic then loaded the codes the model chose, written before START; the adaptation in the logic came later. CI holds the errors and agreement rows at ff and the split rows at ss.
+The whole lane through the 2.0 m long-reach channel: block runs, the logic trained on the model through the same channel with its adaptation on (from boost 4 and tap 0), then 152 bits on transistors with the extracted termination, on the codes the logic chose. All three columns are from clean clones of commit 772c6c0: tt from `signoff sim signoff/lane.toml lane_long --corner tt` alone on an idle machine, ss and ff from `signoff run signoff/lane.toml --only spec` beside the other benches, which gave the same figures as the clean-clone CI of b06ae70. CI holds the errors, bits and agreement rows at ff and the split rows at ss.
 
 | Item | tt | ss | ff |
 |---|---|---|---|
 | PRBS7 errors, bits compared | 0 of 152 | 0 of 152 | 0 of 152 |
-| DFE-conditioned sampling margin, transistors | 50.69 mV | 50.66 mV | 44.77 mV |
-| The same samples against zero thresholds | 22.37 mV | 17.32 mV | 20.76 mV |
-| Channel h1 at the slicer input, from the waveform | 33.92 mV | 37.98 mV | 26.34 mV |
-| The tap DAC's h1 at the loaded code | 28.32 mV | 33.34 mV | 24.01 mV |
-| The model's margin on the same codes, bits and phase, agreement | 63.01 mV, 24.3 % | 61.30 mV, 21.0 % | 53.89 mV, 20.36 % |
-| Split decisions: right, wrong, samples between the thresholds | 1, 0, 15 | 20, 0, 26 | 0, 0, 3 |
-| Boost and tap loaded | 6, 6 | 5, 6 | 7, 6 |
-| CPU of the lane transient, of the whole bench | 263 s, 451 s | 458 s, 795 s | 463 s, 984 s |
+| DFE-conditioned sampling margin, transistors | 56.95 mV | 58.49 mV | 49.92 mV |
+| The same samples against zero thresholds | 28.47 mV | 19.74 mV | 25.77 mV |
+| Channel h1 at the slicer input, from the waveform | 32.21 mV | 37.83 mV | 24.84 mV |
+| The model's pulse h1 at the same boost and phase | 30.97 mV | 36.02 mV | 24.35 mV |
+| The tap DAC's h1 at the loaded code | 28.48 mV | 38.75 mV | 24.15 mV |
+| The model's margin on the same codes, bits and phase, agreement | 61.32 mV, 7.7 % | 59.08 mV, 1.0 % | 53.53 mV, 7.2 % |
+| The logic's scanned margin through the registers, worse side | 59.20 mV | 49.55 mV | 46.96 mV |
+| Split decisions: right, wrong, samples between the thresholds | 0, 0, 1 | 22, 0, 28 | 0, 0, 0 |
+| Termination code, and the boost and tap the logic chose | 16, 7, 6 | 30, 6, 7 | 5, 7, 6 |
+| Energy per bit | 4.62 pJ | 4.04 pJ | 5.35 pJ |
+| CPU of the lane transient, of the whole bench | 561 s, 1003 s | 583 s, 1035 s | 610 s, 1137 s |
 
-The lane carries PRBS7 error-free at every corner through twice the specification's loss. The model reads the long-reach eye 9 to 12 mV taller than the transistors, which is more than 20 % of a 45 to 51 mV margin (`doc/failures/lane_long-model-agreement.md`). At tt and ff the few samples between the thresholds lie within 6 mV of one, so the split decisions are counted at ss, where the band holds 26 samples (`doc/failures/lane_long-split-band-edge.md`). With E− and O− given the tap straight (the `dfe_threshold_swap` patch, run at ss on a copy), the right splits fell from 20 to 0 and the lane made 10 errors.
+The lane carries PRBS7 error-free at every corner through twice the specification's loss, on codes its own logic chose, and the model agrees with the transistors within 8 % at every corner. At tt the tap the logic chose leaves one sample between the thresholds and at ff none, so `long_split_right` reads as missed there (`doc/failures/lane_long-split-band-edge.md`); it is held at ss, where the band holds 28 samples and 22 of them split the right way. The tt run of `signoff sim` therefore ended with exit status 1, its other four rows met. With E− and O− given the tap straight (the `dfe_threshold_swap` patch, run at ss on a copy by CI's fault check), the split row fails.
+
+An earlier run, on commit 360c37b with the model's codes written before START (before the adaptation in the logic), gave 50.69, 50.66 and 44.77 mV at tt, ss and ff with agreements of 24.3, 21.0 and 20.4 % (`doc/failures/lane_long-model-agreement.md`).
 
 ## The long-reach length (`make reach`)
 
