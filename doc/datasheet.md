@@ -4,7 +4,7 @@ Every figure here is from a simulation in ngspice. The termination legs (`rx_ter
 
 ## Specification rows
 
-Every row of the specification at each corner, from the clean-clone run of `make test` on commit 68a4592. The source says whether the figure comes from the model, from transistor schematics, or from the extracted layout of the termination.
+Every row of the specification at each corner, from `signoff run signoff/lane.toml --only spec` on a clean clone of commit 772c6c0 (74 of its 76 items met, the two misses the out-of-reach rows), whose figures are the same as those of the clean-clone `make test` of commit b06ae70. The source says whether the figure comes from the model, from transistor schematics, or from the extracted layout of the termination.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -14,11 +14,11 @@ Every row of the specification at each corner, from the clean-clone run of `make
 | Differential DC termination after calibration | 95 to 105 Ω | 99.35 Ω | 97.81 to 99.08 Ω | 100.33 Ω | extracted termination, termination bench |
 | Residual slicer offset after trim, worst of 20 samples | ≤ 12 mV | 2.75 mV | 4.5 mV | 2.0 mV | schematic with the kit's mismatch, slicer_offset bench |
 | Energy per bit in mission mode | ≤ 20 pJ at tt | 4.62 pJ | 4.05 pJ | 5.33 pJ | schematics with the extracted termination, lane bench |
-| Scanned vertical margin, worse side, after offset trim | ≥ 40 mV at ss | | 170.8 mV | | model, model bench, slicer offsets drawn from the 200-sample spread |
-| Model against transistors on the sampling margin | ≤ 20 % | 3.3 % | 5.3 % | 7.7 % | model and transistors, lane bench |
-| Margin left at an estimated 1e-12 (stretch) | ≥ 0 at ss | | 148.2 mV | | model estimate, 2 mV rms and 10 ps rms, 254,000 bits |
-| Logic bench: failed cases, cases run; unknown outputs after reset | 0, ≥ 5; 0 | 0 of 42 (4 listed misses); 0 | | | RTL in Icarus around the model |
-| Flow: violations, setup and hold slack at the slow and fast corners, derate | 0, ≥ 0 ns, 5 % | 0; +0.18 and +0.30 ns slow; +1.33 and +0.11 ns fast; 5 % | | | routed logic, `flow` bench (once, with its own slow and fast Liberty) |
+| Scanned vertical margin, worse side, after offset trim | ≥ 40 mV at ss | | 171.5 mV | | model, model bench, slicer offsets drawn from the 200-sample spread |
+| Model against transistors on the sampling margin | ≤ 20 % | 4.0 % | 4.1 % | 8.5 % | model and transistors, lane bench |
+| Margin left at an estimated 1e-12 (stretch) | ≥ 0 at ss | | 146.8 mV | | model estimate, 2 mV rms and 10 ps rms, 254,000 bits |
+| Logic bench: failed cases, cases run; unknown outputs after reset | 0, ≥ 5; 0 | 0 of 51 (4 listed misses); 0 | | | RTL in Icarus around the model |
+| Flow: violations, setup and hold slack at the slow and fast corners, derate | 0, ≥ 0 ns, 5 % | 0; +0.11 and +0.28 ns slow; +1.35 and +0.12 ns fast; 5 % | | | routed logic, `flow` bench (once, with its own slow and fast Liberty) |
 | Drawn legs: Rdiff at the code nearest 100 Ω | 98 to 102 Ω | 99.36 Ω | 100.64 Ω | 100.27 Ω | extracted layout, `signoff/rx_term.toml` |
 | Legs' added input capacitance at the balance code | ≤ 30 fF | 208.2 fF | 95.0 fF | 291.5 fF | extracted layout; out of reach after three attempts |
 
@@ -53,6 +53,22 @@ The same lane through 2.0 m of the same stripline (28.0 dB at 1 GHz), trained by
 ![Channel loss](figures/channel_loss.png)
 
 Both channels' insertion loss, ladder against the continuous line, drawn by `doc/plot_channel.py` from `model/channel.py`.
+
+The long-reach rows beside the specification's channel. The 1 m column repeats the lane's figures at its worst corner for each row; the long-reach columns are from the `lane_long` bench (tt from `make lane-long`'s bench, ss and ff from the spec run above, all on clean clones of commit 772c6c0) and the model bench (ss and ff only).
+
+| Item | 1 m (worst corner) | 2.0 m tt | 2.0 m ss | 2.0 m ff | Source |
+|---|---|---|---|---|---|
+| Loss at 1 GHz | 14.0 dB | 28.0 dB | | | `model/channel.py`, same stripline, connectors and pads |
+| PRBS7 errors, bits compared | 0 of 152 | 0 of 152 | 0 of 152 | 0 of 152 | schematics with the extracted termination |
+| DFE-conditioned sampling margin | 138.6 mV (ff) | 57.0 mV | 58.5 mV | 49.9 mV | same |
+| The same samples against zero thresholds | 138.4 mV (ff) | 28.5 mV | 19.7 mV | 25.8 mV | same |
+| Model against transistors on the sampling margin | 8.5 % (ff) | 7.7 % | 1.0 % | 7.2 % | model and transistors |
+| Split decisions: right, wrong, samples between the thresholds | | 0, 0, 1 | 22, 0, 28 | 0, 0, 0 | schematics, the lane's own clocks |
+| Termination code, boost and tap the logic chose | 5, 3, 0 (ff) | 16, 7, 6 | 30, 6, 7 | 5, 7, 6 | logic on the model |
+| Scanned margin through the registers, model bench | 171.5 mV (ss) | | 51.9 mV | 44.5 mV | model |
+| Margin at an estimated 1e-12, 2 mV rms, 10 ps rms | 146.8 mV (ss) | | 27.1 mV | 22.6 mV | model estimate |
+| The DFE's worth: margin with the tap over margin at tap 0 | | | 2.25 (58.9 / 26.2 mV) | 1.78 (53.7 / 30.2 mV) | model |
+| Energy per bit | 4.62 pJ (tt) | 4.62 pJ | 4.04 pJ | 5.35 pJ | schematics with the extracted termination |
 
 ![Long-reach bathtub at ff](figures/bathtub_long_ff.png)
 
