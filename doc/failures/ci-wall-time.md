@@ -11,3 +11,5 @@ Three changes were tried.
 The clean-clone run of the third change, with the CTLE's resize, the threshold bench and the DACs' block runs merged, took 41 min 53 s (264 CPU minutes against 196). The flow started 9.5 minutes in and took 20.4 minutes on 4 threads, the spec check ended after 35 minutes, and the faults took 6 more. The termination benches now pay for the DACs' block runs (317 to 425 CPU seconds each), the threshold bench adds about 10 minutes at each corner, and the lane at ff fell back to the sparse solver (1066 CPU seconds), so the new benches took more than the three changes saved. CI stays over 30 minutes. What would bring it under is less CPU ahead of the flow in the specification's row order: the block runs shared by the lane, model and termination benches, and the slicer mismatch samples (about 25 CPU seconds each, 60 of them).
 
 The last clean-clone run, on the commit whose lane bench holds the monitor where the logic leaves it, took 43 min 38 s (270 CPU minutes): 37 minutes to the end of the spec check and 6 more for the faults.
+
+With the long-reach mode the CI of commit 772c6c0 took 5417 s (90 minutes), of which the faults took 1152 s, most of it the swapped-threshold fault's rerun of the long-reach lane at ss. The spec check alone on a clean clone of the same commit, with nothing beside it, took 3148 s and 315 CPU minutes (52.5 minutes on 8 cores). Its longest benches were the flow (25.4 minutes), the lane at ff (20.4), the threshold bench at each corner (18 to 19), the long-reach lane at ss and ff (17.5 and 19.2) and the model bench at ss (14.1). The flow ran past its 30-minute time-out in that CI (ci-flow-time-out.md).
