@@ -12,4 +12,4 @@ The clean-clone run of the third change, with the CTLE's resize, the threshold b
 
 The last clean-clone run, on the commit whose lane bench holds the monitor where the logic leaves it, took 43 min 38 s (270 CPU minutes): 37 minutes to the end of the spec check and 6 more for the faults.
 
-With the long-reach mode the CI of commit 772c6c0 took 5417 s (90 minutes), of which the faults took 1152 s, most of it the swapped-threshold fault's rerun of the long-reach lane at ss. The spec check alone on a clean clone of the same commit, with nothing beside it, took 3148 s and 315 CPU minutes (52.5 minutes on 8 cores). Its longest benches were the flow (25.4 minutes), the lane at ff (20.4), the threshold bench at each corner (18 to 19), the long-reach lane at ss and ff (17.5 and 19.2) and the model bench at ss (14.1). The flow ran past its 30-minute time-out in that CI (ci-flow-time-out.md).
+With the long-reach mode the CI of commit 772c6c0 took 5417 s (90 minutes), of which the faults took 1152 s, most of it the swapped-threshold fault's rerun of the long-reach lane at ss. The spec check alone on a clean clone of the same commit, with nothing beside it, took 3148 s and 315 CPU minutes (52.5 minutes on 8 cores). Its longest benches were the flow (25.4 minutes), the lane at ff (20.4), the threshold bench at each corner (18 to 19), the long-reach lane at ss and ff (17.5 and 19.2) and the model bench at ss (14.1). That CI's spec check failed on an item its printed output does not name; the flow's 30-minute time-out is the likeliest (ci-flow-time-out.md).
