@@ -12,7 +12,7 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on commit b06ae70; the commits after it change documents, figures and one shared helper of the channel model). Its spec check ended after about 57 minutes with 75 of the lane's 77 rows met; the two missed rows are the out-of-reach items on `signoff/pending`, `term_added_capacitance` and `ctle_peak`, each with its best figure and three recorded attempts. The planted faults were still rerunning their rows when these figures were taken, the longest being the swapped-threshold fault's long-reach lane at ss, so the whole run took over an hour against the 30 minutes aimed at (see below). The run's unit tests passed (575). The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the logic's own choice of CTLE boost and DFE tap, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
+From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on commit 387909a; the commits after it change documents only). It passed in 76 min 42 s. Its spec check came out open after 57 minutes, with 74 of the lane's 76 items met; the two missed rows are the out-of-reach items on `signoff/pending`, `term_added_capacitance` and `ctle_peak`, each with its best figure and three recorded attempts. The lane's four planted faults were caught (1145 s, most of it the swapped-threshold fault's long-reach lane at ss), the termination's layout fault too, `signoff/rx_term.toml` and `signoff/crossed.toml` signed off, and the unit tests passed (575). The whole run is over the 30 minutes aimed at (see below). The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the logic's own choice of CTLE boost and DFE tap, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
@@ -61,7 +61,7 @@ The CTLE runs at about half its earlier current, with 840 Ω loads and a 1.2 kΩ
 
 The legs add 208, 95 and 292 fF to each input at tt, ss and ff against the plan's 30 fF (`term_added_capacitance`), because every switched-off branch leaves its switch's drain behind its resistor. After three recorded attempts the row stays open as out of reach, and the return loss it protects keeps 1.8 dB of room at ff (`doc/failures/rx_term-off-branch-capacitance.md`). The model bench runs at ss only, where the margin row lies, with each slicer's offset drawn from the slicer_offset bench's 200-sample spread. In mission the monitor sits where the logic leaves it after the scan, on MON_CODE and MON_RANGE (its x1 zero), where the lane bench had first held it in the range the scan ended in, at 0.22 pJ/bit more (`doc/failures/lane-monitor-range-energy.md`).
 
-CI now takes over an hour. Three attempts to bring it under 30 minutes are recorded in `doc/failures/ci-wall-time.md`. Since then the long-reach mode added its lane bench at ss and ff (about 23 to 26 CPU minutes each at the 10 ps step that its agreement needs), a rerun of it under the swapped-threshold fault, and the model bench at ff. The clocked start of the threshold searches, the finer front grid and the adaptation in every training run added more.
+CI now takes 77 minutes. Three attempts to bring it under 30 minutes are recorded in `doc/failures/ci-wall-time.md`. An earlier CI of the long-reach mode (commit 772c6c0) failed its spec check on an item that its printed output does not name. A spec run of the same commit on a clean clone met every row but the two out of reach, and by the benches' times the flow most likely ran past its 30-minute time-out in that CI, so the flow's time-out is now 45 minutes and the model bench's 30 (`doc/failures/ci-flow-time-out.md`). Since then the long-reach mode added its lane bench at ss and ff (about 23 to 26 CPU minutes each at the 10 ps step that its agreement needs), a rerun of it under the swapped-threshold fault, and the model bench at ff. The clocked start of the threshold searches, the finer front grid and the adaptation in every training run added more.
 
 ## Long-reach mode
 

@@ -19,3 +19,5 @@ In CI the spec check took about 66 minutes against 52.5 here (the termination si
 Cause: the adaptation grew `rx_ctrl` to 11090 cells, and detailed routing on 4 threads beside seven simulations takes 13 minutes, so the flow's 30 minutes left no room for a slower machine.
 
 Fix: the flow's time-out is 45 minutes and the model bench's 30, each with its measured wall time beside it in `signoff/lane.toml`. No row, limit or corner changed. The flow's CPU time is still the longest single bench ahead of the faults (see ci-wall-time.md).
+
+The clean-clone CI of commit 387909a, with these time-outs, passed in 76 min 42 s. Its flow took 26.4 minutes and its model bench at ss 16.6, and every figure matched the spec run above.
