@@ -14,7 +14,7 @@ From the files of that run, the wall time of each bench against its time-out:
 | lane_long at ff | 19.2 min | 90 min |
 | model at ss | 14.1 min | 20 min |
 
-In CI the spec check took about 66 minutes against 52.5 here (the termination sign-off ran beside it), about a quarter slower. At that pace the flow needs about 32 minutes and the model bench at ss about 18. So the flow is the likeliest item, past its time-out, and the model bench comes within 10 % of its own; this is inferred from the times, since the printed part of the CI's output does not name the item.
+In CI the spec check took about 66 minutes (the 5417 s less the faults' 1152 s and about 5 minutes of set-up, layout and unit tests) against 52.5 here, with the termination sign-off beside it: about a quarter slower. At that pace the flow needs about 32 minutes and the model bench at ss about 18. So the flow is the likeliest item, past its time-out, and the model bench comes within 10 % of its own; this is inferred from the times, since the printed part of the CI's output does not name the item.
 
 Cause: the adaptation grew `rx_ctrl` to 11090 cells, and detailed routing on 4 threads beside seven simulations takes 13 minutes, so the flow's 30 minutes left no room for a slower machine.
 
