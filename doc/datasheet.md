@@ -36,7 +36,7 @@ The lane's own figures at every corner (errors, bits compared, energy per bit, s
 
 ### Eyes
 
-The eye at the slicer input (CTLE output, differential) in the lane bench's transient at each corner, with every code the logic loaded, drawn by `doc/plot_eye.py` from the run folders of the same `make test`. Each is 152 bits on transistors, so it shows the deterministic eye only.
+The eye at the slicer input (CTLE output, differential) in the lane bench's transient at each corner, with every code the logic loaded, drawn by `doc/plot_eye.py` from the run folders of the clean-clone `make test` of commit 387909a. Each is 152 bits on transistors, so it shows the deterministic eye only.
 
 | tt | ss | ff |
 |---|---|---|
@@ -44,7 +44,7 @@ The eye at the slicer input (CTLE output, differential) in the lane bench's tran
 
 ### Long-reach mode
 
-The same lane through 2.0 m of the same stripline (28.0 dB at 1 GHz), trained by the logic, which chose the boost and tap itself. Eyes at the slicer input from the `lane_long` runs of the same `make test` at ss and ff, and at tt from the bench of `make lane-long` on a clean clone of commit 772c6c0 (152 bits on transistors each), drawn by `doc/plot_eye.py`:
+The same lane through 2.0 m of the same stripline (28.0 dB at 1 GHz), trained by the logic, which chose the boost and tap itself. Eyes at the slicer input from the `lane_long` runs of the clean-clone `make test` of commit b06ae70 at ss and ff, and at tt from `signoff sim signoff/lane.toml lane_long --corner tt` (the bench `make lane-long` runs at each corner) on a clean clone of commit 772c6c0 (152 bits on transistors each), drawn by `doc/plot_eye.py`:
 
 | tt | ss | ff |
 |---|---|---|
@@ -54,7 +54,7 @@ The same lane through 2.0 m of the same stripline (28.0 dB at 1 GHz), trained by
 
 Both channels' insertion loss, ladder against the continuous line, drawn by `doc/plot_channel.py` from `model/channel.py`.
 
-The long-reach rows beside the specification's channel. The 1 m column repeats the lane's figures at its worst corner for each row; the long-reach columns are from the `lane_long` bench (tt from `make lane-long`'s bench, ss and ff from the spec run above, all on clean clones of commit 772c6c0) and the model bench (ss and ff only).
+The long-reach rows beside the specification's channel. The 1 m column repeats the lane's figures at its worst corner for each row; the long-reach columns are from the `lane_long` bench (tt from `signoff sim signoff/lane.toml lane_long --corner tt`, ss and ff from the spec run above, all on clean clones of commit 772c6c0) and the model bench (ss and ff only).
 
 | Item | 1 m (worst corner) | 2.0 m tt | 2.0 m ss | 2.0 m ff | Source |
 |---|---|---|---|---|---|
@@ -100,7 +100,7 @@ Only the termination legs are drawn. For every other block the table gives its d
 | clk_buf | 1 | 62 µm² | |
 | bias | 1 | 974 µm² | |
 
-The lane's blocks hold 29,000 µm² of devices in all. The control logic is routed by the kit's stock OpenROAD flow (`flow` bench): 169,282 µm² of core in a 176,917 µm² die at 45 % utilisation, with 11,090 standard-cell instances including tap cells and the equaliser adaptation, in the `flow` bench of the same `make test`. The slack at each corner is read with that corner's Liberty alone on the routed design, its SDC and its extracted parasitics, because a generated clock's latency mixes the corners when both are loaded in one session (`doc/failures/flow-corner-mixed-latency.md`).
+The lane's blocks hold 29,000 µm² of devices in all. The control logic is routed by the kit's stock OpenROAD flow (`flow` bench): 169,282 µm² of core in a 176,917 µm² die at 45 % utilisation, with 11,090 standard-cell instances including tap cells and the equaliser adaptation, in the `flow` bench of the clean-clone `make test` of commit 387909a. The slack at each corner is read with that corner's Liberty alone on the routed design, its SDC and its extracted parasitics, because a generated clock's latency mixes the corners when both are loaded in one session (`doc/failures/flow-corner-mixed-latency.md`).
 
 ### Energy by block
 
@@ -136,7 +136,7 @@ The specification's row is read in the model bench at ss, with the five slicers'
 
 ![Bathtub at ss](figures/bathtub_ss.png)
 
-The model's bathtub at ss on the trained codes (30, 2 and 1), drawn by `doc/plot_bathtub.py` from the model bench's run in the same `make test` (`make bathtub` runs it again). It assumes 2 mV rms of input noise at the pads and 10 ps rms of random sampling jitter, over 254,000 bits, and extrapolates each PRBS7 position's spread as a Gaussian. The eye is 0.66 UI (330 ps) wide at 1e-12, and at its centre the vertical margin left at 1e-12 is 148.2 mV. Neither counts slicer offset, hysteresis or metastability, and ngspice's devices are silent in transient, so these are model estimates, not measured rates.
+The model's bathtub at ss on the trained codes (30, 2 and 0), drawn by `doc/plot_bathtub.py` from the model bench's run in the clean-clone `make test` of commit 387909a (`make bathtub` runs it again). It assumes 2 mV rms of input noise at the pads and 10 ps rms of random sampling jitter, over 254,000 bits, and extrapolates each PRBS7 position's spread as a Gaussian. The eye is 0.66 UI (330 ps) wide at 1e-12, and at its centre the vertical margin left at 1e-12 is 146.8 mV (the bench's `ber_margin_mv`). Neither counts slicer offset, hysteresis or metastability, and ngspice's devices are silent in transient, so these are model estimates, not measured rates.
 
 ## Termination and calibration
 
@@ -192,7 +192,7 @@ The logic's SETTLE register resets to 1900 units of 8.192 µs (15.56 ms), 22 % o
 
 ## CTLE
 
-The CTLE runs at about half its earlier current, with 840 Ω poly loads, a 1.2 kΩ poly shunt across its outputs and its degeneration rescaled. Its gain and peak at each boost code, differential from the pads, with its outputs loaded by the five slicers (clocks low) and the lane's route, from the `ctle_ac` bench of the same `make test`:
+The CTLE runs at about half its earlier current, with 840 Ω poly loads, a 1.2 kΩ poly shunt across its outputs and its degeneration rescaled. Its gain and peak at each boost code, differential from the pads, with its outputs loaded by the five slicers (clocks low) and the lane's route, from the `ctle_ac` bench of the clean-clone `make test` of commit 387909a:
 
 | Peak frequency (GHz) at boost code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
