@@ -44,7 +44,7 @@ def main():
     axes[1].legend(fontsize=7)
 
     axes[2].step((after[:, 0] - start) * 1e6, after[:, 6], where="post", color="C5")
-    axes[2].set_title("monitor zero search, adaptation and margin scan", fontsize=9)
+    axes[2].set_title("monitor zero search, adaptation\nand margin scan", fontsize=9)
     axes[2].set_xlabel("time after the settle wait (us)")
     axes[2].set_ylabel("monitor code")
 

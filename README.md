@@ -107,7 +107,7 @@ Eye at the slicer input at tt, from the lane bench's tt run in the `make test` a
 
 ![Training trace](doc/figures/training_ss.png)
 
-Training at ss in the model bench of the same run, with the slicers' offsets drawn from their mismatch spread: the termination calibration's two passes, the offset calibration of E+ with O+ and of E− with O− (trims 15, 17, 14 and 17), the monitor's zero search in both ranges and the margin scan, which runs off x1 and starts again at x2 (the shaded stretches), drawn by `doc/plot_training.py` from `build/signoff/lane/spec/model/ss`. The 12.9 ms of centre-tap settling between the first two are cut out.
+Training at ss in the model bench of the same run, with the slicers' offsets drawn from their mismatch spread: the termination calibration's two passes, the offset calibration of E+ with O+ and of E− with O− (trims 15, 17, 14 and 17), then the monitor's zero search in both ranges, the adaptation's scans (coarse tap sweep, boost sweep and the tap's refinement) and the margin scan, with the stretches in the x2 range shaded, drawn by `doc/plot_training.py` from `build/signoff/lane/spec/model/ss`. The 12.9 ms of centre-tap settling between the first two are cut out.
 
 ![Margin scan at ss](doc/figures/scan_ss.png)
 

@@ -76,7 +76,7 @@ The model's bathtub through the long-reach channel at ff, its worst corner, on t
 
 ![Long-reach training at ss](figures/training_long_ss.png)
 
-Training through the long-reach channel at ss in the `lane_long` run: termination calibration, the settle wait (cut out), offset calibration, then the monitor sweeping through the adaptation's scans (coarse tap sweep, boost sweep and the tap's refinement) before the margin scan, drawn by `doc/plot_training.py` from that run's folder.
+Training through the long-reach channel at ss in the `lane_long` run of the clean-clone `make test` of commit 387909a: termination calibration, the settle wait (cut out), offset calibration, then the monitor sweeping through the adaptation's scans (coarse tap sweep, boost sweep and the tap's refinement) before the margin scan, drawn by `doc/plot_training.py` from that run's folder.
 
 ### Area
 
