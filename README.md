@@ -12,7 +12,7 @@ This is a receiver lane for the host-side electrical interface of an optical mod
 
 ## Results
 
-From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on commit 387909a; the commits after it change documents and comments only). It passed in 76 min 42 s. Its spec check came out open after 57 minutes, with 74 of the lane's 76 items met; the two missed rows are the out-of-reach items on `signoff/pending`, `term_added_capacitance` and `ctle_peak`, each with its best figure and three recorded attempts. The lane's four planted faults were caught (1145 s, most of it the swapped-threshold fault's long-reach lane at ss), the termination's layout fault too, `signoff/rx_term.toml` and `signoff/crossed.toml` signed off, and the unit tests passed (575). The whole run is over the 30 minutes aimed at (see below). The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the logic's own choice of CTLE boost and DFE tap, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
+From `make test` on a clean clone (`.ci/run` on 8 cores, with the three configurations side by side, on commit 387909a; the commits after it change documents, figures redrawn from its run folders, one plot title and comments in `signoff/lane.toml`). It passed in 76 min 42 s. Its spec check came out open after 57 minutes, with 74 of the lane's 76 items met; the two missed rows are the out-of-reach items on `signoff/pending`, `term_added_capacitance` and `ctle_peak`, each with its best figure and three recorded attempts. The lane's four planted faults were caught (1145 s, most of it the swapped-threshold fault's long-reach lane at ss), the termination's layout fault too, `signoff/rx_term.toml` and `signoff/crossed.toml` signed off, and the unit tests passed (575). The whole run is over the 30 minutes aimed at (see below). The lane bench first makes its block runs at the corner, trains the real logic on the link model (termination and offset calibration, the logic's own choice of CTLE boost and DFE tap, PRBS7 lock and the margin scan), and then runs the whole lane on transistors with every code the logic loaded. The termination legs are drawn and simulated from their extracted netlist in every bench; every other block is a transistor schematic with junction areas and estimated wire loads.
 
 | Row | Limit | tt | ss | ff | Source |
 |---|---|---|---|---|---|
