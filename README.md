@@ -41,7 +41,7 @@ The lane's figures below are from `make test` on a clean clone of commit 387909a
 | Duty of ck0 and ck180 on the lane's own tree | 48 to 52 % | 49.74, 49.70 % | 50.27, 50.25 % | 49.17, 49.05 % | schematic, extracted termination |
 | Margin left at 1e-12 (stretch), 2 mV rms input noise, 10 ps rms jitter | ≥ 0 (ss) | | 146.8 mV | | model estimate, 254,000 bits |
 | Monitor bits against their data bits (previous bit 1) | 0 | 0 of 38 | 0 of 38 | 0 of 38 | schematic, extracted termination |
-| Codes the logic loaded: termination, and the boost and tap its adaptation chose | | 16, 2, 0 | 30, 2, 0 | 5, 3, 0 | logic on the model |
+| Codes the logic loaded: termination, and the boost and tap its adaptation chose from a start at BOOST 4 | | 16, 2, 0 | 30, 2, 0 | 5, 3, 0 | logic on the model |
 | Slicer trims the logic loaded in the lane bench (nominal slicers): E+, E−, O+, O−, monitor | | 16 each | 16 each | 16 each | logic on the model |
 | Slicer trims the logic loaded in the model bench (offsets +4.6, −7.0, +7.8, −8.9, +7.3 mV drawn): E+, E−, O+, O−, monitor zero | | | 15, 17, 14, 17, 62 | | logic on the model |
 | CPU time of the whole-lane transient, all on KLU | aim 360 s | 184 s | 154 s | 279 s | the benches side by side on 8 cores (514, 433 and 580 s in the more heavily loaded CI of f44a94c) |
@@ -49,7 +49,7 @@ The lane's figures below are from `make test` on a clean clone of commit 387909a
 | Row | Limit | Result | Source |
 |---|---|---|---|
 | Logic bench on the model: failed cases, cases run | 0 failed, ≥ 5 cases | 0 of 51 failed; 4 listed misses (`distinct_offsets_ss`, a tie between two trim codes that no count can break; `scan_invalid_cleared`, `scan_normal_eye_x1` and `scan_normal_eye_x1_ss`, whose premise no longer holds on the larger eye) | RTL in Verilator, cocotb, model |
-| The logic's adaptation against the model's codes, worst shortfall over both channels at tt, ss and ff (`adapt_margin`) | ≤ 0 mV | −4.15 mV | RTL in Verilator, cocotb, model |
+| The logic's adaptation from a start at BOOST 4 against the model's codes, worst shortfall over both channels at tt, ss and ff (`adapt_margin`) | ≤ 0 mV | −4.15 mV | RTL in Verilator, cocotb, model |
 | Outputs unknown after reset | 0 | 0 | RTL in Icarus |
 | Flow: routing and DRC violations; setup and hold slack slow; setup and hold slack fast; derate | 0; ≥ 0 ns; ≥ 0 ns; ≥ 5 % | 0; +0.07 and +0.34 ns; +1.35 and +0.11 ns; 5 % (11104 cells) | routed logic, stock OpenROAD flow, `flow` bench of f44a94c |
 | Block rows of the project at tt, ss and ff | | every one met but the four open items above | schematic, extracted termination |
@@ -75,12 +75,12 @@ The long-reach channel is the same stripline, connectors and pads at 2.0 m, 28.0
 | The model's margin on the same codes, bits and phase, and the agreement | ≤ 20 % (ff) | 61.3 mV, 7.7 % | 59.1 mV, 1.0 % | 53.5 mV, 7.2 % | model and transistors |
 | Split decisions: the right way, the other way, samples between the thresholds | ≥ 10 and 0 (ss) | 0, 0, 1 | 22, 0, 28 | 0, 0, 0 | schematic, extracted termination |
 | Channel h1 at the slicer input from the waveform, and the tap DAC's h1 | | 32.2 mV, 28.5 mV | 37.8 mV, 38.8 mV | 24.8 mV, 24.2 mV | schematic |
-| Codes the logic chose: termination, boost, tap | | 16, 7, 6 | 30, 6, 7 | 5, 7, 6 | logic on the model |
+| Codes the logic chose from a start at BOOST 4: termination, boost, tap | | 16, 7, 6 | 30, 6, 7 | 5, 7, 6 | logic on the model |
 | Margin left at an estimated 1e-12, 2 mV rms, 10 ps rms (`long_reach_ber_margin`) | ≥ 15 mV (ff) | | 27.1 mV | 22.6 mV | model estimate |
 | Scanned margin through the registers | | | 51.9 mV | 44.5 mV | model |
 | The DFE's worth: noise-free margin with the tap over the same with tap 0 (`dfe_worth`) | ≥ 1.5 (ss) | | 2.25 (58.9 against 26.2 mV) | 1.78 (53.7 against 30.2 mV) | model |
 
-The logic's adaptation against the model's choice, in the logic bench's cases on the block figures of each corner through both channels (scanned margins through the registers, the model's codes loaded by the host's override in the same run). The row `adapt_margin` holds the worst shortfall against one monitor step plus one tap LSB, −4.15 mV (met).
+The logic's adaptation against the model's choice, in the logic bench's cases on the block figures of each corner through both channels (scanned margins through the registers, the model's codes loaded by the host's override in the same run). Each case starts from BOOST 4, which the host writes before START. From BOOST's reset value 0 the adaptation's single pass ends on a lower boost with a larger tap and a narrower eye, as the register map's section on the adaptation describes. The row `adapt_margin` holds the worst shortfall against one monitor step plus one tap LSB, −4.15 mV (met).
 
 | Case | Logic's boost, tap | Model's boost, tap | Scanned margin, logic's codes | Model's codes | Refinement steps |
 |---|---|---|---|---|---|

@@ -276,7 +276,7 @@ Each half-cycle stage must fit in 400 ps at ss. Every clock bench loads each sli
 
 ## Registers
 
-The host port runs on `clk_core` (125 MHz). The fields, resets and access of each register are in [registers.md](registers.md). FLAGS bit 14 (RECAL_STUCK) reports a mission recalibration whose comparator never changed its decision, and bit 15 (SCAN_INVALID) a scan that ran out of PRBS7 lock or found none of its edges. SETTLE resets to 1900 units (15.56 ms), the ss settling of `rx_vcm` with 22 % to spare.
+The host port runs on `clk_core` (125 MHz). The fields, resets and access of each register are in [registers.md](registers.md). FLAGS bit 14 (RECAL_STUCK) reports a mission recalibration whose comparator never changed its decision, and bit 15 (SCAN_INVALID) a scan that ran out of PRBS7 lock or found none of its edges. SETTLE resets to 1900 units (15.56 ms), the ss settling of `rx_vcm` with 22 % to spare. BOOST resets to 0, but with ADAPT.ENABLE set the host writes 4 before START, and every boost and tap code the logic chose in this datasheet comes from that start.
 
 | Address | Register | Address | Register |
 |---|---|---|---|

@@ -40,7 +40,7 @@ The host port runs on `clk_core` (125 MHz, 8 ns). A write takes `reg_addr`, `reg
 | 0x03 | TRIPS | [5:0] TRIP_A | 0 | RO | trip code of pass A (`cmp_swap` low) in the bring-up's full sweep, 0 to 32 |
 | | | [13:8] TRIP_B | 0 | RO | trip code of pass B (`cmp_swap` high) in the bring-up's full sweep, 0 to 32 |
 | 0x04 | TERM | [4:0] | 16 | RW | termination code (`term_code`) |
-| 0x05 | BOOST | [2:0] | 0 | RW | CTLE boost code. The adaptation starts its coarse sweep here and loads its result |
+| 0x05 | BOOST | [2:0] | 0 | RW | CTLE boost code. The adaptation starts its coarse sweep here and loads its result. Its value at START sets the codes the adaptation finds (see Adaptation) |
 | 0x06 | TAP | [4:0] | 0 | RW | tap DAC code (h1), loaded by the adaptation |
 | 0x07 | TRIM_EP | [4:0] | 16 | RW | E+ trim |
 | 0x08 | TRIM_EN | [4:0] | 16 | RW | E− trim |
@@ -100,7 +100,7 @@ The margin scan restarts the count of its present code, after the discard time, 
 
 ## Sequence and time-outs
 
-After reset the lane is idle with `en` low and waits for START, so the host can program SETTLE, RECAL and the sample counts first. The bring-up raises `en`, `cal_en` and `cal`, waits 4096 cycles for the replica and `cal_ref`, runs termination calibration, drops `cal_en`, waits SETTLE, runs offset calibration with the tap at 0, drops `cal`, runs the adaptation when ADAPT.ENABLE is set, and enters mission. TRAINED is set on entering mission. In mission a recalibration run starts every RECAL × 1024 cycles. It is held back while a scan runs.
+After reset the lane is idle with `en` low and waits for START, so the host can program SETTLE, RECAL and the sample counts first. With ADAPT.ENABLE set the host also writes BOOST 4 before START, because the codes the adaptation finds depend on where it starts. The bring-up raises `en`, `cal_en` and `cal`, waits 4096 cycles for the replica and `cal_ref`, runs termination calibration, drops `cal_en`, waits SETTLE, runs offset calibration with the tap at 0, drops `cal`, runs the adaptation when ADAPT.ENABLE is set, and enters mission. TRAINED is set on entering mission. In mission a recalibration run starts every RECAL × 1024 cycles. It is held back while a scan runs.
 
 | Step | Time-out (`clk_core` cycles) | On time-out |
 |---|---|---|
@@ -166,6 +166,8 @@ The eye counts as closed when all four edges lie within two codes of the monitor
 A tie in the worse side, common in ×2 steps, goes to the scan whose mean side less |r| is wider. That quantity follows the worse side without its quantisation. For example at ff on the 1 m channel boosts 3 and 4 both read 35 codes at ×2, and the tie goes to boost 3, whose eye is 6 mV wider on the model.
 
 The band keeps the refinement from cycling. With h1 halfway between two tap codes at ×2, a residual that can carry half a monitor step of error moved an earlier rule +1 at one code and −1 at the other without end. The band of half a tap LSB plus half a monitor step is wider than that error, so the refinement stops at either code.
+
+The adaptation makes a single pass and never returns to the boost sweep after the refinement, so the codes it finds depend on the boost it starts from. Every adaptation figure in these documents comes from a start at BOOST 4. From the reset value 0 the residual ISI pulls the coarse sweep's tap up, and at that tap every higher boost over-equalises and loses. On the 1 m channel the adaptation then ends on a lower boost with a larger tap than from 4 at every corner, and the eye is narrower, by far the most at tt and ff. At tt, for example, it ends on boost 0 and tap 8 where a start at 4 finds boost 2 and tap 0, and the noise-free margin on the model falls from 173.6 to 140.1 mV (`rx_ctrl` in Icarus on the corner's link model, BOOST left at 0).
 
 While the adaptation runs it drives `boost` and `tap` from its own working codes. A host write to BOOST or TAP is stored but does not reach the pins, and the codes found replace it at the end. Once the adaptation has ended, a host write to BOOST or TAP overrides the codes found and reaches the pins, while ADAPT_CODES keeps them. The margin scan's EDGE registers, SCAN_DONE and SCAN_INVALID hold the adaptation's last scan until the host starts one.
 
